@@ -1,20 +1,6 @@
-* bitcell: 9T multi-threshold retention cell of sram16x16.
-* Storage half: standard-Vt cross-coupled pair on VRET (pMOS well VNW) with two nfet_01v8
-* access devices; BL high during a write stores Q = 1. Decoupled read half: RBL - N4 (RWL) -
-* N5 (gate QB) - VGR, both nfet_01v8_lvt; VGR is cut from VSS by the row footer (rowfoot)
-* except during a read, so the lvt stacks float and neither load nor leak RBL in standby.
-* A stored 1 (QB = 0) leaves RBL high; a stored 0 (QB = 1) discharges it.
+* bitcell: 9T multi-threshold retention cell of sram16x16 (design notes: "Cell: bitcell, rowfoot, tile4x4").
 * Diffusion: single finger, 0.29 um beyond the gate: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
-* Sizes: W in um, L in um (the kit's scale). Area target under logic rules: 16 um2.
-*
-* Retention: at a rail of 0.15 to 0.45 V every storage device is in weak inversion, so the
-* hold margin is set by the ratio of the pull-up's on current to the pull-down's, each in
-* subthreshold. VNW goes on VRET (well tied to the pull-up's source): with the well on VDD the
-* 0.8 to 0.9 V of reverse body bias lifts the pull-up's |Vt| to about 1.05 V, its on current at
-* a 0.28 V rail falls to about 1 fA, under the off leakage of the pull-down, and the cell holds
-* nothing (tt, 27 C). In weak inversion the pfet_01v8 is far stronger at short L (threshold
-* roll-off) and the nfet_01v8 hardly weakens with L, so the pair is balanced by the pull-up's
-* length; the sizes below centre the two lobes between the sf and fs processes.
+* Sizes: W and L in um.
 
 * One half of the storage loop: the inverter IN -> OUT and the access device from BL to OUT.
 * The cell is two of these, each with its own mismatch draw; the SNM bench opens the loop on
