@@ -33,7 +33,7 @@ generated:
 	$(PYTHON) scripts/gen_benches.py
 
 signoff: build
-	signoff run signoff/sram16x16.toml -j 6
+	signoff run signoff/sram16x16.toml -j $$(scripts/jobs.sh)
 
 test:
 	$(PYTHON) -m pytest -q tests
