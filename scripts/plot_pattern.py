@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Plot the retention rail of a pattern run: VRET, its code's target, the floor one step under,
-and RDY, against time. Writes the PNG that the datasheet shows (docs/img/pattern_<corner>.png).
+and RDY, against time. Writes the PNG that the datasheet shows (doc/img/pattern_<corner>.png).
 
 usage: plot_pattern.py DATA PLAN OUT.png TITLE
 DATA is the pattern bench's data file from a signoff run folder, PLAN benches/pattern.plan.json.

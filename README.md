@@ -37,7 +37,7 @@ MOS-only generator holds at one of 16 trimmed levels, (code + 4) VDD / 30. Suppl
 
 Blocks are one SPICE subcircuit a file in cells/; the sequencer is SystemVerilog (rtl/seq.sv)
 synthesised to sky130_fd_sc_hd and simulated as the kit's transistors; top/ holds the array and
-the macro, written by scripts/gen_top.py. "Block interfaces of sram16x16" (docs folder) is the port contract.
+the macro, written by scripts/gen_top.py. "Block interfaces of sram16x16" (doc folder) is the port contract.
 
 ## Results
 
@@ -73,7 +73,7 @@ signoff/pending.
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | tt | no bench yet | | not built |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | flow.* | 0, 0 ns, 0 ns, 5% | tt | no flow script yet | | not built |
 
-![VRET through the pattern bench at tt](docs/img/pattern_tt.png)
+![VRET through the pattern bench at tt](doc/img/pattern_tt.png)
 
 The rail through the pattern bench at tt (schematic, the pattern run above; plotted by
 scripts/plot_pattern.py): each sleep's boosted entry lands on (code + 4) VDD / 30 without going

@@ -1,7 +1,7 @@
 # Design failures met on sram16x16, with cause and fix
 
 Each entry: what failed, on which run, its cause and the fix. The blocks' own notes are in
-docs/notes/ (cell, periphery, generator); this file keeps the whole macro's and the project's.
+doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and the project's.
 
 ## Whole-macro benches
 
