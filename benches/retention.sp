@@ -1,0 +1,413 @@
+retention: the rail through a 2 ms sleep at the trimmed code after a boosted entry
+* Active with the bypass on for 1 us, then the sequencer's entry: the bypass opens at 1 us,
+* RETEN rises 0.1 us later and BOOST 0.2 us later for 12 us (24 clocks at the datasheet's
+* 2 MHz, its shortest), then 2.0018 ms of quiescent retention at the corner's trim code. Load:
+* the 256-cell array on VRET, row lines at 0 V, bitlines at their long-sleep level 0 V, VNW on
+* VRET, holding a checkerboard (.nodeset and .ic). Gear integration with a 1 us step bound:
+* the quiescent loop runs on nanoamps into picofarads and settles over milliseconds, and the
+* generator's current is read from the same record, which gear does not ring.
+* Prints:
+*   rail_err_steps  largest |VRET - (code + 4) VDD / 30| from 10 us after the boost ends to the
+*                   end, in steps of VDD / 30; t_worst_us its time after the boost ends
+*   vret_min_mv, vret_max_mv  the rail's extremes over the whole sleep after the boost
+*   vret_entry_min_mv  the rail's minimum from the bypass opening to the boost's end
+*   floor_mv, target_mv, vret_end_mv  code less one step, the code, the rail over the last 100 us
+*   i_gen_na        the generator's VDD current less what it delivers to VRET, over the last
+*                   100 us; i_gen_mid_na the same 500 us earlier (settling); i_gen_lo_na and
+*                   i_gen_hi_na its least and greatest point in the last window, and
+*                   i_gen_flips the share of consecutive increments there that reverse sign
+*                   (a ringing record reverses at every point: 1)
+* [RV-1, RV-2, OP-1]
+.include $ROOT/model/trim_codes.spice
+.include $ROOT/top/array16x16.spice
+.option gmin=1e-15
+.options klu method=gear
+.param tq0 = {trim_code - 2*floor(trim_code/2)}
+.param tq1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
+.param tq2 = {floor(trim_code/4) - 2*floor(trim_code/8)}
+.param tq3 = {floor(trim_code/8)}
+vdd VDD 0 {vdd}
+vtb VTB 0 {vdd}
+vcode CODE 0 {trim_code}
+* digital inputs through the kit's buffer, on VDD
+vs_tq0 S_TQ0 0 {vdd*tq0}
+xb_tq0 S_TQ0 0 0 VTB VTB TQ0 sky130_fd_sc_hd__buf_2
+vs_tq1 S_TQ1 0 {vdd*tq1}
+xb_tq1 S_TQ1 0 0 VTB VTB TQ1 sky130_fd_sc_hd__buf_2
+vs_tq2 S_TQ2 0 {vdd*tq2}
+xb_tq2 S_TQ2 0 0 VTB VTB TQ2 sky130_fd_sc_hd__buf_2
+vs_tq3 S_TQ3 0 {vdd*tq3}
+xb_tq3 S_TQ3 0 0 VTB VTB TQ3 sky130_fd_sc_hd__buf_2
+vs_byp S_BYP 0 pwl(0 0 1u 0 1.0002u {vdd})
+xb_byp S_BYP 0 0 VTB VTB BYP_N sky130_fd_sc_hd__buf_2
+vs_ret S_RET 0 pwl(0 0 1.1u 0 1.1002u {vdd})
+xb_ret S_RET 0 0 VTB VTB RETEN sky130_fd_sc_hd__buf_2
+vs_bst S_BST 0 pwl(0 0 1.2u 0 1.2002u {vdd} 13.2u {vdd} 13.2002u 0)
+xb_bst S_BST 0 0 VTB VTB BOOST sky130_fd_sc_hd__buf_2
+* the generator, its supply through an ammeter; VFB tied to VRET as one level up
+vm_gen VDD VDD_GEN 0
+xgen TQ0 TQ1 TQ2 TQ3 RETEN BOOST BYP_N VRET VRET VDD_GEN 0 retgen
+* the array's retention load through an ammeter
+vm_arr VRET VRETA 0
+xa 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ VRETA VRETA 0 array16x16
+* the stored checkerboard: Q = 1 where row + column is even
+.nodeset v(xa.xt00.xc00.q)=1 v(xa.xt00.xc00.qb)=0 v(xa.xt00.xc01.q)=0 v(xa.xt00.xc01.qb)=1
++ v(xa.xt00.xc02.q)=1 v(xa.xt00.xc02.qb)=0 v(xa.xt00.xc03.q)=0 v(xa.xt00.xc03.qb)=1
++ v(xa.xt00.xc10.q)=0 v(xa.xt00.xc10.qb)=1 v(xa.xt00.xc11.q)=1 v(xa.xt00.xc11.qb)=0
++ v(xa.xt00.xc12.q)=0 v(xa.xt00.xc12.qb)=1 v(xa.xt00.xc13.q)=1 v(xa.xt00.xc13.qb)=0
++ v(xa.xt00.xc20.q)=1 v(xa.xt00.xc20.qb)=0 v(xa.xt00.xc21.q)=0 v(xa.xt00.xc21.qb)=1
++ v(xa.xt00.xc22.q)=1 v(xa.xt00.xc22.qb)=0 v(xa.xt00.xc23.q)=0 v(xa.xt00.xc23.qb)=1
++ v(xa.xt00.xc30.q)=0 v(xa.xt00.xc30.qb)=1 v(xa.xt00.xc31.q)=1 v(xa.xt00.xc31.qb)=0
++ v(xa.xt00.xc32.q)=0 v(xa.xt00.xc32.qb)=1 v(xa.xt00.xc33.q)=1 v(xa.xt00.xc33.qb)=0
++ v(xa.xt01.xc00.q)=1 v(xa.xt01.xc00.qb)=0 v(xa.xt01.xc01.q)=0 v(xa.xt01.xc01.qb)=1
++ v(xa.xt01.xc02.q)=1 v(xa.xt01.xc02.qb)=0 v(xa.xt01.xc03.q)=0 v(xa.xt01.xc03.qb)=1
++ v(xa.xt01.xc10.q)=0 v(xa.xt01.xc10.qb)=1 v(xa.xt01.xc11.q)=1 v(xa.xt01.xc11.qb)=0
++ v(xa.xt01.xc12.q)=0 v(xa.xt01.xc12.qb)=1 v(xa.xt01.xc13.q)=1 v(xa.xt01.xc13.qb)=0
++ v(xa.xt01.xc20.q)=1 v(xa.xt01.xc20.qb)=0 v(xa.xt01.xc21.q)=0 v(xa.xt01.xc21.qb)=1
++ v(xa.xt01.xc22.q)=1 v(xa.xt01.xc22.qb)=0 v(xa.xt01.xc23.q)=0 v(xa.xt01.xc23.qb)=1
++ v(xa.xt01.xc30.q)=0 v(xa.xt01.xc30.qb)=1 v(xa.xt01.xc31.q)=1 v(xa.xt01.xc31.qb)=0
++ v(xa.xt01.xc32.q)=0 v(xa.xt01.xc32.qb)=1 v(xa.xt01.xc33.q)=1 v(xa.xt01.xc33.qb)=0
++ v(xa.xt02.xc00.q)=1 v(xa.xt02.xc00.qb)=0 v(xa.xt02.xc01.q)=0 v(xa.xt02.xc01.qb)=1
++ v(xa.xt02.xc02.q)=1 v(xa.xt02.xc02.qb)=0 v(xa.xt02.xc03.q)=0 v(xa.xt02.xc03.qb)=1
++ v(xa.xt02.xc10.q)=0 v(xa.xt02.xc10.qb)=1 v(xa.xt02.xc11.q)=1 v(xa.xt02.xc11.qb)=0
++ v(xa.xt02.xc12.q)=0 v(xa.xt02.xc12.qb)=1 v(xa.xt02.xc13.q)=1 v(xa.xt02.xc13.qb)=0
++ v(xa.xt02.xc20.q)=1 v(xa.xt02.xc20.qb)=0 v(xa.xt02.xc21.q)=0 v(xa.xt02.xc21.qb)=1
++ v(xa.xt02.xc22.q)=1 v(xa.xt02.xc22.qb)=0 v(xa.xt02.xc23.q)=0 v(xa.xt02.xc23.qb)=1
++ v(xa.xt02.xc30.q)=0 v(xa.xt02.xc30.qb)=1 v(xa.xt02.xc31.q)=1 v(xa.xt02.xc31.qb)=0
++ v(xa.xt02.xc32.q)=0 v(xa.xt02.xc32.qb)=1 v(xa.xt02.xc33.q)=1 v(xa.xt02.xc33.qb)=0
++ v(xa.xt03.xc00.q)=1 v(xa.xt03.xc00.qb)=0 v(xa.xt03.xc01.q)=0 v(xa.xt03.xc01.qb)=1
++ v(xa.xt03.xc02.q)=1 v(xa.xt03.xc02.qb)=0 v(xa.xt03.xc03.q)=0 v(xa.xt03.xc03.qb)=1
++ v(xa.xt03.xc10.q)=0 v(xa.xt03.xc10.qb)=1 v(xa.xt03.xc11.q)=1 v(xa.xt03.xc11.qb)=0
++ v(xa.xt03.xc12.q)=0 v(xa.xt03.xc12.qb)=1 v(xa.xt03.xc13.q)=1 v(xa.xt03.xc13.qb)=0
++ v(xa.xt03.xc20.q)=1 v(xa.xt03.xc20.qb)=0 v(xa.xt03.xc21.q)=0 v(xa.xt03.xc21.qb)=1
++ v(xa.xt03.xc22.q)=1 v(xa.xt03.xc22.qb)=0 v(xa.xt03.xc23.q)=0 v(xa.xt03.xc23.qb)=1
++ v(xa.xt03.xc30.q)=0 v(xa.xt03.xc30.qb)=1 v(xa.xt03.xc31.q)=1 v(xa.xt03.xc31.qb)=0
++ v(xa.xt03.xc32.q)=0 v(xa.xt03.xc32.qb)=1 v(xa.xt03.xc33.q)=1 v(xa.xt03.xc33.qb)=0
++ v(xa.xt10.xc00.q)=1 v(xa.xt10.xc00.qb)=0 v(xa.xt10.xc01.q)=0 v(xa.xt10.xc01.qb)=1
++ v(xa.xt10.xc02.q)=1 v(xa.xt10.xc02.qb)=0 v(xa.xt10.xc03.q)=0 v(xa.xt10.xc03.qb)=1
++ v(xa.xt10.xc10.q)=0 v(xa.xt10.xc10.qb)=1 v(xa.xt10.xc11.q)=1 v(xa.xt10.xc11.qb)=0
++ v(xa.xt10.xc12.q)=0 v(xa.xt10.xc12.qb)=1 v(xa.xt10.xc13.q)=1 v(xa.xt10.xc13.qb)=0
++ v(xa.xt10.xc20.q)=1 v(xa.xt10.xc20.qb)=0 v(xa.xt10.xc21.q)=0 v(xa.xt10.xc21.qb)=1
++ v(xa.xt10.xc22.q)=1 v(xa.xt10.xc22.qb)=0 v(xa.xt10.xc23.q)=0 v(xa.xt10.xc23.qb)=1
++ v(xa.xt10.xc30.q)=0 v(xa.xt10.xc30.qb)=1 v(xa.xt10.xc31.q)=1 v(xa.xt10.xc31.qb)=0
++ v(xa.xt10.xc32.q)=0 v(xa.xt10.xc32.qb)=1 v(xa.xt10.xc33.q)=1 v(xa.xt10.xc33.qb)=0
++ v(xa.xt11.xc00.q)=1 v(xa.xt11.xc00.qb)=0 v(xa.xt11.xc01.q)=0 v(xa.xt11.xc01.qb)=1
++ v(xa.xt11.xc02.q)=1 v(xa.xt11.xc02.qb)=0 v(xa.xt11.xc03.q)=0 v(xa.xt11.xc03.qb)=1
++ v(xa.xt11.xc10.q)=0 v(xa.xt11.xc10.qb)=1 v(xa.xt11.xc11.q)=1 v(xa.xt11.xc11.qb)=0
++ v(xa.xt11.xc12.q)=0 v(xa.xt11.xc12.qb)=1 v(xa.xt11.xc13.q)=1 v(xa.xt11.xc13.qb)=0
++ v(xa.xt11.xc20.q)=1 v(xa.xt11.xc20.qb)=0 v(xa.xt11.xc21.q)=0 v(xa.xt11.xc21.qb)=1
++ v(xa.xt11.xc22.q)=1 v(xa.xt11.xc22.qb)=0 v(xa.xt11.xc23.q)=0 v(xa.xt11.xc23.qb)=1
++ v(xa.xt11.xc30.q)=0 v(xa.xt11.xc30.qb)=1 v(xa.xt11.xc31.q)=1 v(xa.xt11.xc31.qb)=0
++ v(xa.xt11.xc32.q)=0 v(xa.xt11.xc32.qb)=1 v(xa.xt11.xc33.q)=1 v(xa.xt11.xc33.qb)=0
++ v(xa.xt12.xc00.q)=1 v(xa.xt12.xc00.qb)=0 v(xa.xt12.xc01.q)=0 v(xa.xt12.xc01.qb)=1
++ v(xa.xt12.xc02.q)=1 v(xa.xt12.xc02.qb)=0 v(xa.xt12.xc03.q)=0 v(xa.xt12.xc03.qb)=1
++ v(xa.xt12.xc10.q)=0 v(xa.xt12.xc10.qb)=1 v(xa.xt12.xc11.q)=1 v(xa.xt12.xc11.qb)=0
++ v(xa.xt12.xc12.q)=0 v(xa.xt12.xc12.qb)=1 v(xa.xt12.xc13.q)=1 v(xa.xt12.xc13.qb)=0
++ v(xa.xt12.xc20.q)=1 v(xa.xt12.xc20.qb)=0 v(xa.xt12.xc21.q)=0 v(xa.xt12.xc21.qb)=1
++ v(xa.xt12.xc22.q)=1 v(xa.xt12.xc22.qb)=0 v(xa.xt12.xc23.q)=0 v(xa.xt12.xc23.qb)=1
++ v(xa.xt12.xc30.q)=0 v(xa.xt12.xc30.qb)=1 v(xa.xt12.xc31.q)=1 v(xa.xt12.xc31.qb)=0
++ v(xa.xt12.xc32.q)=0 v(xa.xt12.xc32.qb)=1 v(xa.xt12.xc33.q)=1 v(xa.xt12.xc33.qb)=0
++ v(xa.xt13.xc00.q)=1 v(xa.xt13.xc00.qb)=0 v(xa.xt13.xc01.q)=0 v(xa.xt13.xc01.qb)=1
++ v(xa.xt13.xc02.q)=1 v(xa.xt13.xc02.qb)=0 v(xa.xt13.xc03.q)=0 v(xa.xt13.xc03.qb)=1
++ v(xa.xt13.xc10.q)=0 v(xa.xt13.xc10.qb)=1 v(xa.xt13.xc11.q)=1 v(xa.xt13.xc11.qb)=0
++ v(xa.xt13.xc12.q)=0 v(xa.xt13.xc12.qb)=1 v(xa.xt13.xc13.q)=1 v(xa.xt13.xc13.qb)=0
++ v(xa.xt13.xc20.q)=1 v(xa.xt13.xc20.qb)=0 v(xa.xt13.xc21.q)=0 v(xa.xt13.xc21.qb)=1
++ v(xa.xt13.xc22.q)=1 v(xa.xt13.xc22.qb)=0 v(xa.xt13.xc23.q)=0 v(xa.xt13.xc23.qb)=1
++ v(xa.xt13.xc30.q)=0 v(xa.xt13.xc30.qb)=1 v(xa.xt13.xc31.q)=1 v(xa.xt13.xc31.qb)=0
++ v(xa.xt13.xc32.q)=0 v(xa.xt13.xc32.qb)=1 v(xa.xt13.xc33.q)=1 v(xa.xt13.xc33.qb)=0
++ v(xa.xt20.xc00.q)=1 v(xa.xt20.xc00.qb)=0 v(xa.xt20.xc01.q)=0 v(xa.xt20.xc01.qb)=1
++ v(xa.xt20.xc02.q)=1 v(xa.xt20.xc02.qb)=0 v(xa.xt20.xc03.q)=0 v(xa.xt20.xc03.qb)=1
++ v(xa.xt20.xc10.q)=0 v(xa.xt20.xc10.qb)=1 v(xa.xt20.xc11.q)=1 v(xa.xt20.xc11.qb)=0
++ v(xa.xt20.xc12.q)=0 v(xa.xt20.xc12.qb)=1 v(xa.xt20.xc13.q)=1 v(xa.xt20.xc13.qb)=0
++ v(xa.xt20.xc20.q)=1 v(xa.xt20.xc20.qb)=0 v(xa.xt20.xc21.q)=0 v(xa.xt20.xc21.qb)=1
++ v(xa.xt20.xc22.q)=1 v(xa.xt20.xc22.qb)=0 v(xa.xt20.xc23.q)=0 v(xa.xt20.xc23.qb)=1
++ v(xa.xt20.xc30.q)=0 v(xa.xt20.xc30.qb)=1 v(xa.xt20.xc31.q)=1 v(xa.xt20.xc31.qb)=0
++ v(xa.xt20.xc32.q)=0 v(xa.xt20.xc32.qb)=1 v(xa.xt20.xc33.q)=1 v(xa.xt20.xc33.qb)=0
++ v(xa.xt21.xc00.q)=1 v(xa.xt21.xc00.qb)=0 v(xa.xt21.xc01.q)=0 v(xa.xt21.xc01.qb)=1
++ v(xa.xt21.xc02.q)=1 v(xa.xt21.xc02.qb)=0 v(xa.xt21.xc03.q)=0 v(xa.xt21.xc03.qb)=1
++ v(xa.xt21.xc10.q)=0 v(xa.xt21.xc10.qb)=1 v(xa.xt21.xc11.q)=1 v(xa.xt21.xc11.qb)=0
++ v(xa.xt21.xc12.q)=0 v(xa.xt21.xc12.qb)=1 v(xa.xt21.xc13.q)=1 v(xa.xt21.xc13.qb)=0
++ v(xa.xt21.xc20.q)=1 v(xa.xt21.xc20.qb)=0 v(xa.xt21.xc21.q)=0 v(xa.xt21.xc21.qb)=1
++ v(xa.xt21.xc22.q)=1 v(xa.xt21.xc22.qb)=0 v(xa.xt21.xc23.q)=0 v(xa.xt21.xc23.qb)=1
++ v(xa.xt21.xc30.q)=0 v(xa.xt21.xc30.qb)=1 v(xa.xt21.xc31.q)=1 v(xa.xt21.xc31.qb)=0
++ v(xa.xt21.xc32.q)=0 v(xa.xt21.xc32.qb)=1 v(xa.xt21.xc33.q)=1 v(xa.xt21.xc33.qb)=0
++ v(xa.xt22.xc00.q)=1 v(xa.xt22.xc00.qb)=0 v(xa.xt22.xc01.q)=0 v(xa.xt22.xc01.qb)=1
++ v(xa.xt22.xc02.q)=1 v(xa.xt22.xc02.qb)=0 v(xa.xt22.xc03.q)=0 v(xa.xt22.xc03.qb)=1
++ v(xa.xt22.xc10.q)=0 v(xa.xt22.xc10.qb)=1 v(xa.xt22.xc11.q)=1 v(xa.xt22.xc11.qb)=0
++ v(xa.xt22.xc12.q)=0 v(xa.xt22.xc12.qb)=1 v(xa.xt22.xc13.q)=1 v(xa.xt22.xc13.qb)=0
++ v(xa.xt22.xc20.q)=1 v(xa.xt22.xc20.qb)=0 v(xa.xt22.xc21.q)=0 v(xa.xt22.xc21.qb)=1
++ v(xa.xt22.xc22.q)=1 v(xa.xt22.xc22.qb)=0 v(xa.xt22.xc23.q)=0 v(xa.xt22.xc23.qb)=1
++ v(xa.xt22.xc30.q)=0 v(xa.xt22.xc30.qb)=1 v(xa.xt22.xc31.q)=1 v(xa.xt22.xc31.qb)=0
++ v(xa.xt22.xc32.q)=0 v(xa.xt22.xc32.qb)=1 v(xa.xt22.xc33.q)=1 v(xa.xt22.xc33.qb)=0
++ v(xa.xt23.xc00.q)=1 v(xa.xt23.xc00.qb)=0 v(xa.xt23.xc01.q)=0 v(xa.xt23.xc01.qb)=1
++ v(xa.xt23.xc02.q)=1 v(xa.xt23.xc02.qb)=0 v(xa.xt23.xc03.q)=0 v(xa.xt23.xc03.qb)=1
++ v(xa.xt23.xc10.q)=0 v(xa.xt23.xc10.qb)=1 v(xa.xt23.xc11.q)=1 v(xa.xt23.xc11.qb)=0
++ v(xa.xt23.xc12.q)=0 v(xa.xt23.xc12.qb)=1 v(xa.xt23.xc13.q)=1 v(xa.xt23.xc13.qb)=0
++ v(xa.xt23.xc20.q)=1 v(xa.xt23.xc20.qb)=0 v(xa.xt23.xc21.q)=0 v(xa.xt23.xc21.qb)=1
++ v(xa.xt23.xc22.q)=1 v(xa.xt23.xc22.qb)=0 v(xa.xt23.xc23.q)=0 v(xa.xt23.xc23.qb)=1
++ v(xa.xt23.xc30.q)=0 v(xa.xt23.xc30.qb)=1 v(xa.xt23.xc31.q)=1 v(xa.xt23.xc31.qb)=0
++ v(xa.xt23.xc32.q)=0 v(xa.xt23.xc32.qb)=1 v(xa.xt23.xc33.q)=1 v(xa.xt23.xc33.qb)=0
++ v(xa.xt30.xc00.q)=1 v(xa.xt30.xc00.qb)=0 v(xa.xt30.xc01.q)=0 v(xa.xt30.xc01.qb)=1
++ v(xa.xt30.xc02.q)=1 v(xa.xt30.xc02.qb)=0 v(xa.xt30.xc03.q)=0 v(xa.xt30.xc03.qb)=1
++ v(xa.xt30.xc10.q)=0 v(xa.xt30.xc10.qb)=1 v(xa.xt30.xc11.q)=1 v(xa.xt30.xc11.qb)=0
++ v(xa.xt30.xc12.q)=0 v(xa.xt30.xc12.qb)=1 v(xa.xt30.xc13.q)=1 v(xa.xt30.xc13.qb)=0
++ v(xa.xt30.xc20.q)=1 v(xa.xt30.xc20.qb)=0 v(xa.xt30.xc21.q)=0 v(xa.xt30.xc21.qb)=1
++ v(xa.xt30.xc22.q)=1 v(xa.xt30.xc22.qb)=0 v(xa.xt30.xc23.q)=0 v(xa.xt30.xc23.qb)=1
++ v(xa.xt30.xc30.q)=0 v(xa.xt30.xc30.qb)=1 v(xa.xt30.xc31.q)=1 v(xa.xt30.xc31.qb)=0
++ v(xa.xt30.xc32.q)=0 v(xa.xt30.xc32.qb)=1 v(xa.xt30.xc33.q)=1 v(xa.xt30.xc33.qb)=0
++ v(xa.xt31.xc00.q)=1 v(xa.xt31.xc00.qb)=0 v(xa.xt31.xc01.q)=0 v(xa.xt31.xc01.qb)=1
++ v(xa.xt31.xc02.q)=1 v(xa.xt31.xc02.qb)=0 v(xa.xt31.xc03.q)=0 v(xa.xt31.xc03.qb)=1
++ v(xa.xt31.xc10.q)=0 v(xa.xt31.xc10.qb)=1 v(xa.xt31.xc11.q)=1 v(xa.xt31.xc11.qb)=0
++ v(xa.xt31.xc12.q)=0 v(xa.xt31.xc12.qb)=1 v(xa.xt31.xc13.q)=1 v(xa.xt31.xc13.qb)=0
++ v(xa.xt31.xc20.q)=1 v(xa.xt31.xc20.qb)=0 v(xa.xt31.xc21.q)=0 v(xa.xt31.xc21.qb)=1
++ v(xa.xt31.xc22.q)=1 v(xa.xt31.xc22.qb)=0 v(xa.xt31.xc23.q)=0 v(xa.xt31.xc23.qb)=1
++ v(xa.xt31.xc30.q)=0 v(xa.xt31.xc30.qb)=1 v(xa.xt31.xc31.q)=1 v(xa.xt31.xc31.qb)=0
++ v(xa.xt31.xc32.q)=0 v(xa.xt31.xc32.qb)=1 v(xa.xt31.xc33.q)=1 v(xa.xt31.xc33.qb)=0
++ v(xa.xt32.xc00.q)=1 v(xa.xt32.xc00.qb)=0 v(xa.xt32.xc01.q)=0 v(xa.xt32.xc01.qb)=1
++ v(xa.xt32.xc02.q)=1 v(xa.xt32.xc02.qb)=0 v(xa.xt32.xc03.q)=0 v(xa.xt32.xc03.qb)=1
++ v(xa.xt32.xc10.q)=0 v(xa.xt32.xc10.qb)=1 v(xa.xt32.xc11.q)=1 v(xa.xt32.xc11.qb)=0
++ v(xa.xt32.xc12.q)=0 v(xa.xt32.xc12.qb)=1 v(xa.xt32.xc13.q)=1 v(xa.xt32.xc13.qb)=0
++ v(xa.xt32.xc20.q)=1 v(xa.xt32.xc20.qb)=0 v(xa.xt32.xc21.q)=0 v(xa.xt32.xc21.qb)=1
++ v(xa.xt32.xc22.q)=1 v(xa.xt32.xc22.qb)=0 v(xa.xt32.xc23.q)=0 v(xa.xt32.xc23.qb)=1
++ v(xa.xt32.xc30.q)=0 v(xa.xt32.xc30.qb)=1 v(xa.xt32.xc31.q)=1 v(xa.xt32.xc31.qb)=0
++ v(xa.xt32.xc32.q)=0 v(xa.xt32.xc32.qb)=1 v(xa.xt32.xc33.q)=1 v(xa.xt32.xc33.qb)=0
++ v(xa.xt33.xc00.q)=1 v(xa.xt33.xc00.qb)=0 v(xa.xt33.xc01.q)=0 v(xa.xt33.xc01.qb)=1
++ v(xa.xt33.xc02.q)=1 v(xa.xt33.xc02.qb)=0 v(xa.xt33.xc03.q)=0 v(xa.xt33.xc03.qb)=1
++ v(xa.xt33.xc10.q)=0 v(xa.xt33.xc10.qb)=1 v(xa.xt33.xc11.q)=1 v(xa.xt33.xc11.qb)=0
++ v(xa.xt33.xc12.q)=0 v(xa.xt33.xc12.qb)=1 v(xa.xt33.xc13.q)=1 v(xa.xt33.xc13.qb)=0
++ v(xa.xt33.xc20.q)=1 v(xa.xt33.xc20.qb)=0 v(xa.xt33.xc21.q)=0 v(xa.xt33.xc21.qb)=1
++ v(xa.xt33.xc22.q)=1 v(xa.xt33.xc22.qb)=0 v(xa.xt33.xc23.q)=0 v(xa.xt33.xc23.qb)=1
++ v(xa.xt33.xc30.q)=0 v(xa.xt33.xc30.qb)=1 v(xa.xt33.xc31.q)=1 v(xa.xt33.xc31.qb)=0
++ v(xa.xt33.xc32.q)=0 v(xa.xt33.xc32.qb)=1 v(xa.xt33.xc33.q)=1 v(xa.xt33.xc33.qb)=0
+* the same checkerboard held through the operating point: a .nodeset alone is lost whenever
+* the operating point falls back to gmin stepping, and the cells then sit at their
+* metastable point
+.ic v(xa.xt00.xc00.q)=1 v(xa.xt00.xc00.qb)=0 v(xa.xt00.xc01.q)=0 v(xa.xt00.xc01.qb)=1
++ v(xa.xt00.xc02.q)=1 v(xa.xt00.xc02.qb)=0 v(xa.xt00.xc03.q)=0 v(xa.xt00.xc03.qb)=1
++ v(xa.xt00.xc10.q)=0 v(xa.xt00.xc10.qb)=1 v(xa.xt00.xc11.q)=1 v(xa.xt00.xc11.qb)=0
++ v(xa.xt00.xc12.q)=0 v(xa.xt00.xc12.qb)=1 v(xa.xt00.xc13.q)=1 v(xa.xt00.xc13.qb)=0
++ v(xa.xt00.xc20.q)=1 v(xa.xt00.xc20.qb)=0 v(xa.xt00.xc21.q)=0 v(xa.xt00.xc21.qb)=1
++ v(xa.xt00.xc22.q)=1 v(xa.xt00.xc22.qb)=0 v(xa.xt00.xc23.q)=0 v(xa.xt00.xc23.qb)=1
++ v(xa.xt00.xc30.q)=0 v(xa.xt00.xc30.qb)=1 v(xa.xt00.xc31.q)=1 v(xa.xt00.xc31.qb)=0
++ v(xa.xt00.xc32.q)=0 v(xa.xt00.xc32.qb)=1 v(xa.xt00.xc33.q)=1 v(xa.xt00.xc33.qb)=0
++ v(xa.xt01.xc00.q)=1 v(xa.xt01.xc00.qb)=0 v(xa.xt01.xc01.q)=0 v(xa.xt01.xc01.qb)=1
++ v(xa.xt01.xc02.q)=1 v(xa.xt01.xc02.qb)=0 v(xa.xt01.xc03.q)=0 v(xa.xt01.xc03.qb)=1
++ v(xa.xt01.xc10.q)=0 v(xa.xt01.xc10.qb)=1 v(xa.xt01.xc11.q)=1 v(xa.xt01.xc11.qb)=0
++ v(xa.xt01.xc12.q)=0 v(xa.xt01.xc12.qb)=1 v(xa.xt01.xc13.q)=1 v(xa.xt01.xc13.qb)=0
++ v(xa.xt01.xc20.q)=1 v(xa.xt01.xc20.qb)=0 v(xa.xt01.xc21.q)=0 v(xa.xt01.xc21.qb)=1
++ v(xa.xt01.xc22.q)=1 v(xa.xt01.xc22.qb)=0 v(xa.xt01.xc23.q)=0 v(xa.xt01.xc23.qb)=1
++ v(xa.xt01.xc30.q)=0 v(xa.xt01.xc30.qb)=1 v(xa.xt01.xc31.q)=1 v(xa.xt01.xc31.qb)=0
++ v(xa.xt01.xc32.q)=0 v(xa.xt01.xc32.qb)=1 v(xa.xt01.xc33.q)=1 v(xa.xt01.xc33.qb)=0
++ v(xa.xt02.xc00.q)=1 v(xa.xt02.xc00.qb)=0 v(xa.xt02.xc01.q)=0 v(xa.xt02.xc01.qb)=1
++ v(xa.xt02.xc02.q)=1 v(xa.xt02.xc02.qb)=0 v(xa.xt02.xc03.q)=0 v(xa.xt02.xc03.qb)=1
++ v(xa.xt02.xc10.q)=0 v(xa.xt02.xc10.qb)=1 v(xa.xt02.xc11.q)=1 v(xa.xt02.xc11.qb)=0
++ v(xa.xt02.xc12.q)=0 v(xa.xt02.xc12.qb)=1 v(xa.xt02.xc13.q)=1 v(xa.xt02.xc13.qb)=0
++ v(xa.xt02.xc20.q)=1 v(xa.xt02.xc20.qb)=0 v(xa.xt02.xc21.q)=0 v(xa.xt02.xc21.qb)=1
++ v(xa.xt02.xc22.q)=1 v(xa.xt02.xc22.qb)=0 v(xa.xt02.xc23.q)=0 v(xa.xt02.xc23.qb)=1
++ v(xa.xt02.xc30.q)=0 v(xa.xt02.xc30.qb)=1 v(xa.xt02.xc31.q)=1 v(xa.xt02.xc31.qb)=0
++ v(xa.xt02.xc32.q)=0 v(xa.xt02.xc32.qb)=1 v(xa.xt02.xc33.q)=1 v(xa.xt02.xc33.qb)=0
++ v(xa.xt03.xc00.q)=1 v(xa.xt03.xc00.qb)=0 v(xa.xt03.xc01.q)=0 v(xa.xt03.xc01.qb)=1
++ v(xa.xt03.xc02.q)=1 v(xa.xt03.xc02.qb)=0 v(xa.xt03.xc03.q)=0 v(xa.xt03.xc03.qb)=1
++ v(xa.xt03.xc10.q)=0 v(xa.xt03.xc10.qb)=1 v(xa.xt03.xc11.q)=1 v(xa.xt03.xc11.qb)=0
++ v(xa.xt03.xc12.q)=0 v(xa.xt03.xc12.qb)=1 v(xa.xt03.xc13.q)=1 v(xa.xt03.xc13.qb)=0
++ v(xa.xt03.xc20.q)=1 v(xa.xt03.xc20.qb)=0 v(xa.xt03.xc21.q)=0 v(xa.xt03.xc21.qb)=1
++ v(xa.xt03.xc22.q)=1 v(xa.xt03.xc22.qb)=0 v(xa.xt03.xc23.q)=0 v(xa.xt03.xc23.qb)=1
++ v(xa.xt03.xc30.q)=0 v(xa.xt03.xc30.qb)=1 v(xa.xt03.xc31.q)=1 v(xa.xt03.xc31.qb)=0
++ v(xa.xt03.xc32.q)=0 v(xa.xt03.xc32.qb)=1 v(xa.xt03.xc33.q)=1 v(xa.xt03.xc33.qb)=0
++ v(xa.xt10.xc00.q)=1 v(xa.xt10.xc00.qb)=0 v(xa.xt10.xc01.q)=0 v(xa.xt10.xc01.qb)=1
++ v(xa.xt10.xc02.q)=1 v(xa.xt10.xc02.qb)=0 v(xa.xt10.xc03.q)=0 v(xa.xt10.xc03.qb)=1
++ v(xa.xt10.xc10.q)=0 v(xa.xt10.xc10.qb)=1 v(xa.xt10.xc11.q)=1 v(xa.xt10.xc11.qb)=0
++ v(xa.xt10.xc12.q)=0 v(xa.xt10.xc12.qb)=1 v(xa.xt10.xc13.q)=1 v(xa.xt10.xc13.qb)=0
++ v(xa.xt10.xc20.q)=1 v(xa.xt10.xc20.qb)=0 v(xa.xt10.xc21.q)=0 v(xa.xt10.xc21.qb)=1
++ v(xa.xt10.xc22.q)=1 v(xa.xt10.xc22.qb)=0 v(xa.xt10.xc23.q)=0 v(xa.xt10.xc23.qb)=1
++ v(xa.xt10.xc30.q)=0 v(xa.xt10.xc30.qb)=1 v(xa.xt10.xc31.q)=1 v(xa.xt10.xc31.qb)=0
++ v(xa.xt10.xc32.q)=0 v(xa.xt10.xc32.qb)=1 v(xa.xt10.xc33.q)=1 v(xa.xt10.xc33.qb)=0
++ v(xa.xt11.xc00.q)=1 v(xa.xt11.xc00.qb)=0 v(xa.xt11.xc01.q)=0 v(xa.xt11.xc01.qb)=1
++ v(xa.xt11.xc02.q)=1 v(xa.xt11.xc02.qb)=0 v(xa.xt11.xc03.q)=0 v(xa.xt11.xc03.qb)=1
++ v(xa.xt11.xc10.q)=0 v(xa.xt11.xc10.qb)=1 v(xa.xt11.xc11.q)=1 v(xa.xt11.xc11.qb)=0
++ v(xa.xt11.xc12.q)=0 v(xa.xt11.xc12.qb)=1 v(xa.xt11.xc13.q)=1 v(xa.xt11.xc13.qb)=0
++ v(xa.xt11.xc20.q)=1 v(xa.xt11.xc20.qb)=0 v(xa.xt11.xc21.q)=0 v(xa.xt11.xc21.qb)=1
++ v(xa.xt11.xc22.q)=1 v(xa.xt11.xc22.qb)=0 v(xa.xt11.xc23.q)=0 v(xa.xt11.xc23.qb)=1
++ v(xa.xt11.xc30.q)=0 v(xa.xt11.xc30.qb)=1 v(xa.xt11.xc31.q)=1 v(xa.xt11.xc31.qb)=0
++ v(xa.xt11.xc32.q)=0 v(xa.xt11.xc32.qb)=1 v(xa.xt11.xc33.q)=1 v(xa.xt11.xc33.qb)=0
++ v(xa.xt12.xc00.q)=1 v(xa.xt12.xc00.qb)=0 v(xa.xt12.xc01.q)=0 v(xa.xt12.xc01.qb)=1
++ v(xa.xt12.xc02.q)=1 v(xa.xt12.xc02.qb)=0 v(xa.xt12.xc03.q)=0 v(xa.xt12.xc03.qb)=1
++ v(xa.xt12.xc10.q)=0 v(xa.xt12.xc10.qb)=1 v(xa.xt12.xc11.q)=1 v(xa.xt12.xc11.qb)=0
++ v(xa.xt12.xc12.q)=0 v(xa.xt12.xc12.qb)=1 v(xa.xt12.xc13.q)=1 v(xa.xt12.xc13.qb)=0
++ v(xa.xt12.xc20.q)=1 v(xa.xt12.xc20.qb)=0 v(xa.xt12.xc21.q)=0 v(xa.xt12.xc21.qb)=1
++ v(xa.xt12.xc22.q)=1 v(xa.xt12.xc22.qb)=0 v(xa.xt12.xc23.q)=0 v(xa.xt12.xc23.qb)=1
++ v(xa.xt12.xc30.q)=0 v(xa.xt12.xc30.qb)=1 v(xa.xt12.xc31.q)=1 v(xa.xt12.xc31.qb)=0
++ v(xa.xt12.xc32.q)=0 v(xa.xt12.xc32.qb)=1 v(xa.xt12.xc33.q)=1 v(xa.xt12.xc33.qb)=0
++ v(xa.xt13.xc00.q)=1 v(xa.xt13.xc00.qb)=0 v(xa.xt13.xc01.q)=0 v(xa.xt13.xc01.qb)=1
++ v(xa.xt13.xc02.q)=1 v(xa.xt13.xc02.qb)=0 v(xa.xt13.xc03.q)=0 v(xa.xt13.xc03.qb)=1
++ v(xa.xt13.xc10.q)=0 v(xa.xt13.xc10.qb)=1 v(xa.xt13.xc11.q)=1 v(xa.xt13.xc11.qb)=0
++ v(xa.xt13.xc12.q)=0 v(xa.xt13.xc12.qb)=1 v(xa.xt13.xc13.q)=1 v(xa.xt13.xc13.qb)=0
++ v(xa.xt13.xc20.q)=1 v(xa.xt13.xc20.qb)=0 v(xa.xt13.xc21.q)=0 v(xa.xt13.xc21.qb)=1
++ v(xa.xt13.xc22.q)=1 v(xa.xt13.xc22.qb)=0 v(xa.xt13.xc23.q)=0 v(xa.xt13.xc23.qb)=1
++ v(xa.xt13.xc30.q)=0 v(xa.xt13.xc30.qb)=1 v(xa.xt13.xc31.q)=1 v(xa.xt13.xc31.qb)=0
++ v(xa.xt13.xc32.q)=0 v(xa.xt13.xc32.qb)=1 v(xa.xt13.xc33.q)=1 v(xa.xt13.xc33.qb)=0
++ v(xa.xt20.xc00.q)=1 v(xa.xt20.xc00.qb)=0 v(xa.xt20.xc01.q)=0 v(xa.xt20.xc01.qb)=1
++ v(xa.xt20.xc02.q)=1 v(xa.xt20.xc02.qb)=0 v(xa.xt20.xc03.q)=0 v(xa.xt20.xc03.qb)=1
++ v(xa.xt20.xc10.q)=0 v(xa.xt20.xc10.qb)=1 v(xa.xt20.xc11.q)=1 v(xa.xt20.xc11.qb)=0
++ v(xa.xt20.xc12.q)=0 v(xa.xt20.xc12.qb)=1 v(xa.xt20.xc13.q)=1 v(xa.xt20.xc13.qb)=0
++ v(xa.xt20.xc20.q)=1 v(xa.xt20.xc20.qb)=0 v(xa.xt20.xc21.q)=0 v(xa.xt20.xc21.qb)=1
++ v(xa.xt20.xc22.q)=1 v(xa.xt20.xc22.qb)=0 v(xa.xt20.xc23.q)=0 v(xa.xt20.xc23.qb)=1
++ v(xa.xt20.xc30.q)=0 v(xa.xt20.xc30.qb)=1 v(xa.xt20.xc31.q)=1 v(xa.xt20.xc31.qb)=0
++ v(xa.xt20.xc32.q)=0 v(xa.xt20.xc32.qb)=1 v(xa.xt20.xc33.q)=1 v(xa.xt20.xc33.qb)=0
++ v(xa.xt21.xc00.q)=1 v(xa.xt21.xc00.qb)=0 v(xa.xt21.xc01.q)=0 v(xa.xt21.xc01.qb)=1
++ v(xa.xt21.xc02.q)=1 v(xa.xt21.xc02.qb)=0 v(xa.xt21.xc03.q)=0 v(xa.xt21.xc03.qb)=1
++ v(xa.xt21.xc10.q)=0 v(xa.xt21.xc10.qb)=1 v(xa.xt21.xc11.q)=1 v(xa.xt21.xc11.qb)=0
++ v(xa.xt21.xc12.q)=0 v(xa.xt21.xc12.qb)=1 v(xa.xt21.xc13.q)=1 v(xa.xt21.xc13.qb)=0
++ v(xa.xt21.xc20.q)=1 v(xa.xt21.xc20.qb)=0 v(xa.xt21.xc21.q)=0 v(xa.xt21.xc21.qb)=1
++ v(xa.xt21.xc22.q)=1 v(xa.xt21.xc22.qb)=0 v(xa.xt21.xc23.q)=0 v(xa.xt21.xc23.qb)=1
++ v(xa.xt21.xc30.q)=0 v(xa.xt21.xc30.qb)=1 v(xa.xt21.xc31.q)=1 v(xa.xt21.xc31.qb)=0
++ v(xa.xt21.xc32.q)=0 v(xa.xt21.xc32.qb)=1 v(xa.xt21.xc33.q)=1 v(xa.xt21.xc33.qb)=0
++ v(xa.xt22.xc00.q)=1 v(xa.xt22.xc00.qb)=0 v(xa.xt22.xc01.q)=0 v(xa.xt22.xc01.qb)=1
++ v(xa.xt22.xc02.q)=1 v(xa.xt22.xc02.qb)=0 v(xa.xt22.xc03.q)=0 v(xa.xt22.xc03.qb)=1
++ v(xa.xt22.xc10.q)=0 v(xa.xt22.xc10.qb)=1 v(xa.xt22.xc11.q)=1 v(xa.xt22.xc11.qb)=0
++ v(xa.xt22.xc12.q)=0 v(xa.xt22.xc12.qb)=1 v(xa.xt22.xc13.q)=1 v(xa.xt22.xc13.qb)=0
++ v(xa.xt22.xc20.q)=1 v(xa.xt22.xc20.qb)=0 v(xa.xt22.xc21.q)=0 v(xa.xt22.xc21.qb)=1
++ v(xa.xt22.xc22.q)=1 v(xa.xt22.xc22.qb)=0 v(xa.xt22.xc23.q)=0 v(xa.xt22.xc23.qb)=1
++ v(xa.xt22.xc30.q)=0 v(xa.xt22.xc30.qb)=1 v(xa.xt22.xc31.q)=1 v(xa.xt22.xc31.qb)=0
++ v(xa.xt22.xc32.q)=0 v(xa.xt22.xc32.qb)=1 v(xa.xt22.xc33.q)=1 v(xa.xt22.xc33.qb)=0
++ v(xa.xt23.xc00.q)=1 v(xa.xt23.xc00.qb)=0 v(xa.xt23.xc01.q)=0 v(xa.xt23.xc01.qb)=1
++ v(xa.xt23.xc02.q)=1 v(xa.xt23.xc02.qb)=0 v(xa.xt23.xc03.q)=0 v(xa.xt23.xc03.qb)=1
++ v(xa.xt23.xc10.q)=0 v(xa.xt23.xc10.qb)=1 v(xa.xt23.xc11.q)=1 v(xa.xt23.xc11.qb)=0
++ v(xa.xt23.xc12.q)=0 v(xa.xt23.xc12.qb)=1 v(xa.xt23.xc13.q)=1 v(xa.xt23.xc13.qb)=0
++ v(xa.xt23.xc20.q)=1 v(xa.xt23.xc20.qb)=0 v(xa.xt23.xc21.q)=0 v(xa.xt23.xc21.qb)=1
++ v(xa.xt23.xc22.q)=1 v(xa.xt23.xc22.qb)=0 v(xa.xt23.xc23.q)=0 v(xa.xt23.xc23.qb)=1
++ v(xa.xt23.xc30.q)=0 v(xa.xt23.xc30.qb)=1 v(xa.xt23.xc31.q)=1 v(xa.xt23.xc31.qb)=0
++ v(xa.xt23.xc32.q)=0 v(xa.xt23.xc32.qb)=1 v(xa.xt23.xc33.q)=1 v(xa.xt23.xc33.qb)=0
++ v(xa.xt30.xc00.q)=1 v(xa.xt30.xc00.qb)=0 v(xa.xt30.xc01.q)=0 v(xa.xt30.xc01.qb)=1
++ v(xa.xt30.xc02.q)=1 v(xa.xt30.xc02.qb)=0 v(xa.xt30.xc03.q)=0 v(xa.xt30.xc03.qb)=1
++ v(xa.xt30.xc10.q)=0 v(xa.xt30.xc10.qb)=1 v(xa.xt30.xc11.q)=1 v(xa.xt30.xc11.qb)=0
++ v(xa.xt30.xc12.q)=0 v(xa.xt30.xc12.qb)=1 v(xa.xt30.xc13.q)=1 v(xa.xt30.xc13.qb)=0
++ v(xa.xt30.xc20.q)=1 v(xa.xt30.xc20.qb)=0 v(xa.xt30.xc21.q)=0 v(xa.xt30.xc21.qb)=1
++ v(xa.xt30.xc22.q)=1 v(xa.xt30.xc22.qb)=0 v(xa.xt30.xc23.q)=0 v(xa.xt30.xc23.qb)=1
++ v(xa.xt30.xc30.q)=0 v(xa.xt30.xc30.qb)=1 v(xa.xt30.xc31.q)=1 v(xa.xt30.xc31.qb)=0
++ v(xa.xt30.xc32.q)=0 v(xa.xt30.xc32.qb)=1 v(xa.xt30.xc33.q)=1 v(xa.xt30.xc33.qb)=0
++ v(xa.xt31.xc00.q)=1 v(xa.xt31.xc00.qb)=0 v(xa.xt31.xc01.q)=0 v(xa.xt31.xc01.qb)=1
++ v(xa.xt31.xc02.q)=1 v(xa.xt31.xc02.qb)=0 v(xa.xt31.xc03.q)=0 v(xa.xt31.xc03.qb)=1
++ v(xa.xt31.xc10.q)=0 v(xa.xt31.xc10.qb)=1 v(xa.xt31.xc11.q)=1 v(xa.xt31.xc11.qb)=0
++ v(xa.xt31.xc12.q)=0 v(xa.xt31.xc12.qb)=1 v(xa.xt31.xc13.q)=1 v(xa.xt31.xc13.qb)=0
++ v(xa.xt31.xc20.q)=1 v(xa.xt31.xc20.qb)=0 v(xa.xt31.xc21.q)=0 v(xa.xt31.xc21.qb)=1
++ v(xa.xt31.xc22.q)=1 v(xa.xt31.xc22.qb)=0 v(xa.xt31.xc23.q)=0 v(xa.xt31.xc23.qb)=1
++ v(xa.xt31.xc30.q)=0 v(xa.xt31.xc30.qb)=1 v(xa.xt31.xc31.q)=1 v(xa.xt31.xc31.qb)=0
++ v(xa.xt31.xc32.q)=0 v(xa.xt31.xc32.qb)=1 v(xa.xt31.xc33.q)=1 v(xa.xt31.xc33.qb)=0
++ v(xa.xt32.xc00.q)=1 v(xa.xt32.xc00.qb)=0 v(xa.xt32.xc01.q)=0 v(xa.xt32.xc01.qb)=1
++ v(xa.xt32.xc02.q)=1 v(xa.xt32.xc02.qb)=0 v(xa.xt32.xc03.q)=0 v(xa.xt32.xc03.qb)=1
++ v(xa.xt32.xc10.q)=0 v(xa.xt32.xc10.qb)=1 v(xa.xt32.xc11.q)=1 v(xa.xt32.xc11.qb)=0
++ v(xa.xt32.xc12.q)=0 v(xa.xt32.xc12.qb)=1 v(xa.xt32.xc13.q)=1 v(xa.xt32.xc13.qb)=0
++ v(xa.xt32.xc20.q)=1 v(xa.xt32.xc20.qb)=0 v(xa.xt32.xc21.q)=0 v(xa.xt32.xc21.qb)=1
++ v(xa.xt32.xc22.q)=1 v(xa.xt32.xc22.qb)=0 v(xa.xt32.xc23.q)=0 v(xa.xt32.xc23.qb)=1
++ v(xa.xt32.xc30.q)=0 v(xa.xt32.xc30.qb)=1 v(xa.xt32.xc31.q)=1 v(xa.xt32.xc31.qb)=0
++ v(xa.xt32.xc32.q)=0 v(xa.xt32.xc32.qb)=1 v(xa.xt32.xc33.q)=1 v(xa.xt32.xc33.qb)=0
++ v(xa.xt33.xc00.q)=1 v(xa.xt33.xc00.qb)=0 v(xa.xt33.xc01.q)=0 v(xa.xt33.xc01.qb)=1
++ v(xa.xt33.xc02.q)=1 v(xa.xt33.xc02.qb)=0 v(xa.xt33.xc03.q)=0 v(xa.xt33.xc03.qb)=1
++ v(xa.xt33.xc10.q)=0 v(xa.xt33.xc10.qb)=1 v(xa.xt33.xc11.q)=1 v(xa.xt33.xc11.qb)=0
++ v(xa.xt33.xc12.q)=0 v(xa.xt33.xc12.qb)=1 v(xa.xt33.xc13.q)=1 v(xa.xt33.xc13.qb)=0
++ v(xa.xt33.xc20.q)=1 v(xa.xt33.xc20.qb)=0 v(xa.xt33.xc21.q)=0 v(xa.xt33.xc21.qb)=1
++ v(xa.xt33.xc22.q)=1 v(xa.xt33.xc22.qb)=0 v(xa.xt33.xc23.q)=0 v(xa.xt33.xc23.qb)=1
++ v(xa.xt33.xc30.q)=0 v(xa.xt33.xc30.qb)=1 v(xa.xt33.xc31.q)=1 v(xa.xt33.xc31.qb)=0
++ v(xa.xt33.xc32.q)=0 v(xa.xt33.xc32.qb)=1 v(xa.xt33.xc33.q)=1 v(xa.xt33.xc33.qb)=0
+.save v(VDD) v(VRET) v(CODE) i(vm_gen) i(vm_arr)
+.control
+* boost ends at 13.2 us; the rail is judged from 23.2 us; the sleep ends at 2.015 ms
+tran 0.1u 2.015m 0 1u
+let tb = 13.2u
+let tj = 23.2u
+let tend = 2.015m
+let vd = v(vdd)[0]
+let code = v(code)[0]
+let target = (code + 4) * vd / 30
+let step = vd / 30
+let floorv = target - step
+meas tran ventmin min v(vret) from=1u to=13.2u
+meas tran vslmin min v(vret) from=13.2u to=2.015m
+meas tran vslmax max v(vret) from=13.2u to=2.015m
+meas tran vret_end avg v(vret) from=1.915m to=2.015m
+* the worst point from tj on, and its time
+let vr = v(vret)
+let ig = i(vm_gen) - i(vm_arr)
+let n = length(time)
+let errmax = -1
+let tworst = 0
+let i = 0
+while i < n
+  if time[i] >= tj
+    let e = abs(vr[i] - target)
+    if e > errmax
+      let errmax = e
+      let tworst = time[i]
+    end
+  end
+  let i = i + 1
+end
+let rail_err_steps = errmax / step
+let t_worst_us = (tworst - tb) * 1e6
+* the generator's current: window means, and its points over the last window
+meas tran ivdd avg i(vm_gen) from=1.915m to=2.015m
+meas tran iarr avg i(vm_arr) from=1.915m to=2.015m
+meas tran ivdd_mid avg i(vm_gen) from=1.415m to=1.515m
+meas tran iarr_mid avg i(vm_arr) from=1.415m to=1.515m
+let i_gen_na = (ivdd - iarr) * 1e9
+let i_gen_mid_na = (ivdd_mid - iarr_mid) * 1e9
+let i_load_na = iarr * 1e9
+let lo = 1
+let hi = -1
+let npts = 0
+let nflip = 0
+let dprev = 0
+let i = 1
+while i < n
+  if time[i] >= 1.915m
+    if ig[i] < lo
+      let lo = ig[i]
+    end
+    if ig[i] > hi
+      let hi = ig[i]
+    end
+    let d = ig[i] - ig[i - 1]
+    if npts > 0
+      if d * dprev < 0
+        let nflip = nflip + 1
+      end
+    end
+    let dprev = d
+    let npts = npts + 1
+  end
+  let i = i + 1
+end
+let i_gen_lo_na = lo * 1e9
+let i_gen_hi_na = hi * 1e9
+let i_gen_flips = nflip / (npts - 1)
+let vret_entry_min_mv = ventmin * 1000
+let vret_min_mv = vslmin * 1000
+let vret_max_mv = vslmax * 1000
+let vret_end_mv = vret_end * 1000
+let floor_mv = floorv * 1000
+let target_mv = target * 1000
+let window_points = npts
+echo "rail_err_steps = $&rail_err_steps"
+echo "t_worst_us = $&t_worst_us"
+echo "vret_entry_min_mv = $&vret_entry_min_mv"
+echo "vret_min_mv = $&vret_min_mv"
+echo "vret_max_mv = $&vret_max_mv"
+echo "vret_end_mv = $&vret_end_mv"
+echo "floor_mv = $&floor_mv"
+echo "target_mv = $&target_mv"
+echo "i_gen_na = $&i_gen_na"
+echo "i_gen_mid_na = $&i_gen_mid_na"
+echo "i_gen_lo_na = $&i_gen_lo_na"
+echo "i_gen_hi_na = $&i_gen_hi_na"
+echo "i_gen_flips = $&i_gen_flips"
+echo "window_points = $&window_points"
+echo "i_load_na = $&i_load_na"
+.endc
+.end
