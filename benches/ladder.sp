@@ -4,7 +4,9 @@ ladder: the retention rail at all 16 trim codes, each on VRET after a transient 
 * the ladder has settled, as the trim procedure waits after each step): active with the bypass on
 * for 1 us, then the sequencer's entry (bypass opens, RETEN 0.1 us later, BOOST 0.2 us later for
 * 12 us: 24 clocks at the datasheet's 2 MHz, its shortest), then 20 us of quiescent retention
-* (the pattern bench's sleep); VRET is the mean over the last 1 us. Load: the 256-cell array on
+* (the pattern bench's sleep); VRET is the mean over the last 1 us, and each code prints when
+* the rail last left 0.1 step of that level after the boost (settle_max_us the latest of all;
+* a code not settled before the judging window shows it). Load: the 256-cell array on
 * VRET, row lines at 0 V, bitlines at their long-sleep level 0 V, VNW on VRET, holding a
 * checkerboard. Codes 0 and 15 also give the OTA's headroom at that instant: the tail source's
 * and the output's distance from the edge of saturation, taken as 100 mV (4 Ut at 70 C, the
@@ -312,6 +314,7 @@ xa 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 .save v(VDD) v(VRET) v(xgen.TAIL) v(xgen.OUT)
 .control
 let vr = vector(16)
+let st = vector(16)
 * tail and output headroom (mV) at code 0 (entries 0, 1) and code 15 (entries 2, 3)
 let hr = vector(4)
 let k = 0
@@ -323,6 +326,25 @@ while k < 16
   tran 50n 33.2u 0 200n
   meas tran vk avg v(vret) from=32.2u to=33.2u
   let vr[k] = vk
+  * settling: the last time after the boost ends that the rail is more than 0.1 step from the
+  * level it is judged at; the code is judged only if that is before the judging window
+  let vv = v(vret)
+  let tt = time
+  let nk = length(tt)
+  let tol = 0.1 * v(vdd)[0] / 30
+  let ts = 13.2u
+  let i = nk - 1
+  while i > 0
+    if tt[i] < 13.2u
+      break
+    end
+    if abs(vv[i] - vk) > tol
+      let ts = tt[i]
+      break
+    end
+    let i = i - 1
+  end
+  let st[k] = (ts - 13.2u) * 1e6
   if (k = 0) | (k = 15)
     meas tran vddk avg v(vdd) from=32.2u to=33.2u
     meas tran tailk avg v(xgen.tail) from=32.2u to=33.2u
@@ -336,7 +358,8 @@ while k < 16
     let hr[j + 1] = (ok - 0.1) * 1000
   end
   let vk_mv = vk * 1000
-  echo "code $&k: vret $&vk_mv mV"
+  let stk = st[k]
+  echo "code $&k: vret $&vk_mv mV, within 0.1 step of it from $&stk us after the boost"
   let k = k + 1
 end
 let vr_mv = vr * 1000
@@ -344,6 +367,7 @@ let steps = vr_mv[1,15] - vr_mv[0,14]
 let lowest_mv = vr_mv[0]
 let highest_mv = vr_mv[15]
 let step_min_mv = vecmin(steps)
+let settle_max_us = vecmax(st)
 let step_max_mv = vecmax(steps)
 let tail_headroom0_mv = hr[0]
 let out_headroom0_mv = hr[1]
@@ -353,6 +377,7 @@ echo "lowest_mv = $&lowest_mv"
 echo "highest_mv = $&highest_mv"
 echo "step_min_mv = $&step_min_mv"
 echo "step_max_mv = $&step_max_mv"
+echo "settle_max_us = $&settle_max_us"
 echo "tail_headroom0_mv = $&tail_headroom0_mv"
 echo "tail_headroom15_mv = $&tail_headroom15_mv"
 echo "out_headroom0_mv = $&out_headroom0_mv"

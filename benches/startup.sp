@@ -308,7 +308,7 @@ xa 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + v(xa.xt33.xc30.q)=0 v(xa.xt33.xc30.qb)=1 v(xa.xt33.xc31.q)=1 v(xa.xt33.xc31.qb)=0
 + v(xa.xt33.xc32.q)=0 v(xa.xt33.xc32.qb)=1 v(xa.xt33.xc33.q)=1 v(xa.xt33.xc33.qb)=0
 * the reference's zero-current state
-.ic v(xgen.BP)={vdd} v(xgen.BPB)={vdd} v(xgen.G3)=0 v(xgen.G)=0 v(xgen.X)=0 v(xgen.NCD)=0
+.ic v(xgen.BP)={vdd} v(xgen.BPB)={vdd} v(xgen.G3)=0 v(xgen.G)=0 v(xgen.X)=0
 .save v(VDD) v(VRET) v(CODE) v(xgen.G3) v(xgen.SEL) i(vm_gen) i(vm_arr)
 .control
 * te = 6 ms (the .param above); retention is followed for 160 us after entry

@@ -1,29 +1,4 @@
-* retgen: retention generator of sram16x16. The drowsy rail VRET at (code + 4) VDD / 30.
-*
-* Ladder of 30 diode-connected pfet_01v8_lvt, each in its own n-well on its source; taps
-* T4..T19 are codes 0..15. A 16:1 transmission-gate tree on TQ[3:0] puts the tap on SEL, held
-* by 1.25 pF. A self-cascode (SCM) current reference with a start-up biases everything; BOOST
-* raises a boost line for the counted entry. A 5T OTA (lvt pMOS pair) compares VFB (tied to
-* VRET one level up) with SEL. Both its load nodes are diodes, so the pair hands the output
-* stage two currents and no node of it slews: x I_t on D1 (the VFB side) and (1 - 2x) I_t,
-* where positive, on OUT; x rises as VFB falls below SEL. OUT drives the long nMOS pull-down
-* as a mirror, its current capped by a bias mirror (PDS): a proportional path. D1 drives the
-* header's gate H in current mode (NH against a pull-up of I_t), so H swings from VSS to VDD
-* and integrates on CHH: the header turns fully off hot and fully on at ss, 0 C. pMOS bypass
-* VDD-VRET while BYP_N = 0. RETEN = 0 cuts the pull-down's cap from VSS; the header needs no
-* hold: with VFB at VDD, x = 0 and H sits at VDD.
-*
-* Diffusion: single finger, 0.29 um beyond the gate: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
-* Sizes in um. Currents: the reference runs at I_c, about 1 nA; the unit copy I_u = I_c / 2
-* (pMOS w=1 l=8 from BP, nMOS w=0.5 l=4 from G3). Quiescent tail I_t = I_u: 0.39 nA at ss, 0 C,
-* 0.49 nA at tt, 0.62 nA at ff, 70 C, 0.93 nA at fs, 70 C. Currents here are from the
-* schematic's operating point, the generator alone at code 3 (design notes, attempt 3).
-*
-* Entry: the pull-down sinks min(cap, 4 (1 - 2x) I_tb), which falls to zero as VFB reaches SEL,
-* with no node to slew, so the rail lands as a first-order system of time constant
-* C(VRET) / (8 gm(pair)), under 0.1 us boosted by that arithmetic. The undershoot left is set by
-* the mirror node OUT (one-code entry deck, schematic, each corner at its trim code: 19.7 mV
-* under the tap at most, at ss, 0 C; design notes, attempt 3).
+* retgen: retention generator of sram16x16, the drowsy rail VRET at (code + 4) VDD / 30.
 
 * One ladder element: diode-connected lvt pMOS, body on its source (own n-well), with the
 * n-well's junction to the substrate (well leakage and capacitance).
@@ -239,81 +214,64 @@ XNB0_2 NB1 BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10
 XPBB BPB BPB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCBPB VDD BPB sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* nMOS boost line NCD (1/16 x PBB)
-XPCB NCD BPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.5
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNCD NCD NCD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
+* ---- OTA: 5T, lvt pMOS pair, both load nodes diodes: no node of the OTA or the output
+* stage slews or integrates. The pair hands the output stage its two branch currents, I1 on D1
+* (the VFB side) and I2 on D2 (the tap side); I1 + I2 = the tail. Quiescent tail 2 I_u (about
+* 1 nA at tt, 1.2 nA at ff, 70 C); boosted + PBB / 8 (about 40 nA at ss, 0 C to 125 nA at ff,
+* 70 C).
+XPT TAIL BP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 m=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* boosted tail: 1/8 of PBB (w 1 against 8), L = 0.5 so that it does not leak with BPB at VDD
+XPTB TAIL BPB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pair: lvt, w/l = 2 keeps it in weak inversion at the quiescent tail; its well NWP sits on
+* VDD for codes 0 to 7 (the body effect lifts TAIL clear of the diode loads at the low taps,
+* hot) and on TAIL for codes 8 to 15 (so that TAIL stays under VDD at code 15, 1.1 V, 0 C)
+XMI1 D1 VFB TAIL NWP sky130_fd_pr__pfet_01v8_lvt w=2 l=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI2 D2 SEL TAIL NWP sky130_fd_pr__pfet_01v8_lvt w=2 l=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the pair's n-well (3 x 4 um around both devices) and its junction to the substrate
+XDNWT VSS NWP sky130_fd_pr__model__parasitic__diode_pd2nw area=12 perim=14
+* well switches on the code's top bit: SWV ties NWP to VDD while TQ3 = 0, SWT to TAIL while
+* TQ3 = 1. Standard-Vt, L = 1 on SWT: its leakage from VDD into TAIL with TQ3 = 0 is part of
+* the tail (an lvt SWT at l = 0.5 leaked 40 nA at ff, 70 C, and the output stage mirrored it)
+XSWV NWP TQ3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSWT NWP TQ3B TAIL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* diode loads: one lvt unit each (w=1 l=1): the lowest Vgs that keeps the pair saturated at
+* code 0, fs, 70 C (the units at w=0.5 l=2 left the pair 38 mV there)
+XML1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- OTA: 5T, lvt pMOS pair. MI1 senses VFB, MI2 the tap SEL. Tail I_t quiescent, + I_tb =
-* PBB / 4 while BOOST = 1 (0.12 uA at ss, 0 C to 0.40 uA at ff, 70 C). MI2 is 1.5 x MI1, so
-* that in weak inversion the split x = 0.4 at which the loop settles (below) falls at VFB = SEL.
-XPT TAIL BP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8
+* ---- output stage: class A, current mode. Both output devices are mirrors of the pair's
+* branches, so the net current into VRET is 6 I1 - 5 I2 - I_load: the header carries 6 I1,
+* the pull-down 5 I2. Ratios are unit copies (m), since the kit's bins give a w=4 pMOS 54 mV
+* more |Vt| than a w=1. The 6:5 asymmetry puts the zero-error point at a net source of half a
+* tail, the array's hot load (0.8 to 1.2 nA). Loop transconductance about 5.5 I_t / (2 n Ut),
+* so at 1.2 nA of load the rail moves 10 to 25 mV (operating point, every corner).
+* pull-down: 5 units on D2: its current is capped at 5 x the tail by the tail's own bias
+* mirror (5 I_tb, 0.2 to 0.6 uA boosted; 5 I_t, 5 to 9 nA quiescent)
+XNPD VRET D2 PDS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPTB TAIL BPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI1 D1 VFB TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+* RETEN = 0 cuts the pull-down from VSS: in active mode (VFB at VDD, I2 = the tail) it
+* would draw 5 tails against the bypass
+XNRS PDS RETEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI2 OUT SEL TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
-* loads: ML1 the diode of the VFB side; ML2 copies it onto OUT; ND2, the diode of OUT, takes
-* what MI2 passes beyond that copy. L = 2 on the D1 mirrors (ML1, ML2, NH): at L = 1 the
-* drain-induced barrier lowering made NH pass 1.4 x its ratio at fs, 70 C (H at 0.54 V against
-* D1 at 0.26 V), and the rail settled 45 mV high.
-XML1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+* header drive: NH copies I1 into the pMOS diode PD on H; the header is 6 units of PD
+XNH H D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XML2 OUT D1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+XPD H H VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XND2 OUT OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* ---- output stage
-* pull-down: 4 x ND2, so it sinks 4 (1 - 2x) I_t: up to 4 I_tb (0.5 to 1.6 uA) boosted, capped
-* below; at the quiescent equilibrium x = 0.4 it carries 0.8 I_t, the header's least load.
-* L = 1 (7 x the kit's least) keeps OUT's pole (gm(ND2) over the two gates) above the
-* proportional path's unity-gain frequency 8 gm(pair) / C(VRET).
-XNPD VRET OUT PDS VSS sky130_fd_pr__nfet_01v8 w=2 l=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-* cap: 4 I_u in retention (above the mirror's 4 I_t at x = 0, so it only bounds a fault),
-* + 16 x NCD = I(PBB) (0.3 to 1 uA) while BOOST = 1: the descent runs at the cap or at the
-* mirror's 4 I_tb, whichever is less. The cap's sources go to VSS through NRS only while
-* RETEN = 1: with RETEN = 0 the pull-down is off whatever OUT does.
-XNCQ PDS G3 PCS VSS sky130_fd_pr__nfet_01v8 w=2 l=4
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNCB PDS NCD PCS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5
-+ ad=4.64 as=4.64 pd=32.58 ps=32.58
-XNRS PCS RETEN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-* header gate drive, current mode: NH (2.5 x ML1) sinks 2.5 x I_t from H against a pull-up
-* of I_t (XPU, XPUB: copies of the tail's own mirrors, so the ratio holds boosted, quiescent
-* and through the release), so H falls only while x > 0.4 and rises to VDD otherwise. H is the
-* loop's integrating node: CHH (1 pF to VDD, so VRET does not couple into it) puts the
-* integrator's crossover k gm(header) / (2 N CHH) under the proportional path's 2 N gm(pair) /
-* C(VRET) (N = 4, k = 2.5); with H on the header's gate alone (about 0.1 pF) the loop had
-* 3 deg of margin (loop bench, tt, code 0, schematic).
-XNH H D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2
-+ ad=0.725 as=0.725 pd=5.58 ps=5.58
-XPU H BP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8
+* header: 6 x PD. w=1 l=1 units keep H's capacitance small: H's pole gm(PD) / C(H) stays
+* above the loop's unity-gain frequency 5.5 gm(branch) / C(VRET)
+XPH VRET H VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=6
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPUB H BPB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCHH VDD H sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* boosted bleed-in: 0.15 x PBB into VRET, about the pull-down's boosted share at equilibrium
-* (0.8 I_tb = 0.2 x PBB), so that the header carries about as little boosted as quiescent and
-* H need not move when BOOST falls; it decays with BPB, as that share does. (Without it the
-* header carried the boosted share, H lagged the release and the rail rose 40 to 65 mV.)
-* XPBS cuts it at codes 8 to 15 (TQ3 = 1): there at 1.1 V the lvt pair cannot pass the boosted
-* tail (V(TAIL) at VDD at code 15, ss, 0 C), the pull-down's share is only some 30 nA, and the
-* bleed-in held the rail at 1.08 V through the boost (operating point, schematic).
-XPBS SBI TQ3 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPBI VRET BPB SBI VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.5
-+ ad=0.348 as=0.348 pd=2.98 ps=2.98
-* header: l = 1 for low off-leakage with H at VDD hot
-XPH VRET H VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-* wire load estimate: OUT, D1 and H runs
-CWO OUT VSS 5f
+* wire load estimate: D1, D2 and H runs
+CWO D2 VSS 5f
 CWD D1 VSS 5f
 CWH H VSS 5f
 
