@@ -179,6 +179,17 @@ xa 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + v(xa.xt33.xc22.q)=1 v(xa.xt33.xc22.qb)=0 v(xa.xt33.xc23.q)=0 v(xa.xt33.xc23.qb)=1
 + v(xa.xt33.xc30.q)=0 v(xa.xt33.xc30.qb)=1 v(xa.xt33.xc31.q)=1 v(xa.xt33.xc31.qb)=0
 + v(xa.xt33.xc32.q)=0 v(xa.xt33.xc32.qb)=1 v(xa.xt33.xc33.q)=1 v(xa.xt33.xc33.qb)=0
+* the generator's own nodes near their retention levels, so that the operating point is found
+* by Newton from this guess and the array keeps the checkerboard of its .nodeset
+.nodeset v(xgen.T1)={1*vdd/30} v(xgen.T2)={2*vdd/30} v(xgen.T3)={3*vdd/30} v(xgen.T4)={4*vdd/30}
++ v(xgen.T5)={5*vdd/30} v(xgen.T6)={6*vdd/30} v(xgen.T7)={7*vdd/30} v(xgen.T8)={8*vdd/30}
++ v(xgen.T9)={9*vdd/30} v(xgen.T10)={10*vdd/30} v(xgen.T11)={11*vdd/30} v(xgen.T12)={12*vdd/30}
++ v(xgen.T13)={13*vdd/30} v(xgen.T14)={14*vdd/30} v(xgen.T15)={15*vdd/30} v(xgen.T16)={16*vdd/30}
++ v(xgen.T17)={17*vdd/30} v(xgen.T18)={18*vdd/30} v(xgen.T19)={19*vdd/30} v(xgen.T20)={20*vdd/30}
++ v(xgen.T21)={21*vdd/30} v(xgen.T22)={22*vdd/30} v(xgen.T23)={23*vdd/30} v(xgen.T24)={24*vdd/30}
++ v(xgen.T25)={25*vdd/30} v(xgen.T26)={26*vdd/30} v(xgen.T27)={27*vdd/30} v(xgen.T28)={28*vdd/30}
++ v(xgen.T29)={29*vdd/30}
+.nodeset v(xgen.SEL)={(code_sel+4)*vdd/30} v(VRET)={(code_sel+4)*vdd/30} v(VFB)={(code_sel+4)*vdd/30}
 .save v(VRET) v(VFB)
 .control
 * cases: 0 code 0 quiescent, 1 code 15 quiescent, 2 code 0 boosted, 3 code 15 boosted

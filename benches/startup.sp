@@ -7,12 +7,13 @@ startup: retention entry with the generator's bias started from its zero-current
 * for 12 us (the sequencer's counted boost: 24 clocks at the datasheet's 2 MHz, its shortest),
 * then 160 us of retention. Load: the 256-cell array on VRET, row lines at 0 V, bitlines held
 * at 0 V (the long-sleep level), VNW on VRET, holding a checkerboard (.nodeset and .ic below;
-* without them the symmetric cells sit at their metastable point and draw about 5 uA).
+* without them the symmetric cells sit at their metastable point and draw about 5 uA). Gear
+* integration, so that the generator's current is read from a record that does not ring.
 .include $ROOT/model/trim_codes.spice
 .include $ROOT/top/array16x16.spice
 .option gmin=1e-15
 .param te = 6m
-.options klu
+.options klu method=gear
 .param tq0 = {trim_code - 2*floor(trim_code/2)}
 .param tq1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
 .param tq2 = {floor(trim_code/4) - 2*floor(trim_code/8)}
@@ -314,7 +315,7 @@ xa 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 * te = 6 ms (the .param above); retention is followed for 160 us after entry
 tran 20n 6.16m 0 2u
 let te = 6m
-let vd = v(vdd)[0]
+let vd = v(vdd)[length(time) - 1]
 let code = v(code)[0]
 let target = (code + 4) * vd / 30
 let step = vd / 30
@@ -361,5 +362,40 @@ let i_gen_na = (ivdd - iarr) * 1e9
 let i_load_na = iarr * 1e9
 echo "i_gen_na = $&i_gen_na"
 echo "i_load_na = $&i_load_na"
+* its points over the last 50 us: least, greatest, and the share of consecutive increments that
+* reverse sign (a ringing record reverses at every point: 1)
+let ig = i(vm_gen) - i(vm_arr)
+let nn = length(time)
+let lo = 1
+let hi = -1
+let npts = 0
+let nflip = 0
+let dprev = 0
+let j = 1
+while j < nn
+  if time[j] >= 6.11m
+    if ig[j] < lo
+      let lo = ig[j]
+    end
+    if ig[j] > hi
+      let hi = ig[j]
+    end
+    let d = ig[j] - ig[j - 1]
+    if npts > 0
+      if d * dprev < 0
+        let nflip = nflip + 1
+      end
+    end
+    let dprev = d
+    let npts = npts + 1
+  end
+  let j = j + 1
+end
+let i_gen_lo_na = lo * 1e9
+let i_gen_hi_na = hi * 1e9
+let i_gen_flips = nflip / (npts - 1)
+echo "i_gen_lo_na = $&i_gen_lo_na"
+echo "i_gen_hi_na = $&i_gen_hi_na"
+echo "i_gen_flips = $&i_gen_flips"
 .endc
 .end

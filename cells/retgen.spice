@@ -186,16 +186,20 @@ XM2_21 M2N20 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15
 CWG G VSS 5f
 CWB BP VSS 5f
 
-* start-up: SK mirrors the ladder's top element (1/14 of its W/L) and charges K while the
-* reference is off; NS then pulls BP down hard and every branch overshoots. NK senses the SCM
-* gate G, the reference's slowest node (about 2 pF of long-channel gate): only once G is up
-* does NK hold K at VSS and release BP, so the reference settles from above. (Sensing G3, the
-* fast node, released BP within a microsecond and the reference fell back to zero.) Static
-* cost: SK's current, about 0.3 nA at ff, 70 C.
-XSK K T29 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
+* start-up: SK, an lvt pMOS on the ladder's tap T28 (two steps under VDD), charges K while the
+* reference is off; NS then pulls BP down hard and every branch overshoots. NK1-NK2 sense the SCM
+* gate G, the reference's slowest node (about 2 pF of long-channel gate): only once G is up do
+* they hold K at VSS and release BP, so the reference settles from above. (Sensing G3, the fast
+* node, released BP within a microsecond and the reference fell back to zero.) With SK on T29
+* and one NK (w=1 l=1) the two passed 0.6 pA each at sf, 70 C with K at 31 mV, and the
+* reference never started: two steps of Vsg and a stacked, narrower NK give SK the lead at
+* every corner. Static cost: SK's current, held by NK, under 1 nA at ff, 70 C.
+XSK K T28 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNK K G VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNK1 K G NKS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNK2 NKS G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNS BP K VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
