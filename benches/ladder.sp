@@ -8,17 +8,20 @@ ladder: the retention rail at all 16 trim codes, each on VRET after a transient 
 * the rail last left 0.1 step of that level after the boost (settle_max_us the latest of all;
 * a code not settled before the judging window shows it). Load: the 256-cell array on
 * VRET, row lines at 0 V, bitlines at their long-sleep level 0 V, VNW on VRET, holding a
-* checkerboard. Codes 0 and 15 also give the OTA's headroom at that instant: the tail source's
-* and the output's distance from the edge of saturation, taken as 100 mV (4 Ut at 70 C, the
+* checkerboard. Codes 0 and 15 also give the input stage's headroom, quiescent (the judging
+* window) and boosted (the last microsecond of the boost): the tail source's and the input
+* pair's distance from the edge of saturation, taken as 100 mV (4 Ut at 70 C, the
 * weak-inversion saturation voltage of a device at these currents):
-*   tail:   VDD - V(TAIL) - 0.1
-*   output: min(V(TAIL) - V(OUT), V(OUT)) - 0.1   (input device above, mirror device below)
+*   tail: VDD - V(TAIL) - 0.1
+*   pair: min(V(TAIL) - V(D1), V(TAIL) - V(D2)) - 0.1   (each input device's Vds, its diode
+*         load below it)
+* Gear integration with a 0.5 us step bound (the retention bench's method).
 * [OP-3, LM-4, BG-2]
 * the trim table: every corner names its process's code, although this bench sweeps all 16
 .include $ROOT/model/trim_codes.spice
 .include $ROOT/top/array16x16.spice
 .option gmin=1e-15
-.options klu
+.options klu method=gear
 .param code_sel = 0
 .param tq0 = {code_sel - 2*floor(code_sel/2)}
 .param tq1 = {floor(code_sel/2) - 2*floor(code_sel/4)}
@@ -311,19 +314,18 @@ xa 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + v(xa.xt33.xc22.q)=1 v(xa.xt33.xc22.qb)=0 v(xa.xt33.xc23.q)=0 v(xa.xt33.xc23.qb)=1
 + v(xa.xt33.xc30.q)=0 v(xa.xt33.xc30.qb)=1 v(xa.xt33.xc31.q)=1 v(xa.xt33.xc31.qb)=0
 + v(xa.xt33.xc32.q)=0 v(xa.xt33.xc32.qb)=1 v(xa.xt33.xc33.q)=1 v(xa.xt33.xc33.qb)=0
-.save v(VDD) v(VRET) v(xgen.TAIL) v(xgen.OUT)
+.save v(VDD) v(VRET) v(xgen.TAIL) v(xgen.D1) v(xgen.D2)
 .control
 let vr = vector(16)
 let st = vector(16)
-* tail and output headroom (mV) at code 0 (entries 0, 1) and code 15 (entries 2, 3)
-let hr = vector(4)
+* tail and pair headroom (mV) at code 0 (entries 0 to 3) and code 15 (entries 4 to 7): tail
+* quiescent, pair quiescent, tail boosted, pair boosted
+let hr = vector(8)
 let k = 0
 while k < 16
   alterparam code_sel = $&k
   reset
-  * step bound 200 ns: codes 0 to 7 came out within 0.02 mV of a 50 ns bound at tt, in
-  * four fifths of the time
-  tran 50n 33.2u 0 200n
+  tran 50n 33.2u 0 0.5u
   meas tran vk avg v(vret) from=32.2u to=33.2u
   let vr[k] = vk
   * settling: the last time after the boost ends that the rail is more than 0.1 step from the
@@ -347,15 +349,25 @@ while k < 16
   let st[k] = (ts - 13.2u) * 1e6
   if (k = 0) | (k = 15)
     meas tran vddk avg v(vdd) from=32.2u to=33.2u
-    meas tran tailk avg v(xgen.tail) from=32.2u to=33.2u
-    meas tran outk avg v(xgen.out) from=32.2u to=33.2u
-    let ok = outk
-    if tailk - outk < outk
-      let ok = tailk - outk
+    meas tran tailq avg v(xgen.tail) from=32.2u to=33.2u
+    meas tran d1q avg v(xgen.d1) from=32.2u to=33.2u
+    meas tran d2q avg v(xgen.d2) from=32.2u to=33.2u
+    meas tran tailb avg v(xgen.tail) from=12.2u to=13.2u
+    meas tran d1b avg v(xgen.d1) from=12.2u to=13.2u
+    meas tran d2b avg v(xgen.d2) from=12.2u to=13.2u
+    let j = 4 * k / 15
+    let dq = d1q
+    if d2q > d1q
+      let dq = d2q
     end
-    let j = 2 * k / 15
-    let hr[j] = (vddk - tailk - 0.1) * 1000
-    let hr[j + 1] = (ok - 0.1) * 1000
+    let db = d1b
+    if d2b > d1b
+      let db = d2b
+    end
+    let hr[j] = (vddk - tailq - 0.1) * 1000
+    let hr[j + 1] = (tailq - dq - 0.1) * 1000
+    let hr[j + 2] = (vddk - tailb - 0.1) * 1000
+    let hr[j + 3] = (tailb - db - 0.1) * 1000
   end
   let vk_mv = vk * 1000
   let stk = st[k]
@@ -370,17 +382,25 @@ let step_min_mv = vecmin(steps)
 let settle_max_us = vecmax(st)
 let step_max_mv = vecmax(steps)
 let tail_headroom0_mv = hr[0]
-let out_headroom0_mv = hr[1]
-let tail_headroom15_mv = hr[2]
-let out_headroom15_mv = hr[3]
+let pair_headroom0_mv = hr[1]
+let tail_headroom0_boost_mv = hr[2]
+let pair_headroom0_boost_mv = hr[3]
+let tail_headroom15_mv = hr[4]
+let pair_headroom15_mv = hr[5]
+let tail_headroom15_boost_mv = hr[6]
+let pair_headroom15_boost_mv = hr[7]
 echo "lowest_mv = $&lowest_mv"
 echo "highest_mv = $&highest_mv"
 echo "step_min_mv = $&step_min_mv"
 echo "step_max_mv = $&step_max_mv"
 echo "settle_max_us = $&settle_max_us"
 echo "tail_headroom0_mv = $&tail_headroom0_mv"
+echo "pair_headroom0_mv = $&pair_headroom0_mv"
+echo "tail_headroom0_boost_mv = $&tail_headroom0_boost_mv"
+echo "pair_headroom0_boost_mv = $&pair_headroom0_boost_mv"
 echo "tail_headroom15_mv = $&tail_headroom15_mv"
-echo "out_headroom0_mv = $&out_headroom0_mv"
-echo "out_headroom15_mv = $&out_headroom15_mv"
+echo "pair_headroom15_mv = $&pair_headroom15_mv"
+echo "tail_headroom15_boost_mv = $&tail_headroom15_boost_mv"
+echo "pair_headroom15_boost_mv = $&pair_headroom15_boost_mv"
 .endc
 .end

@@ -9,7 +9,12 @@ loop: phase margin of the retention generator's loop, opened at VFB
 * bitlines at their long-sleep level 0 V, VNW on VRET, holding a checkerboard.
 * Prints the phase margin of each case, the worst of the four (pm_deg), the unity-gain
 * frequency at code 15 (ugf_khz, quiescent; ugf15_boost_khz, boosted) and the loop's gain at
-* 1 Hz. [OP-1, LM-1, LM-4]
+* 1 Hz. Before each AC analysis an operating point prints whether the array holds its
+* checkerboard (held: the lesser |Q - QB| / VRET of two cells at opposite corners; at least
+* 0.5 holds; array_held_min the least over the cases). A case below 0.5 is still judged, with
+* the array at the state that the operating point found, and says so: at sf, 70 C, code 0
+* (147 mV) the cell holds no state (a transient from the checkerboard: Q fell from 115 mV at
+* 100 us to 33 mV at 300 us), so there the monostable array is the load. [OP-1, LM-1, LM-4]
 * the trim table: every corner names its process's code, although this bench sets its own
 .include $ROOT/model/trim_codes.spice
 .include $ROOT/top/array16x16.spice
@@ -190,12 +195,17 @@ xa 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + v(xgen.T25)={25*vdd/30} v(xgen.T26)={26*vdd/30} v(xgen.T27)={27*vdd/30} v(xgen.T28)={28*vdd/30}
 + v(xgen.T29)={29*vdd/30}
 .nodeset v(xgen.SEL)={(code_sel+4)*vdd/30} v(VRET)={(code_sel+4)*vdd/30} v(VFB)={(code_sel+4)*vdd/30}
-.save v(VRET) v(VFB)
+* Newton from the .nodeset needs more than the default 100 iterations at ss, 0 C, code 15; when
+* it runs out, ngspice falls back on gmin stepping, which drops the .nodeset, and every cell
+* then sits at its metastable point (Q = QB = 0.28 V) drawing about 3 nA from VRET
+.options itl1=2000
+.save v(VRET) v(VFB) v(xa.xt00.xc00.q) v(xa.xt00.xc00.qb) v(xa.xt33.xc33.q) v(xa.xt33.xc33.qb)
 .control
 * cases: 0 code 0 quiescent, 1 code 15 quiescent, 2 code 0 boosted, 3 code 15 boosted
 let pm = vector(4)
 let ugf = vector(4)
 let a1 = vector(4)
+let held = vector(4)
 let n = 0
 while n < 4
   let c = 15 * (n - 2 * floor(n / 2))
@@ -203,6 +213,13 @@ while n < 4
   alterparam code_sel = $&c
   alterparam bst_sel = $&b
   reset
+  op
+  let h1 = abs(v(xa.xt00.xc00.q) - v(xa.xt00.xc00.qb)) / v(vret)
+  let h2 = abs(v(xa.xt33.xc33.q) - v(xa.xt33.xc33.qb)) / v(vret)
+  let held[n] = h1
+  if h2 < h1
+    let held[n] = h2
+  end
   ac dec 20 1 100meg
   let tl = -v(vret) / v(vfb)
   let tdb = db(tl)
@@ -223,6 +240,10 @@ while n < 4
     let ugf[n] = 0
     echo "case code $&c boost $&b: loop gain below 1 at 1 Hz, no regulation"
   end
+  let heldn = held[n]
+  if held[n] < 0.5
+    echo "case code $&c boost $&b: the array does not hold its checkerboard (held $&heldn)"
+  end
   let pmn = pm[n]
   let fun = ugf[n]
   let a1n = a1[n]
@@ -238,6 +259,7 @@ let ugf_khz = ugf[1]
 let ugf15_boost_khz = ugf[3]
 let ugf0_khz = ugf[0]
 let gain1hz_min_db = vecmin(a1)
+let array_held_min = vecmin(held)
 echo "pm0_deg = $&pm0_deg"
 echo "pm15_deg = $&pm15_deg"
 echo "pm0_boost_deg = $&pm0_boost_deg"
@@ -247,5 +269,6 @@ echo "ugf_khz = $&ugf_khz"
 echo "ugf15_boost_khz = $&ugf15_boost_khz"
 echo "ugf0_khz = $&ugf0_khz"
 echo "gain1hz_min_db = $&gain1hz_min_db"
+echo "array_held_min = $&array_held_min"
 .endc
 .end
