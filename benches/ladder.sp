@@ -8,8 +8,9 @@ ladder: the retention rail at all 16 trim codes, each on VRET after a transient 
 * the rail last left 0.1 step of that level after the boost (settle_max_us the latest of all;
 * a code not settled before the judging window shows it). Load: the 256-cell array on
 * VRET, row lines at 0 V, bitlines at their long-sleep level 0 V, VNW on VRET, holding a
-* checkerboard. Codes 0 and 15 also give the input stage's headroom, quiescent (the judging
-* window) and boosted (the last microsecond of the boost): the tail source's and the input
+* checkerboard. Codes 0 and 15 also give the input stage's headroom in the judging window
+* (20 us after the boost, whose decay has not ended there: the loop bench gives the quiescent
+* operating point) and boosted (the last microsecond of the boost): the tail source's and the input
 * pair's distance from the edge of saturation, taken as 100 mV (4 Ut at 70 C, the
 * weak-inversion saturation voltage of a device at these currents):
 *   tail: VDD - V(TAIL) - 0.1

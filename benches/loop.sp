@@ -14,7 +14,11 @@ loop: phase margin of the retention generator's loop, opened at VFB
 * 0.5 holds; array_held_min the least over the cases). A case below 0.5 is still judged, with
 * the array at the state that the operating point found, and says so: at sf, 70 C, code 0
 * (147 mV) the cell holds no state (a transient from the checkerboard: Q fell from 115 mV at
-* 100 us to 33 mV at 300 us), so there the monostable array is the load. [OP-1, LM-1, LM-4]
+* 100 us to 33 mV at 300 us), so there the monostable array is the load. The same operating
+* points give the input stage's headroom, quiescent and boosted, at codes 0 and 15: the tail
+* source's and the pair's distance from the edge of saturation, taken as 100 mV (4 Ut at
+* 70 C): tail VDD - V(TAIL) - 0.1, pair min(V(TAIL) - V(D1), V(TAIL) - V(D2)) - 0.1
+* (tail_headroom15_boost_mv and the like). [OP-1, LM-1, LM-4]
 * the trim table: every corner names its process's code, although this bench sets its own
 .include $ROOT/model/trim_codes.spice
 .include $ROOT/top/array16x16.spice
@@ -199,13 +203,15 @@ xa 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 * it runs out, ngspice falls back on gmin stepping, which drops the .nodeset, and every cell
 * then sits at its metastable point (Q = QB = 0.28 V) drawing about 3 nA from VRET
 .options itl1=2000
-.save v(VRET) v(VFB) v(xa.xt00.xc00.q) v(xa.xt00.xc00.qb) v(xa.xt33.xc33.q) v(xa.xt33.xc33.qb)
+.save v(VRET) v(VFB) v(VDD) v(xgen.TAIL) v(xgen.D1) v(xgen.D2) v(xa.xt00.xc00.q) v(xa.xt00.xc00.qb) v(xa.xt33.xc33.q) v(xa.xt33.xc33.qb)
 .control
 * cases: 0 code 0 quiescent, 1 code 15 quiescent, 2 code 0 boosted, 3 code 15 boosted
 let pm = vector(4)
 let ugf = vector(4)
 let a1 = vector(4)
 let held = vector(4)
+let hrt = vector(4)
+let hrp = vector(4)
 let n = 0
 while n < 4
   let c = 15 * (n - 2 * floor(n / 2))
@@ -217,6 +223,12 @@ while n < 4
   let h1 = abs(v(xa.xt00.xc00.q) - v(xa.xt00.xc00.qb)) / v(vret)
   let h2 = abs(v(xa.xt33.xc33.q) - v(xa.xt33.xc33.qb)) / v(vret)
   let held[n] = h1
+  let hrt[n] = (v(vdd) - v(xgen.tail) - 0.1) * 1000
+  let dmax = v(xgen.d1)
+  if v(xgen.d2) > v(xgen.d1)
+    let dmax = v(xgen.d2)
+  end
+  let hrp[n] = (v(xgen.tail) - dmax - 0.1) * 1000
   if h2 < h1
     let held[n] = h2
   end
@@ -260,6 +272,14 @@ let ugf15_boost_khz = ugf[3]
 let ugf0_khz = ugf[0]
 let gain1hz_min_db = vecmin(a1)
 let array_held_min = vecmin(held)
+let tail_headroom0_mv = hrt[0]
+let tail_headroom15_mv = hrt[1]
+let tail_headroom0_boost_mv = hrt[2]
+let tail_headroom15_boost_mv = hrt[3]
+let pair_headroom0_mv = hrp[0]
+let pair_headroom15_mv = hrp[1]
+let pair_headroom0_boost_mv = hrp[2]
+let pair_headroom15_boost_mv = hrp[3]
 echo "pm0_deg = $&pm0_deg"
 echo "pm15_deg = $&pm15_deg"
 echo "pm0_boost_deg = $&pm0_boost_deg"
@@ -270,5 +290,13 @@ echo "ugf15_boost_khz = $&ugf15_boost_khz"
 echo "ugf0_khz = $&ugf0_khz"
 echo "gain1hz_min_db = $&gain1hz_min_db"
 echo "array_held_min = $&array_held_min"
+echo "tail_headroom0_mv = $&tail_headroom0_mv"
+echo "tail_headroom15_mv = $&tail_headroom15_mv"
+echo "tail_headroom0_boost_mv = $&tail_headroom0_boost_mv"
+echo "tail_headroom15_boost_mv = $&tail_headroom15_boost_mv"
+echo "pair_headroom0_mv = $&pair_headroom0_mv"
+echo "pair_headroom15_mv = $&pair_headroom15_mv"
+echo "pair_headroom0_boost_mv = $&pair_headroom0_boost_mv"
+echo "pair_headroom15_boost_mv = $&pair_headroom15_boost_mv"
 .endc
 .end

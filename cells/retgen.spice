@@ -103,14 +103,10 @@ XS4_1 S3_1 SEL TQ3 TQ3B VDD VSS retgen_tg
 * hold capacitor on the selector output: 25 x 25 um MIM, 1.25 pF [OP-4, LM-5]
 XCH SEL VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* ---- bias: self-cascode current reference. Three branches of I_c from the pMOS mirror BP.
-* PTAT pair M3 (x1, source at VSS) and M4 (x32, source at X) sets V(X) near Ut ln 32; the SCM
-* (M1 saturated, M2 in triode, common gate G) turns V(X) into a current fixed by its sizes in
-* moderate inversion: I_c ~ S1 * specific current, about 1 nA. S2/S1 = 1/3: in weak inversion
-* M2 would pass (S2/S1) exp(V(X)/(n Ut)) (1 - exp(-V(X)/Ut)), about 4.6 times M1's current,
-* against the 2 it carries, so the loop gain at low current exceeds one and there is no stable
-* state between zero and I_c. (With ln 8 and S2/S1 = 1/2 the margin was 2.3 against 2, and the
-* reference sat at 60 pA at tt.)
+* ---- bias: self-cascode current reference, three branches of I_c (about 1 nA) from BP.
+* M4/M3 = 32 sets V(X) near Ut ln 32; the SCM M1 (saturated) over M2 (triode), S2/S1 = 1/3,
+* fixes I_c: at low current M2 would pass about 4.6 times M1's current against the 2 it
+* carries, so there is no stable state between zero and I_c.
 XPC1 G3 BP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPC2 BP BP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
@@ -186,14 +182,10 @@ XM2_21 M2N20 G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15
 CWG G VSS 5f
 CWB BP VSS 5f
 
-* start-up: SK, an lvt pMOS on the ladder's tap T28 (two steps under VDD), charges K while the
-* reference is off; NS then pulls BP down hard and every branch overshoots. NK1-NK2 sense the SCM
-* gate G, the reference's slowest node (about 2 pF of long-channel gate): only once G is up do
-* they hold K at VSS and release BP, so the reference settles from above. (Sensing G3, the fast
-* node, released BP within a microsecond and the reference fell back to zero.) With SK on T29
-* and one NK (w=1 l=1) the two passed 0.6 pA each at sf, 70 C with K at 31 mV, and the
-* reference never started: two steps of Vsg and a stacked, narrower NK give SK the lead at
-* every corner. Static cost: SK's current, held by NK, under 1 nA at ff, 70 C.
+* start-up: SK charges K while the reference is off and NS pulls BP down; NK1-NK2 sense G, the
+* reference's slowest node (about 2 pF of long-channel gate), and release BP only once G is up.
+* SK on T28 (two steps of Vsg) and the stacked, narrow NK1-NK2 give SK the lead over NK's
+* leakage at every corner; static cost SK's current, under 1 nA at ff, 70 C.
 XSK K T28 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNK1 K G NKS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2
@@ -203,14 +195,10 @@ XNK2 NKS G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2
 XNS BP K VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- boost level: NB0, a long-channel nMOS pair in series (L = 20 um) gated by BOOST itself,
-* pulls the pMOS boost line BPB down through its diode PBB: I(PBB) is 0.30 uA at ss, 0 C,
-* 0.63 uA at tt, 1.0 uA at ff, 70 C, 0.45 uA at sf and fs, 70 C. Being in
-* strong inversion at Vgs = VDD it needs no reference that has to start first. Every boosted
-* mirror hangs on BPB at L = 0.5, so that none leaks with BPB at VDD when hot (at L = 0.15
-* the tail's mirror leaked 23 nA at ff, 70 C). CBPB (1 pF, gate to source) sets the release:
-* when BOOST falls, BPB recharges through PBB alone, so every boost current decays together as
-* C nUt / t instead of stopping.
+* ---- boost level: NB0, two nMOS in series (L = 20 um) gated by BOOST, in strong inversion at
+* Vgs = VDD, needs no reference: I(PBB) 0.30 uA at ss, 0 C to 1.0 uA at ff, 70 C. Boosted
+* mirrors on BPB at L = 0.5, so none leaks with BPB at VDD when hot. CBPB (1 pF) sets the
+* release: when BOOST falls BPB recharges through PBB alone, and the boost decays as C nUt / t.
 XNB0_1 BPB BOOST NB1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNB0_2 NB1 BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10
@@ -218,11 +206,9 @@ XNB0_2 NB1 BOOST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10
 XPBB BPB BPB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCBPB VDD BPB sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* ---- OTA: 5T, lvt pMOS pair, both load nodes diodes: no node of the OTA or the output
-* stage slews or integrates. The pair hands the output stage its two branch currents, I1 on D1
-* (the VFB side) and I2 on D2 (the tap side); I1 + I2 = the tail. Quiescent tail 2 I_u (about
-* 1 nA at tt, 1.2 nA at ff, 70 C); boosted + PBB / 8 (about 40 nA at ss, 0 C to 125 nA at ff,
-* 70 C).
+* ---- OTA: lvt pMOS pair on diode loads: I1 on D1 (the VFB side), I2 on D2 (the tap side).
+* Quiescent tail 2 I_u (about 1 nA at tt, 1.2 nA at ff, 70 C); boosted + PBB / 8 (about 40 nA
+* at ss, 0 C to 125 nA at ff, 70 C).
 XPT TAIL BP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=8 m=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * boosted tail: 1/8 of PBB (w 1 against 8), L = 0.5 so that it does not leak with BPB at VDD
@@ -238,25 +224,23 @@ XMI2 D2 SEL TAIL NWP sky130_fd_pr__pfet_01v8_lvt w=2 l=1
 * the pair's n-well (3 x 4 um around both devices) and its junction to the substrate
 XDNWT VSS NWP sky130_fd_pr__model__parasitic__diode_pd2nw area=12 perim=14
 * well switches on the code's top bit: SWV ties NWP to VDD while TQ3 = 0, SWT to TAIL while
-* TQ3 = 1. Standard-Vt, L = 1 on SWT: its leakage from VDD into TAIL with TQ3 = 0 is part of
-* the tail (an lvt SWT at l = 0.5 leaked 40 nA at ff, 70 C, and the output stage mirrored it)
+* TQ3 = 1. Standard-Vt, L = 1 on SWT: its leakage from VDD into TAIL with TQ3 = 0 adds to the
+* tail, and the output stage mirrors it
 XSWV NWP TQ3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSWT NWP TQ3B TAIL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * diode loads: one lvt unit each (w=1 l=1): the lowest Vgs that keeps the pair saturated at
-* code 0, fs, 70 C (the units at w=0.5 l=2 left the pair 38 mV there)
+* code 0, fs, 70 C
 XML1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- output stage: class A, current mode. Both output devices are mirrors of the pair's
-* branches, so the net current into VRET is 6 I1 - 5 I2 - I_load: the header carries 6 I1,
-* the pull-down 5 I2. Ratios are unit copies (m), since the kit's bins give a w=4 pMOS 54 mV
-* more |Vt| than a w=1. The 6:5 asymmetry puts the zero-error point at a net source of half a
-* tail, the array's hot load (0.8 to 1.2 nA). Loop transconductance about 5.5 I_t / (2 n Ut),
-* so at 1.2 nA of load the rail moves 10 to 25 mV (operating point, every corner).
+* ---- output stage: class A, current mode: header 6 I1, pull-down 5 I2, so the net current
+* into VRET is 6 I1 - 5 I2. Ratios are unit copies (m): the kit's bins give a w=4 pMOS 54 mV
+* more |Vt| than a w=1. 6:5 puts the zero-error point at a net source of half a tail, the
+* array's hot load (0.8 to 1.2 nA).
 * pull-down: 5 units on D2: its current is capped at 5 x the tail by the tail's own bias
 * mirror (5 I_tb, 0.2 to 0.6 uA boosted; 5 I_t, 5 to 9 nA quiescent)
 XNPD VRET D2 PDS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=5

@@ -1,18 +1,54 @@
 # retgen: design notes
 
-The retention generator (cells/retgen.spice) and its three benches: benches/ladder.sp (the 16
-codes on VRET after a transient entry), benches/loop.sp (phase margin, loop opened at VFB) and
-benches/startup.sp (entry from a reference started in the same run). Every figure here is from
-the schematic (transistors, the 256-cell array of top/array16x16.spice as the load, estimated
-wire loads, nominal devices: `--samples 0`). All runs are
-`signoff sim CONFIG BENCH --corner C --samples 0` on a copy of signoff/sram16x16.toml with the
-three benches added; wall times are one ngspice thread on a shared 8-core machine.
+The retention generator (cells/retgen.spice) and its benches: benches/retention.sp (the rail
+through a 2 ms sleep after a boosted entry, at the corner's trim code and at codes 0 and 15),
+benches/ladder.sp (the 16 codes on VRET after a boosted entry), benches/loop.sp (phase margin,
+loop opened at VFB), benches/startup.sp (entry 6 ms after the reference starts from zero
+current) and benches/startup_ramp.sp (entry 6 ms after VDD ramps from 0 V with every node at
+0 V). Every figure here is from the schematic (transistors, the 256-cell array of
+top/array16x16.spice as the load, estimated wire loads, nominal devices). Runs are
+`signoff sim signoff/sram16x16.toml BENCH --corner C`, one ngspice thread each, on a shared
+8-core machine whose load is given beside the wall times.
 
-The sections from State to Not run record the first two attempts, on the generator as it stood
-then. Attempt 3, at the end, replaced the output stage and the boost line; its figures are those
-of cells/retgen.spice as it stands now.
+Attempt 4, first below, is the generator as it stands. The sections after it record attempts 1
+to 3 on the earlier generators, kept for their failures.
 
-## State
+## Attempt 4: the generator as it stands
+
+### How it works
+
+- Ladder and selector: 30 diode-connected lvt pMOS, each in its own n-well; a 16:1
+  transmission-gate tree on TQ[3:0] picks tap code + 4 onto SEL, held by a 1.25 pF MIM.
+- Bias: a self-cascode reference (M3, M4, M1, M2) gives I_c, about 1 nA, on the pMOS line BP
+  and the nMOS line G3. Its start-up (SK, NK1-NK2, NS) pulls BP down while G, the SCM's slow
+  gate, is low, so the reference settles from above.
+- Input stage: an lvt pMOS pair (VFB against SEL) with diode loads on both branches, I1 on D1
+  and I2 on D2. Its well is on VDD for codes 0 to 7 (body effect lifts TAIL clear of the diode
+  loads at the low taps) and on TAIL for codes 8 to 15 (TAIL stays under VDD at the high taps).
+- Output stage, class A, current mode: the header is 6 unit mirrors of I1 (through NH and the
+  pMOS diode PD on H), the pull-down 5 unit mirrors of I2. The net current into VRET is
+  6 I1 - 5 I2: with no load I1 = 5/11 of the tail. No node of the generator integrates or
+  slews; VRET itself is the loop's one slow node, so the loop is one pole at
+  11 gm(branch) / C(VRET) with the diode nodes' poles far above it.
+- Boost: BOOST turns on NB0, two long nMOS in series, which pull BPB down through the diode
+  PBB; the tail gets PBB / 8 more (40 nA at ss, 0 C to 125 nA at ff, 70 C), so the pull-down
+  can sink 5 boosted tails during entry. The release is the quiescent loop itself: when BOOST
+  falls BPB recharges through PBB alone and the boosted tail decays as C nUt / t, while header
+  and pull-down stay in the same 6:5 ratio to the pair's branches all through it, so no node
+  has to catch up (the failure of attempts 1 to 3 [RV-2, RV-3]).
+- Bypass: an hvt pMOS, W = 20, VDD to VRET in active mode.
+
+Earlier sizes that failed and are kept out of the cell's comments: with M4/M3 = 8 and
+S2/S1 = 1/2 the reference's low-current loop gain was 2.3 against 2 and it sat at 60 pA at tt;
+the start-up sensing G3 (the fast node) released BP within a microsecond and the reference fell
+back to zero; SK on T29 with one NK (w=1 l=1) passed 0.6 pA each at sf, 70 C with K at 31 mV
+and the reference never started (RV-4); the boosted tail mirror at L = 0.15 leaked 23 nA at ff,
+70 C with BPB at VDD; an lvt SWT at l = 0.5 leaked 40 nA at ff, 70 C into the tail, which the
+output stage mirrored; diode loads at w=0.5 l=2 left the pair 38 mV at code 0, fs, 70 C.
+
+@@FIGURES@@
+
+## State after attempt 2
 
 The generator as it stands meets none of its block rows at every corner. The quiescent loop is
 stable everywhere (62 to 90 degrees), but the boosted entry collapses the rail (OP-1), the
@@ -20,7 +56,7 @@ quiescent output stage cannot hold the low codes at the hot corners, and the ref
 start at sf_hot. cells/retgen.spice is unchanged; the changes tried (failures 3 to 5) each
 fixed some corners and broke others, in scratch copies on a one-tile load, and none is ready.
 
-## Figures (schematic, cells/retgen.spice unchanged)
+## Figures of attempt 2 (schematic)
 
 ### ladder (rows: lowest at most 200 mV; steps 30 to 50 mV)
 
