@@ -3,20 +3,22 @@ ladder: the retention rail at all 16 trim codes, each on VRET after a transient 
 * starts from its own operating point: the trim register is loaded while the macro is active and
 * the ladder has settled, as the trim procedure waits after each step): active with the bypass on
 * for 1 us, then the sequencer's entry (bypass opens, RETEN 0.1 us later, BOOST 0.2 us later for
-* 12 us: 24 clocks at the datasheet's 2 MHz, its shortest), then 20 us of quiescent retention
-* (the pattern bench's sleep); VRET is the mean over the last 1 us, and each code prints when
-* the rail last left 0.1 step of that level after the boost (settle_max_us the latest of all;
-* a code not settled before the judging window shows it). Load: the 256-cell array on
+* 12 us: 24 clocks at the datasheet's 2 MHz, its shortest), then 200 us of quiescent retention;
+* VRET is the mean over the last 10 us, and each code prints when the rail last left 0.1 step
+* of that level after the boost (settle_max_us the latest of all; a code not settled before
+* the judging window shows it) and how far the mean over 100 to 110 us after the boost lay
+* from it (drift_max_mv the largest: the rail's own drift over the last 100 us, which a 20 us
+* sleep hid: 16 mV at sf, 70 C, code 15). Load: the 256-cell array on
 * VRET, row lines at 0 V, bitlines at their long-sleep level 0 V, VNW on VRET, holding a
 * checkerboard. Codes 0 and 15 also give the input stage's headroom in the judging window
-* (20 us after the boost, whose decay has not ended there: the loop bench gives the quiescent
-* operating point) and boosted (the last microsecond of the boost): the tail source's and the input
+* (200 us after the boost) and boosted (the last microsecond of the boost): the tail source's
+* and the input
 * pair's distance from the edge of saturation, taken as 100 mV (4 Ut at 70 C, the
 * weak-inversion saturation voltage of a device at these currents):
 *   tail: VDD - V(TAIL) - 0.1
 *   pair: min(V(TAIL) - V(D1), V(TAIL) - V(D2)) - 0.1   (each input device's Vds, its diode
 *         load below it)
-* Gear integration with a 0.5 us step bound (the retention bench's method).
+* Gear integration with a 1 us step bound (the retention bench's method).
 * [OP-3, LM-4, BG-2]
 * the trim table: every corner names its process's code, although this bench sweeps all 16
 .include $ROOT/model/trim_codes.spice
@@ -319,6 +321,7 @@ xa 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 .control
 let vr = vector(16)
 let st = vector(16)
+let dr = vector(16)
 * tail and pair headroom (mV) at code 0 (entries 0 to 3) and code 15 (entries 4 to 7): tail
 * quiescent, pair quiescent, tail boosted, pair boosted
 let hr = vector(8)
@@ -326,9 +329,11 @@ let k = 0
 while k < 16
   alterparam code_sel = $&k
   reset
-  tran 50n 33.2u 0 0.5u
-  meas tran vk avg v(vret) from=32.2u to=33.2u
+  tran 50n 213.2u 0 1u
+  meas tran vk avg v(vret) from=203.2u to=213.2u
+  meas tran vmid avg v(vret) from=113.2u to=123.2u
   let vr[k] = vk
+  let dr[k] = (vmid - vk) * 1000
   * settling: the last time after the boost ends that the rail is more than 0.1 step from the
   * level it is judged at; the code is judged only if that is before the judging window
   let vv = v(vret)
@@ -349,10 +354,10 @@ while k < 16
   end
   let st[k] = (ts - 13.2u) * 1e6
   if (k = 0) | (k = 15)
-    meas tran vddk avg v(vdd) from=32.2u to=33.2u
-    meas tran tailq avg v(xgen.tail) from=32.2u to=33.2u
-    meas tran d1q avg v(xgen.d1) from=32.2u to=33.2u
-    meas tran d2q avg v(xgen.d2) from=32.2u to=33.2u
+    meas tran vddk avg v(vdd) from=203.2u to=213.2u
+    meas tran tailq avg v(xgen.tail) from=203.2u to=213.2u
+    meas tran d1q avg v(xgen.d1) from=203.2u to=213.2u
+    meas tran d2q avg v(xgen.d2) from=203.2u to=213.2u
     meas tran tailb avg v(xgen.tail) from=12.2u to=13.2u
     meas tran d1b avg v(xgen.d1) from=12.2u to=13.2u
     meas tran d2b avg v(xgen.d2) from=12.2u to=13.2u
@@ -372,7 +377,8 @@ while k < 16
   end
   let vk_mv = vk * 1000
   let stk = st[k]
-  echo "code $&k: vret $&vk_mv mV, within 0.1 step of it from $&stk us after the boost"
+  let drk = dr[k]
+  echo "code $&k: vret $&vk_mv mV, within 0.1 step of it from $&stk us after the boost, 100 us earlier $&drk mV off"
   let k = k + 1
 end
 let vr_mv = vr * 1000
@@ -382,6 +388,7 @@ let highest_mv = vr_mv[15]
 let step_min_mv = vecmin(steps)
 let settle_max_us = vecmax(st)
 let step_max_mv = vecmax(steps)
+let drift_max_mv = vecmax(abs(dr))
 let tail_headroom0_mv = hr[0]
 let pair_headroom0_mv = hr[1]
 let tail_headroom0_boost_mv = hr[2]
@@ -395,6 +402,7 @@ echo "highest_mv = $&highest_mv"
 echo "step_min_mv = $&step_min_mv"
 echo "step_max_mv = $&step_max_mv"
 echo "settle_max_us = $&settle_max_us"
+echo "drift_max_mv = $&drift_max_mv"
 echo "tail_headroom0_mv = $&tail_headroom0_mv"
 echo "pair_headroom0_mv = $&pair_headroom0_mv"
 echo "tail_headroom0_boost_mv = $&tail_headroom0_boost_mv"
