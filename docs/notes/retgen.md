@@ -46,7 +46,238 @@ and the reference never started (RV-4); the boosted tail mirror at L = 0.15 leak
 70 C with BPB at VDD; an lvt SWT at l = 0.5 leaked 40 nA at ff, 70 C into the tail, which the
 output stage mirrored; diode loads at w=0.5 l=2 left the pair 38 mV at code 0, fs, 70 C.
 
-@@FIGURES@@
+### Runs of attempt 4 (schematic, 2026-12-26)
+
+Each table names the commit whose bench deck it ran; cells/retgen.spice's netlist is that of
+fe22476 in every run below (later commits changed its comments only). Wall times are one ngspice thread on the shared 8-core
+machine at a load average of 9 to 10 (other worktrees' runs); user CPU time is given where the
+wall time is inflated by that load.
+
+### retention: the rail through a 2 ms sleep after a boosted entry (row retention_rail)
+
+rail_err_steps is judged from 10 us after the boost's end to the end of the sleep; min and max
+are over the whole sleep after the boost; end is the mean of the last 100 us. Runs: `retention
+--corner C` (tt at ec5b9ee's deck, b6197a8's for the others: same deck).
+
+| corner | code | target (mV) | err (steps) | boost end | min | max | end (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 3 (trim) | 280.0 | 0.36 | 291.7 | 291.5 | 300.9 | 293.0 |
+| tt | 0 | 160.0 | 0.53 | 175.4 | 175.2 | 185.4 | 176.0 |
+| tt | 15 | 760.0 | 0.09 | 760.4 | 760.4 | 765.4 | 763.2 |
+| ss_cold | 4 (trim) | 293.3 | 0.50 | 304.2 | 303.7 | 312.3 | 307.0 |
+| ss_cold | 0 | 146.7 | 0.62 | 162.2 | 161.7 | 170.9 | 164.2 |
+| ss_cold | 15 | 696.7 | 0.14 | 680.3 | 680.3 | 691.7 | 691.7 |
+| ff_hot | 3 (trim) | 303.3 | 0.36 | 320.2 | 311.7 | 328.2 | 311.7 |
+| ff_hot | 0 | 173.3 | 0.46 | 194.6 | 186.2 | 205.7 | 186.2 |
+| ff_hot | 15 | 823.3 | 0.19 | 829.2 | 815.0 | 834.4 | 815.0 |
+| sf_hot | 6 (trim) | 366.7 | 0.41 | 365.9 | 351.8 | 373.8 | 351.8 |
+| sf_hot | 0 | 146.7 | 0.43 | 157.2 | 151.1 | 168.4 | 151.1 |
+| sf_hot | 15 | 696.7 | 0.82 | 688.5 | 666.7 | 692.9 | 666.7 |
+| fs_hot | 5 (trim) | 330.0 | 0.31 | 343.3 | 333.8 | 348.4 | 333.8 |
+| fs_hot | 0 | 146.7 | 0.79 | 178.9 | 161.6 | 187.9 | 161.6 |
+| fs_hot | 15 | 696.7 | 0.16 | 701.0 | 690.7 | 704.9 | 690.8 |
+
+Worst 0.82 step (sf_hot, code 15, the rail settling 30 mV low); every case within a step from
+10 us after the boost through 2 ms. The release from the boost is the stretch from "boost end"
+to the 2 ms end: the largest move is 22 mV (ff_hot, code 15) and none crosses the window.
+Systematic offsets: low codes sit 5 to 25 mV high, code 15 at 1.1 V, 70 C 30 mV low; they
+follow the output mirrors' drain voltages (the pull-down's drain is VRET, its diode's D2:
+at code 0 VRET is under D2 and the pull-down passes less than 5 I2, at code 15 more).
+Generator current at the trim code, last 100 us against 500 us earlier (gear; no sign
+reversals in the last window, 101 points):
+
+| corner | i_gen_na | 500 us earlier | load on VRET (nA) |
+|---|---|---|---|
+| tt | 7.83 | 7.86 | 0.013 |
+| tt, 37 C | 8.40 | 8.43 | |
+| ss_cold | 6.58 | 6.61 | 0.001 |
+| ff_hot | 11.88 | 11.91 | 0.80 |
+| sf_hot | 6.10 | 6.12 | 1.05 |
+| fs_hot | 20.24 | 20.28 | 1.21 |
+
+ff_hot 11.9 nA against the 15 nA share (met); tt, 37 C 8.4 nA against the 5 nA stretch (not
+met). Wall: tt 2:51 (168 s CPU, three codes), ss_cold to fs_hot 6:32 for four corners two at
+once (562 s CPU, about 140 s a corner), tt at 37 C 4:04 (177 s CPU).
+
+### ladder (rows ladder_lowest, ladder_step_min, ladder_step_max)
+
+Each code after its own boosted entry, judged on the mean over 200 to 210 us after the boost;
+"settled" is the latest time after the boost at which any code was more than 0.1 step from its
+judged level, "drift" the largest distance of the mean 100 us earlier from it. Runs `ladder
+--corner C` at e42cbca (the deck that judges 200 us after the boost).
+
+| corner | lowest_mv | step_min_mv | step_max_mv | settled (us) | drift (mV) | wall (CPU) |
+|---|---|---|---|---|---|---|
+| tt | 176.4 | 38.6 | 39.8 | 17.2 | 0.68 | 6:45 (364 s) |
+| ss_cold | 165.2 | 34.1 | 37.3 | 21.6 | 0.80 | 7:34 (452 s) |
+| ff_hot | 187.1 | 41.8 | 42.3 | 39.8 | 1.21 | 5:42 (339 s) |
+| sf_hot | 152.4 | 31.3 | 35.5 | 80.7 | 2.37 | 4:46 (283 s) |
+| fs_hot | 163.6 | 31.7 | 36.1 | 59.7 | 1.61 | 6:12 (371 s) |
+
+All three rows met at every corner; the least steps at sf_hot (31.3 mV) and fs_hot (31.7 mV),
+both codes 0 to 1, are under 2 mV inside their limit. The deck takes 4.7 to 7.6 minutes of CPU a corner, over the 5 minutes aimed
+at; the 200 us sleep costs about 1.3 minutes of it.
+
+Per code (mV), tt: 176.4, 215.0, 254.0, 293.0, 332.1, 371.2, 410.4, 449.5, 489.3, 528.4,
+567.5, 606.6, 645.7, 684.9, 724.0, 763.2. ss_cold: 165.2, 200.6, 236.5, 271.0, 307.1, 341.4,
+376.6, 410.7, 448.1, 482.2, 517.3, 551.3, 587.5, 621.7, 657.1, 691.6. ff_hot: 187.1, 228.8,
+270.7, 312.7, 354.6, 396.7, 438.7, 480.7, 523.1, 565.0, 606.9, 648.8, 690.7, 732.7, 774.6,
+816.5. sf_hot: 152.4, 183.8, 215.9, 250.0, 284.2, 319.0, 353.7, 388.6, 422.7, 458.0, 493.1,
+528.2, 563.5, 598.8, 634.3, 669.7.
+fs_hot: 163.6, 195.3, 229.1, 264.0, 299.3, 334.8, 370.5, 406.2, 442.2, 477.8, 513.4, 549.0,
+584.7, 620.4, 656.1, 691.9.
+
+The earlier deck (b6197a8: judged 20 us after the boost) gave at tt 180.3 / 37.6 / 39.8 mV,
+ss_cold 168.9 / 33.2 / 37.2, ff_hot 191.6 / 41.7 / 43.2, sf_hot 160.3 / 32.6 / 35.9 (lowest /
+least step / largest step); failure 4 below says why it was replaced.
+
+### loop (row generator_phase_margin) and the input stage's headroom
+
+Loop opened at VFB, the array's retention load holding its checkerboard (array_held_min
+0.98 to 0.99; at sf_hot code 0 the cell holds no state at 147 mV and the monostable array is
+the load; fs_hot 0.66). Headroom from the same operating points: tail VDD - V(TAIL) - 0.1,
+pair min(V(TAIL) - V(D)) - 0.1, in mV. Runs `loop --corner C`, ec5b9ee; wall 2:11 at sf_hot
+(b6197a8), ten minutes for the four other corners in turn.
+
+| corner | pm code 0 / 15 quiescent | pm code 0 / 15 boosted | pm_deg | ugf code 15 q / b (kHz) | tail hr 15 q / b | pair hr 0 q / b |
+|---|---|---|---|---|---|---|
+| tt | 70.6 / 83.0 | 62.9 / 81.4 | 62.9 | 10.5 / 1183 | 213 / -40 | 124 / 134 |
+| ss_cold | 66.8 / 82.7 | 65.1 / 80.0 | 65.1 | 9.1 / 149 | 33 / -94 | 167 / 176 |
+| ff_hot | 89.3 / 84.6 | 63.6 / 81.5 | 63.6 | 12.0 / 1882 | 443 / 127 | 74 / 81 |
+| sf_hot | 76.4 / 85.5 | 62.8 / 79.9 | 62.8 | 8.6 / 481 | 163 / -73 | 220 / 218 |
+| fs_hot | 103.0 / 84.1 | 83.6 / 82.0 | 82.0 | 16.4 / 1049 | 406 / 150 | -67 / -54 |
+
+Met at every corner (worst 62.8 deg, sf_hot, code 0 boosted). Input range: quiescent, the tail
+keeps 33 to 443 mV above saturation at code 15 at every corner; boosted, at code 15 the tail
+source leaves saturation at tt (-40), ss_cold (-94) and sf_hot (-73): the pair cannot pass the
+boosted tail at code 15 under 1.2 V. The loop still regulates there (margin 80 deg, unity
+gain 149 kHz at ss_cold against 1.2 MHz at tt) and the rail enters within 0.14 step at ss_cold,
+code 15 (retention table). At code 0, fs_hot, the pair's Vds is 33 mV (quiescent) and 46 mV
+(boosted), under the 100 mV taken as saturation: the largest offset of the retention table
+(0.79 step) is there.
+
+### startup (row generator_startup) and startup_ramp
+
+startup: entry 6 ms after the reference starts from zero current, at the trim code. Runs
+`startup --corner C` (fe22476's deck, gear): tt 2:18 wall; the other four 13:01 in turn.
+
+| corner | t_settle_us | G3 at entry / end (mV) | vret_min / floor (mV) | vret_end / target (mV) | i_gen_na at 160 us |
+|---|---|---|---|---|---|
+| tt | 2.05 | 393.1 / 393.1 | 283.2 / 240.0 | 293.1 / 280.0 | 8.85 |
+| ss_cold | 3.45 | 447.8 / 447.8 | 290.0 / 256.7 | 307.3 / 293.3 | 7.61 |
+| ff_hot | 1.36 | 315.1 / 315.1 | 312.9 / 260.0 | 313.0 / 303.3 | 12.87 |
+| sf_hot | 2.67 | 278.5 / 278.5 | 354.3 / 330.0 | 354.4 / 366.7 | 6.84 |
+| fs_hot | 2.65 | 402.1 / 402.1 | 335.1 / 293.3 | 335.2 / 330.0 | 21.53 |
+
+The reference starts from zero current at every corner (RV-4: sf_hot stayed off before the
+start-up's change at fe22476). i_gen_na here is 160 us after entry and still falling (its
+points span 8.82 to 9.28 nA at tt); the settled figure is the retention bench's.
+
+startup_ramp: VDD ramps from 0 V in 10 us with every node at 0 V; entry at 6 ms.
+
+Runs `startup_ramp --corner C` at b6197a8 (fe22476's deck), 13:02 wall for the five in turn.
+
+| corner | G3 at entry / end (mV) | SEL at entry less its code (mV) | t_settle_us | vret_end / target (mV) | i_gen_na at 160 us |
+|---|---|---|---|---|---|
+| tt | 393.1 / 393.1 | -144.8 | 160 (never) | 155.5 / 280.0 | 8.72 |
+| ss_cold | 447.8 / 447.8 | -278.7 | 160 (never) | 38.8 / 293.3 | 7.07 |
+| ff_hot | 315.1 / 315.1 | -0.04 | 1.35 | 313.0 / 303.3 | 12.87 |
+| sf_hot | 278.5 / 278.5 | -277.8 | 160 (never) | 105.5 / 366.7 | 6.88 |
+| fs_hot | 402.1 / 402.1 | -0.02 | 2.64 | 335.2 / 330.0 | 21.53 |
+
+The reference starts from the ramp at every corner (G3 at entry equals its level 160 us after).
+The tap does not: 6 ms after power-up the hold capacitor on SEL (1.25 pF) is still 145 to
+279 mV short of its code at tt, ss_cold and sf_hot (slow pMOS: the ladder's lvt pMOS carry
+picoamps), and the rail follows SEL, far under its floor. The generator regulates to its tap;
+the first entry after power-up must wait for the tap, the architecture's power-up wait, which
+no bench has measured yet (its length at ss, 0 C needs a run of seconds). Not a fault of the
+start-up: generator_startup is judged on the start-up bench above, where the tap has settled.
+
+### Failures met in attempt 4 (run, cause, fix)
+
+1. Loop bench, ss_cold, code 15 quiescent: gain at 1 Hz -1.9 dB, no crossing, margin printed
+   as 0 (run r1 loop at fe22476). Cause: Newton ran out of its 100 iterations and ngspice fell
+   back on gmin stepping, which drops the .nodeset; every cell sat at its metastable point
+   (Q = QB = 0.277 V) and drew about 3 nA from VRET, which the quiescent tail (0.77 nA, 4.6 nA
+   of header) could only just feed. Fix (bench): itl1 = 2000, so Newton converges from the
+   .nodeset (rail 691.7 mV against the tap's 690.9 mV), and the bench prints whether the array
+   holds its checkerboard at each case.
+2. Input range at code 15, boosted, at 1.1 V: see the loop table; not fixed. Three attempts on
+   the operating point of the loop bench at ss_cold, code 15, boosted (scratch copies of the
+   cell, tail headroom as VDD - V(TAIL) - 0.1):
+   - as committed: V(TAIL) 1.094 V, headroom -94 mV.
+   - pair 4 units (m=4) and boost mirror PBB, PTB 4 units each (the mirror's overdrive halved):
+     1.087 V, -87 mV.
+   - pair 16 units, PBB and PTB 4 units: 1.059 V, -59 mV; pair 16 units, PBB and PTB 16 units:
+     1.067 V, -67 mV. Each step lets the tail pass more of its boosted current (D1, D2 rose
+     from 0.40 to 0.48 V), so TAIL stays near VDD.
+   Cause: the lvt pair's Vsg at the boosted current (about 20 nA a side at ss, 0 C) and the
+   tail's saturation voltage together exceed VDD less code 15 (403 mV at 1.1 V). The fix the
+   architecture names is a second input stage of the opposite type (an nMOS pair) for codes 8
+   to 15, selected by TQ3; not built.
+3. Code 0 at fs_hot: the pair's Vds 33 to 46 mV (loop table). Not fixed; the rail holds within
+   0.79 step there.
+4. Ladder judged 20 us after the boost (run of b6197a8's ladder deck at sf_hot: codes settled
+   "from 10.5 us" by its own test): the retention bench then showed the rail at sf_hot, code 15
+   still moving 16 mV by 2 ms (683.0 mV in the ladder, 666.7 mV at 2 ms). Cause: the settling
+   test compared the rail with its own mean over the last microsecond of a 20 us sleep, which
+   cannot see a drift slower than the sleep. Fix (bench): the ladder sleeps 200 us after each
+   boost, judges the last 10 us, and prints how far the mean 100 us earlier lay (drift).
+5. Start from a VDD ramp (startup_ramp table): the tap is far from its code 6 ms after power-up
+   at tt, ss_cold and sf_hot. Cause: the ladder's picoamps into the 1.25 pF hold capacitor.
+   Not fixed: the power-up wait; its length is not measured.
+
+### Design review of attempt 4 (at fe22476)
+
+The review's runs (its own copies of the benches, schematic) found six faults; each is listed
+with what was done here.
+
+1. The rail under mismatch (retention bench, 4 samples, seed 1): sf_hot at the trim code
+   1.13, 0.50, 0.55, 0.46 steps (sample 1 ends at 325.2 mV, floor 330 mV); sf_hot code 15 up to
+   1.33 (648.0 mV against a floor of 660 mV); fs_hot code 0 up to 1.35 (214.5 mV against an
+   upper edge of 183.3 mV). Not met under mismatch; not fixed. Cause: the output stage has no
+   integrator, so the rail stands off its tap by the load over the loop's transconductance
+   (sf_hot, code 15: about 1.5 nA over about 58 nS, 26 mV), the tap itself is 9 mV low there
+   (687.7 against 696.7 mV), NH copies ML1 with 9 to 31 % drain-induced error (its drain at H,
+   ML1's at D1), and at code 0, fs_hot the pair is in triode (failure 3). Tried: ML1, ML2, NH
+   and the pull-down at L = 2 (a scratch copy, the loop bench's operating point at sf_hot,
+   code 15): VRET 666.1 mV against 666.4 mV, no change, as the error there is the load's. The
+   fix needs DC gain after the pair, a slow integrating node, which is what failed to release
+   from the boost in attempts 1 to 3; not attempted in the time.
+2. Power-up from a VDD ramp: the tap 145 to 279 mV short 6 ms after power-up at tt, ss_cold
+   and sf_hot (failure 5 above, the same figures); in a 100 ms ramp run of the generator alone
+   SEL reached 351.7 mV of 366.7 at 100 ms at sf_hot and 280.0 mV at 70 ms at tt; at ss, 0 C
+   the time constant is 0.5 to 1 s by hand. Open: the power-up wait.
+3. A TRIM change in quiescent retention (code 7 to 8 at 0.5 ms, 3 ms run): SEL moves 7.8 mV of
+   the 36.7 mV step at sf_hot and the rail ends 1.27 steps under the new code (0.75 at ss_cold,
+   0.44 at tt). Same cause as 2: the ladder's picoamps into the hold capacitor. Open: the wait
+   after a TRIM step (the trim procedure waits; the sequencer loads TRIM only while RDY = 1).
+4. The input range: as the loop table and failure 2 above (tail 5.6 mV from VDD at ss_cold,
+   code 15, boosted; the boosted tail 16.5 nA against 114.6 nA at code 0).
+5. The loop bench landed on a wrong operating point at ss_cold: failure 1 above, fixed at
+   b6197a8; pm_deg 65.1 deg there since.
+6. The generator's current at fs_hot is 20.2 nA (code 5), 20.0 nA (code 0), 17.8 to 23.6 nA
+   under mismatch at code 0: ladder 5.37, start-up SK 1.37, reference 3 x 1.83, tail 1.86, PD
+   0.87, header 5.30 nA straight into the pull-down. The 15 nA share is stated at ff_hot
+   (11.9 nA, met); fs_hot has no share of its own. Recorded, not changed.
+
+### State of attempt 4
+
+- Met at every corner (schematic): the rail within one step from 10 us after the boost through
+  2 ms at the trim code and codes 0 and 15 (worst 0.82 step); phase margin (worst 62.8 deg);
+  start-up from zero current (worst 3.45 us); the reference's start from a VDD ramp; the
+  generator's current at ff_hot (11.9 nA, share 15 nA); the ladder rows at the corners run
+  (table above).
+- Not met: the input stage's range at code 15, boosted, at tt, ss_cold and sf_hot (tail
+  headroom -40, -94, -73 mV; three attempts in failure 2); the pair's Vds at code 0, fs_hot
+  (33 mV); the 5 nA stretch at tt, 37 C (8.4 nA); the tap's settling after power-up (failure 5)
+  and after a TRIM step; the rail under mismatch (up to 1.35 steps in the review's 4 samples).
+
+### Not run in attempt 4
+
+- Here: anything under mismatch (--samples) or on an extracted tile; the whole-macro benches
+  (pattern, standby) with this generator; the power-up wait at ss, 0 C; the supply's other end
+  (1.3 V at ss_cold, 1.1 V at ff_hot: only the corners' own supplies were run).
 
 ## State after attempt 2
 
