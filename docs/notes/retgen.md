@@ -49,15 +49,15 @@ output stage mirrored; diode loads at w=0.5 l=2 left the pair 38 mV at code 0, f
 ### Runs of attempt 4 (schematic, 2026-12-26)
 
 Each table names the commit whose bench deck it ran; cells/retgen.spice's netlist is that of
-fe22476 in every run below (later commits changed its comments only). Wall times are one ngspice thread on the shared 8-core
-machine at a load average of 9 to 10 (other worktrees' runs); user CPU time is given where the
-wall time is inflated by that load.
+fe22476 in every run below (later commits changed its comments only). Wall times are one
+ngspice thread on the shared 8-core machine at a load average of 7 to 10 (other worktrees'
+runs); user CPU time is given where the wall time is inflated by that load.
 
 ### retention: the rail through a 2 ms sleep after a boosted entry (row retention_rail)
 
 rail_err_steps is judged from 10 us after the boost's end to the end of the sleep; min and max
 are over the whole sleep after the boost; end is the mean of the last 100 us. Runs: `retention
---corner C` (tt at ec5b9ee's deck, b6197a8's for the others: same deck).
+--corner C` on b6197a8's deck (the tt run on the same deck, then uncommitted at fe22476).
 
 | corner | code | target (mV) | err (steps) | boost end | min | max | end (mV) |
 |---|---|---|---|---|---|---|---|
@@ -79,10 +79,11 @@ are over the whole sleep after the boost; end is the mean of the last 100 us. Ru
 
 Worst 0.82 step (sf_hot, code 15, the rail settling 30 mV low); every case within a step from
 10 us after the boost through 2 ms. The release from the boost is the stretch from "boost end"
-to the 2 ms end: the largest move is 22 mV (ff_hot, code 15) and none crosses the window.
-Systematic offsets: low codes sit 5 to 25 mV high, code 15 at 1.1 V, 70 C 30 mV low; they
-follow the output mirrors' drain voltages (the pull-down's drain is VRET, its diode's D2:
-at code 0 VRET is under D2 and the pull-down passes less than 5 I2, at code 15 more).
+to the 2 ms end: the largest move is 22 mV (sf_hot, code 15, 688.5 down to 666.7 mV) and none
+crosses the window.
+Systematic offsets: low codes sit 5 to 25 mV high, code 15 at 1.1 V, 70 C 30 mV low; their
+causes are in the design review's first fault below (the load over the loop's transconductance,
+NH's drain-induced copy error, the tap's own error, the pair in triode at code 0, fs_hot).
 Generator current at the trim code, last 100 us against 500 us earlier (gear; no sign
 reversals in the last window, 101 points):
 
@@ -115,8 +116,8 @@ judged level, "drift" the largest distance of the mean 100 us earlier from it. R
 | fs_hot | 163.6 | 31.7 | 36.1 | 59.7 | 1.61 | 6:12 (371 s) |
 
 All three rows met at every corner; the least steps at sf_hot (31.3 mV) and fs_hot (31.7 mV),
-both codes 0 to 1, are under 2 mV inside their limit. The deck takes 4.7 to 7.6 minutes of CPU a corner, over the 5 minutes aimed
-at; the 200 us sleep costs about 1.3 minutes of it.
+both codes 0 to 1, are under 2 mV inside their limit. The deck takes 4.7 to 7.6 minutes of CPU
+a corner, over the 5 minutes aimed at; the 200 us sleep costs about 1.3 minutes of it.
 
 Per code (mV), tt: 176.4, 215.0, 254.0, 293.0, 332.1, 371.2, 410.4, 449.5, 489.3, 528.4,
 567.5, 606.6, 645.7, 684.9, 724.0, 763.2. ss_cold: 165.2, 200.6, 236.5, 271.0, 307.1, 341.4,
@@ -187,8 +188,9 @@ Runs `startup_ramp --corner C` at b6197a8 (fe22476's deck), 13:02 wall for the f
 
 The reference starts from the ramp at every corner (G3 at entry equals its level 160 us after).
 The tap does not: 6 ms after power-up the hold capacitor on SEL (1.25 pF) is still 145 to
-279 mV short of its code at tt, ss_cold and sf_hot (slow pMOS: the ladder's lvt pMOS carry
-picoamps), and the rail follows SEL, far under its floor. The generator regulates to its tap;
+279 mV short of its code at tt, ss_cold and sf_hot, where the ladder carries picoamps (0.2 pA
+at ss_cold, 10 pA at sf_hot, against 2.1 nA at ff_hot and 5.4 nA at fs_hot: the design
+review's operating points), and the rail follows SEL, far under its floor. The generator regulates to its tap;
 the first entry after power-up must wait for the tap, the architecture's power-up wait, which
 no bench has measured yet (its length at ss, 0 C needs a run of seconds). Not a fault of the
 start-up: generator_startup is judged on the start-up bench above, where the tap has settled.
@@ -196,7 +198,7 @@ start-up: generator_startup is judged on the start-up bench above, where the tap
 ### Failures met in attempt 4 (run, cause, fix)
 
 1. Loop bench, ss_cold, code 15 quiescent: gain at 1 Hz -1.9 dB, no crossing, margin printed
-   as 0 (run r1 loop at fe22476). Cause: Newton ran out of its 100 iterations and ngspice fell
+   as 0 (loop bench at fe22476, four corners in one run). Cause: Newton ran out of its 100 iterations and ngspice fell
    back on gmin stepping, which drops the .nodeset; every cell sat at its metastable point
    (Q = QB = 0.277 V) and drew about 3 nA from VRET, which the quiescent tail (0.77 nA, 4.6 nA
    of header) could only just feed. Fix (bench): itl1 = 2000, so Newton converges from the
@@ -281,10 +283,10 @@ with what was done here.
 
 ## State after attempt 2
 
-The generator as it stands meets none of its block rows at every corner. The quiescent loop is
+The generator as it stood then met none of its block rows at every corner. The quiescent loop is
 stable everywhere (62 to 90 degrees), but the boosted entry collapses the rail (OP-1), the
 quiescent output stage cannot hold the low codes at the hot corners, and the reference does not
-start at sf_hot. cells/retgen.spice is unchanged; the changes tried (failures 3 to 5) each
+start at sf_hot. cells/retgen.spice was unchanged; the changes tried (failures 3 to 5) each
 fixed some corners and broke others, in scratch copies on a one-tile load, and none is ready.
 
 ## Figures of attempt 2 (schematic)
@@ -402,7 +404,7 @@ the other figures are the same deck.
 ## Not run
 
 - No bench under mismatch (`--samples 0` throughout) and none on an extracted tile.
-- The benches' figures are for the generator as it stands; none of the changes in failures 3
+- The benches' figures are for the generator as it stood then; none of the changes in failures 3
   and 4 has been run on the full array.
 
 ## Attempt 3: a current-mode output stage
@@ -501,10 +503,10 @@ the boost and 288 mV at the end.
 
 The last change, XPBS (a pMOS switch on TQ3 that cuts the bleed-in at codes 8 to 15), came
 after most runs. Runs named fin_* were made on cells/retgen.spice without XPBS; they hold for
-the generator as it stands at codes 0 to 7, and in quiescent retention at every code (XPBS
-only acts while BOOST is high). Runs named fin2_* are of cells/retgen.spice as it stands. The
+the generator as it stood then at codes 0 to 7, and in quiescent retention at every code (XPBS
+only acts while BOOST is high). Runs named fin2_* are of cells/retgen.spice as it stood then. The
 entry runs i_* predate XPBS as well; at the trim codes (0 to 7) XPBS is on and only adds its
-drop in the bleed-in's source: the entry deck at tt as it stands (run fin2_entry_tt) gave min
+drop in the bleed-in's source: the entry deck at tt as it stood then (run fin2_entry_tt) gave min
 281.3, end of boost 303.0, end 304.7 mV and 11.4 nA, against 280.7, 304.2, 304.8 mV and
 11.4 nA before XPBS.
 
@@ -578,7 +580,7 @@ code 4); the 5 nA stretch is at 37 C and was not run.
 
 ## After attempt 3: the ladder at codes 8 to 15
 
-The ladder bench on cells/retgen.spice as it stands (with XPBS), 2026-12-25, schematic
+The ladder bench on cells/retgen.spice as it stood then (with XPBS), 2026-12-25, schematic
 (`signoff sim signoff/sram16x16.toml ladder --corner C`):
 
 | corner | codes 0 to 7 (mV) | codes 8 to 15 (mV) | lowest_mv | step_min_mv | step_max_mv |
