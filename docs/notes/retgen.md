@@ -148,7 +148,9 @@ pair min(V(TAIL) - V(D)) - 0.1, in mV. Runs `loop --corner C`, ec5b9ee; wall 2:1
 | sf_hot | 76.4 / 85.5 | 62.8 / 79.9 | 62.8 | 8.6 / 481 | 163 / -73 | 220 / 218 |
 | fs_hot | 103.0 / 84.1 | 83.6 / 82.0 | 82.0 | 16.4 / 1049 | 406 / 150 | -67 / -54 |
 
-Met at every corner (worst 62.8 deg, sf_hot, code 0 boosted). Input range: quiescent, the tail
+Met at every corner (worst 62.8 deg, sf_hot, code 0 boosted). At the supply's other end: tt
+at 1.1 V (`loop --corner tt --at vdd=1.1`, ec5b9ee, 1:40 wall, 97 s CPU) 64.2 deg worst of four,
+tail headroom at code 15 boosted -52 mV, pair headroom at code 0 97 mV. Input range: quiescent, the tail
 keeps 33 to 443 mV above saturation at code 15 at every corner; boosted, at code 15 the tail
 source leaves saturation at tt (-40), ss_cold (-94) and sf_hot (-73): the pair cannot pass the
 boosted tail at code 15 under 1.2 V. The loop still regulates there (margin 80 deg, unity
@@ -244,8 +246,14 @@ with what was done here.
    ML1's at D1), and at code 0, fs_hot the pair is in triode (failure 3). Tried: ML1, ML2, NH
    and the pull-down at L = 2 (a scratch copy, the loop bench's operating point at sf_hot,
    code 15): VRET 666.1 mV against 666.4 mV, no change, as the error there is the load's. The
-   fix needs DC gain after the pair, a slow integrating node, which is what failed to release
-   from the boost in attempts 1 to 3; not attempted in the time.
+   same operating point (uncommitted copy of fe22476's cell) reads: tail 0.87 nA, I1 0.527,
+   I2 0.342 nA, header 3.68 nA (NH passes 1.17 times ML1), pull-down 2.18 nA (1.27 times 5 I2,
+   its drain at VRET, 0.67 V, against D2 at 0.15 V), 1.5 nA net into the array: the load is 1.7
+   tails against the 6:5 stage's zero-error point of half a tail, and with exact mirrors the
+   split would be the same (I1 0.532 nA). A larger quiescent tail or header ratio moves that
+   point but adds class-A current (ff_hot is at 11.9 of its 15 nA); DC gain after the pair
+   means a slow integrating node, which is what failed to release from the boost in attempts
+   1 to 3. Not attempted in the time.
 2. Power-up from a VDD ramp: the tap 145 to 279 mV short 6 ms after power-up at tt, ss_cold
    and sf_hot (failure 5 above, the same figures); in a 100 ms ramp run of the generator alone
    SEL reached 351.7 mV of 366.7 at 100 ms at sf_hot and 280.0 mV at 70 ms at tt; at ss, 0 C
@@ -279,7 +287,11 @@ with what was done here.
 
 - Here: anything under mismatch (--samples) or on an extracted tile; the whole-macro benches
   (pattern, standby) with this generator; the power-up wait at ss, 0 C; the supply's other end
-  (1.3 V at ss_cold, 1.1 V at ff_hot: only the corners' own supplies were run).
+  but for the loop at tt, 1.1 V. The loop at ss_cold, 1.3 V and at ff_hot, 1.1 V (`--at vdd=`)
+  was started at ec5b9ee and stopped after 14 minutes with no case finished (ss_cold had found
+  its first operating point and was in the AC analysis, which finds the operating point again;
+  ff_hot was still in its first operating point): the bench's Newton search from its .nodeset
+  is slow off the corners' own supplies. No figure.
 
 ## State after attempt 2
 
