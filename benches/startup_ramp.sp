@@ -230,6 +230,15 @@ meas tran iarr avg i(vm_arr) from=6.15m to=6.16m
 let i_gen_na = (ivdd - iarr) * 1e9
 let i_load_na = iarr * 1e9
 echo "i_gen_na = $&i_gen_na"
+* the same 20 us earlier: 160 us after entry the current is still settling (the settled
+* figure is the retention bench's, 2 ms after entry); i_gen_settle_pct is the change between
+* the two windows against the later, and a settled record is within 5 %
+meas tran ivdd_prev avg i(vm_gen) from=6.13m to=6.14m
+meas tran iarr_prev avg i(vm_arr) from=6.13m to=6.14m
+let i_gen_prev_na = (ivdd_prev - iarr_prev) * 1e9
+let i_gen_settle_pct = 100 * (i_gen_prev_na - i_gen_na) / i_gen_na
+echo "i_gen_prev_na = $&i_gen_prev_na"
+echo "i_gen_settle_pct = $&i_gen_settle_pct"
 echo "i_load_na = $&i_load_na"
 * its points over the last 50 us: least, greatest, and the share of consecutive increments that
 * reverse sign (a ringing record reverses at every point: 1)

@@ -174,7 +174,13 @@ startup: entry 6 ms after the reference starts from zero current, at the trim co
 
 The reference starts from zero current at every corner (RV-4: sf_hot stayed off before the
 start-up's change at fe22476). i_gen_na here is 160 us after entry and still falling (its
-points span 8.82 to 9.28 nA at tt); the settled figure is the retention bench's.
+points span 8.82 to 9.28 nA at tt); the settled figure is the retention bench's. Both start-up
+benches now print the same current 20 us earlier as well (i_gen_prev_na, i_gen_settle_pct):
+at tt 9.01 against 8.85 nA (1.8 %), start-up and ramp decks at 631bc2f plus that print (tt
+only, 2:31 and 2:17 wall, two at once), every other figure unchanged. Two windows 20 us apart
+agree within 5 % while the current is still 13 % above its 2 ms value (7.83 nA): a window
+pair this close does not show settling on this time scale, so the bench's current is not a
+quiescent figure.
 
 startup_ramp: VDD ramps from 0 V in 10 us with every node at 0 V; entry at 6 ms.
 
