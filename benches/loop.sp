@@ -9,7 +9,16 @@ loop: phase margin of the retention generator's loop, opened at VFB
 * bitlines at their long-sleep level 0 V, VNW on VRET, holding a checkerboard.
 * Prints the phase margin of each case, the worst of the four (pm_deg), the unity-gain
 * frequency at code 15 (ugf_khz, quiescent; ugf15_boost_khz, boosted) and the loop's gain at
-* 1 Hz. [OP-1, LM-1, LM-4]
+* 1 Hz. Before each AC analysis an operating point prints whether the array holds its
+* checkerboard (held: the lesser |Q - QB| / VRET of two cells at opposite corners; at least
+* 0.5 holds; array_held_min the least over the cases). A case below 0.5 is still judged, with
+* the array at the state that the operating point found, and says so: at sf, 70 C, code 0
+* (147 mV) the cell holds no state (a transient from the checkerboard: Q fell from 115 mV at
+* 100 us to 33 mV at 300 us), so there the monostable array is the load. The same operating
+* points give the input stage's headroom, quiescent and boosted, at codes 0 and 15: the tail
+* source's and the pair's distance from the edge of saturation, taken as 100 mV (4 Ut at
+* 70 C): tail VDD - V(TAIL) - 0.1, pair min(V(TAIL) - V(D1), V(TAIL) - V(D2)) - 0.1
+* (tail_headroom15_boost_mv and the like). [OP-1, LM-1, LM-4]
 * the trim table: every corner names its process's code, although this bench sets its own
 .include $ROOT/model/trim_codes.spice
 .include $ROOT/top/array16x16.spice
@@ -179,12 +188,30 @@ xa 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + v(xa.xt33.xc22.q)=1 v(xa.xt33.xc22.qb)=0 v(xa.xt33.xc23.q)=0 v(xa.xt33.xc23.qb)=1
 + v(xa.xt33.xc30.q)=0 v(xa.xt33.xc30.qb)=1 v(xa.xt33.xc31.q)=1 v(xa.xt33.xc31.qb)=0
 + v(xa.xt33.xc32.q)=0 v(xa.xt33.xc32.qb)=1 v(xa.xt33.xc33.q)=1 v(xa.xt33.xc33.qb)=0
-.save v(VRET) v(VFB)
+* the generator's own nodes near their retention levels, so that the operating point is found
+* by Newton from this guess and the array keeps the checkerboard of its .nodeset
+.nodeset v(xgen.T1)={1*vdd/30} v(xgen.T2)={2*vdd/30} v(xgen.T3)={3*vdd/30} v(xgen.T4)={4*vdd/30}
++ v(xgen.T5)={5*vdd/30} v(xgen.T6)={6*vdd/30} v(xgen.T7)={7*vdd/30} v(xgen.T8)={8*vdd/30}
++ v(xgen.T9)={9*vdd/30} v(xgen.T10)={10*vdd/30} v(xgen.T11)={11*vdd/30} v(xgen.T12)={12*vdd/30}
++ v(xgen.T13)={13*vdd/30} v(xgen.T14)={14*vdd/30} v(xgen.T15)={15*vdd/30} v(xgen.T16)={16*vdd/30}
++ v(xgen.T17)={17*vdd/30} v(xgen.T18)={18*vdd/30} v(xgen.T19)={19*vdd/30} v(xgen.T20)={20*vdd/30}
++ v(xgen.T21)={21*vdd/30} v(xgen.T22)={22*vdd/30} v(xgen.T23)={23*vdd/30} v(xgen.T24)={24*vdd/30}
++ v(xgen.T25)={25*vdd/30} v(xgen.T26)={26*vdd/30} v(xgen.T27)={27*vdd/30} v(xgen.T28)={28*vdd/30}
++ v(xgen.T29)={29*vdd/30}
+.nodeset v(xgen.SEL)={(code_sel+4)*vdd/30} v(VRET)={(code_sel+4)*vdd/30} v(VFB)={(code_sel+4)*vdd/30}
+* Newton from the .nodeset needs more than the default 100 iterations at ss, 0 C, code 15; when
+* it runs out, ngspice falls back on gmin stepping, which drops the .nodeset, and every cell
+* then sits at its metastable point (Q = QB = 0.28 V) drawing about 3 nA from VRET
+.options itl1=2000
+.save v(VRET) v(VFB) v(VDD) v(xgen.TAIL) v(xgen.D1) v(xgen.D2) v(xa.xt00.xc00.q) v(xa.xt00.xc00.qb) v(xa.xt33.xc33.q) v(xa.xt33.xc33.qb)
 .control
 * cases: 0 code 0 quiescent, 1 code 15 quiescent, 2 code 0 boosted, 3 code 15 boosted
 let pm = vector(4)
 let ugf = vector(4)
 let a1 = vector(4)
+let held = vector(4)
+let hrt = vector(4)
+let hrp = vector(4)
 let n = 0
 while n < 4
   let c = 15 * (n - 2 * floor(n / 2))
@@ -192,6 +219,19 @@ while n < 4
   alterparam code_sel = $&c
   alterparam bst_sel = $&b
   reset
+  op
+  let h1 = abs(v(xa.xt00.xc00.q) - v(xa.xt00.xc00.qb)) / v(vret)
+  let h2 = abs(v(xa.xt33.xc33.q) - v(xa.xt33.xc33.qb)) / v(vret)
+  let held[n] = h1
+  let hrt[n] = (v(vdd) - v(xgen.tail) - 0.1) * 1000
+  let dmax = v(xgen.d1)
+  if v(xgen.d2) > v(xgen.d1)
+    let dmax = v(xgen.d2)
+  end
+  let hrp[n] = (v(xgen.tail) - dmax - 0.1) * 1000
+  if h2 < h1
+    let held[n] = h2
+  end
   ac dec 20 1 100meg
   let tl = -v(vret) / v(vfb)
   let tdb = db(tl)
@@ -212,6 +252,10 @@ while n < 4
     let ugf[n] = 0
     echo "case code $&c boost $&b: loop gain below 1 at 1 Hz, no regulation"
   end
+  let heldn = held[n]
+  if held[n] < 0.5
+    echo "case code $&c boost $&b: the array does not hold its checkerboard (held $&heldn)"
+  end
   let pmn = pm[n]
   let fun = ugf[n]
   let a1n = a1[n]
@@ -227,6 +271,15 @@ let ugf_khz = ugf[1]
 let ugf15_boost_khz = ugf[3]
 let ugf0_khz = ugf[0]
 let gain1hz_min_db = vecmin(a1)
+let array_held_min = vecmin(held)
+let tail_headroom0_mv = hrt[0]
+let tail_headroom15_mv = hrt[1]
+let tail_headroom0_boost_mv = hrt[2]
+let tail_headroom15_boost_mv = hrt[3]
+let pair_headroom0_mv = hrp[0]
+let pair_headroom15_mv = hrp[1]
+let pair_headroom0_boost_mv = hrp[2]
+let pair_headroom15_boost_mv = hrp[3]
 echo "pm0_deg = $&pm0_deg"
 echo "pm15_deg = $&pm15_deg"
 echo "pm0_boost_deg = $&pm0_boost_deg"
@@ -236,5 +289,14 @@ echo "ugf_khz = $&ugf_khz"
 echo "ugf15_boost_khz = $&ugf15_boost_khz"
 echo "ugf0_khz = $&ugf0_khz"
 echo "gain1hz_min_db = $&gain1hz_min_db"
+echo "array_held_min = $&array_held_min"
+echo "tail_headroom0_mv = $&tail_headroom0_mv"
+echo "tail_headroom15_mv = $&tail_headroom15_mv"
+echo "tail_headroom0_boost_mv = $&tail_headroom0_boost_mv"
+echo "tail_headroom15_boost_mv = $&tail_headroom15_boost_mv"
+echo "pair_headroom0_mv = $&pair_headroom0_mv"
+echo "pair_headroom15_mv = $&pair_headroom15_mv"
+echo "pair_headroom0_boost_mv = $&pair_headroom0_boost_mv"
+echo "pair_headroom15_boost_mv = $&pair_headroom15_boost_mv"
 .endc
 .end
