@@ -2,7 +2,6 @@
 on stand-in decks with known answers (tests/cases/retention_*.sp), run in ngspice."""
 import os
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -10,7 +9,6 @@ import pytest
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not found")
 
 
 def control_block():
