@@ -1,0 +1,261 @@
+retpath: RET against an access and a trim load at the entry edge, through the sequencer
+* The sequencer (build/seq/seq.spice, the kit's hd cells as transistors) with the blocks that
+* its outputs and the clock pin really drive: timing (its RDQ/WRQ latches close at CLK rising),
+* the decoder (address latches on CLK), sixteen write drivers (each 2.52 um of CLK gate) with
+* their precharge, and pgate on PG_N. Every input comes from a PWL source through a
+* sky130_fd_sc_hd__buf_2 on the bench's supply, CLK through a sky130_fd_sc_hd__clkbuf_16, as
+* in the macro benches; 0.2 ns source edges.
+* Sequence: RST_N rises at 0.5 us and the clock runs the counted wake at 2 MHz (edges 1 to 8;
+* RDY rises at edge 8). An access (a write if we_e = 1, else a read) and TRIM = 5 are
+* presented 3 ns before edge 8, where RDY is still 0: nothing may start and the trim register
+* must keep its reset code 15. Edge 9 takes the access and loads 5. Edge 10 is the entry
+* edge: the access stays presented, TRIM turns to 10 (every bit flipped) 3 ns before it, and
+* RET rises tsu_ret before it: RET must win, so no access may start, TQ must stay 5, and RDY
+* must fall.
+* Figures (ns, at VDD/2, edge 10):
+*   at the datasheet's 3 ns: d_clk_pin (CLK source to CLK pin), d_clk_latch (CLK pin to CLKB,
+*   which closes timing's qualifier latches), d_ret_pin (RET source to RET pin), d_ret_wrq and
+*   d_ret_rdq (RET pin to WRQ or RDQ falling), s_wrq and s_rdq (WRQ or RDQ falling to CLKB
+*   falling: the slack at the latch), d_ret_tqd (RET pin to the last crossing of the trim
+*   register's D pins, write case; the flip-flops' D nets, named TQk_D by scripts/v2spice.py:
+*   the last time before CLK at its pin that a D pin was more than VDD/2 from the value that
+*   it had there; not printed if no D pin moved), s_tqd (that time to CLK at the pin), fails_3ns_wr, fails_3ns_rd (checks failed at 3 ns);
+*   tsu_min_ns_wr, tsu_min_ns_rd: the least RET setup at which every check holds, by bisection
+*   (from [0, 3] ns if 3 ns holds, else from [3, 8] ns) in five halvings, so to 0.19 ns or
+*   0.16 ns; margin_ns = 3 - the larger tsu_min (negative: the datasheet's setup does not hold).
+* Each run is one transient of 5.65 us (gear would not change an edge's timing here; the
+* step bound of 10 ns is cut at every source edge by the breakpoints).
+.include $ROOT/model/trim_codes.spice
+.param tsu_ret=3 we_e=1
+vdd VDD 0 {vdd}
+vtb VTB 0 {vdd}
+vs_clk S_CLK 0 pwl(0 0
++ 750n 0 750.2n {vdd} 1000n {vdd} 1000.2n 0 1250n 0 1250.2n {vdd} 1500n {vdd} 1500.2n 0
++ 1750n 0 1750.2n {vdd} 2000n {vdd} 2000.2n 0 2250n 0 2250.2n {vdd} 2500n {vdd} 2500.2n 0
++ 2750n 0 2750.2n {vdd} 3000n {vdd} 3000.2n 0 3250n 0 3250.2n {vdd} 3500n {vdd} 3500.2n 0
++ 3750n 0 3750.2n {vdd} 4000n {vdd} 4000.2n 0 4250n 0 4250.2n {vdd} 4500n {vdd} 4500.2n 0
++ 4550n 0 4550.2n {vdd} 4600n {vdd} 4600.2n 0 4850n 0 4850.2n {vdd} 5100n {vdd} 5100.2n 0
++ 5350n 0 5350.2n {vdd} 5600n {vdd} 5600.2n 0)
+xb_clk S_CLK 0 0 VTB VTB CLK sky130_fd_sc_hd__clkbuf_16
+vs_rst S_RST 0 pwl(0 0 500n 0 500.2n {vdd})
+xb_rst S_RST 0 0 VTB VTB RST_N sky130_fd_sc_hd__buf_2
+vs_en S_EN 0 pwl(0 0 4247n 0 4247.2n {vdd} 5347n {vdd} 5347.2n 0)
+xb_en S_EN 0 0 VTB VTB EN sky130_fd_sc_hd__buf_2
+vs_we S_WE 0 pwl(0 0 4247n 0 4247.2n {vdd*we_e} 5347n {vdd*we_e} 5347.2n 0)
+xb_we S_WE 0 0 VTB VTB WE sky130_fd_sc_hd__buf_2
+vs_ret S_RET 0 pwl(0 0 {4850n-tsu_ret*1n} 0 {4850.2n-tsu_ret*1n} {vdd})
+xb_ret S_RET 0 0 VTB VTB RET sky130_fd_sc_hd__buf_2
+* TRIM: 15 (the reset code), 5 from 3 ns before edge 8, 10 from 3 ns before edge 10
+vs_t0 S_T0 0 pwl(0 {vdd} 4847n {vdd} 4847.2n 0)
+vs_t1 S_T1 0 pwl(0 {vdd} 4247n {vdd} 4247.2n 0 4847n 0 4847.2n {vdd})
+vs_t2 S_T2 0 pwl(0 {vdd} 4847n {vdd} 4847.2n 0)
+vs_t3 S_T3 0 pwl(0 {vdd} 4247n {vdd} 4247.2n 0 4847n 0 4847.2n {vdd})
+xb_t0 S_T0 0 0 VTB VTB TRIM0 sky130_fd_sc_hd__buf_2
+xb_t1 S_T1 0 0 VTB VTB TRIM1 sky130_fd_sc_hd__buf_2
+xb_t2 S_T2 0 0 VTB VTB TRIM2 sky130_fd_sc_hd__buf_2
+xb_t3 S_T3 0 0 VTB VTB TRIM3 sky130_fd_sc_hd__buf_2
+* address and data held (their timing is the column's and periph_access's)
+vs_az S_AZ 0 0
+xb_az S_AZ 0 0 VTB VTB AZ sky130_fd_sc_hd__buf_2
+vs_d S_D 0 {vdd}
+xb_d S_D 0 0 VTB VTB DIN sky130_fd_sc_hd__buf_2
+xseq CLK RST_N EN WE RET TRIM0 TRIM1 TRIM2 TRIM3 RDQ WRQ TQ0 TQ1 TQ2 TQ3 PG_N SLEEP RETEN BOOST
++ BYP_N RDY VDD 0 seq
+vrefs VREFC 0 {vdd-0.25}
+xpg PG_N VDD VDDP VREFC 0 pgate
+xtim CLK RDQ WRQ SLEEP PCW_N PCR_N WEN WLEN RDEN FEN SAE VDDP 0 timing
+xdec AZ AZ AZ AZ CLK WLEN RDEN FEN SLEEP
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ FOOT0 FOOT1 FOOT2 FOOT3 FOOT4 FOOT5 FOOT6 FOOT7 FOOT8 FOOT9 FOOT10 FOOT11 FOOT12 FOOT13 FOOT14 FOOT15
++ VDDP VDD 0 decoder
+* sixteen columns' write drivers (CLK loads) and precharge (bitlines held)
+xw0 DIN CLK WEN BL0 BLB0 VDDP 0 wrdrv
+xp0 BL0 BLB0 RBL0 PCW_N PCR_N VDDP precharge
+xw1 DIN CLK WEN BL1 BLB1 VDDP 0 wrdrv
+xp1 BL1 BLB1 RBL1 PCW_N PCR_N VDDP precharge
+xw2 DIN CLK WEN BL2 BLB2 VDDP 0 wrdrv
+xp2 BL2 BLB2 RBL2 PCW_N PCR_N VDDP precharge
+xw3 DIN CLK WEN BL3 BLB3 VDDP 0 wrdrv
+xp3 BL3 BLB3 RBL3 PCW_N PCR_N VDDP precharge
+xw4 DIN CLK WEN BL4 BLB4 VDDP 0 wrdrv
+xp4 BL4 BLB4 RBL4 PCW_N PCR_N VDDP precharge
+xw5 DIN CLK WEN BL5 BLB5 VDDP 0 wrdrv
+xp5 BL5 BLB5 RBL5 PCW_N PCR_N VDDP precharge
+xw6 DIN CLK WEN BL6 BLB6 VDDP 0 wrdrv
+xp6 BL6 BLB6 RBL6 PCW_N PCR_N VDDP precharge
+xw7 DIN CLK WEN BL7 BLB7 VDDP 0 wrdrv
+xp7 BL7 BLB7 RBL7 PCW_N PCR_N VDDP precharge
+xw8 DIN CLK WEN BL8 BLB8 VDDP 0 wrdrv
+xp8 BL8 BLB8 RBL8 PCW_N PCR_N VDDP precharge
+xw9 DIN CLK WEN BL9 BLB9 VDDP 0 wrdrv
+xp9 BL9 BLB9 RBL9 PCW_N PCR_N VDDP precharge
+xw10 DIN CLK WEN BL10 BLB10 VDDP 0 wrdrv
+xp10 BL10 BLB10 RBL10 PCW_N PCR_N VDDP precharge
+xw11 DIN CLK WEN BL11 BLB11 VDDP 0 wrdrv
+xp11 BL11 BLB11 RBL11 PCW_N PCR_N VDDP precharge
+xw12 DIN CLK WEN BL12 BLB12 VDDP 0 wrdrv
+xp12 BL12 BLB12 RBL12 PCW_N PCR_N VDDP precharge
+xw13 DIN CLK WEN BL13 BLB13 VDDP 0 wrdrv
+xp13 BL13 BLB13 RBL13 PCW_N PCR_N VDDP precharge
+xw14 DIN CLK WEN BL14 BLB14 VDDP 0 wrdrv
+xp14 BL14 BLB14 RBL14 PCW_N PCR_N VDDP precharge
+xw15 DIN CLK WEN BL15 BLB15 VDDP 0 wrdrv
+xp15 BL15 BLB15 RBL15 PCW_N PCR_N VDDP precharge
+* the generator's gates on the sequencer's outputs (cells/retgen.spice): TQ0..TQ3 into the
+* selector's transmission gates (16, 8, 4, 2 of 0.42/1 um, half on each polarity) and a local
+* inverter (0.42/0.5 um); TQ3 also the boost cut (1/0.15 um pMOS); BYP_N the bypass (hvt
+* 20/0.35 um); RETEN the pull-down's enable (4/0.15 um); BOOST two 0.42/10 um nMOS. SLEEP the
+* sixteen sense amplifiers' SR latch and Q clamp (2 x 0.42 um nMOS, 0.84 um pMOS each)
+xlq0n 0 TQ0 0 0 sky130_fd_pr__nfet_01v8 w=3.78 l=1 ad=1.1 as=1.1 pd=8.1 ps=8.1
+xlq0p VDD TQ0 VDD VDD sky130_fd_pr__pfet_01v8 w=3.78 l=1 ad=1.1 as=1.1 pd=8.1 ps=8.1
+xlq1n 0 TQ1 0 0 sky130_fd_pr__nfet_01v8 w=2.1 l=1 ad=0.61 as=0.61 pd=4.8 ps=4.8
+xlq1p VDD TQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.1 l=1 ad=0.61 as=0.61 pd=4.8 ps=4.8
+xlq2n 0 TQ2 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xlq2p VDD TQ2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xlq3n 0 TQ3 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.3 ps=2.3
+xlq3p VDD TQ3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.84 l=0.5 ad=0.53 as=0.53 pd=4.3 ps=4.3
+xlbyp VDD BYP_N VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xlren 0 RETEN 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlbst 0 BOOST 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xlslpn 0 SLEEP 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.46 ps=27.46
+xlslpp VDD SLEEP VDD VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.46 ps=27.46
+.options klu
+.option gmin=1e-15
+.save v(VDD) v(S_CLK) v(CLK) v(S_RET) v(RET) v(WRQ) v(RDQ) v(xtim.CLKB) v(xtim.WQ) v(xtim.RQ)
++ v(WLEN) v(WEN) v(FEN) v(RDY) v(TQ0) v(TQ1) v(TQ2) v(TQ3)
++ v(xseq.tq0_d) v(xseq.tq1_d) v(xseq.tq2_d) v(xseq.tq3_d)
+.control
+foreach we 1 0
+  alterparam we_e = $we
+  if $we eq 1
+    set kind = wr
+  else
+    set kind = rd
+  end
+  * run 0 at the datasheet's 3 ns (delays and slacks printed), then five halvings
+  set t = 3
+  set lo = 0
+  set hi = 3
+  set n = 0
+  repeat 6
+    alterparam tsu_ret = $t
+    reset
+    tran 0.02n 5650n 0 10n
+    let vh = v(vdd)[0]/2
+    * edge 8 (RDY still 0): no access, TQ keeps 15, RDY rises after it
+    meas tran e8_wlen max v(wlen) from=4250n to=4510n
+    meas tran e8_fen max v(fen) from=4250n to=4510n
+    meas tran e8_tq0 find v(tq0) at=4540n
+    meas tran e8_tq1 find v(tq1) at=4540n
+    meas tran e8_tq2 find v(tq2) at=4540n
+    meas tran e8_tq3 find v(tq3) at=4540n
+    meas tran e8_rdy find v(rdy) at=4540n
+    * edge 9: the access runs, TQ loads 5
+    meas tran e9_wlen max v(wlen) from=4550n to=4610n
+    meas tran e9_fen max v(fen) from=4550n to=4610n
+    meas tran e9_tq0 find v(tq0) at=4840n
+    meas tran e9_tq1 find v(tq1) at=4840n
+    meas tran e9_tq2 find v(tq2) at=4840n
+    meas tran e9_tq3 find v(tq3) at=4840n
+    * edge 10, the entry edge: RET wins
+    meas tran e10_wlen max v(wlen) from=4850n to=5110n
+    meas tran e10_wen max v(wen) from=4850n to=5110n
+    meas tran e10_fen max v(fen) from=4850n to=5110n
+    meas tran e10_tq0 find v(tq0) at=5090n
+    meas tran e10_tq1 find v(tq1) at=5090n
+    meas tran e10_tq2 find v(tq2) at=5090n
+    meas tran e10_tq3 find v(tq3) at=5090n
+    meas tran e10_rdy find v(rdy) at=5090n
+    if $we eq 1
+      let took9 = (e9_wlen gt vh)
+    else
+      let took9 = (e9_fen gt vh) * (e9_wlen lt vh)
+    end
+    let c8 = (e8_tq0 gt vh) + 2*(e8_tq1 gt vh) + 4*(e8_tq2 gt vh) + 8*(e8_tq3 gt vh)
+    let c9 = (e9_tq0 gt vh) + 2*(e9_tq1 gt vh) + 4*(e9_tq2 gt vh) + 8*(e9_tq3 gt vh)
+    let c10 = (e10_tq0 gt vh) + 2*(e10_tq1 gt vh) + 4*(e10_tq2 gt vh) + 8*(e10_tq3 gt vh)
+    let f = (e8_wlen gt vh) + (e8_fen gt vh) + (c8 ne 15)
+    let f = f + (e8_rdy lt vh) + (took9 eq 0) + (c9 ne 5)
+    let f = f + (e10_wlen gt vh) + (e10_wen gt vh) + (e10_fen gt vh)
+    let f = f + (c10 ne 5) + (e10_rdy gt vh)
+    echo "run: $kind, RET setup $t ns, checks failed $&f; edge 8: WLEN $&e8_wlen FEN $&e8_fen TQ $&c8 RDY $&e8_rdy; edge 9: took $&took9 TQ $&c9; edge 10: WLEN $&e10_wlen WEN $&e10_wen FEN $&e10_fen TQ $&c10 RDY $&e10_rdy"
+    if $n eq 0
+      echo "fails_3ns_$kind = $&f"
+      meas tran d_clk_pin trig v(s_clk) val=vh rise=1 td=4840n targ v(clk) val=vh rise=1 td=4840n
+      meas tran t_ckb when v(xtim.clkb)=vh fall=1 td=4840n
+      meas tran t_clk when v(clk)=vh rise=1 td=4840n
+      meas tran d_ret_pin trig v(s_ret) val=vh rise=1 targ v(ret) val=vh rise=1
+      meas tran t_retp when v(ret)=vh rise=1
+      let d_clk_pin_ns = d_clk_pin*1e9
+      let d_clk_latch_ns = (t_ckb - t_clk)*1e9
+      let d_ret_pin_ns = d_ret_pin*1e9
+      if $we eq 1
+        echo "d_clk_pin_ns = $&d_clk_pin_ns"
+        echo "d_clk_latch_ns = $&d_clk_latch_ns"
+        echo "d_ret_pin_ns = $&d_ret_pin_ns"
+        meas tran t_wrq when v(wrq)=vh fall=1 td=4840n
+        let d_ret_wrq_ns = (t_wrq - t_retp)*1e9
+        let s_wrq_ns = (t_ckb - t_wrq)*1e9
+        echo "d_ret_wrq_ns = $&d_ret_wrq_ns"
+        echo "s_wrq_ns = $&s_wrq_ns"
+        * the trim register's D pins: the last time before CLK reaches its pin at which a D
+        * pin is more than VDD/2 from its value there (what the flip-flops take); none: 0
+        meas tran fd0 find v(xseq.tq0_d) at=t_clk
+        meas tran fd1 find v(xseq.tq1_d) at=t_clk
+        meas tran fd2 find v(xseq.tq2_d) at=t_clk
+        meas tran fd3 find v(xseq.tq3_d) at=t_clk
+        let dev = (abs(v(xseq.tq0_d) - fd0) gt vh) + (abs(v(xseq.tq1_d) - fd1) gt vh)
+        let dev = dev + (abs(v(xseq.tq2_d) - fd2) gt vh) + (abs(v(xseq.tq3_d) - fd3) gt vh)
+        let win = (time gt t_retp) * (time lt t_clk)
+        let t_d = vecmax((dev gt 0) * win * time)
+        if t_d eq 0
+          echo "retpath: no D pin of the trim register moved between RET and CLK at their pins"
+        else
+          let d_ret_tqd_ns = (t_d - t_retp)*1e9
+          let s_tqd_ns = (t_clk - t_d)*1e9
+          echo "d_ret_tqd_ns = $&d_ret_tqd_ns"
+          echo "s_tqd_ns = $&s_tqd_ns"
+        end
+      else
+        meas tran t_rdq when v(rdq)=vh fall=1 td=4840n
+        let d_ret_rdq_ns = (t_rdq - t_retp)*1e9
+        let s_rdq_ns = (t_ckb - t_rdq)*1e9
+        echo "d_ret_rdq_ns = $&d_ret_rdq_ns"
+        echo "s_rdq_ns = $&s_rdq_ns"
+      end
+      if f gt 0
+        set lo = 3
+        set hi = 8
+      end
+    else
+      if f eq 0
+        set hi = $t
+      else
+        set lo = $t
+      end
+    end
+    let mid = ($lo + $hi)/2
+    set t = "$&mid"
+    let n = $n + 1
+    set n = "$&n"
+  end
+  if $hi eq 8
+    * no setup tried held: the least setup is above 7.84 ns, and no figure is printed for it
+    echo "retpath: $kind fails at every setup tried up to 7.84 ns"
+  else
+    echo "tsu_min_ns_$kind = $hi"
+  end
+  if $we eq 1
+    set tsu_min_wr = $hi
+  else
+    set tsu_min_rd = $hi
+  end
+end
+let margin = 3 - $tsu_min_wr
+if $tsu_min_rd gt $tsu_min_wr
+  let margin = 3 - $tsu_min_rd
+end
+echo "margin_ns = $&margin"
+.endc
+.end
