@@ -1,6 +1,8 @@
 # sram16x16: build everything from source, then sign off.
 #   make          the sequencer's netlist, the generated levels and benches, then signoff run
 #   make test     the project's own tests (measurements, converter, generated files)
+#   make crossings  each block's shortest bench at the corner crossings (outside CI; results in
+#                 build/crossings/results.txt)
 PYTHON  ?= python3
 # PDK_ROOT: the kit's root, from the environment (.ci/run exports it)
 ifndef PDK_ROOT
@@ -9,7 +11,7 @@ endif
 HD      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ_PORTS := CLK RST_N EN WE RET TRIM0 TRIM1 TRIM2 TRIM3 RDQ WRQ TQ0 TQ1 TQ2 TQ3 PG_N SLEEP RETEN BOOST BYP_N RDY
 
-.PHONY: all build seq generated signoff test clean
+.PHONY: all build seq generated signoff test crossings clean
 
 all: build signoff
 
@@ -34,6 +36,12 @@ generated:
 
 signoff: build
 	signoff run signoff/sram16x16.toml -j 6
+
+# ngspice runs at once for the crossings, and the benches (default: every block's shortest)
+CROSS_J ?= 1
+CROSS_BENCHES ?= sa,column,periph_access,periph_standby,snm,wm,loop,startup
+crossings: build
+	$(PYTHON) scripts/crossings.py -j $(CROSS_J) --benches $(CROSS_BENCHES)
 
 test:
 	$(PYTHON) -m pytest -q tests
