@@ -16,15 +16,14 @@ retpath: RET against an access and a trim load at the entry edge, through the se
 *   at the datasheet's 3 ns: d_clk_pin (CLK source to CLK pin), d_clk_latch (CLK pin to CLKB,
 *   which closes timing's qualifier latches), d_ret_pin (RET source to RET pin), d_ret_wrq and
 *   d_ret_rdq (RET pin to WRQ or RDQ falling), s_wrq and s_rdq (WRQ or RDQ falling to CLKB
-*   falling: the slack at the latch), d_ret_tqd (RET pin to the last crossing of the trim
-*   register's D pins, write case; the flip-flops' D nets, named TQk_D by scripts/v2spice.py:
-*   the last time before CLK at its pin that a D pin was more than VDD/2 from the value that
-*   it had there; not printed if no D pin moved), s_tqd (that time to CLK at the pin), fails_3ns_wr, fails_3ns_rd (checks failed at 3 ns);
+*   falling: the slack at the latch), d_ret_tload (RET pin to the trim register's clock-gate
+*   enable falling, write case), s_tload (that to CLK at its pin), fails_3ns_wr, fails_3ns_rd
+*   (checks failed at 3 ns; one check is that the trim register's gated clock stays low);
 *   tsu_min_ns_wr, tsu_min_ns_rd: the least RET setup at which every check holds, by bisection
-*   (from [0, 3] ns if 3 ns holds, else from [3, 8] ns) in five halvings, so to 0.19 ns or
+*   (from [0, 3] ns if 3 ns holds, else from [3, 8] ns) in five halvings, so to 0.09 ns or
 *   0.16 ns; margin_ns = 3 - the larger tsu_min (negative: the datasheet's setup does not hold).
-* Each run is one transient of 5.65 us (gear would not change an edge's timing here; the
-* step bound of 10 ns is cut at every source edge by the breakpoints).
+* Each run is one transient of 5.65 us (trapezoidal, ngspice's default: no current is read;
+* the 10 ns step bound is cut at every source edge by its breakpoints).
 .include $ROOT/model/trim_codes.spice
 .param tsu_ret=3 we_e=1
 vdd VDD 0 {vdd}
@@ -124,7 +123,7 @@ xlslpp VDD SLEEP VDD VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd
 .option gmin=1e-15
 .save v(VDD) v(S_CLK) v(CLK) v(S_RET) v(RET) v(WRQ) v(RDQ) v(xtim.CLKB) v(xtim.WQ) v(xtim.RQ)
 + v(WLEN) v(WEN) v(FEN) v(RDY) v(TQ0) v(TQ1) v(TQ2) v(TQ3)
-+ v(xseq.tq0_d) v(xseq.tq1_d) v(xseq.tq2_d) v(xseq.tq3_d)
++ v(xseq.tload) v(xseq.tclk)
 .control
 foreach we 1 0
   alterparam we_e = $we
@@ -167,6 +166,7 @@ foreach we 1 0
     meas tran e10_tq2 find v(tq2) at=5090n
     meas tran e10_tq3 find v(tq3) at=5090n
     meas tran e10_rdy find v(rdy) at=5090n
+    meas tran e10_tclk max v(xseq.tclk) from=4850n to=5110n
     if $we eq 1
       let took9 = (e9_wlen gt vh)
     else
@@ -178,8 +178,8 @@ foreach we 1 0
     let f = (e8_wlen gt vh) + (e8_fen gt vh) + (c8 ne 15)
     let f = f + (e8_rdy lt vh) + (took9 eq 0) + (c9 ne 5)
     let f = f + (e10_wlen gt vh) + (e10_wen gt vh) + (e10_fen gt vh)
-    let f = f + (c10 ne 5) + (e10_rdy gt vh)
-    echo "run: $kind, RET setup $t ns, checks failed $&f; edge 8: WLEN $&e8_wlen FEN $&e8_fen TQ $&c8 RDY $&e8_rdy; edge 9: took $&took9 TQ $&c9; edge 10: WLEN $&e10_wlen WEN $&e10_wen FEN $&e10_fen TQ $&c10 RDY $&e10_rdy"
+    let f = f + (c10 ne 5) + (e10_rdy gt vh) + (e10_tclk gt vh)
+    echo "run: $kind, RET setup $t ns, checks failed $&f; edge 8: WLEN $&e8_wlen FEN $&e8_fen TQ $&c8 RDY $&e8_rdy; edge 9: took $&took9 TQ $&c9; edge 10: WLEN $&e10_wlen WEN $&e10_wen FEN $&e10_fen TQ $&c10 RDY $&e10_rdy TCLK $&e10_tclk"
     if $n eq 0
       echo "fails_3ns_$kind = $&f"
       meas tran d_clk_pin trig v(s_clk) val=vh rise=1 td=4840n targ v(clk) val=vh rise=1 td=4840n
@@ -199,24 +199,12 @@ foreach we 1 0
         let s_wrq_ns = (t_ckb - t_wrq)*1e9
         echo "d_ret_wrq_ns = $&d_ret_wrq_ns"
         echo "s_wrq_ns = $&s_wrq_ns"
-        * the trim register's D pins: the last time before CLK reaches its pin at which a D
-        * pin is more than VDD/2 from its value there (what the flip-flops take); none: 0
-        meas tran fd0 find v(xseq.tq0_d) at=t_clk
-        meas tran fd1 find v(xseq.tq1_d) at=t_clk
-        meas tran fd2 find v(xseq.tq2_d) at=t_clk
-        meas tran fd3 find v(xseq.tq3_d) at=t_clk
-        let dev = (abs(v(xseq.tq0_d) - fd0) gt vh) + (abs(v(xseq.tq1_d) - fd1) gt vh)
-        let dev = dev + (abs(v(xseq.tq2_d) - fd2) gt vh) + (abs(v(xseq.tq3_d) - fd3) gt vh)
-        let win = (time gt t_retp) * (time lt t_clk)
-        let t_d = vecmax((dev gt 0) * win * time)
-        if t_d eq 0
-          echo "retpath: no D pin of the trim register moved between RET and CLK at their pins"
-        else
-          let d_ret_tqd_ns = (t_d - t_retp)*1e9
-          let s_tqd_ns = (t_clk - t_d)*1e9
-          echo "d_ret_tqd_ns = $&d_ret_tqd_ns"
-          echo "s_tqd_ns = $&s_tqd_ns"
-        end
+        * the trim register's clock gate: its enable (RDY & !RET) falling, against CLK at its pin
+        meas tran t_tload when v(xseq.tload)=vh fall=1 td=4840n
+        let d_ret_tload_ns = (t_tload - t_retp)*1e9
+        let s_tload_ns = (t_clk - t_tload)*1e9
+        echo "d_ret_tload_ns = $&d_ret_tload_ns"
+        echo "s_tload_ns = $&s_tload_ns"
       else
         meas tran t_rdq when v(rdq)=vh fall=1 td=4840n
         let d_ret_rdq_ns = (t_rdq - t_retp)*1e9

@@ -19,12 +19,10 @@
 // RET = 0: RET wins over a trim load as over an access, so a sleep runs at the code loaded
 // before its entry edge.
 // RDQ and WRQ qualify the next access before CLK rises; RET wins over an access at one edge.
-// RET's paths to RDQ, WRQ, the trim register's and the mode register's D pins are kit cells
-// placed by hand (below), one or two gates from RET, since at ss, 1.1 V, 0 C every kit gate
+// RET's paths to RDQ, WRQ, the mode register's D pins and the trim register's clock gate are
+// kit cells placed by hand (below), one gate from RET, since at ss, 1.1 V, 0 C every kit gate
 // is slow (about 0.5 to 2 ns a stage, 3.8 ns through a mux2's select) and synthesis had put
 // RET two to three stages deep.
-// The trim register's D pins are named TQ0_D..TQ3_D in the SPICE netlist (scripts/v2spice.py)
-// so that the RET path bench can time them.
 module seq #(
     parameter int N_ENTER = 24,  // clocks of boosted entry
     parameter int N_WAKE  = 4    // clocks of each wake phase
@@ -48,10 +46,9 @@ module seq #(
   logic sleep_q, off_q, boost_q, rdy_q;
   logic [4:0] count;
   logic rd_n, wr_n;         // the access qualifiers before RET (see RET's paths, below)
-  logic [3:0] m_n, p, tq_d; // the trim register's next state (see RET's paths, below)
   logic [3:0] nx, st_d;     // {SLEEP, OFF, BOOST, RDY} next: nx the RET-free part, st_d the D pins
   logic nx_rdy_n, rdy_n;
-  logic ret_b;              // RET buffered, for the trim register and the retention exit
+  logic tload, tclk;        // the trim register's load enable and gated clock
 
   wire active     = rdy_q;
   wire enter      = boost_q;
@@ -65,7 +62,7 @@ module seq #(
     if (active) nx = 4'b0000;  // ACTIVE's exit is RET's path, below
     else if (enter && count == 5'(N_ENTER - 1)) nx = 4'b1100;  // RETENTION
     else if (retention) begin
-      if (!ret_b) nx = 4'b1000;  // WAKE_CLAMP
+      if (!RET) nx = 4'b1000;  // WAKE_CLAMP
     end
     else if (wake_clamp && count == 5'(N_WAKE - 1)) nx = 4'b0000;  // WAKE_FREE
     else if (wake_free && count == 5'(N_WAKE - 1)) nx = 4'b0001;   // ACTIVE
@@ -75,11 +72,9 @@ module seq #(
     if (!RST_N) begin
       {sleep_q, off_q, boost_q, rdy_q} <= 4'b1000;  // WAKE_CLAMP
       count <= '0;
-      TQ    <= 4'd15;
     end else begin
       // ACTIVE and RET: ENTER (1110); ACTIVE and not RET: stays (0001); else nx
       {sleep_q, off_q, boost_q, rdy_q} <= st_d;
-      TQ <= tq_d;
       if (active || retention || (enter && count == 5'(N_ENTER - 1))
           || (wake_clamp && count == 5'(N_WAKE - 1)) || (wake_free && count == 5'(N_WAKE - 1)))
         count <= '0;
@@ -102,19 +97,18 @@ module seq #(
   assign wr_n = ~(EN & WE & rdy_q);
   sky130_fd_sc_hd__nor2_1 u_rdq (.A(RET), .B(rd_n), .Y(RDQ));
   sky130_fd_sc_hd__nor2_1 u_wrq (.A(RET), .B(wr_n), .Y(WRQ));
-  // RET's pin carries only the six gates above and below (the access and the mode register,
-  // the tightest paths) and a buffer for the rest: with every RET gate on the pin (16 inputs)
-  // RET took 1.7 ns to reach VDD/2 from a buf_2 at ss, 1.1 V, 0 C.
-  sky130_fd_sc_hd__buf_4 u_retb (.A(RET), .X(ret_b));
-  // The trim register's next state: TQ when RET = 1, else TRIM if RDY = 1, else TQ, as
-  //   tq_d = (TQ & RET) | (m & !RET) with m = RDY ? TRIM : TQ (synthesised, RET-free),
-  //   p = m & !RET = NOR2(RET, !m) (RET on one nMOS), tq_d = A21O(TQ, RET, p).
-  // Once RET is high, p is held at 0 whatever TRIM does, so a TRIM that changes with RET
-  // cannot pass, and tq_d = TQ two stages after RET.
-  assign m_n = rdy_q ? ~TRIM : ~TQ;
-  for (genvar k = 0; k < 4; k++) begin : g_tq
-    sky130_fd_sc_hd__nor2_1 u_p (.A(ret_b), .B(m_n[k]), .Y(p[k]));
-    sky130_fd_sc_hd__a21o_1 u_d (.A1(TQ[k]), .A2(ret_b), .B1(p[k]), .X(tq_d[k]));
+  // The trim register: loaded at an edge with RDY = 1 and RET = 0, through a kit clock gate
+  // (its latch is transparent while CLK is low, so it closes at CLK rising, as timing's
+  // qualifier latches do) whose enable is one NOR2 from RET: tload = !(RET | !RDY). TRIM goes
+  // to the D pins straight, so a TRIM that changes with RET races nothing. (A next-state mux,
+  // and then a NOR2 and an A21O with RET, had TRIM and RET race at the D pins: a TRIM 3 ns
+  // before CLK pulsed D two stages before RET closed it, and the pulse was still in the
+  // flip-flops' setup window at ss, 1.1 V, 0 C.)
+  sky130_fd_sc_hd__nor2_1    u_tload (.A(RET), .B(rdy_n), .Y(tload));
+  sky130_fd_sc_hd__dlclkp_1  u_tcg   (.CLK(CLK), .GATE(tload), .GCLK(tclk));
+  always_ff @(posedge tclk or negedge RST_N) begin
+    if (!RST_N) TQ <= 4'd15;
+    else        TQ <= TRIM;
   end
   // ACTIVE's exit: SLEEP, OFF and BOOST rise with RET (A21O: RDY & RET, or nx), RDY falls with
   // it (O21AI: !(RET | !RDY) | nx, RET on the nMOS next to the output), one stage after RET.

@@ -6,7 +6,7 @@ SPICE library); VPWR and VPB go to the supply port VDD, VGND and VNB to VSS. Bus
 splitnets wrote as NAME_k_ become NAMEk. The subcircuit's port order is given on the command
 line and must name exactly the module's ports. Anything the converter cannot read (an assign, a
 constant pin, a cell missing from the library, an unconnected pin) stops it with an error.
-The D net of each flip-flop whose Q is a module port is named PORT_D (TQ0_D for TQ0), so that a
+The D net of each flip-flop whose Q is a module port, unless a port itself, is named PORT_D (RDY_D for RDY), so that a
 bench can time a register's next state without a kept net that synthesis would duplicate.
 
 usage: v2spice.py GATES.v KIT.spice "PORT PORT ..." OUT.spice
@@ -82,8 +82,10 @@ def convert(verilog, kit_spice, order, subckt="seq"):
     for cell, inst, pins in cells:
         if cell.startswith("sky130_fd_sc_hd__df") and pins.get("Q") in ports and "D" in pins:
             d = pins["D"]
-            if d in ports or d in alias:
-                raise ValueError(f"{inst}: D net {d} is a port or feeds two flip-flops")
+            if d in ports:
+                continue  # a port already has its name
+            if d in alias:
+                raise ValueError(f"{inst}: D net {d} feeds two flip-flops")
             alias[d] = pins["Q"] + "_D"
     taken = {n for _, _, pins in cells for n in pins.values()} | set(ports)
     clash = set(alias.values()) & taken
