@@ -48,6 +48,32 @@ cannot feed VDDP through a diffusion.
 - SAE driver: NAND2 4/4 um and inverter 8/16 um for about 200 fF (16 tails, 64 reset pMOS,
   32 neutraliser channels); a 3/6 um driver gave a 2 ns edge at ss_cold (see failures).
 
+## Sequencer: RET against CLK
+
+rtl/seq.sv, synthesised to the kit's hd cells. At ss, 1.1 V, 0 C those cells are slow: a NOR2
+about 0.5 ns, an AND3 1.8 ns, a mux2 3.8 ns from its select, a flip-flop about 7 ns from CLK
+to Q (retpath at ss_cold, waveforms written out; schematic). RET must win at the entry edge
+over three things that close at CLK rising: timing's RDQ/WRQ latches, the mode register
+(RDY must fall) and the trim register (it must keep its code). So RET reaches each of them
+through one kit gate placed by hand in the RTL (Yosys reads the Liberty as black boxes and
+keeps them):
+- RDQ = NOR2(RET, !(EN & !WE & RDY)), WRQ = NOR2(RET, !(EN & WE & RDY)).
+- The mode register's D pins: A21O(RDY, RET, nx) for SLEEP, OFF and BOOST and
+  O21AI(RET, !RDY, !nx) for RDY, where nx is the synthesised next mode of every mode but
+  ACTIVE (0000 in ACTIVE). Proven equivalent to the previous RTL (Yosys equiv_simple and
+  equiv_induct, 5 steps, behavioural stand-ins for the placed cells, asynchronous reset made
+  synchronous on both sides).
+- The trim register: a kit clock gate (dlclkp_1, latch transparent while CLK is low, as
+  timing's qualifier latches) with enable NOR2(RET, !RDY); TRIM goes to D straight, so a TRIM
+  that changes with RET races nothing at the D pins.
+RET's pin carries nine kit inputs; with sixteen it took 1.7 ns from a buf_2 to VDD/2 at
+ss_cold (see the failures).
+
+The bench benches/retpath.sp holds the sequencer with the blocks its outputs and CLK drive
+(timing, decoder, 16 write drivers and precharge, pgate, the generator's gate loads), presents
+an access and a new TRIM 3 ns before the entry edge with RET at a setup that it bisects, and
+checks that no access starts, TQ keeps its code, the gated clock stays low and RDY falls.
+
 ## Sense amplifier
 
 StrongARM with an nfet_01v8_lvt input pair (2.0/0.15), a 2 um tail, 1 um cross-coupled nMOS,
@@ -126,6 +152,8 @@ machine with two periphery runs and others' runs beside them.
 | column | tt | nominal | errors 0; t_write 1.0 ns; t_precharge 4.8 ns; t_hold 0.30 ns (timing before its SAE driver and CLK inverter changed, 100 ps step) | 34 s |
 | column | ss_cold | nominal | errors 0; t_write 2.0 ns; t_precharge 12.7 ns; t_hold 0.43 ns | 84 s |
 | column | ff_hot | nominal | errors 0; t_write 0.35 ns; t_precharge 2.9 ns; t_hold 0.65 ns | 84 s |
+| retpath | ss_cold | nominal | the sequencer before the change (RTL of 7d3abbf; uncommitted bench): at RET setup 3 ns the write went through, TQ took 15 and RDY stayed 1 (write), TQ 15 and RDY 1 (read); least setup 6.13 ns (write and read), margin -3.13 ns; RET source to pin 0.80, RET pin to WRQ 2.35, to RDQ 1.61 ns; CLK source to pin 0.88, CLK pin to CLKB 0.43 ns | 6 min 8 s, load 6.7 |
+| retpath | ss_cold | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 2.06 ns (write and read; at 1.97 ns the gated clock pulsed, TQ took 10 and RDY stayed 1), margin 0.94 ns; RET source to pin 1.15, RET pin to WRQ 0.65, to RDQ 0.65, to the clock gate's enable 0.64 ns; WRQ and RDQ to CLKB 2.49 ns, the enable to CLK at its pin 2.11 ns; CLK source to pin 0.90, CLK pin to CLKB 0.38 ns. At 2.06 ns the gated clock rose to 0.25 V (a runt; TQ held) | 5 min 37 s, load 9.7 |
 
 The sa runs used timing before its CLK inverter was skewed (a change to the qualifier
 latches' clocking, which the sa bench with RDQ held high does not exercise); column at
@@ -210,3 +238,21 @@ SAE to Q 4.2..5.2 ns, 12 minutes.
   stage delay is positive and in order (periph_access, ss_cold). CLK to RWL is 6.0 ns against
   the 4.0 ns allotted to CLK buffer, timing and row driver; most of the excess is CLK's own
   slow edge.
+- retpath, ss_cold (design review RV-5; pattern at ss_cold had 16 errors in row 5): RET at
+  the datasheet's 3 ns setup lost to the access and to the trim load at the entry edge. Cause:
+  synthesis put RET two to three kit stages deep, and at ss, 1.1 V, 0 C a stage takes 0.5 to
+  3.8 ns: RET pin to WRQ 2.35 ns (NOR2B, then AND3), and the trim register's mux2 took 3.8 ns
+  from its select; the mode register's entry path was slower still, and RET needed 6.13 ns.
+  Fix: RET one hand-placed gate from RDQ and WRQ (NOR2).
+- retpath, ss_cold, RDQ and WRQ on NOR2s and the trim register's D as NOR2 then A21O with RET:
+  the access and the trim load were stopped at 3 ns, but RDY stayed 1 up to 7.7 ns: the mode
+  register's RET path was still synthesised. Fix: the mode register's D pins one gate from RET
+  (A21O, O21AI).
+- retpath, ss_cold, with that: 3 ns held, but at 2.25 ns the write went through and RDY stayed
+  1; RET, on sixteen kit inputs, took 1.74 ns from its buf_2 to VDD/2. Fix: the trim register's
+  eight gates behind a buf_4 (RET to its pin 1.02 ns).
+- retpath, ss_cold, with that: 3 ns held with no margin: at 2.9 ns TQ took 15. TRIM, changed
+  3 ns before the edge with RET, reached the D pins (mux2i, NOR2, A21O) before RET had closed
+  them, and the pulse was still in the flip-flops' setup window. Fix: the trim register behind
+  a kit clock gate whose enable is one NOR2 from RET, TRIM straight to D, no buffer; least
+  setup 2.06 ns (RET to its pin 1.15 ns on nine inputs).
