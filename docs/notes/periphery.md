@@ -135,6 +135,34 @@ at ss_cold and ff_hot, a single 10 um device): on resistance 36 kOhm um at ss, 1
 50 mV across it; off current 0.9 pA/um at ff, 1.3 V, 70 C. 400 um: about 90 Ohm on, 0.36 nA
 off. VREF decoupling: three 22 x 22 um MIM plates, 3 pF.
 
+## Corner crossings
+
+The specification's corners pair slow with cold and fast with hot; its ranges (1.1 to 1.3 V,
+0 to 70 C) also allow the crossings that `make crossings` (scripts/crossings.py, outside CI)
+runs: ss 1.1 V 70 C (passives high), ff 1.1 V 0 C and ff 1.3 V 0 C (passives low), sf and fs
+at 1.1 V 0 C, and typical transistors at 1.2 V 27 C with the passives high and low. Each
+block's shortest bench runs once on nominal devices (`--samples 0`); each crossing retains at
+its process's trim code. Run at e6a7d76 (these benches and their cells are unchanged since),
+`signoff sim build/crossings/crossings.toml sa column periph_access periph_standby snm wm
+--corner <the seven> --samples 0 -j 1`, 1443 s wall for the 42 runs on one thread, load
+average 6.4 before and 10.1 after. Schematic. The generator's benches (loop, startup) are in
+the script's list and were not run: the generator is being redesigned.
+
+| bench | crossing | result |
+|---|---|---|
+| sa | all seven | errors 0 everywhere; margin 258 to 269 mV; kickback 4.2 (fs 1.1 V 0 C) to 7.4 mV (tt, passives low); CLK to SAE at most 7.62 ns and SAE to Q at most 2.87 ns (sf 1.1 V 0 C), inside the 15 ns clock-high phase |
+| column | sf 1.1 V 0 C | **fails: errors 2**, t_write 36.75 ns, t_precharge 11.9 ns, t_hold 0.05 ns (see the failures) |
+| column | the other six | errors 0; t_write 0.45 to 1.25 ns; t_precharge 3.2 to 8.0 ns; t_hold 0.35 to 2.5 ns |
+| periph_access | all seven | every stage delay positive and in order; slowest sf 1.1 V 0 C: CLK to WL 9.50, CLK to RWL 5.84, CLK to SAE 8.44 ns; VDDP drop at most 44.0 mV (ff 1.1 V 0 C) |
+| periph_standby | all seven | i_periph 0.41 to 0.56 nA, VDDP 51.1 to 51.8 mV at 1 us; not a trusted figure: the bench takes the current from a trapezoidal 1 us transient, with VDDP still moving from its 50 mV start and no settling shown |
+| snm | all seven | hold SNM (nominal, one step under the code) least 56.4 mV at sf 1.1 V 0 C (VRET 339 mV), then 81.3 (ff 1.1 V 0 C), 96.1 (tt), 102.4, 106.3, 110.4 mV: above the 30 mV limit |
+| wm | all seven | write-trip voltage least 259.5 mV at fs 1.1 V 0 C, then 341.8 (ss 1.1 V 70 C), 418 to 541 mV: above the 150 mV limit |
+
+With the passives high and low, column, periph_access, periph_standby, snm and wm give the
+same figures to every digit printed: their wire loads are plain capacitors, not the kit's
+passives. Only sa moves (kickback 5.8 against 7.4 mV, RWL to RBL 0.52 against 0.50 ns): its
+VREF source is a kit poly resistor and pgate's decoupling a kit MIM capacitor.
+
 ## Figures
 
 All from the schematic (estimated wire loads), with the cells as they now stand unless said.
@@ -256,3 +284,13 @@ SAE to Q 4.2..5.2 ns, 12 minutes.
   them, and the pulse was still in the flip-flops' setup window. Fix: the trim register behind
   a kit clock gate whose enable is one NOR2 from RET, TRIM straight to D, no buffer; least
   setup 2.06 ns (RET to its pin 1.15 ns on nine inputs).
+- column at the crossing sf, 1.1 V, 0 C (make crossings at e6a7d76): errors 2, t_hold 0.05 ns.
+  In the write of 1, D's source steps 3.2 ns after CLK's (more than the datasheet's 3 ns hold,
+  as the pattern bench applies it, from the sources) and reached its pin 0.05 ns after CLK's
+  pin had crossed VDD/2; the write driver's data latch, closed by G = NOR(CLK, WEN) through
+  its 1.26 um nMOS on CLK, slow at sf and 0 C, took the new D, and the cell was written 0. The
+  same bench with D's step 1.0 ns later (`--at tdh=4.2e-9`, so t_hold 1.05 ns) has errors 0,
+  t_write 2.1 ns, t_precharge 11.8 ns (91 s wall, load 9.1). Not fixed: the write driver and
+  the datasheet's hold are not this work's; the case stays a row of the crossings table. The
+  decoder's address latch closes on the same slow CLK and was not tested for it.
+
