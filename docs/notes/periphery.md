@@ -182,6 +182,7 @@ machine with two periphery runs and others' runs beside them.
 | column | ff_hot | nominal | errors 0; t_write 0.35 ns; t_precharge 2.9 ns; t_hold 0.65 ns | 84 s |
 | retpath | ss_cold | nominal | the sequencer before the change (RTL of 7d3abbf; uncommitted bench): at RET setup 3 ns the write went through, TQ took 15 and RDY stayed 1 (write), TQ 15 and RDY 1 (read); least setup 6.13 ns (write and read), margin -3.13 ns; RET source to pin 0.80, RET pin to WRQ 2.35, to RDQ 1.61 ns; CLK source to pin 0.88, CLK pin to CLKB 0.43 ns | 6 min 8 s, load 6.7 |
 | retpath | ss_cold | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 2.06 ns (write and read; at 1.97 ns the gated clock pulsed, TQ took 10 and RDY stayed 1), margin 0.94 ns; RET source to pin 1.15, RET pin to WRQ 0.65, to RDQ 0.65, to the clock gate's enable 0.64 ns; WRQ and RDQ to CLKB 2.49 ns, the enable to CLK at its pin 2.11 ns; CLK source to pin 0.90, CLK pin to CLKB 0.38 ns. At 2.06 ns the gated clock rose to 0.25 V (a runt; TQ held) | 5 min 37 s, load 9.7 |
+| retpath | ff_hot | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 0.375 ns (write and read), margin 2.63 ns; RET source to pin 0.21, RET pin to WRQ 0.08, to the clock gate's enable 0.07 ns; WRQ to CLKB 2.97 ns, the enable to CLK at its pin 2.91 ns; CLK source to pin 0.20, CLK pin to CLKB 0.07 ns | 5 min 33 s, load 9.1 |
 
 The sa runs used timing before its CLK inverter was skewed (a change to the qualifier
 latches' clocking, which the sa bench with RDQ held high does not exercise); column at
@@ -290,7 +291,7 @@ SAE to Q 4.2..5.2 ns, 12 minutes.
   pin had crossed VDD/2; the write driver's data latch, closed by G = NOR(CLK, WEN) through
   its 1.26 um nMOS on CLK, slow at sf and 0 C, took the new D, and the cell was written 0. The
   same bench with D's step 1.0 ns later (`--at tdh=4.2e-9`, so t_hold 1.05 ns) has errors 0,
-  t_write 2.1 ns, t_precharge 11.8 ns (91 s wall, load 9.1). Not fixed: the write driver and
+  t_write 2.1 ns, t_precharge 11.8 ns (53 s wall, load 9.3). Not fixed: the write driver and
   the datasheet's hold are not this work's; the case stays a row of the crossings table. The
   decoder's address latch closes on the same slow CLK and was not tested for it.
 
