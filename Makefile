@@ -39,7 +39,7 @@ signoff: build
 
 # ngspice runs at once for the crossings, and the benches (default: every block's shortest)
 CROSS_J ?= 1
-CROSS_BENCHES ?= sa,column,periph_access,periph_standby,snm,wm,loop,startup
+CROSS_BENCHES ?= sa,column,periph_access,periph_standby,retpath,snm,wm,loop,startup
 crossings: build
 	$(PYTHON) scripts/crossings.py -j $(CROSS_J) --benches $(CROSS_BENCHES)
 

@@ -40,7 +40,8 @@ CROSSINGS = [
 
 # each block's shortest bench (signoff/sram16x16.toml); mismatch rows are left out (--samples 0),
 # so sa runs once on nominal devices
-BENCHES = ["sa", "column", "periph_access", "periph_standby", "snm", "wm", "loop", "startup"]
+BENCHES = ["sa", "column", "periph_access", "periph_standby", "retpath", "snm", "wm", "loop",
+           "startup"]
 
 
 def corner_block(name, process, vdd, temp, rc):

@@ -183,6 +183,7 @@ machine with two periphery runs and others' runs beside them.
 | retpath | ss_cold | nominal | the sequencer before the change (RTL of 7d3abbf; uncommitted bench): at RET setup 3 ns the write went through, TQ took 15 and RDY stayed 1 (write), TQ 15 and RDY 1 (read); least setup 6.13 ns (write and read), margin -3.13 ns; RET source to pin 0.80, RET pin to WRQ 2.35, to RDQ 1.61 ns; CLK source to pin 0.88, CLK pin to CLKB 0.43 ns | 6 min 8 s, load 6.7 |
 | retpath | ss_cold | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 2.06 ns (write and read; at 1.97 ns the gated clock pulsed, TQ took 10 and RDY stayed 1), margin 0.94 ns; RET source to pin 1.15, RET pin to WRQ 0.65, to RDQ 0.65, to the clock gate's enable 0.64 ns; WRQ and RDQ to CLKB 2.49 ns, the enable to CLK at its pin 2.11 ns; CLK source to pin 0.90, CLK pin to CLKB 0.38 ns. At 2.06 ns the gated clock rose to 0.25 V (a runt; TQ held) | 5 min 37 s, load 9.7 |
 | retpath | ff_hot | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 0.375 ns (write and read), margin 2.63 ns; RET source to pin 0.21, RET pin to WRQ 0.08, to the clock gate's enable 0.07 ns; WRQ to CLKB 2.97 ns, the enable to CLK at its pin 2.91 ns; CLK source to pin 0.20, CLK pin to CLKB 0.07 ns | 5 min 33 s, load 9.1 |
+| retpath | tt | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 0.56 ns (write and read), margin 2.44 ns; RET source to pin 0.36, RET pin to WRQ and RDQ 0.17, to the clock gate's enable 0.17 ns; WRQ to CLKB 2.90 ns, the enable to CLK at its pin 2.79 ns; CLK source to pin 0.32, CLK pin to CLKB 0.12 ns | 6 min 18 s, load 9.4 |
 
 The sa runs used timing before its CLK inverter was skewed (a change to the qualifier
 latches' clocking, which the sa bench with RDQ held high does not exercise); column at
