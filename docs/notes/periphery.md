@@ -146,7 +146,9 @@ its process's trim code. Run at e6a7d76 (these benches and their cells are uncha
 `signoff sim build/crossings/crossings.toml sa column periph_access periph_standby snm wm
 --corner <the seven> --samples 0 -j 1`, 1443 s wall for the 42 runs on one thread, load
 average 6.4 before and 10.1 after. Schematic. The generator's benches (loop, startup) are in
-the script's list and were not run: the generator is being redesigned.
+the script's list and were not run: the generator is being redesigned. The sequencer's retpath
+was added to the list after that run and was run alone at sf 1.1 V 0 C (row below); not at
+the other crossings.
 
 | bench | crossing | result |
 |---|---|---|
@@ -155,6 +157,7 @@ the script's list and were not run: the generator is being redesigned.
 | column | the other six | errors 0; t_write 0.45 to 1.25 ns; t_precharge 3.2 to 8.0 ns; t_hold 0.35 to 2.5 ns |
 | periph_access | all seven | every stage delay positive and in order; slowest sf 1.1 V 0 C: CLK to WL 9.50, CLK to RWL 5.84, CLK to SAE 8.44 ns; VDDP drop at most 44.0 mV (ff 1.1 V 0 C) |
 | periph_standby | all seven | i_periph 0.41 to 0.56 nA, VDDP 51.1 to 51.8 mV at 1 us; not a trusted figure: the bench takes the current from a trapezoidal 1 us transient, with VDDP still moving from its 50 mV start and no settling shown |
+| retpath | sf 1.1 V 0 C | **fails at 3 ns** (write and read): the access is stopped, but the trim register's gated clock pulses (TQ takes 10) and RDY stays 1; least RET setup 3.63 ns (write and read), margin -0.63 ns; RET source to pin 1.19, RET pin to WRQ 0.44, to the clock gate's enable 0.43 ns; WRQ to CLKB 2.55 ns, the enable to CLK at its pin 2.17 ns (08ad568, `signoff sim build/crossings/crossings.toml retpath --corner sf_1v1_0c --samples 0`, 5 min 35 s wall, load 7.2; see the failures) |
 | snm | all seven | hold SNM (nominal, one step under the code) least 56.4 mV at sf 1.1 V 0 C (VRET 339 mV), then 81.3 (ff 1.1 V 0 C), 96.1 (tt), 102.4, 106.3, 110.4 mV: above the 30 mV limit |
 | wm | all seven | write-trip voltage least 259.5 mV at fs 1.1 V 0 C, then 341.8 (ss 1.1 V 70 C), 418 to 541 mV: above the 150 mV limit |
 
@@ -295,4 +298,13 @@ SAE to Q 4.2..5.2 ns, 12 minutes.
   t_write 2.1 ns, t_precharge 11.8 ns (53 s wall, load 9.3). Not fixed: the write driver and
   the datasheet's hold are not this work's; the case stays a row of the crossings table. The
   decoder's address latch closes on the same slow CLK and was not tested for it.
+- retpath at the crossing sf, 1.1 V, 0 C (08ad568): RET at 3 ns still stops the access, but
+  not the trim register's clock gate or the mode register: TQ took 10 and RDY stayed 1; least
+  setup 3.63 ns. The enable reaches the clock gate 2.17 ns before CLK reaches its pin, and
+  still too late: the kit's sequential cells (dlclkp_1, dfrtp_1) need a longer setup with slow
+  nMOS at 1.1 V, 0 C; timing's own latches, which close on CLK, held. Tried: the sequencer's
+  flip-flops and clock gate on CLK through two clkbuf_1 (uncommitted at 90c13f1): the wake
+  then never reached ACTIVE at that crossing (RDY still 0 at edge 8; cause not found), and it
+  would also have asked RET, EN, WE and TRIM to be held after CLK. Not fixed; the spec's
+  corners, ss_cold included, hold at 3 ns.
 
