@@ -187,6 +187,8 @@ machine with two periphery runs and others' runs beside them.
 | retpath | ss_cold | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 2.06 ns (write and read; at 1.97 ns the gated clock pulsed, TQ took 10 and RDY stayed 1), margin 0.94 ns; RET source to pin 1.15, RET pin to WRQ 0.65, to RDQ 0.65, to the clock gate's enable 0.64 ns; WRQ and RDQ to CLKB 2.49 ns, the enable to CLK at its pin 2.11 ns; CLK source to pin 0.90, CLK pin to CLKB 0.38 ns. At 2.06 ns the gated clock rose to 0.25 V (a runt; TQ held) | 5 min 37 s, load 9.7 |
 | retpath | ff_hot | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 0.375 ns (write and read), margin 2.63 ns; RET source to pin 0.21, RET pin to WRQ 0.08, to the clock gate's enable 0.07 ns; WRQ to CLKB 2.97 ns, the enable to CLK at its pin 2.91 ns; CLK source to pin 0.20, CLK pin to CLKB 0.07 ns | 5 min 33 s, load 9.1 |
 | retpath | tt | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 0.56 ns (write and read), margin 2.44 ns; RET source to pin 0.36, RET pin to WRQ and RDQ 0.17, to the clock gate's enable 0.17 ns; WRQ to CLKB 2.90 ns, the enable to CLK at its pin 2.79 ns; CLK source to pin 0.32, CLK pin to CLKB 0.12 ns | 6 min 18 s, load 9.4 |
+| retpath | sf_hot | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 1.22 ns (write and read), margin 1.78 ns; RET source to pin 0.52, RET pin to WRQ and RDQ 0.14, to the clock gate's enable 0.14 ns; WRQ to CLKB 2.82 ns, the enable to CLK at its pin 2.76 ns; CLK source to pin 0.41, CLK pin to CLKB 0.07 ns | 5 min 9 s, load 7.3 |
+| retpath | fs_hot | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 0.56 ns (write and read), margin 2.44 ns; RET source to pin 0.43, RET pin to WRQ and RDQ 0.20, to the clock gate's enable 0.19 ns; WRQ to CLKB 2.89 ns, the enable to CLK at its pin 2.85 ns; CLK source to pin 0.47, CLK pin to CLKB 0.04 ns | 5 min 13 s, load 5.9 |
 
 The sa runs used timing before its CLK inverter was skewed (a change to the qualifier
 latches' clocking, which the sa bench with RDQ held high does not exercise); column at
