@@ -189,6 +189,7 @@ machine with two periphery runs and others' runs beside them.
 | retpath | tt | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 0.56 ns (write and read), margin 2.44 ns; RET source to pin 0.36, RET pin to WRQ and RDQ 0.17, to the clock gate's enable 0.17 ns; WRQ to CLKB 2.90 ns, the enable to CLK at its pin 2.79 ns; CLK source to pin 0.32, CLK pin to CLKB 0.12 ns | 6 min 18 s, load 9.4 |
 | retpath | sf_hot | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 1.22 ns (write and read), margin 1.78 ns; RET source to pin 0.52, RET pin to WRQ and RDQ 0.14, to the clock gate's enable 0.14 ns; WRQ to CLKB 2.82 ns, the enable to CLK at its pin 2.76 ns; CLK source to pin 0.41, CLK pin to CLKB 0.07 ns | 5 min 9 s, load 7.3 |
 | retpath | fs_hot | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 0.56 ns (write and read), margin 2.44 ns; RET source to pin 0.43, RET pin to WRQ and RDQ 0.20, to the clock gate's enable 0.19 ns; WRQ to CLKB 2.89 ns, the enable to CLK at its pin 2.85 ns; CLK source to pin 0.47, CLK pin to CLKB 0.04 ns | 5 min 13 s, load 5.9 |
+| pattern (whole macro) | ss_cold | nominal | 08ad568: errors 0, trim_moves 0, rail_err_steps 0.67, rail minimum 270.5 mV against a floor of 256.7 mV (the datasheet's 3 ns RET setup, as the bench has it; before the change: errors 16 in row 5, trim_moves 1, in the CI run of 449cf0f) | 49 min 21 s, load 9.3 |
 
 The sa runs used timing before its CLK inverter was skewed (a change to the qualifier
 latches' clocking, which the sa bench with RDQ held high does not exercise); column at
