@@ -60,9 +60,11 @@ keeps them):
 - RDQ = NOR2(RET, !(EN & !WE & RDY)), WRQ = NOR2(RET, !(EN & WE & RDY)).
 - The mode register's D pins: A21O(RDY, RET, nx) for SLEEP, OFF and BOOST and
   O21AI(RET, !RDY, !nx) for RDY, where nx is the synthesised next mode of every mode but
-  ACTIVE (0000 in ACTIVE). Proven equivalent to the previous RTL (Yosys equiv_simple and
+  ACTIVE (0000 in ACTIVE). The RTL with these gates and the trim register's next state still
+  as gates (e22ec44) was proven equivalent to the previous RTL (Yosys equiv_simple and
   equiv_induct, 5 steps, behavioural stand-ins for the placed cells, asynchronous reset made
-  synchronous on both sides).
+  synchronous on both sides); the clock-gated trim register that replaced those gates was not
+  part of that proof, and retpath and pattern check it.
 - The trim register: a kit clock gate (dlclkp_1, latch transparent while CLK is low, as
   timing's qualifier latches) with enable NOR2(RET, !RDY); TRIM goes to D straight, so a TRIM
   that changes with RET races nothing at the D pins.
@@ -73,6 +75,11 @@ The bench benches/retpath.sp holds the sequencer with the blocks its outputs and
 (timing, decoder, 16 write drivers and precharge, pgate, the generator's gate loads), presents
 an access and a new TRIM 3 ns before the entry edge with RET at a setup that it bisects, and
 checks that no access starts, TQ keeps its code, the gated clock stays low and RDY falls.
+At 08ad568 the datasheet's 3 ns holds at all five corners of the specification, least setup
+2.06 ns at ss_cold (margin 0.94 ns), 1.22 ns at sf_hot, 0.56 ns at tt and fs_hot, 0.38 ns at
+ff_hot; it does not hold at the crossing sf, 1.1 V, 0 C (3.63 ns). Figures and runs below.
+TRIM's setup is benched only at the entry edge (where it must not load); a normal load with
+TRIM 3 ns before the edge is not in retpath (the trim register loads TRIM 300 ns early there).
 
 ## Sense amplifier
 
