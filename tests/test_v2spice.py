@@ -46,3 +46,11 @@ def test_cell_missing_from_the_kit_fails():
 def test_garbled_netlist_fails():
     with pytest.raises(ValueError):
         v2spice.convert(read("garbled.data"), read("v2spice_kit.spice"), ["A", "Q"])
+
+
+def test_flop_d_that_is_a_port_keeps_its_name():
+    out = v2spice.convert(read("v2spice_port_d.v"), read("v2spice_kit.spice"), ["CLK", "A", "Q"],
+                          subckt="reg2")
+    assert lines_of(out)["x1"] == ["CLK", "A", "VSS", "VSS", "VDD", "VDD", "Q",
+                                   "sky130_fd_sc_hd__dfxtp_1"]
+    assert "Q_D" not in out
