@@ -154,8 +154,7 @@ its process's trim code. Run at e6a7d76 (these benches and their cells are uncha
 --corner <the seven> --samples 0 -j 1`, 1443 s wall for the 42 runs on one thread, load
 average 6.4 before and 10.1 after. Schematic. The generator's benches (loop, startup) are in
 the script's list and were not run: the generator is being redesigned. The sequencer's retpath
-was added to the list after that run and was run alone at sf 1.1 V 0 C (row below); not at
-the other crossings.
+was added to the list after that run and was run apart (rows below).
 
 | bench | crossing | result |
 |---|---|---|
@@ -165,6 +164,7 @@ the other crossings.
 | periph_access | all seven | every stage delay positive and in order; slowest sf 1.1 V 0 C: CLK to WL 9.50, CLK to RWL 5.84, CLK to SAE 8.44 ns; VDDP drop at most 44.0 mV (ff 1.1 V 0 C) |
 | periph_standby | all seven | i_periph 0.41 to 0.56 nA, VDDP 51.1 to 51.8 mV at 1 us; not a trusted figure: the bench takes the current from a trapezoidal 1 us transient, with VDDP still moving from its 50 mV start and no settling shown |
 | retpath | sf 1.1 V 0 C | **fails at 3 ns** (write and read): the access is stopped, but the trim register's gated clock pulses (TQ takes 10) and RDY stays 1; least RET setup 3.63 ns (write and read), margin -0.63 ns; RET source to pin 1.19, RET pin to WRQ 0.44, to the clock gate's enable 0.43 ns; WRQ to CLKB 2.55 ns, the enable to CLK at its pin 2.17 ns (08ad568, `signoff sim build/crossings/crossings.toml retpath --corner sf_1v1_0c --samples 0`, 5 min 35 s wall, load 7.2; see the failures) |
+| retpath | ss 1.1 V 70 C, ff 1.1 V 0 C, ff 1.3 V 0 C, fs 1.1 V 0 C | 3 ns holds (write and read); least RET setup 1.22, 0.66, 0.38 and 0.75 ns (08ad568, `signoff sim build/crossings/crossings.toml retpath --corner <these and the two typical ones> --samples 0 -j 1`, one run after another, load about 7 to 9) |
 | snm | all seven | hold SNM (nominal, one step under the code) least 56.4 mV at sf 1.1 V 0 C (VRET 339 mV), then 81.3 (ff 1.1 V 0 C), 96.1 (tt), 102.4, 106.3, 110.4 mV: above the 30 mV limit |
 | wm | all seven | write-trip voltage least 259.5 mV at fs 1.1 V 0 C, then 341.8 (ss 1.1 V 70 C), 418 to 541 mV: above the 150 mV limit |
 
