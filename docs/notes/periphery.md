@@ -164,7 +164,7 @@ was added to the list after that run and was run apart (rows below).
 | periph_access | all seven | every stage delay positive and in order; slowest sf 1.1 V 0 C: CLK to WL 9.50, CLK to RWL 5.84, CLK to SAE 8.44 ns; VDDP drop at most 44.0 mV (ff 1.1 V 0 C) |
 | periph_standby | all seven | i_periph 0.41 to 0.56 nA, VDDP 51.1 to 51.8 mV at 1 us; not a trusted figure: the bench takes the current from a trapezoidal 1 us transient, with VDDP still moving from its 50 mV start and no settling shown |
 | retpath | sf 1.1 V 0 C | **fails at 3 ns** (write and read): the access is stopped, but the trim register's gated clock pulses (TQ takes 10) and RDY stays 1; least RET setup 3.63 ns (write and read), margin -0.63 ns; RET source to pin 1.19, RET pin to WRQ 0.44, to the clock gate's enable 0.43 ns; WRQ to CLKB 2.55 ns, the enable to CLK at its pin 2.17 ns (08ad568, `signoff sim build/crossings/crossings.toml retpath --corner sf_1v1_0c --samples 0`, 5 min 35 s wall, load 7.2; see the failures) |
-| retpath | ss 1.1 V 70 C, ff 1.1 V 0 C, ff 1.3 V 0 C, fs 1.1 V 0 C | 3 ns holds (write and read); least RET setup 1.22, 0.66, 0.38 and 0.75 ns (08ad568, `signoff sim build/crossings/crossings.toml retpath --corner <these and the two typical ones> --samples 0 -j 1`, one run after another, load about 7 to 9) |
+| retpath | ss 1.1 V 70 C, ff 1.1 V 0 C, ff 1.3 V 0 C, fs 1.1 V 0 C, tt with passives high, tt with passives low | 3 ns holds (write and read); least RET setup 1.22, 0.66, 0.38, 0.75, 0.56 and 0.56 ns (08ad568, `signoff sim build/crossings/crossings.toml retpath --corner <these six> --samples 0 -j 1`, 35 min 20 s wall for the six, load 6.5 at the start) |
 | snm | all seven | hold SNM (nominal, one step under the code) least 56.4 mV at sf 1.1 V 0 C (VRET 339 mV), then 81.3 (ff 1.1 V 0 C), 96.1 (tt), 102.4, 106.3, 110.4 mV: above the 30 mV limit |
 | wm | all seven | write-trip voltage least 259.5 mV at fs 1.1 V 0 C, then 341.8 (ss 1.1 V 70 C), 418 to 541 mV: above the 150 mV limit |
 
