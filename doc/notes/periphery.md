@@ -48,6 +48,39 @@ cannot feed VDDP through a diffusion.
 - SAE driver: NAND2 4/4 um and inverter 8/16 um for about 200 fF (16 tails, 64 reset pMOS,
   32 neutraliser channels); a 3/6 um driver gave a 2 ns edge at ss_cold (see failures).
 
+## Sequencer: RET against CLK
+
+rtl/seq.sv, synthesised to the kit's hd cells. At ss, 1.1 V, 0 C those cells are slow: a NOR2
+about 0.5 ns, an AND3 1.8 ns, a mux2 3.8 ns from its select, a flip-flop about 7 ns from CLK
+to Q (retpath at ss_cold, waveforms written out; schematic). RET must win at the entry edge
+over three things that close at CLK rising: timing's RDQ/WRQ latches, the mode register
+(RDY must fall) and the trim register (it must keep its code). So RET reaches each of them
+through one kit gate placed by hand in the RTL (Yosys reads the Liberty as black boxes and
+keeps them):
+- RDQ = NOR2(RET, !(EN & !WE & RDY)), WRQ = NOR2(RET, !(EN & WE & RDY)).
+- The mode register's D pins: A21O(RDY, RET, nx) for SLEEP, OFF and BOOST and
+  O21AI(RET, !RDY, !nx) for RDY, where nx is the synthesised next mode of every mode but
+  ACTIVE (0000 in ACTIVE). The RTL with these gates and the trim register's next state still
+  as gates (e22ec44) was proven equivalent to the previous RTL (Yosys equiv_simple and
+  equiv_induct, 5 steps, behavioural stand-ins for the placed cells, asynchronous reset made
+  synchronous on both sides); the clock-gated trim register that replaced those gates was not
+  part of that proof, and retpath and pattern check it.
+- The trim register: a kit clock gate (dlclkp_1, latch transparent while CLK is low, as
+  timing's qualifier latches) with enable NOR2(RET, !RDY); TRIM goes to D straight, so a TRIM
+  that changes with RET races nothing at the D pins.
+RET's pin carries nine kit inputs; with sixteen it took 1.7 ns from a buf_2 to VDD/2 at
+ss_cold (see the failures).
+
+The bench benches/retpath.sp holds the sequencer with the blocks its outputs and CLK drive
+(timing, decoder, 16 write drivers and precharge, pgate, the generator's gate loads), presents
+an access and a new TRIM 3 ns before the entry edge with RET at a setup that it bisects, and
+checks that no access starts, TQ keeps its code, the gated clock stays low and RDY falls.
+At 08ad568 the datasheet's 3 ns holds at all five corners of the specification, least setup
+2.06 ns at ss_cold (margin 0.94 ns), 1.22 ns at sf_hot, 0.56 ns at tt and fs_hot, 0.38 ns at
+ff_hot; it does not hold at the crossing sf, 1.1 V, 0 C (3.63 ns). Figures and runs below.
+TRIM's setup is benched only at the entry edge (where it must not load); a normal load with
+TRIM 3 ns before the edge is not in retpath (the trim register loads TRIM 300 ns early there).
+
 ## Sense amplifier
 
 StrongARM with an nfet_01v8_lvt input pair (2.0/0.15), a 2 um tail, 1 um cross-coupled nMOS,
@@ -109,6 +142,37 @@ at ss_cold and ff_hot, a single 10 um device): on resistance 36 kOhm um at ss, 1
 50 mV across it; off current 0.9 pA/um at ff, 1.3 V, 70 C. 400 um: about 90 Ohm on, 0.36 nA
 off. VREF decoupling: three 22 x 22 um MIM plates, 3 pF.
 
+## Corner crossings
+
+The specification's corners pair slow with cold and fast with hot; its ranges (1.1 to 1.3 V,
+0 to 70 C) also allow the crossings that `make crossings` (scripts/crossings.py, outside CI)
+runs: ss 1.1 V 70 C (passives high), ff 1.1 V 0 C and ff 1.3 V 0 C (passives low), sf and fs
+at 1.1 V 0 C, and typical transistors at 1.2 V 27 C with the passives high and low. Each
+block's shortest bench runs once on nominal devices (`--samples 0`); each crossing retains at
+its process's trim code. Run at e6a7d76 (these benches and their cells are unchanged since),
+`signoff sim build/crossings/crossings.toml sa column periph_access periph_standby snm wm
+--corner <the seven> --samples 0 -j 1`, 1443 s wall for the 42 runs on one thread, load
+average 6.4 before and 10.1 after. Schematic. The generator's benches (loop, startup) are in
+the script's list and were not run: the generator is being redesigned. The sequencer's retpath
+was added to the list after that run and was run apart (rows below).
+
+| bench | crossing | result |
+|---|---|---|
+| sa | all seven | errors 0 everywhere; margin 258 to 269 mV; kickback 4.2 (fs 1.1 V 0 C) to 7.4 mV (tt, passives low); CLK to SAE at most 7.62 ns and SAE to Q at most 2.87 ns (sf 1.1 V 0 C), inside the 15 ns clock-high phase |
+| column | sf 1.1 V 0 C | **fails: errors 2**, t_write 36.75 ns, t_precharge 11.9 ns, t_hold 0.05 ns (see the failures) |
+| column | the other six | errors 0; t_write 0.45 to 1.25 ns; t_precharge 3.2 to 8.0 ns; t_hold 0.35 to 2.5 ns |
+| periph_access | all seven | every stage delay positive and in order; slowest sf 1.1 V 0 C: CLK to WL 9.50, CLK to RWL 5.84, CLK to SAE 8.44 ns; VDDP drop at most 44.0 mV (ff 1.1 V 0 C) |
+| periph_standby | all seven | i_periph 0.41 to 0.56 nA, VDDP 51.1 to 51.8 mV at 1 us; not a trusted figure: the bench takes the current from a trapezoidal 1 us transient, with VDDP still moving from its 50 mV start and no settling shown |
+| retpath | sf 1.1 V 0 C | **fails at 3 ns** (write and read): the access is stopped, but the trim register's gated clock pulses (TQ takes 10) and RDY stays 1; least RET setup 3.63 ns (write and read), margin -0.63 ns; RET source to pin 1.19, RET pin to WRQ 0.44, to the clock gate's enable 0.43 ns; WRQ to CLKB 2.55 ns, the enable to CLK at its pin 2.17 ns (08ad568, `signoff sim build/crossings/crossings.toml retpath --corner sf_1v1_0c --samples 0`, 5 min 35 s wall, load 7.2; see the failures) |
+| retpath | ss 1.1 V 70 C, ff 1.1 V 0 C, ff 1.3 V 0 C, fs 1.1 V 0 C, tt with passives high, tt with passives low | 3 ns holds (write and read); least RET setup 1.22, 0.66, 0.38, 0.75, 0.56 and 0.56 ns (08ad568, `signoff sim build/crossings/crossings.toml retpath --corner <these six> --samples 0 -j 1`, 35 min 20 s wall for the six, load 6.5 at the start) |
+| snm | all seven | hold SNM (nominal, one step under the code) least 56.4 mV at sf 1.1 V 0 C (VRET 339 mV), then 81.3 (ff 1.1 V 0 C), 96.1 (tt), 102.4, 106.3, 110.4 mV: above the 30 mV limit |
+| wm | all seven | write-trip voltage least 259.5 mV at fs 1.1 V 0 C, then 341.8 (ss 1.1 V 70 C), 418 to 541 mV: above the 150 mV limit |
+
+With the passives high and low, column, periph_access, periph_standby, snm and wm give the
+same figures to every digit printed: their wire loads are plain capacitors, not the kit's
+passives. Only sa moves (kickback 5.8 against 7.4 mV, RWL to RBL 0.52 against 0.50 ns): its
+VREF source is a kit poly resistor and pgate's decoupling a kit MIM capacitor.
+
 ## Figures
 
 All from the schematic (estimated wire loads), with the cells as they now stand unless said.
@@ -126,6 +190,13 @@ machine with two periphery runs and others' runs beside them.
 | column | tt | nominal | errors 0; t_write 1.0 ns; t_precharge 4.8 ns; t_hold 0.30 ns (timing before its SAE driver and CLK inverter changed, 100 ps step) | 34 s |
 | column | ss_cold | nominal | errors 0; t_write 2.0 ns; t_precharge 12.7 ns; t_hold 0.43 ns | 84 s |
 | column | ff_hot | nominal | errors 0; t_write 0.35 ns; t_precharge 2.9 ns; t_hold 0.65 ns | 84 s |
+| retpath | ss_cold | nominal | the sequencer before the change (RTL of 7d3abbf; uncommitted bench): at RET setup 3 ns the write went through, TQ took 15 and RDY stayed 1 (write), TQ 15 and RDY 1 (read); least setup 6.13 ns (write and read), margin -3.13 ns; RET source to pin 0.80, RET pin to WRQ 2.35, to RDQ 1.61 ns; CLK source to pin 0.88, CLK pin to CLKB 0.43 ns | 6 min 8 s, load 6.7 |
+| retpath | ss_cold | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 2.06 ns (write and read; at 1.97 ns the gated clock pulsed, TQ took 10 and RDY stayed 1), margin 0.94 ns; RET source to pin 1.15, RET pin to WRQ 0.65, to RDQ 0.65, to the clock gate's enable 0.64 ns; WRQ and RDQ to CLKB 2.49 ns, the enable to CLK at its pin 2.11 ns; CLK source to pin 0.90, CLK pin to CLKB 0.38 ns. At 2.06 ns the gated clock rose to 0.25 V (a runt; TQ held) | 5 min 37 s, load 9.7 |
+| retpath | ff_hot | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 0.375 ns (write and read), margin 2.63 ns; RET source to pin 0.21, RET pin to WRQ 0.08, to the clock gate's enable 0.07 ns; WRQ to CLKB 2.97 ns, the enable to CLK at its pin 2.91 ns; CLK source to pin 0.20, CLK pin to CLKB 0.07 ns | 5 min 33 s, load 9.1 |
+| retpath | tt | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 0.56 ns (write and read), margin 2.44 ns; RET source to pin 0.36, RET pin to WRQ and RDQ 0.17, to the clock gate's enable 0.17 ns; WRQ to CLKB 2.90 ns, the enable to CLK at its pin 2.79 ns; CLK source to pin 0.32, CLK pin to CLKB 0.12 ns | 6 min 18 s, load 9.4 |
+| retpath | sf_hot | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 1.22 ns (write and read), margin 1.78 ns; RET source to pin 0.52, RET pin to WRQ and RDQ 0.14, to the clock gate's enable 0.14 ns; WRQ to CLKB 2.82 ns, the enable to CLK at its pin 2.76 ns; CLK source to pin 0.41, CLK pin to CLKB 0.07 ns | 5 min 9 s, load 7.3 |
+| retpath | fs_hot | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 0.56 ns (write and read), margin 2.44 ns; RET source to pin 0.43, RET pin to WRQ and RDQ 0.20, to the clock gate's enable 0.19 ns; WRQ to CLKB 2.89 ns, the enable to CLK at its pin 2.85 ns; CLK source to pin 0.47, CLK pin to CLKB 0.04 ns | 5 min 13 s, load 5.9 |
+| pattern (whole macro) | ss_cold | nominal | 08ad568: errors 0, trim_moves 0, rail_err_steps 0.67, rail minimum 270.5 mV against a floor of 256.7 mV (the datasheet's 3 ns RET setup, as the bench has it; before the change: errors 16 in row 5, trim_moves 1, in the CI run of 449cf0f) | 49 min 21 s, load 9.3 |
 
 The sa runs used timing before its CLK inverter was skewed (a change to the qualifier
 latches' clocking, which the sa bench with RDQ held high does not exercise); column at
@@ -210,3 +281,40 @@ SAE to Q 4.2..5.2 ns, 12 minutes.
   stage delay is positive and in order (periph_access, ss_cold). CLK to RWL is 6.0 ns against
   the 4.0 ns allotted to CLK buffer, timing and row driver; most of the excess is CLK's own
   slow edge.
+- retpath, ss_cold (design review RV-5; pattern at ss_cold had 16 errors in row 5): RET at
+  the datasheet's 3 ns setup lost to the access and to the trim load at the entry edge. Cause:
+  synthesis put RET two to three kit stages deep, and at ss, 1.1 V, 0 C a stage takes 0.5 to
+  3.8 ns: RET pin to WRQ 2.35 ns (NOR2B, then AND3), and the trim register's mux2 took 3.8 ns
+  from its select; the mode register's entry path was slower still, and RET needed 6.13 ns.
+  Fix: RET one hand-placed gate from RDQ and WRQ (NOR2).
+- retpath, ss_cold, RDQ and WRQ on NOR2s and the trim register's D as NOR2 then A21O with RET:
+  the access and the trim load were stopped at 3 ns, but RDY stayed 1 up to 7.7 ns: the mode
+  register's RET path was still synthesised. Fix: the mode register's D pins one gate from RET
+  (A21O, O21AI).
+- retpath, ss_cold, with that: 3 ns held, but at 2.25 ns the write went through and RDY stayed
+  1; RET, on sixteen kit inputs, took 1.74 ns from its buf_2 to VDD/2. Fix: the trim register's
+  eight gates behind a buf_4 (RET to its pin 1.02 ns).
+- retpath, ss_cold, with that: 3 ns held with no margin: at 2.9 ns TQ took 15. TRIM, changed
+  3 ns before the edge with RET, reached the D pins (mux2i, NOR2, A21O) before RET had closed
+  them, and the pulse was still in the flip-flops' setup window. Fix: the trim register behind
+  a kit clock gate whose enable is one NOR2 from RET, TRIM straight to D, no buffer; least
+  setup 2.06 ns (RET to its pin 1.15 ns on nine inputs).
+- column at the crossing sf, 1.1 V, 0 C (make crossings at e6a7d76): errors 2, t_hold 0.05 ns.
+  In the write of 1, D's source steps 3.2 ns after CLK's (more than the datasheet's 3 ns hold,
+  as the pattern bench applies it, from the sources) and reached its pin 0.05 ns after CLK's
+  pin had crossed VDD/2; the write driver's data latch, closed by G = NOR(CLK, WEN) through
+  its 1.26 um nMOS on CLK, slow at sf and 0 C, took the new D, and the cell was written 0. The
+  same bench with D's step 1.0 ns later (`--at tdh=4.2e-9`, so t_hold 1.05 ns) has errors 0,
+  t_write 2.1 ns, t_precharge 11.8 ns (53 s wall, load 9.3). Not fixed: the write driver and
+  the datasheet's hold are not this work's; the case stays a row of the crossings table. The
+  decoder's address latch closes on the same slow CLK and was not tested for it.
+- retpath at the crossing sf, 1.1 V, 0 C (08ad568): RET at 3 ns still stops the access, but
+  not the trim register's clock gate or the mode register: TQ took 10 and RDY stayed 1; least
+  setup 3.63 ns. The enable reaches the clock gate 2.17 ns before CLK reaches its pin, and
+  still too late: the kit's sequential cells (dlclkp_1, dfrtp_1) need a longer setup with slow
+  nMOS at 1.1 V, 0 C; timing's own latches, which close on CLK, held. Tried: the sequencer's
+  flip-flops and clock gate on CLK through two clkbuf_1 (uncommitted at 90c13f1): the wake
+  then never reached ACTIVE at that crossing (RDY still 0 at edge 8; cause not found), and it
+  would also have asked RET, EN, WE and TRIM to be held after CLK. Not fixed; the spec's
+  corners, ss_cold included, hold at 3 ns.
+
