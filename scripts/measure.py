@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Measurements of the whole-macro benches, from the data that each deck writes.
 
-usage: measure.py pattern|read|standby|active [DATA [PLAN]]
+usage: measure.py pattern|read|standby|active|longret [DATA [PLAN]]
 DATA defaults to $SIGNOFF_DIR/<bench>.data (ngspice wrdata with one time column and a header
 of vector names), PLAN to benches/<bench>.plan.json (written by scripts/gen_benches.py). Each
 prints its figures as "name = number". Anything missing, garbled or outside the data stops it
@@ -121,6 +121,48 @@ def mean_over(t, y, t0, t1):
     return charge(t, y, t0, t1) / (t1 - t0)
 
 
+def ringing(t, i, t0, t1):
+    """How a current record alternates over the window [t0, t1], from its points alone.
+
+    With the steps between successive points d_k = i[k+1] - i[k], the record turns at point k
+    when d_(k-1) and d_k have opposite signs. Returns (turns, swing, mean): the fraction of the
+    window's inner points at which it turns, its swing, half the median |d_k| (the amplitude of
+    a point-to-point alternation), and its time mean. A settled record turns at few points, or
+    only by a swing far below its mean; trapezoidal ringing turns at every point by microamps
+    around nanoamps."""
+    sel = window(t, t0, t1)
+    y = i[sel]
+    if y.size < 3:
+        raise MeasureError(f"window {t0:.4g} to {t1:.4g} s holds {y.size} points: too few to "
+                           "judge its alternation")
+    d = np.diff(y)
+    turns = float(np.mean(d[1:] * d[:-1] < 0))
+    swing = 0.5 * float(np.median(np.abs(d)))
+    return turns, swing, mean_over(t, i, t0, t1)
+
+
+def rings(t, i, t0, t1):
+    """A record rings when it turns at more than half its inner points with a swing larger
+    than the magnitude of its mean: its mean is then the residue of the alternation."""
+    turns, swing, mean = ringing(t, i, t0, t1)
+    return turns > 0.5 and swing > abs(mean)
+
+
+def steady_mean(t, i, t0, t1, name):
+    """The time mean of a current over [t0, t1]; refused when the record rings there."""
+    turns, swing, mean = ringing(t, i, t0, t1)
+    if turns > 0.5 and swing > abs(mean):
+        raise MeasureError(f"{name} alternates from point to point between {t0:.4g} and "
+                           f"{t1:.4g} s (turns at {100 * turns:.0f}% of its points, swing "
+                           f"{swing:.3g} A against a mean of {mean:.3g} A): not a measurement")
+    return mean
+
+
+def settled(earlier, later, tol=0.05):
+    """Two successive windows' means agree within tol of the later one."""
+    return abs(later - earlier) <= tol * abs(later)
+
+
 def crossing(t, y, level, after, before, rising):
     """First time in (after, before) at which y crosses level in the given direction."""
     sel = np.nonzero((t > after) & (t < before))[0]
@@ -204,45 +246,90 @@ def read(data_path, plan):
 
 
 def standby(data_path, plan):
+    """Supply current in retention and each part's share, from the last of two successive
+    windows at the end of the sleep; the two totals are printed and must agree within 5%, no
+    record may ring, and every part must draw (a part that returns charge to VDD is still
+    settling)."""
     parts = plan["parts"]
     cols = ["vdd", "vret", "code", "i_vdd", "i_arr"] + [f"i_{x}" for x in parts]
     d = read_data(data_path, cols)
-    t0, t1 = plan["window"]
+    (a0, a1), (b0, b1) = plan["windows"]
+    if not a1 <= b0:
+        raise MeasureError("the plan's standby windows are not in succession")
     t = d["time"]
-    total = -mean_over(t, d["i_vdd"], t0, t1)
+    total_prev = -steady_mean(t, d["i_vdd"], a0, a1, "i(vdd)")
+    total = -steady_mean(t, d["i_vdd"], b0, b1, "i(vdd)")
+    emit("i_standby_prev_na", 1e9 * total_prev)
     emit("i_standby_na", 1e9 * total)
     # each part's ammeter runs from VDD into the part (positive: the part draws); the array's
-    # from the generator's output into the array (positive: the array draws from VRET; the
-    # cell wells on VDD can make it negative, pushing current into VRET)
-    arr = mean_over(t, d["i_arr"], t0, t1)
+    # from the generator's output into the array (positive: the array draws from VRET)
+    arr = steady_mean(t, d["i_arr"], b0, b1, "i(vm_arr)")
+    shares = {"i_array_na": arr}
     emit("i_array_na", 1e9 * arr)
     for x in parts:
-        i = mean_over(t, d[f"i_{x}"], t0, t1)
-        if x == "retgen":
-            # the generator's own current: what it takes from VDD less what it passes to the array
-            emit("i_gen_na", 1e9 * (i - arr))
-        else:
-            emit(f"i_{x}_na", 1e9 * i)
-    emit("vret_mv", 1e3 * mean_over(t, d["vret"], t0, t1))
+        i = steady_mean(t, d[f"i_{x}"], b0, b1, f"i(vm_{x})")
+        # the generator's own current: what it takes from VDD less what it passes to the array
+        name, value = ("i_gen_na", i - arr) if x == "retgen" else (f"i_{x}_na", i)
+        shares[name] = value
+        emit(name, 1e9 * value)
+    emit("vret_mv", 1e3 * mean_over(t, d["vret"], b0, b1))
+    if not settled(total_prev, total):
+        raise MeasureError(f"not settled: {1e9 * total_prev:.4g} nA then {1e9 * total:.4g} nA "
+                           "in two successive windows (more than 5% apart)")
+    negative = [k for k, v in shares.items() if not v > 0]
+    if negative:
+        raise MeasureError("not settled: " + ", ".join(negative) + " not positive")
 
 
 def active(data_path, plan):
     d = read_data(data_path, ["vdd", "i_vdd"])
     t, i = d["time"], -d["i_vdd"]
-    idle = mean_over(t, i, *plan["idle"])
+    (a0, a1), (b0, b1) = plan["idle"]
+    if not a1 <= b0:
+        raise MeasureError("the plan's idle windows are not in succession")
+    idle_prev = steady_mean(t, i, a0, a1, "i(vdd) idle")
+    idle = steady_mean(t, i, b0, b1, "i(vdd) idle")
     q = {"write": [], "read": []}
     for w in plan["windows"]:
+        steady_mean(t, i, w["t0"], w["t1"], f"i(vdd) in the {w['kind']} at {w['t0']:.4g} s")
         q[w["kind"]].append(charge(t, i, w["t0"], w["t1"]) - idle * (w["t1"] - w["t0"]))
     if not q["write"] or not q["read"]:
         raise MeasureError("the plan holds no write or no read window")
     qw, qr = float(np.mean(q["write"])), float(np.mean(q["read"]))
+    emit("i_idle_prev_na", 1e9 * idle_prev)
     emit("i_idle_na", 1e9 * idle)
     emit("q_write_pc", 1e12 * qw)
     emit("q_read_pc", 1e12 * qr)
     emit("i_avg_ua", 1e6 * (plan["f_access"] * (qw + qr) / 2 + idle))
+    if not settled(idle_prev, idle):
+        raise MeasureError(f"idle not settled: {1e9 * idle_prev:.4g} nA then {1e9 * idle:.4g} "
+                           "nA in two successive windows (more than 5% apart)")
+    if not idle > 0:
+        raise MeasureError("idle current not positive")
 
 
-BENCHES = {"pattern": pattern, "read": read, "standby": standby, "active": active}
+def longret(data_path, plan):
+    """Errors after each 2 ms sleep and the rail's extremes: its minimum from the bypass
+    opening to the wake (the entry's undershoot counts), its maximum over the sleep after the
+    counted entry, beside code less one step (floor) and code plus one step (ceiling)."""
+    cols = ["vdd", "vret", "code", "rdy"] + QN
+    d = read_data(data_path, cols)
+    emit("errors", bit_errors(d, plan["reads"], QN))
+    emit("rail_err_steps", rail_err_steps(d, [[t1 - 10e-6, t1] for _, t1 in plan["sleeps"]]))
+    vmin = rail_min(d, plan["entries"])
+    vmax = max(float(np.max(d["vret"][window(d["time"], t0, t1)])) for t0, t1 in plan["sleeps"])
+    t0 = plan["entries"][0][0]
+    vdd = at(d["time"], d["vdd"], t0)[0]
+    code = round(at(d["time"], d["code"], t0)[0])
+    emit("code", code)
+    emit("vret_min_mv", 1e3 * vmin)
+    emit("vret_max_mv", 1e3 * vmax)
+    emit("floor_mv", 1e3 * (code + 3) * vdd / 30)
+    emit("ceil_mv", 1e3 * (code + 5) * vdd / 30)
+
+
+BENCHES = {"pattern": pattern, "read": read, "standby": standby, "active": active,
+           "longret": longret}
 
 
 def main(argv):

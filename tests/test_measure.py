@@ -83,14 +83,32 @@ def test_active_average_current(tmp_path):
     i[(t >= 4.0e-6) & (t < 4.1e-6)] += 1e-12 / 100e-9
     path = tmp_path / "active.data"
     write(path, ["v(vdd)", "i(vdd)"], np.column_stack([t, np.full_like(t, 1.2), -i]))
-    plan = {"idle": [0.5e-6, 2.5e-6], "f_access": 100e3,
-            "windows": [{"kind": "write", "t0": 2.99e-6, "t1": 3.99e-6},
-                        {"kind": "read", "t0": 3.99e-6, "t1": 4.99e-6}]}
-    out = run(measure.active, path, plan)
+    out = run(measure.active, path, ACTIVE_PLAN)
     assert out["q_write_pc"] == pytest.approx(2.0, rel=0.02)
     assert out["q_read_pc"] == pytest.approx(1.0, rel=0.03)
     assert out["i_idle_na"] == pytest.approx(50, rel=0.01)
+    assert out["i_idle_prev_na"] == pytest.approx(50, rel=0.01)
     assert out["i_avg_ua"] == pytest.approx(0.2, rel=0.02)
+
+
+ACTIVE_PLAN = {"idle": [[0.5e-6, 1.5e-6], [1.5e-6, 2.5e-6]], "f_access": 100e3,
+               "windows": [{"kind": "write", "t0": 2.99e-6, "t1": 3.99e-6},
+                           {"kind": "read", "t0": 3.99e-6, "t1": 4.99e-6}]}
+
+
+def test_active_idle_that_rings_or_drifts_fails(tmp_path):
+    t = np.arange(0, 6e-6, 5e-9)
+    path = tmp_path / "active.data"
+    # trapezoidal ringing: +-200 nA at every point around 10 nA
+    ring = 10e-9 + 200e-9 * (-1.0) ** np.arange(t.size)
+    write(path, ["v(vdd)", "i(vdd)"], np.column_stack([t, np.full_like(t, 1.2), -ring]))
+    with pytest.raises(measure.MeasureError, match="alternates"):
+        run(measure.active, path, ACTIVE_PLAN)
+    # still falling: 20 nA in the first idle window, 10 nA in the second
+    drift = np.where(t < 1.5e-6, 20e-9, 10e-9)
+    write(path, ["v(vdd)", "i(vdd)"], np.column_stack([t, np.full_like(t, 1.2), -drift]))
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        run(measure.active, path, ACTIVE_PLAN)
 
 
 def run(func, path, plan, capsys=None):
@@ -152,23 +170,144 @@ def test_trim_register_code_and_moves():
         measure.trim_moves(d, [[19e-6, 25e-6]], names)
 
 
+STANDBY_PARTS = ["seq", "pgate", "retgen"]
+STANDBY_COLS = ["vdd", "vret", "code", "i_vdd", "i_arr"] + [f"i_{x}" for x in STANDBY_PARTS]
+STANDBY_PLAN = {"parts": STANDBY_PARTS, "windows": [[1.6e-3, 1.8e-3], [1.8e-3, 2.0e-3]]}
+
+
+def standby_rows(t, total=100e-9, arr=8e-9, seq=50e-9, pgate=2e-9, gen=30e-9):
+    """Rows of a standby record: ngspice's i(vdd) is minus the current that VDD delivers."""
+    one = np.ones_like(t)
+    return np.column_stack([t, 1.3 * one, 0.4 * one, 4 * one, -total * one, arr * one,
+                            seq * one, pgate * one, gen * one])
+
+
 def test_standby_parts_signs_and_generator_share(tmp_path, capsys):
     # the VDD source delivers 100 nA (ngspice: i(vdd) = -100n); the generator's ammeter passes
     # 30 nA, of which 8 nA go on to the array, so the generator's own share is 22 nA; the seq
-    # draws 50 nA; the pgate's ammeter reads -2 nA (current back into VDD) and must stay so
-    parts = ["seq", "pgate", "retgen"]
-    cols = ["vdd", "vret", "code", "i_vdd", "i_arr"] + [f"i_{x}" for x in parts]
+    # draws 50 nA and the header 2 nA
     path = tmp_path / "standby.data"
-    t = np.linspace(0, 20e-6, 201)
-    rows = [[x, 1.3, 0.4, 4, -100e-9, 8e-9, 50e-9, -2e-9, 30e-9] for x in t]
-    write(path, cols, rows)
-    measure.standby(str(path), {"parts": parts, "window": [10e-6, 20e-6]})
-    out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
-    assert float(out["i_standby_na"]) == pytest.approx(100, rel=1e-3)
-    assert float(out["i_array_na"]) == pytest.approx(8, rel=1e-3)
-    assert float(out["i_seq_na"]) == pytest.approx(50, rel=1e-3)
-    assert float(out["i_pgate_na"]) == pytest.approx(-2, rel=1e-3)
-    assert float(out["i_gen_na"]) == pytest.approx(22, rel=1e-3)
-    assert float(out["vret_mv"]) == pytest.approx(400, rel=1e-3)
+    write(path, STANDBY_COLS, standby_rows(np.linspace(0, 2e-3, 2001)))
+    out = run(measure.standby, path, STANDBY_PLAN)
+    assert out["i_standby_na"] == pytest.approx(100, rel=1e-3)
+    assert out["i_standby_prev_na"] == pytest.approx(100, rel=1e-3)
+    assert out["i_array_na"] == pytest.approx(8, rel=1e-3)
+    assert out["i_seq_na"] == pytest.approx(50, rel=1e-3)
+    assert out["i_pgate_na"] == pytest.approx(2, rel=1e-3)
+    assert out["i_gen_na"] == pytest.approx(22, rel=1e-3)
+    assert out["vret_mv"] == pytest.approx(400, rel=1e-3)
     with pytest.raises(measure.MeasureError):
-        measure.standby(str(path), {"parts": parts, "window": [10e-6, 30e-6]})
+        measure.standby(str(path), {"parts": STANDBY_PARTS,
+                                    "windows": [[1.8e-3, 2.0e-3], [2.0e-3, 2.2e-3]]})
+
+
+def test_standby_part_returning_charge_fails(tmp_path):
+    # the header's ammeter reads -2 nA (charge flowing back into VDD): the part is still
+    # settling and the figure is refused
+    path = tmp_path / "standby.data"
+    write(path, STANDBY_COLS, standby_rows(np.linspace(0, 2e-3, 2001), pgate=-2e-9))
+    with pytest.raises(measure.MeasureError, match="i_pgate_na not positive"):
+        run(measure.standby, path, STANDBY_PLAN)
+
+
+def test_standby_ringing_record_fails(tmp_path):
+    # the RV-1 record: i(vdd) +-5.2 uA at every point around a 4 nA residue, 1 us steps
+    t = np.arange(0, 2e-3 + 1e-9, 1e-6)
+    rows = standby_rows(t, total=4e-9)
+    rows[:, 4] = -4e-9 + 5.2e-6 * (-1.0) ** np.arange(t.size)
+    path = tmp_path / "standby.data"
+    write(path, STANDBY_COLS, rows)
+    with pytest.raises(measure.MeasureError, match="alternates"):
+        run(measure.standby, path, STANDBY_PLAN)
+    # one part ringing is enough: the sequencer's +-2.1 uA around 0.8 nA
+    rows = standby_rows(t)
+    rows[:, 6] = 0.8e-9 + 2.1e-6 * (-1.0) ** np.arange(t.size)
+    write(path, STANDBY_COLS, rows)
+    with pytest.raises(measure.MeasureError, match="vm_seq"):
+        run(measure.standby, path, STANDBY_PLAN)
+
+
+def test_standby_windows_that_disagree_fail_in_either_order(tmp_path):
+    # 10 nA against 11 nA (10% apart) in either order fails; 10 against 10.3 (3%) passes
+    t = np.linspace(0, 2e-3, 2001)
+    path = tmp_path / "standby.data"
+    for first, second, ok in [(10e-9, 11e-9, False), (11e-9, 10e-9, False),
+                              (10e-9, 10.3e-9, True), (10.3e-9, 10e-9, True)]:
+        rows = standby_rows(t, total=second)
+        rows[t < 1.8e-3, 4] = -first
+        write(path, STANDBY_COLS, rows)
+        if ok:
+            out = run(measure.standby, path, STANDBY_PLAN)
+            assert out["i_standby_prev_na"] == pytest.approx(1e9 * first, rel=0.01)
+            assert out["i_standby_na"] == pytest.approx(1e9 * second, rel=0.01)
+        else:
+            with pytest.raises(measure.MeasureError, match="not settled"):
+                run(measure.standby, path, STANDBY_PLAN)
+
+
+def test_settled_rule_both_orders():
+    assert measure.settled(10.0, 10.4) and measure.settled(10.4, 10.0)
+    assert not measure.settled(10.0, 11.0) and not measure.settled(11.0, 10.0)
+    assert not measure.settled(10.0, -10.0)
+
+
+def test_ringing_against_a_clean_and_a_noisy_record():
+    t = np.arange(0, 200e-6, 1e-6)
+    # settled gear record: 9.46 nA with a small smooth tail, never refused, mean exact
+    clean = 9.46e-9 + 0.2e-9 * np.exp(-t / 50e-6)
+    turns, swing, mean = measure.ringing(t, clean, t[0], t[-1])
+    assert turns == 0 and not measure.rings(t, clean, t[0], t[-1])
+    assert measure.steady_mean(t, clean, t[0], t[-1], "x") == pytest.approx(9.5e-9, rel=0.01)
+    # numerical noise far below the mean turns at many points but passes by its swing
+    rng = np.random.default_rng(1)
+    noisy = 9.46e-9 + 0.05e-9 * rng.standard_normal(t.size)
+    assert measure.ringing(t, noisy, t[0], t[-1])[0] > 0.5
+    assert not measure.rings(t, noisy, t[0], t[-1])
+    # alternation by more than the mean, either sign of the mean, is refused
+    for sign in (+1, -1):
+        alt = sign * 4e-9 + 5.2e-6 * (-1.0) ** np.arange(t.size)
+        turns, swing, mean = measure.ringing(t, alt, t[0], t[-1])
+        assert turns == 1 and swing == pytest.approx(5.2e-6, rel=1e-6)
+        assert measure.rings(t, alt, t[0], t[-1])
+    # an alternation smaller than the mean is a ripple, not a residue
+    ripple = 100e-9 + 20e-9 * (-1.0) ** np.arange(t.size)
+    assert not measure.rings(t, ripple, t[0], t[-1])
+    with pytest.raises(measure.MeasureError):
+        measure.ringing(t, clean, 10.5e-6, 11.5e-6)   # two points: cannot be judged
+
+
+def test_standby_garbled_case_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.standby(os.path.join(CASES, "standby_garbled.data"), STANDBY_PLAN)
+
+
+def test_longret_rail_extremes_and_errors(tmp_path):
+    # two sleeps at code 4, VDD 1.2 V: target 320 mV, floor 280 mV, ceiling 360 mV; the rail
+    # dips to 250 mV in the first sleep and peaks at 390 mV in the second, or the other way
+    step = 1.2 / 30
+    t = np.linspace(0, 5e-3, 5001)
+    plan = {"sleeps": [[0.2e-3, 2.2e-3], [2.6e-3, 4.6e-3]],
+            "entries": [[0.19e-3, 2.21e-3], [2.59e-3, 4.61e-3]],
+            "reads": [{"t": 2.4e-3, "word": [1, 0] * 8}, {"t": 4.8e-3, "word": [0, 1] * 8}]}
+    for dip_first in (True, False):
+        vret = np.full_like(t, 1.2)
+        for t0, t1 in plan["entries"]:
+            vret[(t >= t0) & (t <= t1)] = 8 * step
+        dip, peak = (1.0e-3, 3.4e-3) if dip_first else (3.4e-3, 1.0e-3)
+        vret[np.argmin(abs(t - dip))] = 0.250
+        vret[np.argmin(abs(t - peak))] = 0.390
+        q = [np.where(t < 3e-3, 1.2 * b1, 1.2 * b2) for b1, b2 in zip([1, 0] * 8, [0, 1] * 8)]
+        q[3] = np.where(t < 3e-3, 1.2, 1.2)             # column 3 reads 1 in both: one error
+        one = np.ones_like(t)
+        rows = np.column_stack([t, 1.2 * one, vret, 4 * one, 1.2 * one] + q)
+        path = tmp_path / "longret.data"
+        write(path, ["vdd", "vret", "code", "rdy"] + [f"v(q{i})" for i in range(16)], rows)
+        out = run(measure.longret, path, plan)
+        assert out["errors"] == 1
+        assert out["vret_min_mv"] == pytest.approx(250, abs=0.01)
+        assert out["vret_max_mv"] == pytest.approx(390, abs=0.01)
+        assert out["floor_mv"] == pytest.approx(280, abs=0.01)
+        assert out["ceil_mv"] == pytest.approx(360, abs=0.01)
+        assert out["rail_err_steps"] == pytest.approx(0, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        run(measure.longret, path, dict(plan, sleeps=[[4e-3, 6e-3]]))
