@@ -1,6 +1,7 @@
 # sram16x16: build everything from source, then sign off.
 #   make          the sequencer's netlist, the generated levels and benches, then signoff run
 #   make test     the project's own tests (measurements, converter, generated files)
+#   make long-retention  the 2 ms retention bench at all five corners (outside CI; hours)
 PYTHON  ?= python3
 # PDK_ROOT: the kit's root, from the environment (.ci/run exports it)
 ifndef PDK_ROOT
@@ -9,7 +10,7 @@ endif
 HD      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ_PORTS := CLK RST_N EN WE RET TRIM0 TRIM1 TRIM2 TRIM3 RDQ WRQ TQ0 TQ1 TQ2 TQ3 PG_N SLEEP RETEN BOOST BYP_N RDY
 
-.PHONY: all build seq generated signoff test clean
+.PHONY: all build seq generated signoff test long-retention clean
 
 all: build signoff
 
@@ -37,6 +38,16 @@ signoff: build
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# The long retention bench (benches/longret.sp) at every corner: no row names it, so signoff
+# run leaves it out. LONGRET_JOBS macro runs at once (about 3.5 GB each). The printed figures
+# stay in build/long-retention.txt, the runs' logs and spec/values.csv in build/long-retention/.
+LONGRET_CORNERS ?= tt,ss_cold,ff_hot,sf_hot,fs_hot
+LONGRET_JOBS ?= 2
+long-retention: build
+	signoff sim signoff/sram16x16.toml longret --corner $(LONGRET_CORNERS) --samples 0 \
+	  -j $(LONGRET_JOBS) --out build/long-retention > build/long-retention.txt 2>&1; \
+	  rc=$$?; cat build/long-retention.txt; exit $$rc
 
 clean:
 	rm -rf build

@@ -10,12 +10,15 @@ sa: 16 sense amplifiers on one VREF through its largest source impedance, readin
 * as what loads Q: the cell's input inverter as the kit's netlist has it (pfet_01v8_hvt and
 * nfet_01v8, 0.42/0.15; D reaches no other device of the cell). The whole flip-flop, clock
 * held low, cost about a sixth of the bench's run time (40 s against 33 s a sample, tt).
-* Step control: chgtol 1e-16 C, so that the truncation error sees the latch's internal nodes
-* (about 1 fF), and a 50 ps step bound, so that the figures read at time points (kickback,
-* margin) have ten points in the 0.5 ns window. A 100 ps bound with the default chgtol had left
-* the StrongARM's regeneration at ff, 1.3 V, 70 C unresolved (11 wrong decisions in one
-* sample); the 20 ps bound that replaced it took 4700 steps a sample, twice the run time of
-* this one for the same errors and ranges (the design-failure notes, Simulation).
+* Step control: gear, and chgtol 1e-15 C, the charge of the latch's internal nodes (about
+* 1 fF at 1 V), so that the truncation error sees them: the charge floor reltol*chgtol/delta
+* is no larger than a node's own current tolerance through its 0.1 ns decision. A 50 ps step
+* bound, so that the figures read at time points (kickback, margin) have ten points in the
+* 0.5 ns window. A 100 ps bound with the default chgtol had left the StrongARM's regeneration
+* at ff, 1.3 V, 70 C unresolved (11 wrong decisions in one sample); the 20 ps bound that
+* replaced it took 4700 steps a sample, twice the run time of the 50 ps bound with chgtol
+* 1e-16 C for the same errors and ranges; gear with 1e-15 C gives the same decisions as that
+* (the design-failure notes, Simulation and Wall times).
 * Figures: errors (wrong decisions over both runs), kickback_mv (largest VREF dip while SAE
 * is high), margin_mv (least RBL - VREF for a 1, VREF - RBL for a 0, over the first 0.5 ns
 * after SAE rising, while the latch decides, so the kick of the input devices on the floating
@@ -420,7 +423,7 @@ xffn15 FFX15 Q15 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .save v(CLK) v(SAE) v(VREF) v(VDD) v(RWL0)
 .save v(RBL0) v(Q0) v(RBL1) v(Q1) v(RBL2) v(Q2) v(RBL3) v(Q3) v(RBL4) v(Q4) v(RBL5) v(Q5) v(RBL6) v(Q6) v(RBL7) v(Q7)
 .save v(RBL8) v(Q8) v(RBL9) v(Q9) v(RBL10) v(Q10) v(RBL11) v(Q11) v(RBL12) v(Q12) v(RBL13) v(Q13) v(RBL14) v(Q14) v(RBL15) v(Q15)
-.options klu chgtol=1e-16
+.options klu method=gear chgtol=1e-15
 .tran 0.02n 46.6n 0 0.05n
 .control
 let errors = 0

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the whole-macro benches: benches/{pattern,read,standby,active}.sp and their plans.
+"""Write the whole-macro benches: benches/{pattern,read,standby,active,longret}.sp and their plans.
 
 Each deck holds the macro (top/sram16x16.spice, or for standby the same body with one supply
 pin a part), drives every input from a PWL source through a sky130_fd_sc_hd__buf_2 (CLK
@@ -31,6 +31,11 @@ T_SU = 3e-9            # setup of A, D, EN, WE, RET before CLK rising (datasheet
 T_HOLD = 3e-9          # hold of A and D after CLK rising (datasheet)
 T_EDGE = 0.2e-9        # source edge into the bench's buffers
 SLEEP = 20e-6          # retention after the counted entry
+LONG_SLEEP = 2e-3      # the long retention and standby: the quiescent loop and the floating
+#                        nodes settle over milliseconds [RV-1, RV-2]
+T_SLEEP_STEP = 1e-6    # step bound of the long benches: a settled sleep takes microsecond steps
+T_AVG = 200e-6         # standby's averaging window; two in succession must agree within 5%
+T_IDLE = 4e-6          # active's idle window; two in succession must agree within 5%
 VREF_BELOW = 0.25      # VREF = VDD - VREF_BELOW, inside the datasheet's range
 R_VREF_L = 17.5        # res_high_po_0p35 length: 20 kOhm (590 Ohm of ends + 1112 Ohm/um),
 #                        the datasheet's largest source impedance
@@ -229,26 +234,32 @@ def macro_line():
     return "xdut " + " ".join(ports) + " sram16x16"
 
 
-def control(datafile, nodes, t_stop, tstep=5e-9, interp=True, tmax=None):
+def control(datafile, nodes, t_stop, tstep=5e-9, interp=True, tmax=None, chgtol=1e-15):
     """Transient and data file; tmax bounds the internal step (default: tstep)."""
     tmax = tmax or tstep
     # KLU: about twice as fast as the default sparse solver on the whole macro (no .noise here)
     # gmin 1e-15: the default 1e-12 S on every node draws more than the ladder carries at
     # ss, 0 C (0.2 pA) and moves the taps by up to 240 mV (the generator's design notes, failure 6)
-    # chgtol 1e-16 C: the default 1e-14 C is more charge than a sense amplifier's internal node
-    # holds (about 1 fF at 1 V), so the step control did not see the latch at all: the read
-    # bench at ss, 0 C took 0.45 ns steps through a 0.1 ns decision and the StrongARM resolved
-    # a read of 1 (RBL 250 mV above VREF) as 0 ("Design failures met on sram16x16", Simulation)
-    return [".options klu", ".option gmin=1e-15", ".options chgtol=1e-16"] + ([".options interp"] if interp else []) + [
-            f".tran {tstep:.3g} {t_stop:.6g} 0 {tmax:.3g}",
-            ".save " + " ".join(nodes),
-            ".control",
-            "run",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            f"wrdata {datafile} " + " ".join(nodes),
-            ".endc",
-            ".end"]
+    # gear: trapezoidal integration carries a capacitor's current error forward undamped; with
+    # long steps in a quiet circuit i(vdd) alternated sign at every point by microamps while
+    # the voltages stayed right. Gear damps it, so currents can be read from the points.
+    # chgtol 1e-15 C, the charge of a sense amplifier's latch node (about 1 fF at 1 V): the
+    # step control's charge floor reltol*chgtol/delta is then no larger than the node's own
+    # current tolerance reltol*|i| through its 0.1 ns decision (i about 1 fF * 1 V / 0.1 ns).
+    # The default 1e-14 C hid the latch: at ss, 0 C the StrongARM resolved a read of 1 as 0
+    # ("Design failures met on sram16x16", Simulation); 1e-16 C cost more time points for the
+    # same decisions (ibid., Wall times)
+    return ([".options klu", ".option gmin=1e-15", f".options method=gear chgtol={chgtol:.0e}"]
+            + ([".options interp"] if interp else [])
+            + [f".tran {tstep:.3g} {t_stop:.6g} 0 {tmax:.3g}",
+               ".save " + " ".join(nodes),
+               ".control",
+               "run",
+               "set wr_singlescale",
+               "set wr_vecnames",
+               f"wrdata {datafile} " + " ".join(nodes),
+               ".endc",
+               ".end"])
 
 
 def write(name, lines, plan):
@@ -311,11 +322,12 @@ def standby():
     # written array, and sixteen writes would double the run time (pattern benches them)
     t_open = p.clock(T_ENTRY, ret=1)
     p.idle(T_ENTRY, N_ENTER, ret=1)
-    # BOOST ends at the last counted edge; the boosted bias lines decay back to the quiescent
-    # level over tens of microseconds (their charge flows back into VDD while they do), so
-    # the current is averaged over 80 to 100 us after it, the sleep of a real retention
-    t0 = p.edges[-1] + 80e-6
-    p.t = t0 + 20e-6
+    # the boosted bias lines, the power-gated VDDP, the floating bitlines and the quiescent loop
+    # settle over milliseconds: the current is averaged over the last two windows of a 2 ms
+    # sleep, which must agree within 5% (scripts/measure.py)
+    t_sleep = p.edges[-1]
+    p.t = t_sleep + LONG_SLEEP
+    windows = [[p.t - 2 * T_AVG, p.t - T_AVG], [p.t - T_AVG, p.t]]
     lines = header("standby: supply current in retention at the trimmed code, part by part", p,
                    macro="own")
     parts = " ".join(f"VDD_{x}" for x in gen_top.PARTS)
@@ -333,18 +345,19 @@ def standby():
     lines += cell_state([checkerboard(r) for r in range(N)])
     nodes = (["v(VDD)", "v(XVRET)", "v(CODE)", "i(vdd)", "i(vm_arr)"]
              + [f"i(vm_{x})" for x in gen_top.PARTS])
-    # nothing switches in retention: a 200 ns step bound keeps the 100 us sleep short
-    lines += control("standby.data", nodes, p.t, tstep=1e-9, interp=False, tmax=200e-9)
-    write("standby", lines, p.as_json({"window": [t0, p.t], "t_open": t_open,
+    # nothing switches in the sleep: microsecond steps once the entry has passed
+    lines += control("standby.data", nodes, p.t, tstep=1e-9, interp=False, tmax=T_SLEEP_STEP)
+    write("standby", lines, p.as_json({"windows": windows, "t_open": t_open,
                                        "parts": list(gen_top.PARTS)}))
 
 
 def active():
     p = Plan()
     p.reset_and_wake()
-    # the array holds a checkerboard from the start (cell_state), as after sixteen writes
-    p.t += 3e-6
-    idle = [p.t - 2e-6, p.t]
+    # the array holds a checkerboard from the start (cell_state), as after sixteen writes;
+    # idle with the clock stopped, two successive windows that must agree within 5%
+    p.t += 2 * T_IDLE + 2e-6
+    idle = [[p.t - 2 * T_IDLE, p.t - T_IDLE], [p.t - T_IDLE, p.t]]
     windows = []
     for k in range(4):
         t = p.clock(1e-6, en=1, we=int(k % 2 == 0), row=3 + k,
@@ -361,11 +374,33 @@ def active():
     write("active", lines, p.as_json({"idle": idle, "windows": windows, "f_access": 100e3}))
 
 
+def longret():
+    """Checkerboard written, 2 ms of retention, every row read back; then the inverse. The
+    rail's extremes over each whole sleep are measured, not only its last 10 us [RV-2]."""
+    p = Plan()
+    p.reset_and_wake()
+    for inverse in (False, True):
+        for r in range(N):
+            p.write(r, checkerboard(r, inverse))
+        p.retain(sleep=LONG_SLEEP)
+        for r in [N - 1] + list(range(N - 1)):
+            p.read(r, checkerboard(r, inverse))
+    p.t += 100e-9
+    lines = header("longret: checkerboard and inverse through write, 2 ms retention and read", p)
+    lines.append(macro_line())
+    nodes = ["v(VDD)", "v(xdut.VRET)", "v(CODE)", "v(RDY)"] + [f"v(Q{i})" for i in range(N)]
+    # the accesses and the entry follow the truncation error and the sources' breakpoints;
+    # the sleeps take microsecond steps
+    lines += control("longret.data", nodes, p.t, tstep=1e-9, interp=False, tmax=T_SLEEP_STEP)
+    write("longret", lines, p.as_json())
+
+
 def main():
     pattern()
     read()
     standby()
     active()
+    longret()
 
 
 if __name__ == "__main__":
