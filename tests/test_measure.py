@@ -311,3 +311,31 @@ def test_longret_rail_extremes_and_errors(tmp_path):
         assert out["rail_err_steps"] == pytest.approx(0, abs=1e-6)
     with pytest.raises(measure.MeasureError):
         run(measure.longret, path, dict(plan, sleeps=[[4e-3, 6e-3]]))
+
+
+def test_standby_case_from_gear_gives_its_known_parts():
+    # a settled record (tests/cases/standby_gear.data): 9.46 nA from VDD, array 0.67 nA, the
+    # generator's ammeter 8.25 nA of which 7.58 nA are its own, sequencer 0.84, header 0.28
+    out = run(measure.standby, os.path.join(CASES, "standby_gear.data"), STANDBY_PLAN)
+    assert out["i_standby_na"] == pytest.approx(9.46, rel=0.01)
+    assert out["i_standby_prev_na"] == pytest.approx(9.46, rel=0.01)
+    assert out["i_array_na"] == pytest.approx(0.67, rel=0.01)
+    assert out["i_gen_na"] == pytest.approx(7.58, rel=0.01)
+    assert out["i_seq_na"] == pytest.approx(0.84, rel=0.01)
+    assert out["i_pgate_na"] == pytest.approx(0.28, rel=0.01)
+    assert out["vret_mv"] == pytest.approx(303, rel=0.001)
+
+
+def test_standby_case_from_trapezoidal_ringing_is_refused():
+    # the same parts under trapezoidal integration (tests/cases/standby_trap.data): i(vdd)
+    # +-5.15 uA at every point around a 4 nA residue; no figure may come of it
+    with pytest.raises(measure.MeasureError, match="alternates"):
+        run(measure.standby, os.path.join(CASES, "standby_trap.data"), STANDBY_PLAN)
+
+
+def test_standby_plan_without_windows_or_part_column_fails(tmp_path):
+    with pytest.raises(KeyError):
+        measure.standby(os.path.join(CASES, "standby_gear.data"), {"parts": STANDBY_PARTS})
+    with pytest.raises(measure.MeasureError, match="header"):
+        measure.standby(os.path.join(CASES, "standby_gear.data"),
+                        dict(STANDBY_PLAN, parts=STANDBY_PARTS + ["decoder"]))
