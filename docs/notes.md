@@ -69,16 +69,23 @@ docs/notes/ (cell, periphery, generator); this file keeps the whole macro's and 
   at that corner was not measured. The same run met at tt, ff_hot, sf_hot and fs_hot. Not fixed yet: the RET path (or the
   datasheet's setup for RET) must be timed at ss, 0 C; signoff/pending lists the pattern row.
 
-- **Standby at ff_hot reads lower than at tt, 37 C.** standby at ff_hot, 70 C (`signoff sim
-  signoff/sram16x16.toml standby --corner ff_hot --at temp=70`, and the CI run of 449cf0f):
-  8.6 nA in all, array 0.25 nA, sequencer 0.08 nA, pgate -0.41 nA; at tt, 37 C 35.2 nA, sequencer
-  21.1 nA. Leakage at ff, 70 C cannot be below tt, 37 C part by part, so the figure is not
-  trusted, though it meets 150 nA. Cause not found yet (suspects: the state of the sequencer's
-  inputs in the averaging window, or the ammeters' window itself); listed in signoff/pending
-  (standby-parts). The bench that starts from the checkerboard as the cells' state (`signoff
-  sim signoff/sram16x16.toml standby --corner ff_hot`) read 4.0 nA at ff_hot, 70 C, with the
-  sequencer at -1.8 nA, the header at -1.9 nA and the decoder at -1.1 nA: parts that return
-  charge to VDD are still settling in the 80 to 100 us window, which points at the window.
+- **Standby at ff_hot read lower than at tt, 37 C: the figure was integration ringing.**
+  standby at ff_hot, 70 C on the bench of 02d2edc (`signoff sim signoff/sram16x16.toml standby
+  --corner ff_hot`): 4.0 nA in all, with the sequencer at -1.8 nA, the header at -1.9 nA and the
+  decoder at -1.1 nA, averaged over 80 to 100 us after the entry. Cause, two traps at once:
+  under trapezoidal integration (ngspice's default) with long steps in a quiet circuit, i(vdd)
+  and every part's ammeter alternated sign at every timepoint (+-5.15 uA on i(vdd), +-2.07 uA
+  on the sequencer's), so the 4.0 nA was the residue of the alternation, not a current; and the
+  boosted bias lines, the gated VDDP and the floating bitlines are still settling 100 us after
+  the entry. Fix: the macro benches integrate with `method=gear`; standby retains 2 ms with a
+  1 us step bound and takes its figure from the last of two successive 200 us windows, which
+  must agree within 5%, every part positive; scripts/measure.py refuses a record that turns at
+  more than half its points by more than its mean (tests: the two standby cases). The run at
+  2870779 (`signoff sim signoff/sram16x16.toml standby --corner ff_hot`, schematic): 9.48 nA
+  then 9.46 nA in the two windows (0.14% apart), array 0.67, generator 7.58, sequencer 0.84,
+  header 0.28, decoder 0.054, sense amplifiers 0.030 nA; the 200 us window means fall from
+  15.1 nA just after the entry through 11.4, 8.8 and 9.8 nA to within 1% of the end from 1.0 ms
+  on, and no window turns at more than 9% of its points.
 
 ## Simulation
 
