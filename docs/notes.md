@@ -85,7 +85,12 @@ docs/notes/ (cell, periphery, generator); this file keeps the whole macro's and 
   then 9.46 nA in the two windows (0.14% apart), array 0.67, generator 7.58, sequencer 0.84,
   header 0.28, decoder 0.054, sense amplifiers 0.030 nA; the 200 us window means fall from
   15.1 nA just after the entry through 11.4, 8.8 and 9.8 nA to within 1% of the end from 1.0 ms
-  on, and no window turns at more than 9% of its points.
+  on, and no window turns at more than 9% of its points. At tt, 37 C (`standby --corner tt --at
+  temp=37 --samples 0`, same commit) the bench of 02d2edc had read 36.0 nA with the sequencer
+  at 22.1 nA, also a residue; now 5.26 then 5.24 nA (0.4% apart), generator 5.17, array 0.021,
+  sequencer 0.013, header 0.008, decoder 0.021, sense amplifiers 0.007 nA, all positive. The
+  smallest parts still drift by more than 5% a window at 2 ms (the header 0.011, 0.009, 0.008 nA
+  in the last three) while the total holds: the rule is on the total, and every part's sign.
 
 ## Simulation
 
