@@ -18,7 +18,7 @@ sa: 16 sense amplifiers on one VREF through its largest source impedance, readin
 * at ff, 1.3 V, 70 C unresolved (11 wrong decisions in one sample); the 20 ps bound that
 * replaced it took 4700 steps a sample, twice the run time of the 50 ps bound with chgtol
 * 1e-16 C for the same errors and ranges; gear with 1e-15 C gives the same decisions as that
-* (the design-failure notes, Simulation and Wall times).
+* over samples 1 to 30 at ss_cold ("CI time of sram16x16", Old and new settings).
 * Figures: errors (wrong decisions over both runs), kickback_mv (largest VREF dip while SAE
 * is high), margin_mv (least RBL - VREF for a 1, VREF - RBL for a 0, over the first 0.5 ns
 * after SAE rising, while the latch decides, so the kick of the input devices on the floating

@@ -247,8 +247,8 @@ def control(datafile, nodes, t_stop, tstep=5e-9, interp=True, tmax=None, chgtol=
     # step control's charge floor reltol*chgtol/delta is then no larger than the node's own
     # current tolerance reltol*|i| through its 0.1 ns decision (i about 1 fF * 1 V / 0.1 ns).
     # The default 1e-14 C hid the latch: at ss, 0 C the StrongARM resolved a read of 1 as 0
-    # ("Design failures met on sram16x16", Simulation); 1e-16 C cost more time points for the
-    # same decisions (ibid., Wall times)
+    # ("Design failures met on sram16x16", Simulation); trapezoidal with 1e-16 C cost more
+    # time points for the same decisions ("CI time of sram16x16", Old and new settings)
     return ([".options klu", ".option gmin=1e-15", f".options method=gear chgtol={chgtol:.0e}"]
             + ([".options interp"] if interp else [])
             + [f".tran {tstep:.3g} {t_stop:.6g} 0 {tmax:.3g}",

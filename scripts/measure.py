@@ -229,6 +229,10 @@ def read(data_path, plan):
         prev = word
     if stages is None:
         raise MeasureError("no read changed Q: the plan measures nothing")
+    # a wrong word is no access time: every bit of every read, changed or not, must be right
+    errors = bit_errors(d, plan["reads"], QN)
+    if errors:
+        raise MeasureError(f"{errors} wrong bits over the reads: no access time")
     a, tc, new = stages
     tr, row = a["t_rise"], a["row"]
     vh = at(t, d["vdd"], tr)[0] / 2

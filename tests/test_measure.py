@@ -339,3 +339,41 @@ def test_standby_plan_without_windows_or_part_column_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="header"):
         measure.standby(os.path.join(CASES, "standby_gear.data"),
                         dict(STANDBY_PLAN, parts=STANDBY_PARTS + ["decoder"]))
+
+
+def read_record(path, wrong_bit=None):
+    """Row 15 reads all 0s at 100 ns, row 0 all 1s at 200 ns: CLK crosses VDD/2 at 200 ns, FEN,
+    RDEN, RWL0 and SAE rise at 201 to 204 ns and every Q at 205 ns, so access is 5 ns. With
+    wrong_bit, that Q also rises although the plan's second word holds 0 there."""
+    t = np.round(np.arange(0, 300e-9, 0.1e-9), 13)
+    vdd = 1.1
+    step = lambda t0: vdd * np.clip((t - t0) / 0.1e-9 + 0.5, 0, 1)  # crosses vdd/2 at t0
+    clk = step(100e-9) - step(150e-9) + step(200e-9) - step(250e-9)
+    cols = [np.full_like(t, vdd), clk, step(201e-9), step(202e-9), step(203e-9),
+            np.zeros_like(t), step(204e-9), np.full_like(t, 0.85), np.full_like(t, vdd),
+            np.full_like(t, vdd)] + [step(205e-9) for _ in range(16)]
+    write(path, [f"c{k}" for k in range(len(cols))], np.column_stack([t] + cols))
+    word = [1] * 16
+    if wrong_bit is not None:
+        word[wrong_bit] = 0
+    return {"accesses": [{"kind": "read", "t_rise": 100e-9, "row": 15},
+                         {"kind": "read", "t_rise": 200e-9, "row": 0}],
+            "reads": [{"t": 140e-9, "row": 15, "word": [0] * 16},
+                      {"t": 240e-9, "row": 0, "word": word}]}
+
+
+def test_read_access_known_answer(tmp_path):
+    path = tmp_path / "read.data"
+    out = run(measure.read, path, read_record(path))
+    assert out["t_access_ns"] == pytest.approx(5.0, abs=0.05)
+    assert out["t_fen_ns"] == pytest.approx(1.0, abs=0.05)
+    assert out["t_sae_ns"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_read_with_a_wrong_unchanged_bit_fails(tmp_path):
+    # Q7 rises with the others, but the plan's second word holds 0 at bit 7, as in the first
+    # word: no crossing is asked of it, and only the word check sees the wrong bit
+    path = tmp_path / "read.data"
+    plan = read_record(path, wrong_bit=7)
+    with pytest.raises(measure.MeasureError, match="wrong bits"):
+        run(measure.read, path, plan)

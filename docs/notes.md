@@ -106,6 +106,27 @@ docs/notes/ (cell, periphery, generator); this file keeps the whole macro's and 
   as many steps (6078 against 3984 points). The sense amplifiers' bench ran at a fixed 20 ps
   step then; it now sets the same chgtol with a 50 ps bound (Flow, "CI ran past its 7200 s").
 
+- **Currents read from a trapezoidal transient were its ringing.** The standby entry under
+  Retention; and active at tt on the bench of 02d2edc: its idle window alternated at every one
+  of its 400 points by 100 to 300 nA around the printed 9.87 nA. Cause: trapezoidal
+  integration carries a capacitor's current error from step to step undamped, so a quiet
+  circuit on long steps rings in its branch currents while its voltages stay right. Fix: the
+  macro benches and sa integrate with `method=gear`; idle and standby currents come from two
+  successive windows that must agree within 5%, and scripts/measure.py refuses a window whose
+  points turn at more than half of them by more than its mean. active at tt at 2870779
+  (`signoff sim signoff/sram16x16.toml active --corner tt`, schematic): idle 9.868 then
+  9.863 nA in two 4 us windows, point-to-point swing 0.0001 nA (numerical noise, far below the
+  mean); 9.87 nA already from 7.5 us on; 1.474 pC a write, 1.775 pC a read, 0.172 uA average
+  (0.175 uA on the trapezoidal bench). The generator's start-up bench still reads i_gen_na
+  with trapezoidal integration over one 10 us window 150 us after the entry (5.84 nA at tt,
+  with the array's share at -0.048 nA), which is the generator's to change.
+- **Gear in place of trapezoidal with chgtol 1e-16: shown on the old and new decks.** Gear
+  with the default chgtol (1e-14 C) moved read access at ss, 1.1 V, 0 C from 9.58 to 9.83 ns
+  (2.6%; "signoff and ngspice on this machine: what is known"), so the latch's charge still
+  needs a tighter chgtol. Gear with 1e-15 C keeps every figure compared (read, sa and pattern:
+  "CI time of sram16x16", Old and new settings, with runs and timepoints) in fewer timepoints
+  than trapezoidal with 1e-16 C.
+
 ## Flow
 
 - **CI ran past its 7200 s.** The CI run of 449cf0f spent 6904 s in the spec check alone and
