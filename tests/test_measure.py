@@ -341,7 +341,7 @@ def test_standby_plan_without_windows_or_part_column_fails(tmp_path):
                         dict(STANDBY_PLAN, parts=STANDBY_PARTS + ["decoder"]))
 
 
-def read_record(path, wrong_bit=None):
+def read_record(path, wrong_bit=None, late=None):
     """Row 15 reads all 0s at 100 ns, row 0 all 1s at 200 ns: CLK crosses VDD/2 at 200 ns, FEN,
     RDEN, RWL0 and SAE rise at 201 to 204 ns and every Q at 205 ns, so access is 5 ns. With
     wrong_bit, that Q also rises although the plan's second word holds 0 there."""
@@ -352,6 +352,8 @@ def read_record(path, wrong_bit=None):
     cols = [np.full_like(t, vdd), clk, step(201e-9), step(202e-9), step(203e-9),
             np.zeros_like(t), step(204e-9), np.full_like(t, 0.85), np.full_like(t, vdd),
             np.full_like(t, vdd)] + [step(205e-9) for _ in range(16)]
+    if late is not None:
+        cols[10 + late] = step(207e-9)             # that Q comes 2 ns after the others
     write(path, [f"c{k}" for k in range(len(cols))], np.column_stack([t] + cols))
     word = [1] * 16
     if wrong_bit is not None:
@@ -377,3 +379,12 @@ def test_read_with_a_wrong_unchanged_bit_fails(tmp_path):
     plan = read_record(path, wrong_bit=7)
     with pytest.raises(measure.MeasureError, match="wrong bits"):
         run(measure.read, path, plan)
+
+
+def test_read_access_takes_the_latest_bit_wherever_it_is():
+    import tempfile
+    for late in (0, 15):
+        with tempfile.TemporaryDirectory() as d:
+            path = os.path.join(d, "read.data")
+            out = run(measure.read, path, read_record(path, late=late))
+            assert out["t_access_ns"] == pytest.approx(7.0, abs=0.05)
