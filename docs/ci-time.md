@@ -1,0 +1,116 @@
+# CI time of sram16x16
+
+What CI spends its time on, bench by bench, and what each change of integration method, step
+bound or tolerance did to the figures and to the time. Every figure here is from the schematic
+(transistors with estimated wire loads, the sequencer as the kit's cells). Wall times are one
+ngspice thread (`set num_threads=1`, `signoff sim ... -j 1`) on the shared 8-core machine, with
+the load average printed beside each; the machine ran two other designers' simulations at the
+same time, so a wall time here is an upper bound of the same run on a quiet machine. A run's
+wall time is from its ngspice log's creation to its last write; timepoints are the accepted
+points of its transients (the data file's rows; every macro bench writes without
+interpolation).
+
+## What CI runs
+
+`.ci/run` runs `signoff run signoff/sram16x16.toml -j 6` (six slots: a macro run holds about
+3.4 GB). signoff starts the rows' runs in the order of the locked limits file's rows: the five
+pattern runs first, then read, snm, wm, standby, active, ladder, loop, startup and sa last; the
+planted fault reruns read_access. A run that two rows share (pattern_typical and pattern at tt;
+the two standby stretch rows at tt, 37 C) is made once.
+
+Runs per CI and one-thread wall time a run, all `signoff sim signoff/sram16x16.toml BENCH
+--corner C -j 1` on 2026-12-26. "new" is the decks and cells of 2870779, as they stand (the
+runs were made from that commit to e0bece7, and the later commits changed no deck but for a
+comment line of sa's). Load: the machine's one-minute load average at the run's start and end (8 cores).
+
+| bench | runs in CI | one run (corner, run) | timepoints | wall a run | load | CPU-minutes in CI |
+|---|---|---|---|---|---|---|
+| pattern | 5 (one a corner) | tt, new | 28 532 | 51.3 min | 6.3 to 7.2 (up to 10 between) | 256 |
+| read | 2 + 2 (the planted fault reruns read_access) | ss_cold 0 C and 70 C, new | 3 359; 3 210 | 5.7 min; 4.8 min | 2.7 to 6.3 | 21 |
+| snm | 150 (30 samples x 5 corners) | ss_cold, samples 1 to 3 | about 270 a sample | 38 s a sample | 8.0 to 7.5 | 95 at ss_cold's rate |
+| wm | 60 (30 samples x 2 temperatures) | ss_cold, samples 1 and 2 at 0 and 70 C | 9 014 | 9 s a sample | 7.5 to 7.3 | 9 |
+| standby | 2 (ff_hot; tt 37 C for both stretch rows) | ff_hot; tt 37 C, new | 5 714; 6 166 | 9.1 min; 26.6 min | 2.7 to 6.7; 6.7 to 10.0 | 36 |
+| active | 1 | tt, new | 6 133 | 8.9 min | 7.2 to 7.1 | 9 |
+| ladder | 5 | tt | 16 x 268 | 7.4 min | 6.2 to 7.0 | 37 |
+| loop | 5 | tt | 4 x 161 | 0.9 min | 7.3 to 7.5 | 4.5 |
+| startup | 5 | tt | 3 463 | 2.6 min | 7.5 to 6.2 | 13 |
+| sa | 150 (30 samples x 5 corners) | ss_cold, samples 1 to 30, new | about 1 970 a sample (two transients) | 51 s a sample (25.5 min for 30) | 2.7 to 9.4 | 127 at ss_cold's rate |
+| longret | 0 (no row; `make long-retention`) | tt | LONGRET_PTS | LONGRET_WALL | LONGRET_LOAD | 0 |
+
+Sum: about 610 CPU-minutes at these (loaded) rates, against the aim of 340 (60 minutes on six
+slots) and 170 (30 minutes). On six slots the five pattern runs hold five slots for their
+whole 51 minutes while the sixth takes the rest in turn, so CI would take about 100 minutes;
+the hard limit is 120. The cell's design notes give snm 9.5 to 23 s a sample at the other
+corners on a quieter machine, so snm's share is nearer 50; the ladder, loop and startup rows
+are the generator's and move with its redesign. The ff_hot run of sa (gear, 50 ps) is in the
+next table.
+
+What dominates: pattern (42%), sa (21%), snm (16%), standby's run at tt, 37 C (4%).
+
+## Old and new settings on one bench
+
+The old settings are those at 7d3abbf: trapezoidal integration with `chgtol=1e-16` in the macro
+benches and sa (step bounds: pattern 50 ns, read 10 ns, sa 50 ps, standby 200 ns). The new, at
+2870779: `method=gear` with `chgtol=1e-15`, the same step bounds, except standby (a 2 ms sleep
+at a 1 us bound in place of 100 us at 200 ns; its old figure was the residue of ringing, the
+design-failure notes, Retention). Old runs used a copy of the tree at 7d3abbf (`git archive`),
+new runs this branch; both with the same kit and signoff.
+
+| bench, corner | settings (run) | figures | timepoints | wall | load |
+|---|---|---|---|---|---|
+| read, ss_cold 0 C | old (7d3abbf) | all 4 reads' 64 bits right; t_access 9.581 ns, FEN 1.198, RDEN 2.599, RWL 3.731, SAE 7.493 ns | 3 793 | 5.9 min | 7.1 to 6.6 |
+| read, ss_cold 0 C | new (2870779) | all 4 reads' 64 bits right; t_access 9.655 ns, FEN 1.205, RDEN 2.609, RWL 3.741, SAE 7.541 ns | 3 359 | 5.7 min | 2.7 to 6.3 |
+| read, ss_cold 70 C | old (7d3abbf) | all bits right; t_access 6.490 ns, FEN 0.695, RDEN 1.652, RWL 2.306, SAE 5.119 ns | 3 600 | 5.4 min | 7.1 to 6.6 |
+| read, ss_cold 70 C | new (2870779) | all bits right; t_access 6.524 ns, FEN 0.695, RDEN 1.656, RWL 2.310, SAE 5.159 ns | 3 210 | 4.8 min | 2.7 to 6.3 |
+| sa, ss_cold, samples 1 to 30 | old (7d3abbf) | errors 0 in every sample; kickback 4.08 to 4.38 mV, margin 261.4 to 277.0 mV, swing 1073 to 1084 mV, CLK to SAE 8.11 to 10.80 ns, SAE to Q 2.94 to 3.33 ns | 2 016 a sample | 65 s a sample (32.6 min) | 9.4 to 7.9 |
+| sa, ss_cold, samples 1 to 30 | new (2870779) | errors 0 in every sample (the same decisions: every one of the 2 x 2 x 16 right in both); kickback 4.12 to 4.38 mV, margin 260.8 to 279.1 mV, swing 1074 to 1083 mV, CLK to SAE 8.09 to 10.82 ns, SAE to Q 2.92 to 3.32 ns | 1 973 a sample | 51 s a sample (25.5 min) | 2.7 to 9.4 |
+| sa, ff_hot, samples 1 to SA_FF_N | new (2870779) | SA_FF | SA_FF_PTS | SA_FF_WALL | SA_FF_LOAD |
+| pattern, tt | old (02d2edc, whose pattern deck is that of 7d3abbf; not rerun here) | errors 0, trim_moves 0, rail_err_steps 0.58, rail minimum 275 mV (the results table) | 33 215 (the design review, RV-6) | 49 min (idem, machine running eight jobs) | about 8 |
+| pattern, tt | new (2870779) | errors 0, trim_moves 0, rail_err_steps 0.5821, rail minimum 276.2 mV against a floor of 240 mV | 28 532 | 51.3 min | 6.3 to 7.2 |
+| pattern, ss_cold | old (02d2edc, as above; not rerun here) | errors 16 (row 5), trim_moves 1, rail_err_steps 0.39 (the results table) | not recorded | 42 to 51 min (five corners at once) | about 8 |
+| pattern, ss_cold | new | not run: started last, it would have ended after this table was due | | | |
+
+Read: the same bits in both, t_access 0.78% (0 C) and 0.53% (70 C) longer under the new
+settings, 11% fewer timepoints. Per sample, sa's figures moved by at most 0.28 mV of kickback, 12.4 mV of margin (read at the
+time points of the 0.5 ns after SAE, so it follows where the points fall), 0.5 mV of swing,
+0.05 ns of CLK to SAE and 0.06 ns of SAE to Q between the old and new settings; every decision
+was the same. Gear with chgtol 1e-15 took 14% fewer timepoints than trapezoidal with 1e-16 in
+pattern at tt and 2% fewer in sa at ss_cold; the wall times, on a machine loaded by others'
+runs, did not fall with them (pattern 51.3 against 49 min), so the change is one of method
+(currents that can be read), not of time.
+
+## Proposals
+
+None of these is made here: each moves the step control of a row's bench, and is made only
+with its old and new runs at every corner of the row beside each other, as above.
+
+1. **pattern with gear and the default chgtol.** 15 393 timepoints against 28 532 at tt with the
+   same errors and rail figures ("signoff and ngspice on this machine: what is known" gives the
+   15 393 and the figures); about 28 minutes a corner at these rates, some 115 CPU-minutes off
+   CI. pattern reads no access time, only bit decisions and the rail, but the default chgtol
+   is what let a sense amplifier resolve a 1 as 0 at ss, 0 C (the design-failure notes,
+   Simulation), so it needs pattern at all five corners old and new with the same errors,
+   trim_moves and rail figures, ss_cold first. Cost of the proof: ten pattern runs.
+2. **pattern's sleeps and entry on their own step bound.** The 50 ns bound holds through the
+   two 20 us sleeps, where gear could take microsecond steps as standby does; a second .tran
+   bound cannot be set inside one run, so this means a `.options` change at the sleep's start
+   by a control-section stop and resume (`stop when`, `alter`, `resume`). Expected: a few
+   hundred timepoints fewer, small beside the 28 532 of the accesses; lower in rank than 1.
+3. **sa: one operating point a sample.** Each sample runs two transients (VREF at VDD - 0.25
+   and - 0.35 V), each with its own operating point of the whole bench. Stepping VREFS between two reads in one transient would halve the operating
+   points; the two reads would then share one mismatch draw, as they do now. To be timed on
+   tt and ss_cold, samples 1 to 30, with the same decisions.
+4. **Order.** signoff starts rows in the locked file's order, which already puts the longest
+   runs (pattern) first and the 150 short sa runs last, where they fill the slots that the
+   macro runs leave; nothing to gain there. The one-thread bound is the pattern run itself:
+   CI cannot end before its longest run, so pattern must come under about 25 minutes for the
+   30-minute aim whatever the slots.
+5. **standby at tt, 37 C (26.6 min).** Its 2 ms sleep takes 2 000 of its 6 166 timepoints at
+   the 1 us bound; the rest is the entry. The two windows agreed within 0.4%, so a 2 us bound
+   in the sleep may hold the figure with 1 000 points fewer; to be shown old against new at tt,
+   37 C and ff_hot.
+
+With 1 alone CI falls to about 495 CPU-minutes (83 minutes on six slots at these rates); with
+1 and 3 to about 430; the 340 aim needs the machine's own rate too (every run here shared the
+CPU with other designers' runs at loads of 6 to 10 on 8 cores, runs getting 72 to 100% of a
+core).
