@@ -71,10 +71,10 @@ new runs this branch; both with the same kit and signoff.
 | pattern, ss_cold | new | not run: started last, it would have ended after this table was due | | | |
 
 Read: the same bits in both, t_access 0.78% (0 C) and 0.53% (70 C) longer under the new
-settings, 11% fewer timepoints. Per sample, sa's figures moved by at most 0.28 mV of kickback, 12.4 mV of margin (read at the
-time points of the 0.5 ns after SAE, so it follows where the points fall), 0.5 mV of swing,
-0.05 ns of CLK to SAE and 0.06 ns of SAE to Q between the old and new settings; every decision
-was the same. Gear with chgtol 1e-15 took 14% fewer timepoints than trapezoidal with 1e-16 in
+settings (within the 2% asked), in 11% fewer timepoints. Per sample, sa's figures moved by at
+most 0.28 mV of kickback, 12.4 mV of margin (read at the time points of the 0.5 ns after SAE,
+so it follows where the points fall), 0.5 mV of swing, 0.05 ns of CLK to SAE and 0.06 ns of
+SAE to Q between the old and new settings; every decision was the same. Gear with chgtol 1e-15 took 14% fewer timepoints than trapezoidal with 1e-16 in
 pattern at tt and 2% fewer in sa at ss_cold; the wall times, on a machine loaded by others'
 runs, did not fall with them (pattern 51.3 against 49 min), so the change is one of method
 (currents that can be read), not of time.
@@ -97,9 +97,10 @@ with its old and new runs at every corner of the row beside each other, as above
    by a control-section stop and resume (`stop when`, `alter`, `resume`). Expected: a few
    hundred timepoints fewer, small beside the 28 532 of the accesses; lower in rank than 1.
 3. **sa: one operating point a sample.** Each sample runs two transients (VREF at VDD - 0.25
-   and - 0.35 V), each with its own operating point of the whole bench. Stepping VREFS between two reads in one transient would halve the operating
-   points; the two reads would then share one mismatch draw, as they do now. To be timed on
-   tt and ss_cold, samples 1 to 30, with the same decisions.
+   and - 0.35 V), each with its own operating point of the whole bench. Stepping VREFS
+   between the reads of one transient would halve the operating points (the two reads share
+   one mismatch draw now as then). What the operating points cost was not measured here; to
+   be timed on tt and ss_cold, samples 1 to 30, with the same decisions.
 4. **Order.** signoff starts rows in the locked file's order, which already puts the longest
    runs (pattern) first and the 150 short sa runs last, where they fill the slots that the
    macro runs leave; nothing to gain there. The one-thread bound is the pattern run itself:
@@ -110,7 +111,7 @@ with its old and new runs at every corner of the row beside each other, as above
    in the sleep may hold the figure with 1 000 points fewer; to be shown old against new at tt,
    37 C and ff_hot.
 
-With 1 alone CI falls to about 495 CPU-minutes (83 minutes on six slots at these rates); with
-1 and 3 to about 430; the 340 aim needs the machine's own rate too (every run here shared the
+With 1 alone CI falls to about 495 CPU-minutes (83 minutes on six slots at these rates); 3
+and 5 take off what was not measured; the 340 aim needs the machine's own rate too (every run here shared the
 CPU with other designers' runs at loads of 6 to 10 on 8 cores, runs getting 72 to 100% of a
 core).
