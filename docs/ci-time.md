@@ -35,7 +35,7 @@ comment line of sa's). Load: the machine's one-minute load average at the run's 
 | loop | 5 | tt | 4 x 161 | 0.9 min | 7.3 to 7.5 | 4.5 |
 | startup | 5 | tt | 3 463 | 2.6 min | 7.5 to 6.2 | 13 |
 | sa | 150 (30 samples x 5 corners) | ss_cold, samples 1 to 30, new | about 1 970 a sample (two transients) | 51 s a sample (25.5 min for 30) | 2.7 to 9.4 | 127 at ss_cold's rate |
-| longret | 0 (no row; `make long-retention`) | tt | LONGRET_PTS | LONGRET_WALL | LONGRET_LOAD | 0 |
+| longret | 0 (no row; `make long-retention`) | tt | 31 567 | 48.9 min | 10.0 to 6.1 | 0 |
 
 Sum: about 610 CPU-minutes at these (loaded) rates, against the aim of 340 (60 minutes on six
 slots) and 170 (30 minutes). On six slots the five pattern runs hold five slots for their

@@ -92,6 +92,21 @@ docs/notes/ (cell, periphery, generator); this file keeps the whole macro's and 
   smallest parts still drift by more than 5% a window at 2 ms (the header 0.011, 0.009, 0.008 nA
   in the last three) while the total holds: the rule is on the total, and every part's sign.
 
+- **The rail judged only at the end of a 20 us sleep.** pattern judges VRET over the last
+  10 us of each 20 us sleep, and met at every corner; the rail's slow excursions come after
+  that (the design review's RV-2: at ff_hot and sf_hot, 2 ms sleeps took it 1.3 to 5.5 steps
+  under its code hundreds of microseconds into the sleep). Cause: the quiescent loop and the
+  floating nodes move over milliseconds, which the 20 us bench ends before. Fix: the long
+  retention bench (`make long-retention`, outside CI): the checkerboard and its inverse each
+  written, retained 2 ms at a 1 us step bound under gear and read back, with the rail's minimum
+  from the bypass opening to the wake and its maximum over the sleep printed beside code less
+  and plus one step. At tt, code 3 (target 280 mV, floor 240, ceiling 320 mV), at 2870779
+  (`signoff sim signoff/sram16x16.toml longret --corner tt --samples 0`, the target's command
+  at one corner; schematic; 48.9 min, 31 567 timepoints): errors 0, minimum 259.3 mV about
+  1.05 ms into the first sleep (262.5 mV, 0.71 ms into the second), maximum 307.3 mV at the
+  entry, 288 and 292 mV at the end of the two sleeps (rail_err_steps 0.29). The other corners
+  wait for the generator's redesign.
+
 ## Simulation
 
 - **The step control did not see the sense amplifier.** read at ss_cold, 0 C (`signoff sim
