@@ -94,8 +94,8 @@ docs/notes/ (cell, periphery, generator); this file keeps the whole macro's and 
 
 - **The rail judged only at the end of a 20 us sleep.** pattern judges VRET over the last
   10 us of each 20 us sleep, and met at every corner; the rail's slow excursions come after
-  that (the design review's RV-2: at ff_hot and sf_hot, 2 ms sleeps took it 1.3 to 5.5 steps
-  under its code hundreds of microseconds into the sleep). Cause: the quiescent loop and the
+  that (the design review's RV-2: at ff_hot and sf_hot, 2 ms sleeps took it 3.4 and 7.4 steps
+  under its code, hundreds of microseconds into the sleep). Cause: the quiescent loop and the
   floating nodes move over milliseconds, which the 20 us bench ends before. Fix: the long
   retention bench (`make long-retention`, outside CI): the checkerboard and its inverse each
   written, retained 2 ms at a 1 us step bound under gear and read back, with the rail's minimum
