@@ -42,8 +42,7 @@ slots) and 170 (30 minutes). On six slots the five pattern runs hold five slots 
 whole 51 minutes while the sixth takes the rest in turn, so CI would take about 100 minutes;
 the hard limit is 120. The cell's design notes give snm 9.5 to 23 s a sample at the other
 corners on a quieter machine, so snm's share is nearer 50; the ladder, loop and startup rows
-are the generator's and move with its redesign. The ff_hot run of sa (gear, 50 ps) is in the
-next table.
+are the generator's and move with its redesign. sa at ff_hot took 43 s a sample (next table).
 
 What dominates: pattern (42%), sa (21%), snm (16%), standby's run at tt, 37 C (4%).
 
@@ -64,7 +63,8 @@ new runs this branch; both with the same kit and signoff.
 | read, ss_cold 70 C | new (2870779) | all bits right; t_access 6.524 ns, FEN 0.695, RDEN 1.656, RWL 2.310, SAE 5.159 ns | 3 210 | 4.8 min | 2.7 to 6.3 |
 | sa, ss_cold, samples 1 to 30 | old (7d3abbf) | errors 0 in every sample; kickback 4.08 to 4.38 mV, margin 261.4 to 277.0 mV, swing 1073 to 1084 mV, CLK to SAE 8.11 to 10.80 ns, SAE to Q 2.94 to 3.33 ns | 2 016 a sample | 65 s a sample (32.6 min) | 9.4 to 7.9 |
 | sa, ss_cold, samples 1 to 30 | new (2870779) | errors 0 in every sample (the same decisions: every one of the 2 x 2 x 16 right in both); kickback 4.12 to 4.38 mV, margin 260.8 to 279.1 mV, swing 1074 to 1083 mV, CLK to SAE 8.09 to 10.82 ns, SAE to Q 2.92 to 3.32 ns | 1 973 a sample | 51 s a sample (25.5 min) | 2.7 to 9.4 |
-| sa, ff_hot, samples 1 to SA_FF_N | new (2870779) | SA_FF | SA_FF_PTS | SA_FF_WALL | SA_FF_LOAD |
+| sa, ff_hot, samples 1 to 30 | old (02d2edc, whose sa deck is that of 7d3abbf; all 150 samples in the results table) | errors 0; least margin 255.5 mV, kickback at most 9.2 mV | not recorded | | |
+| sa, ff_hot, samples 1 to 30 | new (2870779) | errors 0 in every sample; kickback 7.00 to 9.17 mV, margin 255.5 to 259.0 mV, swing 1215 to 1251 mV, CLK to SAE 1.96 to 2.15 ns, SAE to Q 0.63 to 0.76 ns | 2 251 a sample | 43 s a sample (21.6 min) | 5.4 to 7.0 |
 | pattern, tt | old (02d2edc, whose pattern deck is that of 7d3abbf; not rerun here) | errors 0, trim_moves 0, rail_err_steps 0.58, rail minimum 275 mV (the results table) | 33 215 (the design review, RV-6) | 49 min (idem, machine running eight jobs) | about 8 |
 | pattern, tt | new (2870779) | errors 0, trim_moves 0, rail_err_steps 0.5821, rail minimum 276.2 mV against a floor of 240 mV | 28 532 | 51.3 min | 6.3 to 7.2 |
 | pattern, ss_cold | old (02d2edc, as above; not rerun here) | errors 16 (row 5), trim_moves 1, rail_err_steps 0.39 (the results table) | not recorded | 42 to 51 min (five corners at once) | about 8 |
