@@ -63,7 +63,7 @@ new runs this branch; both with the same kit and signoff.
 | read, ss_cold 70 C | new (2870779) | all bits right; t_access 6.524 ns, FEN 0.695, RDEN 1.656, RWL 2.310, SAE 5.159 ns | 3 210 | 4.8 min | 2.7 to 6.3 |
 | sa, ss_cold, samples 1 to 30 | old (7d3abbf) | errors 0 in every sample; kickback 4.08 to 4.38 mV, margin 261.4 to 277.0 mV, swing 1073 to 1084 mV, CLK to SAE 8.11 to 10.80 ns, SAE to Q 2.94 to 3.33 ns | 2 016 a sample | 65 s a sample (32.6 min) | 9.4 to 7.9 |
 | sa, ss_cold, samples 1 to 30 | new (2870779) | errors 0 in every sample (the same decisions: every one of the 2 x 2 x 16 right in both); kickback 4.12 to 4.38 mV, margin 260.8 to 279.1 mV, swing 1074 to 1083 mV, CLK to SAE 8.09 to 10.82 ns, SAE to Q 2.92 to 3.32 ns | 1 973 a sample | 51 s a sample (25.5 min) | 2.7 to 9.4 |
-| sa, ff_hot, samples 1 to 30 | old (02d2edc, whose sa deck is that of 7d3abbf; all 150 samples in the results table) | errors 0; least margin 255.5 mV, kickback at most 9.2 mV | not recorded | | |
+| sa, ff_hot, samples 1 to 20 | old (7d3abbf) | errors 0 in every sample; kickback 8.38 to 9.23 mV, margin 255.8 to 259.1 mV, swing 1210 to 1244 mV, CLK to SAE 1.97 to 2.12 ns, SAE to Q 0.62 to 0.68 ns | 2 268 a sample | 51 s a sample (16.9 min for 20) | 6.9 to 7.1 |
 | sa, ff_hot, samples 1 to 30 | new (2870779) | errors 0 in every sample; kickback 7.00 to 9.17 mV, margin 255.5 to 259.0 mV, swing 1215 to 1251 mV, CLK to SAE 1.96 to 2.15 ns, SAE to Q 0.63 to 0.76 ns | 2 251 a sample | 43 s a sample (21.6 min) | 5.4 to 7.0 |
 | pattern, tt | old (02d2edc, whose pattern deck is that of 7d3abbf; not rerun here) | errors 0, trim_moves 0, rail_err_steps 0.58, rail minimum 275 mV (the results table) | 33 215 (the design review, RV-6) | 49 min (idem, machine running eight jobs) | about 8 |
 | pattern, tt | new (2870779) | errors 0, trim_moves 0, rail_err_steps 0.5821, rail minimum 276.2 mV against a floor of 240 mV | 28 532 | 51.3 min | 6.3 to 7.2 |
@@ -74,7 +74,13 @@ Read: the same bits in both, t_access 0.78% (0 C) and 0.53% (70 C) longer under 
 settings (within the 2% asked), in 11% fewer timepoints. Per sample, sa's figures moved by at
 most 0.28 mV of kickback, 12.4 mV of margin (read at the time points of the 0.5 ns after SAE,
 so it follows where the points fall), 0.5 mV of swing, 0.05 ns of CLK to SAE and 0.06 ns of
-SAE to Q between the old and new settings; every decision was the same. Gear with chgtol 1e-15 took 14% fewer timepoints than trapezoidal with 1e-16 in
+SAE to Q between the old and new settings; every decision was the same. At ff_hot (samples 1
+to 20 in both) every decision was the same too, and margin, swing and the delays moved by at
+most 0.55 mV, 7.5 mV and 0.06 ns; but the VREF kickback read 1.1 to 2.1 mV (up to 20%) lower
+under gear in 16 of the 20 samples (7.0 to 9.2 mV against 8.4 to 9.2 mV). The kick is a dip of
+some 0.1 ns read at 50 ps points, where gear's damping and trapezoidal's overshoot both bear;
+which is nearer was not settled here (a 10 ps bound on a few samples under both would). No row
+judges the kick, but it is a printed figure that the change of method moved. Gear with chgtol 1e-15 took 14% fewer timepoints than trapezoidal with 1e-16 in
 pattern at tt and 2% fewer in sa at ss_cold; the wall times, on a machine loaded by others'
 runs, did not fall with them (pattern 51.3 against 49 min), so the change is one of method
 (currents that can be read), not of time.
