@@ -138,9 +138,11 @@ docs/notes/ (cell, periphery, generator); this file keeps the whole macro's and 
 - **Gear in place of trapezoidal with chgtol 1e-16: shown on the old and new decks.** Gear
   with the default chgtol (1e-14 C) moved read access at ss, 1.1 V, 0 C from 9.58 to 9.83 ns
   (2.6%; "signoff and ngspice on this machine: what is known"), so the latch's charge still
-  needs a tighter chgtol. Gear with 1e-15 C keeps every figure compared (read, sa and pattern:
-  "CI time of sram16x16", Old and new settings, with runs and timepoints) in fewer timepoints
-  than trapezoidal with 1e-16 C.
+  needs a tighter chgtol. Gear with 1e-15 C keeps every decision compared (read at ss_cold,
+  sa at ss_cold and ff_hot, pattern at tt: "CI time of sram16x16", Old and new settings, with
+  runs and timepoints), read access within 0.8%, in fewer timepoints than trapezoidal with
+  1e-16 C; but sa's VREF kickback at ff_hot reads up to 2.1 mV (20%) lower under gear, a
+  printed figure no row judges, not yet settled by a finer step.
 
 ## Flow
 
