@@ -68,7 +68,7 @@ new runs this branch; both with the same kit and signoff.
 | pattern, tt | old (02d2edc, whose pattern deck is that of 7d3abbf; not rerun here) | errors 0, trim_moves 0, rail_err_steps 0.58, rail minimum 275 mV (the results table) | 33 215 (the design review, RV-6) | 49 min (idem, machine running eight jobs) | about 8 |
 | pattern, tt | new (2870779) | errors 0, trim_moves 0, rail_err_steps 0.5821, rail minimum 276.2 mV against a floor of 240 mV | 28 532 | 51.3 min | 6.3 to 7.2 |
 | pattern, ss_cold | old (02d2edc, as above; not rerun here) | errors 16 (row 5), trim_moves 1, rail_err_steps 0.39 (the results table) | not recorded | 42 to 51 min (five corners at once) | about 8 |
-| pattern, ss_cold | new | not run: started last, it would have ended after this table was due | | | |
+| pattern, ss_cold | new (2870779) | not ended when this table was committed (started at 06:54 UTC at load 6.5, still running 30 minutes later) | | | |
 
 Read: the same bits in both, t_access 0.78% (0 C) and 0.53% (70 C) longer under the new
 settings (within the 2% asked), in 11% fewer timepoints. Per sample, sa's figures moved by at
@@ -96,7 +96,9 @@ with its old and new runs at every corner of the row beside each other, as above
    CI. pattern reads no access time, only bit decisions and the rail, but the default chgtol
    is what let a sense amplifier resolve a 1 as 0 at ss, 0 C (the design-failure notes,
    Simulation), so it needs pattern at all five corners old and new with the same errors,
-   trim_moves and rail figures, ss_cold first. Cost of the proof: ten pattern runs.
+   trim_moves and rail figures, ss_cold first. Cost of the proof: ten pattern runs. The first,
+   pattern at ss_cold with gear and the default chgtol on a scratch copy of the tree, was
+   started at 07:03 UTC and had not ended when this table was committed.
 2. **pattern's sleeps and entry on their own step bound.** The 50 ns bound holds through the
    two 20 us sleeps, where gear could take microsecond steps as standby does; a second .tran
    bound cannot be set inside one run, so this means a `.options` change at the sleep's start
