@@ -96,9 +96,12 @@ with its old and new runs at every corner of the row beside each other, as above
    CI. pattern reads no access time, only bit decisions and the rail, but the default chgtol
    is what let a sense amplifier resolve a 1 as 0 at ss, 0 C (the design-failure notes,
    Simulation), so it needs pattern at all five corners old and new with the same errors,
-   trim_moves and rail figures, ss_cold first. Cost of the proof: ten pattern runs. The first,
-   pattern at ss_cold with gear and the default chgtol on a scratch copy of the tree, was
-   started at 07:03 UTC and had not ended when this table was committed.
+   trim_moves and rail figures, ss_cold first. Tried at ss_cold (a scratch copy of the tree at
+   b1b37f2 with only pattern's chgtol removed, `signoff sim ... pattern --corner ss_cold
+   --samples 0`, schematic): 15 045 timepoints, 26.1 min at load 6.8 to 5.1, but errors 48
+   against 16: row 5 as before (RET at its setup), and 8 wrong bits in each read of rows 9 and
+   11, in both halves. The default chgtol misreads at ss_cold under gear too, so proposal 1 is
+   refused; rail_err_steps 0.386 and trim_moves 1 as before.
 2. **pattern's sleeps and entry on their own step bound.** The 50 ns bound holds through the
    two 20 us sleeps, where gear could take microsecond steps as standby does; a second .tran
    bound cannot be set inside one run, so this means a `.options` change at the sleep's start
@@ -119,7 +122,7 @@ with its old and new runs at every corner of the row beside each other, as above
    in the sleep may hold the figure with 1 000 points fewer; to be shown old against new at tt,
    37 C and ff_hot.
 
-With 1 alone CI falls to about 495 CPU-minutes (83 minutes on six slots at these rates); 3
-and 5 take off what was not measured; the 340 aim needs the machine's own rate too (every run here shared the
+1 being refused, pattern's time stands at about 51 minutes a corner; 3 and 5 take off what was
+not measured; the 340 aim needs the machine's own rate too (every run here shared the
 CPU with other designers' runs at loads of 6 to 10 on 8 cores, runs getting 72 to 100% of a
 core).

@@ -142,7 +142,10 @@ docs/notes/ (cell, periphery, generator); this file keeps the whole macro's and 
   sa at ss_cold and ff_hot, pattern at tt: "CI time of sram16x16", Old and new settings, with
   runs and timepoints), read access within 0.8%, in fewer timepoints than trapezoidal with
   1e-16 C; but sa's VREF kickback at ff_hot reads up to 2.1 mV (20%) lower under gear, a
-  printed figure no row judges, not yet settled by a finer step.
+  printed figure no row judges, not yet settled by a finer step. Gear with the default chgtol
+  in pattern, tried for CI's time at ss_cold: 48 errors against 16 (8 wrong bits in each read
+  of rows 9 and 11 besides row 5), so the latch still needs 1e-15 C under gear ("CI time of
+  sram16x16", Proposals).
 
 ## Flow
 
