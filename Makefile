@@ -3,6 +3,7 @@
 #   make test     the project's own tests (measurements, converter, generated files)
 #   make crossings  each block's shortest bench at the corner crossings (outside CI; results in
 #                 build/crossings/results.txt)
+#   make long-retention  the 2 ms retention bench at all five corners (outside CI; hours)
 PYTHON  ?= python3
 # PDK_ROOT: the kit's root, from the environment (.ci/run exports it)
 ifndef PDK_ROOT
@@ -11,7 +12,7 @@ endif
 HD      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ_PORTS := CLK RST_N EN WE RET TRIM0 TRIM1 TRIM2 TRIM3 RDQ WRQ TQ0 TQ1 TQ2 TQ3 PG_N SLEEP RETEN BOOST BYP_N RDY
 
-.PHONY: all build seq generated signoff test crossings clean
+.PHONY: all build seq generated signoff test crossings long-retention clean
 
 all: build signoff
 
@@ -39,12 +40,22 @@ signoff: build
 
 # ngspice runs at once for the crossings, and the benches (default: every block's shortest)
 CROSS_J ?= 1
-CROSS_BENCHES ?= sa,column,periph_access,periph_standby,retpath,snm,wm,loop,startup
+CROSS_BENCHES ?= sa,column,periph_access,periph_standby,retpath,snm,wm,loop,startup,retention
 crossings: build
 	$(PYTHON) scripts/crossings.py -j $(CROSS_J) --benches $(CROSS_BENCHES)
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# The long retention bench (benches/longret.sp) at every corner: no row names it, so signoff
+# run leaves it out. LONGRET_JOBS macro runs at once (about 3.5 GB each). The printed figures
+# stay in build/long-retention.txt, the runs' logs and spec/values.csv in build/long-retention/.
+LONGRET_CORNERS ?= tt,ss_cold,ff_hot,sf_hot,fs_hot
+LONGRET_JOBS ?= 2
+long-retention: build
+	signoff sim signoff/sram16x16.toml longret --corner $(LONGRET_CORNERS) --samples 0 \
+	  -j $(LONGRET_JOBS) --out build/long-retention > build/long-retention.txt 2>&1; \
+	  rc=$$?; cat build/long-retention.txt; exit $$rc
 
 clean:
 	rm -rf build

@@ -41,7 +41,7 @@ CROSSINGS = [
 # each block's shortest bench (signoff/sram16x16.toml); mismatch rows are left out (--samples 0),
 # so sa runs once on nominal devices
 BENCHES = ["sa", "column", "periph_access", "periph_standby", "retpath", "snm", "wm", "loop",
-           "startup"]
+           "startup", "retention"]
 
 
 def corner_block(name, process, vdd, temp, rc):

@@ -69,16 +69,43 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   at that corner was not measured. The same run met at tt, ff_hot, sf_hot and fs_hot. Not fixed yet: the RET path (or the
   datasheet's setup for RET) must be timed at ss, 0 C; signoff/pending lists the pattern row.
 
-- **Standby at ff_hot reads lower than at tt, 37 C.** standby at ff_hot, 70 C (`signoff sim
-  signoff/sram16x16.toml standby --corner ff_hot --at temp=70`, and the CI run of 449cf0f):
-  8.6 nA in all, array 0.25 nA, sequencer 0.08 nA, pgate -0.41 nA; at tt, 37 C 35.2 nA, sequencer
-  21.1 nA. Leakage at ff, 70 C cannot be below tt, 37 C part by part, so the figure is not
-  trusted, though it meets 150 nA. Cause not found yet (suspects: the state of the sequencer's
-  inputs in the averaging window, or the ammeters' window itself); listed in signoff/pending
-  (standby-parts). The bench that starts from the checkerboard as the cells' state (`signoff
-  sim signoff/sram16x16.toml standby --corner ff_hot`) read 4.0 nA at ff_hot, 70 C, with the
-  sequencer at -1.8 nA, the header at -1.9 nA and the decoder at -1.1 nA: parts that return
-  charge to VDD are still settling in the 80 to 100 us window, which points at the window.
+- **Standby at ff_hot read lower than at tt, 37 C: the figure was integration ringing.**
+  standby at ff_hot, 70 C on the bench of 02d2edc (`signoff sim signoff/sram16x16.toml standby
+  --corner ff_hot`): 4.0 nA in all, with the sequencer at -1.8 nA, the header at -1.9 nA and the
+  decoder at -1.1 nA, averaged over 80 to 100 us after the entry. Cause, two traps at once:
+  under trapezoidal integration (ngspice's default) with long steps in a quiet circuit, i(vdd)
+  and every part's ammeter alternated sign at every timepoint (+-5.15 uA on i(vdd), +-2.07 uA
+  on the sequencer's), so the 4.0 nA was the residue of the alternation, not a current; and the
+  boosted bias lines, the gated VDDP and the floating bitlines are still settling 100 us after
+  the entry. Fix: the macro benches integrate with `method=gear`; standby retains 2 ms with a
+  1 us step bound and takes its figure from the last of two successive 200 us windows, which
+  must agree within 5%, every part positive; scripts/measure.py refuses a record that turns at
+  more than half its points by more than its mean (tests: the two standby cases). The run at
+  2870779 (`signoff sim signoff/sram16x16.toml standby --corner ff_hot`, schematic): 9.48 nA
+  then 9.46 nA in the two windows (0.14% apart), array 0.67, generator 7.58, sequencer 0.84,
+  header 0.28, decoder 0.054, sense amplifiers 0.030 nA; the 200 us window means fall from
+  15.1 nA just after the entry through 11.4, 8.8 and 9.8 nA to within 1% of the end from 1.0 ms
+  on, and no window turns at more than 9% of its points. At tt, 37 C (`standby --corner tt --at
+  temp=37 --samples 0`, same commit) the bench of 02d2edc had read 36.0 nA with the sequencer
+  at 22.1 nA, also a residue; now 5.26 then 5.24 nA (0.4% apart), generator 5.17, array 0.021,
+  sequencer 0.013, header 0.008, decoder 0.021, sense amplifiers 0.007 nA, all positive. The
+  smallest parts still drift by more than 5% a window at 2 ms (the header 0.011, 0.009, 0.008 nA
+  in the last three) while the total holds: the rule is on the total, and every part's sign.
+
+- **The rail judged only at the end of a 20 us sleep.** pattern judges VRET over the last
+  10 us of each 20 us sleep, and met at every corner; the rail's slow excursions come after
+  that (the design review's RV-2: at ff_hot and sf_hot, 2 ms sleeps took it 3.4 and 7.4 steps
+  under its code, hundreds of microseconds into the sleep). Cause: the quiescent loop and the
+  floating nodes move over milliseconds, which the 20 us bench ends before. Fix: the long
+  retention bench (`make long-retention`, outside CI): the checkerboard and its inverse each
+  written, retained 2 ms at a 1 us step bound under gear and read back, with the rail's minimum
+  from the bypass opening to the wake and its maximum over the sleep printed beside code less
+  and plus one step. At tt, code 3 (target 280 mV, floor 240, ceiling 320 mV), at 2870779
+  (`signoff sim signoff/sram16x16.toml longret --corner tt --samples 0`, the target's command
+  at one corner; schematic; 48.9 min, 31 567 timepoints): errors 0, minimum 259.3 mV about
+  1.05 ms into the first sleep (262.5 mV, 0.71 ms into the second), maximum 307.3 mV at the
+  entry, 288 and 292 mV at the end of the two sleeps (rail_err_steps 0.29). The other corners
+  wait for the generator's redesign.
 
 ## Simulation
 
@@ -93,6 +120,32 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   took steps of about 0.08 ns through the decision and read 1, and the whole run had 1.5 times
   as many steps (6078 against 3984 points). The sense amplifiers' bench ran at a fixed 20 ps
   step then; it now sets the same chgtol with a 50 ps bound (Flow, "CI ran past its 7200 s").
+
+- **Currents read from a trapezoidal transient were its ringing.** The standby entry under
+  Retention; and active at tt on the bench of 02d2edc: its idle window alternated at every one
+  of its 400 points by 100 to 300 nA around the printed 9.87 nA. Cause: trapezoidal
+  integration carries a capacitor's current error from step to step undamped, so a quiet
+  circuit on long steps rings in its branch currents while its voltages stay right. Fix: the
+  macro benches and sa integrate with `method=gear`; idle and standby currents come from two
+  successive windows that must agree within 5%, and scripts/measure.py refuses a window whose
+  points turn at more than half of them by more than its mean. active at tt at 2870779
+  (`signoff sim signoff/sram16x16.toml active --corner tt`, schematic): idle 9.868 then
+  9.863 nA in two 4 us windows, point-to-point swing 0.0001 nA (numerical noise, far below the
+  mean); 9.87 nA already from 7.5 us on; 1.474 pC a write, 1.775 pC a read, 0.172 uA average
+  (0.175 uA on the trapezoidal bench). The generator's start-up bench still reads i_gen_na
+  with trapezoidal integration over one 10 us window 150 us after the entry (5.84 nA at tt,
+  with the array's share at -0.048 nA), which is the generator's to change.
+- **Gear in place of trapezoidal with chgtol 1e-16: shown on the old and new decks.** Gear
+  with the default chgtol (1e-14 C) moved read access at ss, 1.1 V, 0 C from 9.58 to 9.83 ns
+  (2.6%; "signoff and ngspice on this machine: what is known"), so the latch's charge still
+  needs a tighter chgtol. Gear with 1e-15 C keeps every decision compared (read at ss_cold,
+  sa at ss_cold and ff_hot, pattern at tt: "CI time of sram16x16", Old and new settings, with
+  runs and timepoints), read access within 0.8%, in fewer timepoints than trapezoidal with
+  1e-16 C; but sa's VREF kickback at ff_hot reads up to 2.1 mV (20%) lower under gear, a
+  printed figure no row judges, not yet settled by a finer step. Gear with the default chgtol
+  in pattern, tried for CI's time at ss_cold: 48 errors against 16 (8 wrong bits in each read
+  of rows 9 and 11 besides row 5), so the latch still needs 1e-15 C under gear ("CI time of
+  sram16x16", Proposals).
 
 ## Flow
 
