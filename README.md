@@ -44,39 +44,54 @@ the macro, written by scripts/gen_top.py. "Block interfaces of sram16x16" (doc f
 Every figure below is from the schematic: transistors with junction areas and estimated wire
 loads, the sequencer as the kit's standard cells, nothing drawn yet. None is from an extracted
 layout or from the model (neither exists yet). Each comes from a `signoff sim` of
-signoff/sram16x16.toml on 2026-12-25; "run" gives its bench, corner and samples. The pattern,
-read, standby, active, sa and ladder figures were made at commit 02d2edc (the benches' present
-step bounds, Q loads and start states); snm, wm, loop and startup at the commit that added this
-table's first version, and their benches and cells have not changed since. The last CI run
-(`.ci/run`, a whole `signoff run`) judges them all again; what it does not meet stands in
-signoff/pending.
+signoff/sram16x16.toml on 2026-12-26, one ngspice thread, on nominal devices unless samples are
+named; "run" gives its bench, corner, the commit of its cells and benches, and its wall time (on
+a machine shared with other runs: load average 5 to 10 of 8 cores). The generator's figures are
+of its current-mode output stage (commit fe22476, netlist unchanged since); the pattern figures
+of the sequencer whose RET gates one kit gate deep (08ad568), run with the generator before it.
+The CI run judges every row again on the merged circuit; what it does not meet stands in
+signoff/pending. One-thread wall times of every bench and the runs behind each change of method
+are in "CI time of sram16x16" (doc folder).
 
 | row | figure | limit | corner | value | run | state |
 |---|---|---|---|---|---|---|
-| pattern_typical | pattern.errors | 0 | tt | 0 (rail_err_steps 0.58, rail minimum 275 mV against a floor of 240 mV, trim_moves 0) | `pattern --corner tt --samples 0`, 47 min wall on a machine running eight jobs | met |
-| pattern | pattern.errors | 0 | every corner | 0 at tt, ff_hot, sf_hot and fs_hot; 16 at ss_cold (row 5: RET at its 3 ns setup did not stop the write at the entry edge; trim_moves 1) | `pattern --corner C --samples 0`, 42 to 51 min wall a corner, five at once | missed at ss_cold |
-| pattern_rail | pattern.rail_err_steps | at most 1 | every corner | tt 0.58, ff_hot 0.73, sf_hot 0.77, fs_hot 0.75, ss_cold 0.39 | as above | met |
-| read_access | read.t_access_ns | at most 20 | ss_cold, 0 and 70 C | 9.58 (0 C), 6.49 (70 C) | `read --corner ss_cold`, 6 min wall | met |
-| hold_snm | snm.hold_snm_mv | at least 30, 30 samples | every corner | worst 59.0 (sf_hot); tt 74.5, ss_cold 71.1, ff_hot 83.8, fs_hot 70.9 | `snm`, 30 samples a corner (fs_hot: all 30 in the CI run of 449cf0f) | met |
-| write_margin | wm.wtv_mv | at least 150, 30 samples | ss_cold, 0 and 70 C | worst 300.4 (70 C, sample 2) | `wm -j 3`, 60 runs | met |
-| standby_current | standby.i_standby_na | at most 150 | ff_hot | 4.0 nA (array 0.23, generator 9.1, sequencer -1.8, header -1.9, decoder -1.1 nA: parts still settling; see signoff/pending, standby-parts) | `standby --corner ff_hot`, 16 min wall | met, figure not trusted yet |
-| average_current | active.i_avg_ua | at most 0.5 | tt | 0.175 uA (idle 9.9 nA, 1.50 pC a write, 1.79 pC a read) | `active`, 9 min wall | met |
-| ladder_lowest | ladder.lowest_mv | at most 200 | every corner | ss_cold 178.1, tt 193.3, ff_hot 198.9, sf_hot 178.5, fs_hot 131.6 | `ladder`, all five corners, 32 min wall | met |
-| ladder_step_min | ladder.step_min_mv | at least 30 | every corner | -157.1 (tt); codes 8 to 15 do not settle and come out lost or out of order (7.0 mV from code 7 to 8 at ss_cold); codes 0 to 7 step 33 to 43 mV | as above | missed |
-| ladder_step_max | ladder.step_max_mv | at most 50 | every corner | 773.4 (ff_hot); 673.8 fs_hot, 343.3 tt, 46.4 ss_cold, 39.7 sf_hot | as above | missed |
-| generator_phase_margin | loop.pm_deg | at least 45 | every corner | ss_cold 13.3 (code 15, boosted); tt 51.0, ff_hot 70.0, sf_hot 61.3, fs_hot 85.3 | `loop startup -j 1` | missed at ss_cold |
-| generator_startup | startup.t_settle_us | at most 10 | every corner | tt 2.68, ss_cold 4.08, fs_hot 3.07; ff_hot and sf_hot never settle (160 us printed: rail 255 mV against 303 mV at ff_hot; at sf_hot the reference stays off) | `loop startup -j 1` | missed at ff_hot and sf_hot |
-| sense_mismatch | sa.errors | 0, 30 samples | every corner | 0 in all 150 samples; least margin 255.5 mV (ff_hot), VREF kick at most 9.2 mV (ff_hot) | `sa -j 2`, 150 runs, 65 min wall beside other runs | met |
-| standby_typical_37c (stretch) | standby.i_standby_na | at most 20 | tt, 37 C | 36.0 nA (sequencer 22.1 nA) | `standby --corner tt --at temp=37 --samples 0`, 12 min wall | missed (stretch, gates nothing) |
-| generator_quiescent (stretch) | standby.i_gen_na | at most 5 | tt, 37 C | 6.6 nA (9.1 nA at ff_hot, 70 C) | as above | missed (stretch, gates nothing) |
+| pattern_typical | pattern.errors | 0 | tt | 0 (rail_err_steps 0.58, rail minimum 275.8 mV against a floor of 240 mV, trim_moves 0) | `pattern --corner tt --samples 0` at 08ad568, 47 min | met |
+| pattern | pattern.errors | 0 | every corner | 0 at ss_cold (trim_moves 0) and tt at 08ad568; 0 at ff_hot, sf_hot and fs_hot at 02d2edc (the sequencer and generator before) | `pattern --corner ss_cold --samples 0` at 08ad568, 49 min; the earlier runs at 02d2edc | met where run; ff_hot, sf_hot and fs_hot on the merged circuit in CI |
+| pattern_rail | pattern.rail_err_steps | at most 1 | every corner | ss_cold 0.67 (minimum 270.5 mV against 256.7 mV), tt 0.58 (08ad568) | as above | met where run |
+| retention_rail (project row) | retention.rail_err_steps | at most 1 | every corner | worst of trim code, code 0 and code 15 through 2 ms after the boost: tt 0.36/0.53/0.09, ss_cold 0.50/0.62/0.14, ff_hot 0.36/0.46/0.19, sf_hot 0.41/0.43/0.82, fs_hot 0.31/0.79/0.16 | `retention --corner C` at b6197a8, about 3 min a corner | met |
+| read_access | read.t_access_ns | at most 20 | ss_cold, 0 and 70 C | 9.655 (0 C), 6.524 (70 C), every bit right | `read --corner ss_cold` at 2870779 (gear), 5.7 and 4.8 min | met |
+| hold_snm | snm.hold_snm_mv | at least 30, 30 samples | every corner | worst 59.0 (sf_hot); tt 74.5, ss_cold 71.1, ff_hot 83.8, fs_hot 70.9, with the generator before fe22476 | `snm`, 30 samples a corner (fs_hot: all 30 in the CI run of 449cf0f) | met; CI judges it on the new generator |
+| write_margin | wm.wtv_mv | at least 150, 30 samples | ss_cold, 0 and 70 C | worst 300.4 (70 C, sample 2) | `wm -j 3`, 60 runs (2026-12-25) | met |
+| standby_current | standby.i_standby_na | at most 150 | ff_hot | 9.47 nA, settled (two windows 9.478 and 9.465 nA), every part positive: array 0.67, generator 7.58 (the generator before fe22476; its successor draws 11.9 nA there), sequencer 0.84, header 0.28, decoder 0.054, sense amplifiers 0.030 nA | `standby --corner ff_hot` at 2870779 (gear, 2 ms sleep), 9.1 min | met |
+| average_current | active.i_avg_ua | at most 0.5 | tt | 0.172 uA (idle 9.87 nA, settled in two windows; 1.474 pC a write, 1.775 pC a read) | `active` at 2870779 (gear), 8.9 min | met |
+| ladder_lowest | ladder.lowest_mv | at most 200 | every corner | tt 176.4, ss_cold 165.2, ff_hot 187.1, sf_hot 152.4, fs_hot 163.6 | `ladder --corner C` at e42cbca, each code judged 200 us after its own boosted entry (settled by 17 to 81 us, drift at most 2.4 mV over the last 100 us), 5 to 7.5 min a corner | met |
+| ladder_step_min | ladder.step_min_mv | at least 30 | every corner | tt 38.6, ss_cold 34.1, ff_hot 41.8, sf_hot 31.3, fs_hot 31.7 | as above | met |
+| ladder_step_max | ladder.step_max_mv | at most 50 | every corner | tt 39.8, ss_cold 37.3, ff_hot 42.3, sf_hot 35.5, fs_hot 36.1 | as above | met |
+| generator_phase_margin | loop.pm_deg | at least 45 | every corner | worst of codes 0 and 15, quiescent and boosted: tt 62.9, ss_cold 65.1, ff_hot 63.6, sf_hot 62.8, fs_hot 82.0 | `loop --corner C` at b6197a8, about 1 min a corner | met |
+| generator_startup | startup.t_settle_us | at most 10 | every corner | tt 2.05, ss_cold 3.45, ff_hot 1.36, sf_hot 2.67, fs_hot 2.65; the reference also starts from a VDD ramp at every corner (startup_ramp) | `startup --corner C` and `startup_ramp` at fe22476, about 2.6 min a corner | met |
+| sense_mismatch | sa.errors | 0, 30 samples | every corner | 0 in all 150 samples (2026-12-25, trapezoidal); on gear 0 in samples 1 to 30 at ss_cold and 1 to 20 at ff_hot, the same decisions | `sa --corner ss_cold` and `--corner ff_hot` at 2870779, 51 s a sample | met |
+| standby_typical_37c (stretch) | standby.i_standby_na | at most 20 | tt, 37 C | 5.25 nA (two windows 5.263 and 5.241 nA), generator 5.17 nA, with the generator before fe22476 | `standby --corner tt --at temp=37` at 2870779, 26.6 min | met (stretch) |
+| generator_quiescent (stretch) | standby.i_gen_na | at most 5 | tt, 37 C | 8.40 nA (the current-mode stage; 11.9 nA at ff_hot, 70 C, inside its 15 nA share; 20.2 nA at fs_hot) | `retention --corner tt --at temp=37` at b6197a8, settled 2 ms record | missed (stretch, gates nothing) |
 | model_standby_agreement | model.standby_err_pct | at most 20 | every corner | no model yet | | not built |
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | tt | no bench yet | | not built |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | flow.* | 0, 0 ns, 0 ns, 5% | tt | no flow script yet | | not built |
 
+Retention in a real sleep: the whole macro through a 2 ms retention (`make long-retention`,
+benches/longret.sp: checkerboard written, 2 ms asleep, every row read back, then the inverse) at
+tt with the generator before fe22476 read every bit right; the rail's least was 259.3 mV about
+1.05 ms into the sleep against a floor of 240 mV, its greatest 307.3 mV (48.9 min, 2870779). The
+other corners and the current generator have not been run on it yet (signoff/pending:
+long-retention-corners).
+
+![The rail through a 2 ms sleep at tt](doc/img/retention_tt.png)
+
+The generator alone with the array's load through a 2 ms sleep at tt, trimmed code and codes 0
+and 15 (schematic, the retention run above; plotted by scripts/plot_retention.py).
+
 ![VRET through the pattern bench at tt](doc/img/pattern_tt.png)
 
-The rail through the pattern bench at tt (schematic, the pattern run above; plotted by
-scripts/plot_pattern.py): each sleep's boosted entry lands on (code + 4) VDD / 30 without going
+The rail through the pattern bench at tt (schematic, `pattern --corner tt --samples 0` at
+02d2edc, the generator before fe22476; plotted by scripts/plot_pattern.py): each sleep's boosted entry lands on (code + 4) VDD / 30 without going
 under one step below it, and the rail returns to VDD at each wake. Grey: the last 10 us of each
 sleep, where pattern_rail is judged.
 
@@ -103,9 +118,16 @@ printed).
 
 - The cell's n-well (VNW) is on VRET, not VDD: with the well on VDD the pull-ups held no hold
   margin at the retention rail (the cell's design notes).
-- The generator drives its header's gate in current mode from the OTA's diode loads; there is
-  no level shift, and the header is off in active mode, where the bypass holds the rail
-  (signoff/pending: header-active).
+- The generator's output stage is class A in current mode: the header and the capped pull-down
+  are unit mirrors (6 and 5) of the input pair's two branches, with no integrating node and no
+  level shift; the header is off in active mode, where the bypass holds the rail
+  (signoff/pending: header-active). Without an integrator the array's load and the mirrors'
+  errors leave a standing offset of up to 0.8 step (the generator's design notes; the design
+  review of the current-mode architecture).
+- The sequencer's RET reaches each thing it must stop through one kit gate placed by hand
+  (RDQ and WRQ through a NOR2, the mode register through A21O and O21AI), and the trim register
+  loads through a kit clock gate whose enable is a NOR2 of RET and RDY, so that RET wins at its
+  3 ns setup at ss, 1.1 V, 0 C (the periphery's design notes).
 
 ## Datasheet
 
@@ -117,7 +139,7 @@ with its run.
 | organisation | 16 words of 16 bits, one word a row, no column multiplexer |
 | supply, temperature | VDD 1.1 to 1.3 V, 0 to 70 C |
 | access | a rising CLK edge with EN = 1 and RDY = 1 starts one self-timed access (WE = 1 write, WE = 0 read); the access ends at the falling edge; benched at 10 MHz, 50% duty |
-| input setup and hold | A, D, EN, WE, RET set up 3 ns before CLK rises; A and D held 3 ns after it (benched at exactly these limits) |
+| input setup and hold | A, D, EN, WE, RET, TRIM set up 3 ns before CLK rises; A and D held 3 ns after it (benched at exactly these limits); RET's least setup 2.06 ns at ss_cold and 0.38 to 1.22 ns at the other corners (retpath bench), but 3.63 ns at the crossing sf, 1.1 V, 0 C (signoff/pending: retpath-sf-cold) |
 | clock pin | drive it as a clock-tree leaf (the benches use sky130_fd_sc_hd__clkbuf_16); a sky130_fd_sc_hd__buf_2 is too slow at ss, 1.1 V, 0 C |
 | read data | Q valid at most the read access time after CLK rises, held until the next read while RDY = 1, driven low while RDY = 0 |
 | minimum clock-high time | the SAE delay plus the sense amplifier's decision at ss, 1.1 V, 0 C: see t_sae_ns and t_access_ns of the read bench |
@@ -125,5 +147,5 @@ with its run.
 | retention entry | RET = 1 at a CLK rising edge while RDY = 1; RET wins over an access at the same edge; then 24 clocks of boosted entry; the clock through entry and wake runs at most 2 MHz, so the boost lasts at least 12 us |
 | wake | RET = 0 at a CLK rising edge in retention; RDY rises 8 clocks later (4 with the rows clamped, 4 free) |
 | reset | RST_N low (asynchronous) enters the clamped wake: VDDP and the rail rise with every row clamped, RDY follows 8 clocks after RST_N rises; the trim register resets to 15 |
-| trim | TRIM[3:0] is loaded at CLK rising only while RDY = 1 and RET = 0 (a sleep runs at the code loaded before its entry edge); rail (code + 4) VDD / 30 in retention; wait for the tap to settle after the first clock that loads TRIM after any reset or TRIM change (the settling figure is not measured yet: signoff/pending) |
+| trim | TRIM[3:0] is loaded at CLK rising only while RDY = 1 and RET = 0 (a sleep runs at the code loaded before its entry edge); rail (code + 4) VDD / 30 in retention; wait for the tap to settle after the first clock that loads TRIM after any reset, TRIM change or power-up: the ladder's own current (0.2 pA at ss_cold, 10 pA at sf_hot, 2 nA at ff_hot) charges the 1.25 pF hold capacitor, so the wait is tens of milliseconds at sf_hot and, by hand, about a second at ss_cold (the design review of the current-mode architecture, GR-2 and GR-3); not measured as a datasheet figure yet (signoff/pending: settling-wait) |
 | retention | the clock may stop, high or low, in retention and between accesses |

@@ -66,8 +66,12 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   the write and the trim load went through, so at that corner RET did not reach the qualifiers
   (WRQ = EN & WE & RDY & !RET) and the trim register's load enable before the edge. This is
   inferred from the two outcomes; the delay from the RET pin through the sequencer's kit gates
-  at that corner was not measured. The same run met at tt, ff_hot, sf_hot and fs_hot. Not fixed yet: the RET path (or the
-  datasheet's setup for RET) must be timed at ss, 0 C; signoff/pending lists the pattern row.
+  at that corner was not measured. The same run met at tt, ff_hot, sf_hot and fs_hot. Fixed
+  at 08ad568: the retpath bench timed the path (RET needed 6.13 ns of setup, synthesis having put
+  it two to three slow kit gates deep); RET now reaches each thing it stops through one kit gate
+  and the trim register loads through a clock gate enabled by NOR2(RET, !RDY), which leaves
+  2.06 ns of least setup at ss_cold; pattern at ss_cold then gave 0 errors, trim_moves 0, rail
+  minimum 270.5 mV (the periphery's design notes, the sequencer's RET paths).
 
 - **Standby at ff_hot read lower than at tt, 37 C: the figure was integration ringing.**
   standby at ff_hot, 70 C on the bench of 02d2edc (`signoff sim signoff/sram16x16.toml standby

@@ -203,3 +203,13 @@ follow the code, so those lines rest on the ideal tap; ss and sf agree both ways
   is to be checked in the layout. Read stability with the word line open on precharged bitlines
   was checked only through the write-margin bench's starting point (low node 0.11 to 0.2 V).
 - rowfoot and tile4x4 are unchanged.
+
+## Crossings
+
+Each cell bench once at the corner crossings that the specification's ranges allow but its
+corners leave out (`make crossings` at e6a7d76, nominal devices, schematic; the generator before
+fe22476 fed the hold bench). Hold SNM, least first: 56.4 mV at sf, 1.1 V, 0 C (VRET 339 mV), then
+81.3 (ff, 1.1 V, 0 C), 96.1 (tt with passives high and with passives low), 102.4 (ff, 1.3 V,
+0 C), 106.3 (ss, 1.1 V, 70 C), 110.4 mV (fs, 1.1 V, 0 C): all above 30 mV. Write-trip voltage,
+least first: 259.5 mV at fs, 1.1 V, 0 C, then 341.8 (ss, 1.1 V, 70 C), 418.0 (ff, 1.1 V, 0 C),
+435.2 (tt), 501.6 (sf, 1.1 V, 0 C), 540.5 mV (ff, 1.3 V, 0 C): all above 150 mV.
