@@ -43,45 +43,45 @@ the macro, written by scripts/gen_top.py. "Block interfaces of sram16x16" (doc f
 
 Every figure below is from the schematic: transistors with junction areas and estimated wire
 loads, the sequencer as the kit's standard cells, nothing drawn yet. None is from an extracted
-layout or from the model (neither exists yet). Each comes from a `signoff sim` of
-signoff/sram16x16.toml on 2026-12-26, one ngspice thread, on nominal devices unless samples are
-named; "run" gives its bench, corner, the commit of its cells and benches, and its wall time (on
-a machine shared with other runs: load average 5 to 10 of 8 cores). The generator's figures are
-of its current-mode output stage (commit fe22476, netlist unchanged since); the pattern figures
-of the sequencer whose RET gates one kit gate deep (08ad568), run with the generator before it.
-The CI run judges every row again on the merged circuit; what it does not meet stands in
-signoff/pending. One-thread wall times of every bench and the runs behind each change of method
-are in "CI time of sram16x16" (doc folder).
+layout or from the model (neither exists yet). Most come from the CI run at commit 5e2457d
+(`.ci/run` on a fresh clone, `signoff run signoff/sram16x16.toml -j 6`, 2026-12-26): the
+generator's current-mode output stage (netlist of fe22476) and the sequencer whose RET reaches
+each thing it stops through one kit gate (08ad568). Others come from a `signoff sim` of one
+bench, named with its corner, commit and wall time (one ngspice thread, on a machine shared with
+other runs: load average 5 to 10 of 8 cores). Figures are on nominal devices unless samples are
+named. What is not met stands in signoff/pending. One-thread wall times of every bench and the
+runs behind each change of method are in "CI time of sram16x16" (doc folder).
 
 | row | figure | limit | corner | value | run | state |
 |---|---|---|---|---|---|---|
-| pattern_typical | pattern.errors | 0 | tt | 0 (rail_err_steps 0.58, rail minimum 275.8 mV against a floor of 240 mV, trim_moves 0) | `pattern --corner tt --samples 0` at 08ad568, 47 min | met |
-| pattern | pattern.errors | 0 | every corner | 0 at ss_cold (trim_moves 0) and tt at 08ad568; 0 at ff_hot, sf_hot and fs_hot at 02d2edc (the sequencer and generator before) | `pattern --corner ss_cold --samples 0` at 08ad568, 49 min; the earlier runs at 02d2edc | met where run; ff_hot, sf_hot and fs_hot on the merged circuit in CI |
-| pattern_rail | pattern.rail_err_steps | at most 1 | every corner | ss_cold 0.67 (minimum 270.5 mV against 256.7 mV), tt 0.58 (08ad568) | as above | met where run |
-| retention_rail (project row) | retention.rail_err_steps | at most 1 | every corner | worst of trim code, code 0 and code 15 through 2 ms after the boost: tt 0.36/0.53/0.09, ss_cold 0.50/0.62/0.14, ff_hot 0.36/0.46/0.19, sf_hot 0.41/0.43/0.82, fs_hot 0.31/0.79/0.16 | `retention --corner C` at b6197a8, about 3 min a corner | met |
-| read_access | read.t_access_ns | at most 20 | ss_cold, 0 and 70 C | 9.655 (0 C), 6.524 (70 C), every bit right | `read --corner ss_cold` at 2870779 (gear), 5.7 and 4.8 min | met |
-| hold_snm | snm.hold_snm_mv | at least 30, 30 samples | every corner | worst 59.0 (sf_hot); tt 74.5, ss_cold 71.1, ff_hot 83.8, fs_hot 70.9, with the generator before fe22476 | `snm`, 30 samples a corner (fs_hot: all 30 in the CI run of 449cf0f) | met; CI judges it on the new generator |
-| write_margin | wm.wtv_mv | at least 150, 30 samples | ss_cold, 0 and 70 C | worst 300.4 (70 C, sample 2) | `wm -j 3`, 60 runs (2026-12-25) | met |
-| standby_current | standby.i_standby_na | at most 150 | ff_hot | 9.47 nA, settled (two windows 9.478 and 9.465 nA), every part positive: array 0.67, generator 7.58 (the generator before fe22476; its successor draws 11.9 nA there), sequencer 0.84, header 0.28, decoder 0.054, sense amplifiers 0.030 nA | `standby --corner ff_hot` at 2870779 (gear, 2 ms sleep), 9.1 min | met |
-| average_current | active.i_avg_ua | at most 0.5 | tt | 0.172 uA (idle 9.87 nA, settled in two windows; 1.474 pC a write, 1.775 pC a read) | `active` at 2870779 (gear), 8.9 min | met |
-| ladder_lowest | ladder.lowest_mv | at most 200 | every corner | tt 176.4, ss_cold 165.2, ff_hot 187.1, sf_hot 152.4, fs_hot 163.6 | `ladder --corner C` at e42cbca, each code judged 200 us after its own boosted entry (settled by 17 to 81 us, drift at most 2.4 mV over the last 100 us), 5 to 7.5 min a corner | met |
+| pattern_typical | pattern.errors | 0 | tt | 0 (rail_err_steps 0.33, trim_moves 0) | CI run at 5e2457d | met |
+| pattern | pattern.errors | 0 | every corner | 0 at every corner, trim_moves 0; the rail's minimum after the bypass opens dips under code less one step during the boosted entry at tt (234.0 against 240 mV) and ss_cold (243.0 against 256.7 mV): signoff/pending, entry-undershoot | CI run at 5e2457d (about 47 min a corner, six jobs) | met |
+| pattern_rail | pattern.rail_err_steps | at most 1 | every corner | tt 0.33, ss_cold 0.36, ff_hot 0.42, sf_hot 0.23, fs_hot 0.62 | CI run at 5e2457d | met |
+| retention_rail (project row) | retention.rail_err_steps | at most 1 | every corner | worst of trim code, code 0 and code 15 through 2 ms after the boost: tt 0.36/0.53/0.09, ss_cold 0.50/0.62/0.14, ff_hot 0.36/0.46/0.19, sf_hot 0.41/0.43/0.82, fs_hot 0.31/0.79/0.16 | `retention --corner C` at b6197a8, about 3 min a corner; judged again in the CI run at 5e2457d | met |
+| read_access | read.t_access_ns | at most 20 | ss_cold, 0 and 70 C | 9.646 (0 C), 6.529 (70 C), every bit right | CI run at 5e2457d | met |
+| hold_snm | snm.hold_snm_mv | at least 30, 30 samples | every corner | worst 29.40 at sf_hot (sample 13, rail 299.8 mV against 330 mV); tt 48.35, ss_cold 38.01, ff_hot 68.65, fs_hot 36.39 (59.0 at sf_hot with the generator before fe22476) | CI run at 5e2457d | missed at sf_hot (signoff/pending) |
+| write_margin | wm.wtv_mv | at least 150, 30 samples | ss_cold, 0 and 70 C | worst 269.5 (70 C); 273.8 at 0 C | CI run at 5e2457d | met |
+| standby_current | standby.i_standby_na | at most 150 | ff_hot | 13.76 nA, settled (two windows 13.768 and 13.757 nA), every part positive: generator 11.93, sequencer 0.80, array 0.66, header 0.28, decoder 0.054, sense amplifiers 0.030 nA | CI run at 5e2457d (gear, 2 ms sleep) | met |
+| average_current | active.i_avg_ua | at most 0.5 | tt | 0.174 uA (idle 10.38 nA, settled in two windows; 1.485 pC a write, 1.794 pC a read) | CI run at 5e2457d | met |
+| ladder_lowest | ladder.lowest_mv | at most 200 | every corner | tt 176.4, ss_cold 165.2, ff_hot 187.1, sf_hot 152.4, fs_hot 163.6 | CI run at 5e2457d; the same at e42cbca, each code judged 200 us after its own boosted entry (settled by 17 to 81 us, drift at most 2.4 mV over the last 100 us) | met |
 | ladder_step_min | ladder.step_min_mv | at least 30 | every corner | tt 38.6, ss_cold 34.1, ff_hot 41.8, sf_hot 31.3, fs_hot 31.7 | as above | met |
 | ladder_step_max | ladder.step_max_mv | at most 50 | every corner | tt 39.8, ss_cold 37.3, ff_hot 42.3, sf_hot 35.5, fs_hot 36.1 | as above | met |
-| generator_phase_margin | loop.pm_deg | at least 45 | every corner | worst of codes 0 and 15, quiescent and boosted: tt 62.9, ss_cold 65.1, ff_hot 63.6, sf_hot 62.8, fs_hot 82.0 | `loop --corner C` at b6197a8, about 1 min a corner | met |
-| generator_startup | startup.t_settle_us | at most 10 | every corner | tt 2.05, ss_cold 3.45, ff_hot 1.36, sf_hot 2.67, fs_hot 2.65; the reference also starts from a VDD ramp at every corner (startup_ramp) | `startup --corner C` and `startup_ramp` at fe22476, about 2.6 min a corner | met |
-| sense_mismatch | sa.errors | 0, 30 samples | every corner | 0 in all 150 samples (2026-12-25, trapezoidal); on gear 0 in samples 1 to 30 at ss_cold and 1 to 20 at ff_hot, the same decisions | `sa --corner ss_cold` and `--corner ff_hot` at 2870779, 51 s a sample | met |
-| standby_typical_37c (stretch) | standby.i_standby_na | at most 20 | tt, 37 C | 5.25 nA (two windows 5.263 and 5.241 nA), generator 5.17 nA, with the generator before fe22476 | `standby --corner tt --at temp=37` at 2870779, 26.6 min | met (stretch) |
-| generator_quiescent (stretch) | standby.i_gen_na | at most 5 | tt, 37 C | 8.40 nA (the current-mode stage; 11.9 nA at ff_hot, 70 C, inside its 15 nA share; 20.2 nA at fs_hot) | `retention --corner tt --at temp=37` at b6197a8, settled 2 ms record | missed (stretch, gates nothing) |
+| generator_phase_margin | loop.pm_deg | at least 45 | every corner | worst of codes 0 and 15, quiescent and boosted: tt 62.9, ss_cold 65.1, ff_hot 63.6, sf_hot 62.8, fs_hot 82.0 | CI run at 5e2457d | met |
+| generator_startup | startup.t_settle_us | at most 10 | every corner | tt 2.05, ss_cold 3.45, ff_hot 1.36, sf_hot 2.67, fs_hot 2.65; the reference also starts from a VDD ramp at every corner (startup_ramp at fe22476) | CI run at 5e2457d | met |
+| sense_mismatch | sa.errors | 0, 30 samples | every corner | 0 in all 150 samples; least margin 255.5 mV (sf_hot) | CI run at 5e2457d | met |
+| standby_typical_37c (stretch) | standby.i_standby_na | at most 20 | tt, 37 C | 8.46 nA, settled in two windows (generator 8.39 nA) | CI run at 5e2457d | met (stretch) |
+| generator_quiescent (stretch) | standby.i_gen_na | at most 5 | tt, 37 C | 8.39 nA (11.93 nA at ff_hot, 70 C, inside its 15 nA share; 20.2 nA at fs_hot from the retention bench at b6197a8) | CI run at 5e2457d | missed (stretch, gates nothing) |
 | model_standby_agreement | model.standby_err_pct | at most 20 | every corner | no model yet | | not built |
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | tt | no bench yet | | not built |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | flow.* | 0, 0 ns, 0 ns, 5% | tt | no flow script yet | | not built |
 
-Retention in a real sleep: the whole macro through a 2 ms retention (`make long-retention`,
-benches/longret.sp: checkerboard written, 2 ms asleep, every row read back, then the inverse) at
-tt with the generator before fe22476 read every bit right; the rail's least was 259.3 mV about
-1.05 ms into the sleep against a floor of 240 mV, its greatest 307.3 mV (48.9 min, 2870779). The
-other corners and the current generator have not been run on it yet (signoff/pending:
-long-retention-corners).
+Retention in a real sleep: the whole macro through a 2 ms retention (benches/longret.sp, the
+command of `make long-retention`: checkerboard written, 2 ms asleep, every row read back, then
+the inverse), schematic, one thread, at 5e2457d: ff_hot read every bit right, the rail's least
+296.1 mV and greatest 330.1 mV over the whole sleep against code less one step 260 mV (44.4 min);
+sf_hot every bit right, 339.8 to 380.0 mV against 330 mV (48.2 min); LRSS. At tt it ran with the
+generator before fe22476 (every bit right, 259.3 to 307.3 mV against 240 mV, 48.9 min, 2870779);
+tt and fs_hot have not run on the current generator (signoff/pending: long-retention-corners).
 
 ![The rail through a 2 ms sleep at tt](doc/img/retention_tt.png)
 

@@ -126,3 +126,12 @@ with its old and new runs at every corner of the row beside each other, as above
 not measured; the 340 aim needs the machine's own rate too (every run here shared the
 CPU with other designers' runs at loads of 6 to 10 on 8 cores, runs getting 72 to 100% of a
 core).
+
+## The CI run at 5e2457d
+
+`.ci/run` on a fresh clone with an empty HOME, six signoff jobs (scripts/jobs.sh), 2026-12-26:
+6550 s in all, the spec check 6163 s, the planted fault 372 s, `make test` 6 s. The five pattern
+runs took about 47 minutes each side by side; from about 50 minutes in, three long-retention
+runs of the whole macro (outside CI) and two generator runs shared the machine's other cores, so
+the second half ran on a loaded machine. The verdict was SIGNOFF FAIL: hold_snm at sf_hot
+(29.40 mV against 30 mV) was not on the pending list; every other row came out as listed.

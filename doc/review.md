@@ -14,7 +14,7 @@ a row says otherwise.
 | OP-2 | A write stores the next word | D latched in each column at CLK rising (wrdrv); pattern turns A and D to their complements 3 ns after CLK rises (the datasheet's hold) and reads every row back | pattern errors 0 at tt, ff_hot, sf_hot and fs_hot at 02d2edc; at ss_cold 16 there (row 5: RET at its 3 ns setup did not stop the write at the entry edge), 0 at 08ad568 once RET reached each thing it stops through one kit gate (RV-5), and 0 at tt again at 08ad568 | `signoff sim signoff/sram16x16.toml pattern --corner C --samples 0` at each corner (02d2edc); at ss_cold and tt at 08ad568 |
 | OP-3 | The OTA cannot hold its output where a common-gate stage needs it | split output from the start: the pull-down a mirror of the OTA's output diode, the header's gate driven in current mode (no level shift); ladder prints the tail and output headroom at codes 0 and 15 | input stage headroom printed by loop at each case's operating point: at code 15 boosted the tail leaves saturation at tt, ss_cold and sf_hot (-40, -94, -73 mV), the rail still holds; at code 0, fs_hot the pair sits 33 to 46 mV from its loads (GR-4; signoff/pending: input-range-code15-boosted) | `signoff sim signoff/sram16x16.toml loop --corner C` at b6197a8 |
 | OP-4 | The tap is a gigaohm node that entry kicks | OTA pair biased in every mode; 1.25 pF hold capacitor on the selector output; pattern's rail_err_steps against (trim_code + 4) VDD / 30 computed from the measured supply over the last 10 us of each sleep | rail_err_steps 0.58 (tt), 0.73 (ff_hot), 0.77 (sf_hot), 0.75 (fs_hot), 0.39 (ss_cold; CI run of 449cf0f and again at 02d2edc) against at most 1: met | `signoff sim signoff/sram16x16.toml pattern --corner C --samples 0` at each corner (02d2edc); at ss_cold and tt at 08ad568 |
-| OP-5 | Hold SNM judged at an ideal tap | snm feeds the cell from the generator at code trim_code - 1, bitlines at 0 V and at VRET, the worse taken | hold_snm worst of 30 samples at each corner: tt 74.5, ss_cold 71.1, ff_hot 83.8, sf_hot 59.0, fs_hot 70.9 mV against at least 30 mV: met | `signoff sim signoff/sram16x16.toml snm wm sa ladder loop startup -j 4` (snm part; 28 of 30 samples at fs_hot) and the CI run of 449cf0f (all 150) |
+| OP-5 | Hold SNM judged at an ideal tap | snm feeds the cell from the generator at code trim_code - 1, bitlines at 0 V and at VRET, the worse taken | hold_snm worst of 30 samples a corner in the CI run at 5e2457d (current-mode generator): tt 48.35, ss_cold 38.01, ff_hot 68.65, fs_hot 36.39 mV, and 29.40 mV at sf_hot (sample 13, rail 299.8 mV against 330 mV): missed there (signoff/pending: hold_snm); with the generator before fe22476 the worst was 59.0 mV (sf_hot); the header at 7 units gave 33.53 mV at sf_hot on a copy (attempt 1, not built in) | CI run at 5e2457d; `signoff sim signoff/sram16x16.toml snm --corner sf_hot` on a copy with XPH m=7 |
 | LM-1 | No single OTA bias meets both the entry and the standby budget | entry is the sequencer's counted phase with BOOST; quiescent bias in retention; loop prints the phase margin quiescent and boosted at codes 0 and 15 | phase margin, worst of codes 0 and 15, quiescent and boosted: 62.9 deg (tt), 65.1 (ss_cold), 63.6 (ff_hot), 62.8 (sf_hot), 82.0 (fs_hot): met | `signoff sim signoff/sram16x16.toml loop --corner C` at b6197a8 |
 | LM-2 | The write window is not nested inside a stable address | address latched in the decoder before CLK rises; enables raised by CLK through the timing block; pattern writes rows 0 to 15 in turn (7 to 8) and reads 15 then 0 to 14 (15 to 0), with A and D at their setup and hold limits | pattern errors 0 at tt, ff_hot, sf_hot and fs_hot at 02d2edc; at ss_cold 16 there (row 5: RET at its 3 ns setup did not stop the write at the entry edge), 0 at 08ad568 once RET reached each thing it stops through one kit gate (RV-5), and 0 at tt again at 08ad568 | `signoff sim signoff/sram16x16.toml pattern --corner C --samples 0` at each corner (02d2edc); at ss_cold and tt at 08ad568 |
 | LM-3 | Sixteen StrongARMs kick one VREF net | 3 pF of VREF decoupling in pgate; the datasheet's largest source impedance 20 kOhm (a kit resistor in every bench); sa fires all 16 on one VREF through it, at VDD - 0.25 V and VDD - 0.35 V, with a solid word on one footer and the far cell | sa: errors 0 in all 150 samples (30 a corner); least margin 255.5 mV (ff_hot), VREF kick 4.1 to 4.4 mV at ss_cold and 8.4 to 9.2 mV at ff_hot over the samples | `signoff sim signoff/sram16x16.toml sa -j 2` at 02d2edc |
@@ -31,12 +31,12 @@ a row says otherwise.
 | review 2, case 4 | Reset in retention skips the wake order | reset enters the clamped wake and counts it; SLEEP clears timing's latches; pattern ends its second sleep with a reset and reads the retained inverse | pattern errors 0 at tt, ff_hot, sf_hot and fs_hot at 02d2edc; at ss_cold 16 there (row 5: RET at its 3 ns setup did not stop the write at the entry edge), 0 at 08ad568 once RET reached each thing it stops through one kit gate (RV-5), and 0 at tt again at 08ad568 | `signoff sim signoff/sram16x16.toml pattern --corner C --samples 0` at each corner (02d2edc); at ss_cold and tt at 08ad568 |
 | review 2, case 5 | Hold SNM and the sleeping bitlines | snm with bitlines at 0 V and at VRET, the worse taken | as OP-5 | as OP-5 |
 | RV-1 | The standby row is met by integration ringing, not by a measurement | the macro benches integrate with `method=gear` (chgtol 1e-15); standby retains 2 ms with a 1 us step bound and takes its figure from the last of two successive 200 us windows, which must agree within 5%, every part positive; active's idle likewise; scripts/measure.py refuses a record that turns at more than half its points by more than its mean; the start-up and retention benches print their generator current from gear records in two windows | standby at ff_hot 9.478 then 9.465 nA, every part positive (array 0.67, generator 7.58, sequencer 0.84, header 0.28 nA), no window turning at more than 9% of its points; tt, 37 C 5.263 then 5.241 nA; active idle 9.868 then 9.863 nA; tests: the trapezoidal record (tests/cases) is refused, the settled gear record gives its known parts | `signoff sim signoff/sram16x16.toml standby --corner ff_hot` and `--corner tt --at temp=37`, `active` at 2870779; tests/test_measure.py |
-| RV-2 | The rail leaves its window in a real sleep | generator redesigned: class-A current-mode output stage, header and pull-down unit mirrors of the pair's branches, no integrating node (the generator's design notes, attempt 4; reviewed before it was built out: "Design review: cases held against the plan", section on the current-mode architecture); benches/retention.sp retains 2 ms after the sequencer's boosted entry and prints the rail's extremes; project row retention_rail in CI at every corner; `make long-retention` for the whole macro | retention_rail worst of trim code, codes 0 and 15: 0.36 (tt), 0.62 (ss_cold), 0.46 (ff_hot), 0.82 (sf_hot), 0.79 (fs_hot) steps; whole macro 2 ms at tt with the earlier generator: 0 errors, rail 259.3 to 307.3 mV; the whole macro at the other corners not run yet (signoff/pending: long-retention-corners); under mismatch up to 1.35 steps (GR-1, pending) | `signoff sim signoff/sram16x16.toml retention --corner C` at b6197a8; `longret --corner tt` at 2870779 |
+| RV-2 | The rail leaves its window in a real sleep | generator redesigned: class-A current-mode output stage, header and pull-down unit mirrors of the pair's branches, no integrating node (the generator's design notes, attempt 4; reviewed before it was built out: "Design review: cases held against the plan", section on the current-mode architecture); benches/retention.sp retains 2 ms after the sequencer's boosted entry and prints the rail's extremes; project row retention_rail in CI at every corner; `make long-retention` for the whole macro | retention_rail worst of trim code, codes 0 and 15: 0.36 (tt), 0.62 (ss_cold), 0.46 (ff_hot), 0.82 (sf_hot), 0.79 (fs_hot) steps; whole macro through 2 ms at 5e2457d: 0 errors at ff_hot (rail 296.1 to 330.1 mV) and sf_hot (339.8 to 380.0 mV); at tt with the earlier generator 0 errors, 259.3 to 307.3 mV; tt and fs_hot not run on the current generator (signoff/pending: long-retention-corners); under mismatch up to 1.35 steps (GR-1, pending) | `signoff sim signoff/sram16x16.toml retention --corner C` at b6197a8; `longret --corner C` at 5e2457d (ff_hot, sf_hot) and 2870779 (tt) |
 | RV-3 | Half the trim codes do not regulate 20 us after the boost | the same redesign; ladder judges each code 200 us after its own boosted entry and prints when it settled and its drift over the last 100 us; loop and ladder print the input stage's headroom at codes 0 and 15, quiescent and boosted | ladder step 31.3 to 42.3 mV at every corner, settled by 17 to 81 us, drift at most 2.4 mV; phase margin 62.8 to 82.0 deg (worst of four cases a corner); at code 15 boosted the tail leaves saturation at tt, ss_cold and sf_hot (-40, -94, -73 mV) though the rail holds (signoff/pending: input-range-code15-boosted) | `signoff sim signoff/sram16x16.toml ladder --corner C` at e42cbca; `loop --corner C` at b6197a8 |
 | RV-4 | The reference does not start at every corner | start-up device SK on the ladder's tap T28 with a stacked sense of G (NK1, NK2); startup from rest and startup_ramp from a VDD ramp at every corner | settling 2.05 (tt), 3.45 (ss_cold), 1.36 (ff_hot), 2.67 (sf_hot), 2.65 us (fs_hot); from the ramp the reference starts at all five (G3 at entry equals its end value); but the tap lags its code after power-up at tt, ss_cold and sf_hot (GR-2; signoff/pending: settling-wait) | `signoff sim signoff/sram16x16.toml startup startup_ramp --corner C` at fe22476 |
 | RV-5 | RET loses to an access at its setup at ss_cold | RET through one kit gate to each thing it stops (RDQ, WRQ by NOR2; the mode register by A21O and O21AI); the trim register loads through a kit clock gate enabled by NOR2(RET, !RDY); benches/retpath.sp times RET against the clock and bisects the least setup | least RET setup 6.13 ns before, 2.06 ns after at ss_cold (margin 0.94 ns); 0.38 to 1.22 ns at the other corners; pattern at ss_cold 0 errors, trim_moves 0 (16 errors before); 3.63 ns at the crossing sf, 1.1 V, 0 C (signoff/pending: retpath-sf-cold) | `signoff sim signoff/sram16x16.toml retpath --corner C` and `pattern --corner ss_cold --samples 0` at 08ad568; `make crossings` |
-| RV-6 | CI sits at 85% of its hard limit | scripts/jobs.sh takes signoff's job count from cores and memory (six here); each bench's one-thread wall time and every change of method shown old against new in "CI time of sram16x16" | read at ss_cold: the same bits, t_access +0.78% (0 C) and +0.53% (70 C); sa at ss_cold, 30 samples: the same decisions; pattern at tt: the same errors and rail (0.5821 steps against 0.58); at ss_cold 16 errors in both, rail 0.385 against 0.39 steps; gear with the default chgtol refused (48 errors at ss_cold); CI still needs about 100 minutes (signoff/pending: ci-time) | the runs named in "CI time of sram16x16" |
-| GR-1 | The rail leaves its band under mismatch (review of the current-mode generator) | not fixed: L = 2 on the output mirrors made no difference; the fix needs gain at DC or a larger tail | up to 1.35 steps in 4 samples (signoff/pending: retention-mismatch) | the review's `retention --samples 4` at sf_hot and fs_hot, fe22476 |
+| RV-6 | CI sits at 85% of its hard limit | scripts/jobs.sh takes signoff's job count from cores and memory (six here); each bench's one-thread wall time and every change of method shown old against new in "CI time of sram16x16" | read at ss_cold: the same bits, t_access +0.78% (0 C) and +0.53% (70 C); sa at ss_cold, 30 samples: the same decisions; pattern at tt: the same errors and rail (0.5821 steps against 0.58); at ss_cold 16 errors in both, rail 0.385 against 0.39 steps; gear with the default chgtol refused (48 errors at ss_cold); the CI run at 5e2457d took 6550 s (signoff/pending: ci-time) | the runs named in "CI time of sram16x16" |
+| GR-1 | The rail leaves its band under mismatch (review of the current-mode generator) | not fixed: L = 2 on the output mirrors made no difference; the header at 7 units (zero-error point at one tail) tried on a copy; the fix needs the zero-error point at the hot load or gain at DC | up to 1.35 steps in 4 samples (signoff/pending: retention-mismatch); it costs hold_snm at sf_hot in CI, 29.40 mV (signoff/pending: hold_snm) | the review's `retention --samples 4` at sf_hot and fs_hot, fe22476; the CI run at 5e2457d |
 | GR-2 | Power-up from a VDD ramp leaves the tap far from its code | not fixed; the datasheet says the wait is tens of milliseconds to about a second | tap 144.8 to 278.7 mV short 6 ms after the ramp at tt, ss_cold and sf_hot (signoff/pending: settling-wait) | the review's `startup_ramp --corner C` at fe22476 |
 | GR-3 | A TRIM change barely moves the rail | not fixed; same cause as GR-2 | code 7 to 8 at sf_hot: rail 1.27 steps low after 3 ms (signoff/pending: settling-wait) | the review's TRIM-step copy of the retention bench |
 | GR-4 | The input stage leaves its range | code 15 boosted: tail headroom printed by loop and ladder; three attempts recorded in the generator's design notes | -40, -94 and -73 mV at tt, ss_cold and sf_hot; the rail holds (signoff/pending: input-range-code15-boosted) | `signoff sim signoff/sram16x16.toml loop --corner C` at b6197a8 |

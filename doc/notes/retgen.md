@@ -289,6 +289,25 @@ with what was done here.
   (33 mV); the 5 nA stretch at tt, 37 C (8.4 nA); the tap's settling after power-up (failure 5)
   and after a TRIM step; the rail under mismatch (up to 1.35 steps in the review's 4 samples).
 
+### Hold SNM lost at sf_hot under mismatch (the CI run at 5e2457d)
+
+- Failure: hold_snm, which feeds each sampled cell from the generator at code trim_code - 1
+  with the generator's devices sampled too, fell from 59.0 mV (the generator before fe22476) to
+  29.40 mV at sf_hot, sample 13 (limit 30 mV); tt 48.35, ss_cold 38.01, fs_hot 36.39 mV. At
+  sf_hot the rail sat at 295 to 328 mV over the 30 samples against its 330 mV target, every
+  sample low; sample 13 combined 299.8 mV with a weak cell.
+- Cause: the stage has no integrator. Its zero-error point is a net source of half a tail
+  (6 I1 - 5 I2 with I1 = I2), while the array's hold load at sf_hot is about 1.7 tails, so the
+  rail stands low by the load over the loop's transconductance, and the mirrors' mismatch adds
+  to it (the design review's GR-1).
+- Attempt 1 at a fix, on a copy of 5e2457d, not built into the cell: the header at 7 units
+  (XPH m=7), which moves the zero-error point to a net source of one tail. `signoff sim
+  signoff/sram16x16.toml snm --corner sf_hot` (30 samples): worst 33.53 mV, still sample 13,
+  rail 296.3 to 377.3 mV (sigma 20.5 mV); `retention --corner sf_hot,ss_cold`: 0.20 and 0.64 step
+  at sf_hot, 0.67 and 0.80 step at ss_cold (trim code and code 0). Not yet run: the other corners,
+  code 15, ladder, loop, the whole macro. The price is a rail that sits higher where the load is
+  small (ss_cold moved from 0.50 to 0.67 step); gain at DC would remove both.
+
 ### Not run in attempt 4
 
 - Here: anything under mismatch (--samples) or on an extracted tile; the whole-macro benches
