@@ -308,6 +308,17 @@ with what was done here.
   code 15, ladder, loop, the whole macro. The price is a rail that sits higher where the load is
   small (ss_cold moved from 0.50 to 0.67 step); gain at DC would remove both.
 
+### The generator at the crossings (make crossings at 5e2457d)
+
+`scripts/crossings.py -j 3 --benches retention,startup` (schematic, 807 s): the reference did not
+start from zero current at sf, 1.1 V, 0 C (G3 2.9 mV at entry and at the end against 371 to
+482 mV at the other six crossings; generator 0.88 nA), though the rail came within a step of its
+code in 2.75 us; in the retention bench there, code 0 stood 1.11 steps from its code (trim code
+0.69 step), the one crossing where retention_rail misses. At the other six crossings the rail
+stayed within 0.28 to 0.40 step at the trim code, and start-up took 1.20 to 3.46 us. Not fixed:
+the start-up's lead at sf, cold (SK on T28 against NK1-NK2) is the first suspect, not analysed.
+The loop bench was not run at the crossings on this generator.
+
 ### Not run in attempt 4
 
 - Here: anything under mismatch (--samples) or on an extracted tile; the whole-macro benches
