@@ -79,9 +79,9 @@ Retention in a real sleep: the whole macro through a 2 ms retention (benches/lon
 command of `make long-retention`: checkerboard written, 2 ms asleep, every row read back, then
 the inverse), schematic, one thread, at 5e2457d: ff_hot read every bit right, the rail's least
 296.1 mV and greatest 330.1 mV over the whole sleep against code less one step 260 mV (44.4 min);
-sf_hot every bit right, 339.8 to 380.0 mV against 330 mV (48.2 min); ss_cold every bit right, 242.8 to 306.6 mV against 256.7 mV, the least 0.4 us after the bypass opens, in the boosted entry's undershoot; from 20 us into each sleep on, at least 291.0 mV (50.0 min). At tt it ran with the
-generator before fe22476 (every bit right, 259.3 to 307.3 mV against 240 mV, 48.9 min, 2870779);
-tt and fs_hot have not run on the current generator (signoff/pending: long-retention-corners).
+sf_hot every bit right, 339.8 to 380.0 mV against 330 mV (48.2 min); ss_cold every bit right, 242.8 to 306.6 mV against 256.7 mV, the least 0.4 us after the bypass opens, in the boosted entry's undershoot; from 20 us into each sleep on, at least 291.0 mV (50.0 min). tt every bit right,
+234.5 to 299.3 mV against 240 mV, under it only in the entry undershoot (45.1 min); fs_hot every
+bit right, 332.6 to 360.9 mV against 293.3 mV (40.7 min).
 
 ![The rail through a 2 ms sleep at tt](doc/img/retention_tt.png)
 
