@@ -184,7 +184,7 @@ CWB BP VSS 5f
 
 * start-up: SK charges K while the reference is off and NS pulls BP down; NK1-NK2 sense G, the
 * reference's slowest node (about 2 pF of long-channel gate), and release BP only once G is up.
-* SK on T28 (two steps of Vsg) and the stacked, narrow NK1-NK2 give SK the lead over NK's
+* SK on T28 (two steps of Vsg) and the stacked, narrow NK1-NK2 give SK the advantage over NK's
 * leakage at every corner; static cost SK's current, under 1 nA at ff, 70 C.
 XSK K T28 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42

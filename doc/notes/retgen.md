@@ -316,7 +316,7 @@ start from zero current at sf, 1.1 V, 0 C (G3 2.9 mV at entry and at the end aga
 code in 2.75 us; in the retention bench there, code 0 stood 1.11 steps from its code (trim code
 0.69 step), the one crossing where retention_rail misses. At the other six crossings the rail
 stayed within 0.28 to 0.40 step at the trim code, and start-up took 1.20 to 3.46 us. Not fixed:
-the start-up's lead at sf, cold (SK on T28 against NK1-NK2) is the first suspect, not analysed.
+the start-up's margin at sf, cold (SK on T28 against NK1-NK2) is the first suspect, not analysed.
 The loop bench was not run at the crossings on this generator.
 
 ### Not run in attempt 4
