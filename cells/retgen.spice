@@ -237,10 +237,12 @@ XML1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 XML2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- output stage: class A, current mode: header 6 I1, pull-down 5 I2, so the net current
-* into VRET is 6 I1 - 5 I2. Ratios are unit copies (m): the kit's bins give a w=4 pMOS 54 mV
-* more |Vt| than a w=1. 6:5 puts the zero-error point at a net source of half a tail, the
-* array's hot load (0.8 to 1.2 nA).
+* ---- output stage: class A, current mode: header 7 I1, pull-down 5 I2, so the net current
+* into VRET is 7 I1 - 5 I2. Ratios are unit copies (m): the kit's bins give a w=4 pMOS 54 mV
+* more |Vt| than a w=1. 7:5 puts the zero-error point (I1 = I2) at a net source of one tail,
+* the middle of the array's load from cold (near 0) to sf_hot (about 1.7 tails), so the rail's
+* standing error is under half a tail's worth either way; 6:5 (half a tail) left it low at
+* sf_hot under mismatch (hold SNM 29.4 mV at code trim - 1, the design-failure notes).
 * pull-down: 5 units on D2: its current is capped at 5 x the tail by the tail's own bias
 * mirror (5 I_tb, 0.2 to 0.6 uA boosted; 5 I_t, 5 to 9 nA quiescent)
 XNPD VRET D2 PDS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=5
@@ -249,14 +251,14 @@ XNPD VRET D2 PDS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=5
 * would draw 5 tails against the bypass
 XNRS PDS RETEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* header drive: NH copies I1 into the pMOS diode PD on H; the header is 6 units of PD
+* header drive: NH copies I1 into the pMOS diode PD on H; the header is 7 units of PD
 XNH H D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD H H VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* header: 6 x PD. w=1 l=1 units keep H's capacitance small: H's pole gm(PD) / C(H) stays
-* above the loop's unity-gain frequency 5.5 gm(branch) / C(VRET)
-XPH VRET H VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=6
+* header: 7 x PD. w=1 l=1 units keep H's capacitance small: H's pole gm(PD) / C(H) stays
+* above the loop's unity-gain frequency 6 gm(branch) / C(VRET)
+XPH VRET H VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 m=7
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wire load estimate: D1, D2 and H runs
 CWO D2 VSS 5f
