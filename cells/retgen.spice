@@ -230,11 +230,13 @@ XSWV NWP TQ3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSWT NWP TQ3B TAIL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* diode loads: one lvt unit each (w=1 l=1): the lowest Vgs that keeps the pair saturated at
-* code 0, fs, 70 C
-XML1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+* diode loads: two lvt units each (w=1 l=1, m=2): half the current density of one unit lowers
+* D1 and D2 by n Ut ln 2 (about 27 mV hot), the pair's drain-source room at code 0, fs, 70 C,
+* where slow nMOS lift the loads' Vgs to 250 mV (one unit left the rail at code 0 1.10 steps
+* high there with the 7-unit header). Units, not a wider device: the mirrors copy unit to unit.
+XML1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XML2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+XML2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- output stage: class A, current mode: header 7 I1, pull-down 5 I2, so the net current
@@ -243,16 +245,17 @@ XML2 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 * the middle of the array's load from cold (near 0) to sf_hot (about 1.7 tails), so the rail's
 * standing error is under half a tail's worth either way; 6:5 (half a tail) left it low at
 * sf_hot under mismatch (hold SNM 29.4 mV at code trim - 1, the design-failure notes).
-* pull-down: 5 units on D2: its current is capped at 5 x the tail by the tail's own bias
-* mirror (5 I_tb, 0.2 to 0.6 uA boosted; 5 I_t, 5 to 9 nA quiescent)
-XNPD VRET D2 PDS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=5
+* pull-down: 10 units on D2's 2, so 5 I2: its current is capped at 5 x the tail by the tail's
+* own bias mirror (5 I_tb, 0.2 to 0.6 uA boosted; 5 I_t, 5 to 9 nA quiescent)
+XNPD VRET D2 PDS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=10
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * RETEN = 0 cuts the pull-down from VSS: in active mode (VFB at VDD, I2 = the tail) it
 * would draw 5 tails against the bypass
 XNRS PDS RETEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* header drive: NH copies I1 into the pMOS diode PD on H; the header is 7 units of PD
-XNH H D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+* header drive: NH (2 units on D1's 2) copies I1 into the pMOS diode PD on H; the header is
+* 7 units of PD
+XNH H D1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPD H H VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
