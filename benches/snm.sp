@@ -19,6 +19,20 @@ hold SNM of the bitcell: butterfly of its two halves on the retention rail one s
 .param b2 = {floor(code/4) - 2*floor(code/8)}
 .param b3 = {floor(code/8)}
 
+* Starting levels for the generator's analog nodes: its own operating point. With the HSPICE
+* compatibility that the sign-off runs set (ngbehavior=hsa), ngspice 45 solves each point of a
+* dc sweep as a fresh operating point from the junction start, not from the point before. From
+* that start plain Newton does not reach the generator's operating point (in one tt sample a
+* start of the OTA's load D1 14 mV above its level already failed), so most points fell into
+* dynamic gmin stepping: 194 of the 236 points of one tt sample, about 200 iterations each. The
+* control block takes these levels from the bench's first operating point and reloads the deck
+* with them; ngspice holds a nodeset only through the first iterations of each point and
+* releases it before the point converges, so each point is still the circuit's own solution.
+* Before the reload they are the generator's levels at tt, 1.2 V, 27 C (nominal).
+.param ns_d1 = 0.24 ns_d2 = 0.26 ns_h = 0.56 ns_tail = 0.55 ns_g = 0.67 ns_bp = 0.43 ns_x = 0.10
+.nodeset v(xg.d1)={ns_d1} v(xg.d2)={ns_d2} v(xg.h)={ns_h} v(xg.tail)={ns_tail}
+.nodeset v(xg.g)={ns_g} v(xg.bp)={ns_bp} v(xg.x)={ns_x}
+
 VDD vdd 0 {vdd}
 * generator controls: static levels through kit buffers
 VT0 t0i 0 {vdd*b0}
@@ -53,10 +67,18 @@ XN bl blb rbln wl 0 vret vgrn vret 0 bitcell
 VRBLN rbln 0 0
 XFN vgrn 0 0 rowfoot
 
-.save v(vin) v(qa) v(qb) v(vret)
+.save v(vin) v(qa) v(qb) v(vret) v(xg.d1) v(xg.d2) v(xg.h) v(xg.tail) v(xg.g) v(xg.bp) v(xg.x)
 .control
 set wr_singlescale
 set wr_vecnames
+* the generator's operating point with the cell, then the deck again with its levels as nodesets
+* (alterparam takes effect at the reload, which draws the same mismatch: same seed, same order)
+op
+foreach n d1 d2 h tail g bp x
+  let lvl = v(xg.$n)
+  alterparam ns_$n = $&lvl
+end
+reset
 op
 let vrm = v(vret)*1000
 echo "vret_mv = $&vrm"
