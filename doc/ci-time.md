@@ -135,3 +135,48 @@ runs took about 47 minutes each side by side; from about 50 minutes in, three lo
 runs of the whole macro (outside CI) and two generator runs shared the machine's other cores, so
 the second half ran on a loaded machine. The verdict was SIGNOFF FAIL: hold_snm at sf_hot
 (29.40 mV against 30 mV) was not on the pending list; every other row came out as listed.
+
+## The hold-SNM bench's sweeps
+
+benches/snm.sp runs an operating point and two `dc vin` sweeps of 2 mV steps (bitlines at 0 V,
+then at VRET). Under the HSPICE compatibility that the sign-off runs set (`ngbehavior=hsa`),
+ngspice 45 solves every point of a dc sweep as a fresh operating point from the junction
+start, not from the point before: a two-element test circuit took about 2 iterations a point
+without it and a whole operating point's 8 with it. From the junction start plain Newton does
+not reach the retention generator's operating point, so most points of the old deck fell into
+dynamic gmin stepping, about 200 iterations each. The deck of 93ab4b4 takes seven generator
+levels (D1, D2, H, TAIL, G, BP, X) from its first operating point, makes them nodesets
+(`alterparam`, `reset`) and then runs as before; ngspice holds a nodeset only in the first
+iterations of each point, so each point is still the circuit's own solution.
+
+`signoff sim signoff/sram16x16.toml snm --corner C --samples 30 -j 1`, from the schematic,
+2026-12-26: old is the deck of f0b36dc, new the deck of 93ab4b4, the same 30 samples. Gmin
+steppings and wall time are means over the 30 samples; iterations are `rusage totiter` on
+copies of samples 1 to 5 (new: the sweeps after the reload, plus 35 to 274 for the first
+operating point). One-minute load average 4.3 to 9 on the 8 cores during the runs.
+
+| corner | deck | worst hold_snm (sample) | largest change of a sample's hold_snm | rail vret_mv: largest change | gmin steppings a sample | iterations a sample | wall a sample |
+|---|---|---|---|---|---|---|---|
+| tt | old | 51.47 mV (13) | | | 179 | 21 360 to 58 338 | 28.1 s |
+| tt | new | 51.47 mV (13) | 0.02 mV | 0.03 mV | 0.3 (first op only) | 8 641 to 10 194 | 8.6 s |
+| sf_hot | old | 33.53 mV (13) | | | 193 | 39 310 to 70 813 | 30.2 s |
+| sf_hot | new | 33.53 mV (13) | 0.45 mV (sample 29) | 1.03 mV (sample 29) | 0.3 (first op only) | 12 022 to 13 498 | 11.0 s |
+| fs_hot | old | 40.40 mV (24) | | | 178 | not counted | 31.1 s |
+| fs_hot | new | 40.28 mV (24) | 0.77 mV (sample 10) | 0.95 mV (sample 29) | 0.4 (first op only) | not counted | 10.2 s |
+| ss_cold | new | 41.10 mV (13) | not run old | | 0.9 (first op only) | | 11.3 s |
+| ff_hot | new | 72.20 mV (13) | not run old | | 0.8 (first op, and one sweep point of sample 14) | | 8.0 s |
+
+At sf_hot the rail's operating point depends on the solver's path by up to about 1 mV, and
+hold_snm follows it: sample 29 reads 92.85 mV old and 93.30 mV new, its rail 377.29 mV and
+378.32 mV; with reltol 1e-6 on copies of both run.sp the rail still read 377.29 and 378.33 mV
+(bitlines at 0 V) and 378.57 and 377.53 mV (bitlines at VRET), so the spread is not the default
+tolerance's. At fs_hot the new figures are 0.14 mV lower on average and up to 0.77 mV (sample
+10, its first operating point the same to 1 uV): there the two decks' curves part by up to 7 mV
+of output at single points of the steep region, the rail at each point not being saved; which
+deck's points are nearer the settled rail was not resolved. At tt every sample agrees within
+0.02 mV. Not run: the old deck at ss_cold and ff_hot; iterations at fs_hot, ss_cold and ff_hot.
+
+At the new rates snm costs about 30 x (8.6 + 11.3 + 8.0 + 11.0 + 10.2) s, 25 CPU-minutes of
+CI's, against the 95 of the table above. The floor under hs compatibility is a fresh operating
+point at every point: with the generator replaced by a fixed source (a diagnostic copy, tt,
+nominal) each point still took 24 iterations, against about 37 a point in the new deck's tt samples.
