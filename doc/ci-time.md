@@ -46,6 +46,34 @@ are the generator's and move with its redesign. sa at ff_hot took 43 s a sample 
 
 What dominates: pattern (42%), sa (21%), snm (16%), standby's run at tt, 37 C (4%).
 
+## Benches outside the table above
+
+One-thread wall times of the benches that the table above leaves out, and of this generator's
+benches on the design of e3c7988 (header 7 units, loads 2 units). All schematic, `signoff sim
+signoff/sram16x16.toml BENCH --corner C -j N`, on the 8-core machine with the one-minute load
+average given.
+
+| bench | in CI | run | wall a run | load |
+|---|---|---|---|---|
+| retention | 5 (one a corner, row retention_rail) | e3c7988, five corners, -j 6 | 218 to 289 s (2.3 to 2.9 min at b6197a8) | 6 to 8 |
+| ladder | 5 | e3c7988, five corners, -j 5 | 423 to 554 s | 6 to 8 |
+| loop | 5 | e3c7988, five corners, -j 6 | 125 to 267 s (21 to 64 s at f0b36dc, -j 5) | 6 to 8 |
+| startup | 5 | e3c7988, four corners, -j 5 | 22 to 24 s | 6 to 8 |
+| snm | 150 | f0b36dc and e3c7988, old deck, 30 samples a corner | means 20 to 49 s a sample, 6 to 80 s | 6 to 8 |
+| pattern | 5 | 4cf2795, tt, -j 1 beside five generator runs | 59.2 min, 28 610 timepoints | 7 to 8 |
+| startup_ramp | 0 (no row) | fe22476, five corners | about 2.6 min a corner | 5 to 8 |
+| retpath | 0 (no row) | 08ad568, five corners | 5.1 to 6.3 min a corner | 5 to 8 |
+| column | 0 (no row; make crossings) | e6a7d76, one crossing | 53 s | 5 to 8 |
+| longret | 0 (no row; make long-retention) | 5e2457d, five corners, two at once | 40.7 to 50.0 min a corner | 6 to 10 |
+
+Where pattern's time goes (tt, 4cf2795, the data file's time column counted per microsecond):
+of its 28 610 points, about 18 000 fall in the 64 accesses at 10 MHz (about 290 an access),
+about 9 000 in the entry and wake clocks at 2 MHz (about 58 a clock edge, where only the
+sequencer's counters and the clock tree switch), and 800 in the two 20 us sleeps (the 50 ns
+bound). The entry and wake run at the datasheet's fastest clock (2 MHz) and the accesses are
+the checkerboard and its inverse, so none of these can be dropped; the points an edge cost are
+the step control's.
+
 ## Old and new settings on one bench
 
 The old settings are those at 7d3abbf: trapezoidal integration with `chgtol=1e-16` in the macro

@@ -111,6 +111,16 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   entry, 288 and 292 mV at the end of the two sleeps (rail_err_steps 0.29). The other corners
   wait for the generator's redesign.
 
+- **Hold SNM lost at sf_hot under mismatch.** The CI run at 5e2457d: hold_snm 29.40 mV at
+  sf_hot, sample 13 of 30 (limit 30 mV), the rail at code trim_code - 1 standing 295 to 328 mV
+  against 330 mV. Cause: the current-mode generator has no integrator and its zero-error point
+  (a net source of half a tail) lay under the array's hot load, while the ladder's own mismatch
+  put sample 13's tap 24.5 mV low and the ladder sags 8.6 mV at sf_hot by its n-wells' leakage.
+  Fix: the header at 7 units (f0b36dc); that alone left the rail 1.10 steps high at code 0,
+  fs_hot (the pair in triode there), so the OTA's loads went to 2 units with their mirrors
+  (e3c7988). hold_snm worst 33.59 mV at sf_hot, every other row of the generator met (the
+  generator's design notes, "The hold SNM repair").
+
 ## Simulation
 
 - **The step control did not see the sense amplifier.** read at ss_cold, 0 C (`signoff sim
@@ -150,6 +160,19 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   in pattern, tried for CI's time at ss_cold: 48 errors against 16 (8 wrong bits in each read
   of rows 9 and 11 besides row 5), so the latch still needs 1e-15 C under gear ("CI time of
   sram16x16", Proposals).
+
+- **Every point of the hold-SNM sweeps was a fresh operating point.** snm at tt (f0b36dc,
+  `rusage` on a copy of one sample's deck): 48 138 Newton iterations a sample, 194 of the 236
+  sweep points in dynamic gmin stepping; `.options itl2=400` changed nothing. Cause: signoff's
+  start-up file sets `ngbehavior=hsa`, under which ngspice 45 solves each point of a dc sweep
+  from the junction start instead of from the point before, and from there plain Newton does
+  not reach the generator's operating point (the OTA's load D1 14 mV off already failed).
+  Fix (93ab4b4): the bench takes seven of the generator's levels from its first operating point
+  and reloads the deck with them as nodesets, which ngspice holds only through each point's
+  first iterations; about 3 times faster a sample, the same worst figures at tt and sf_hot and
+  within 0.12 mV at fs_hot ("CI time of sram16x16", The hold-SNM bench's sweeps). The run showed
+  the generator's rail landing up to about 1 mV apart by the solver's path at sf_hot and fs_hot
+  (signoff/pending, generator-dc-path).
 
 ## Flow
 

@@ -12,10 +12,10 @@ a row says otherwise.
 |---|---|---|---|---|
 | OP-1 | Retention entry drives the rail to about 0 V | retgen: pull-down capped by a bias mirror, boosted bias for the counted entry (BOOST, 24 clocks at 2 MHz at most), current-mode output stage (generator's design notes, attempt 3); startup and pattern print the rail's minimum after the bypass opens beside code less one step (vret_min_mv, floor_mv) | pattern: rail minimum after the bypass opens 275 mV (tt), 328 (ff_hot), 389 (sf_hot), 348 (fs_hot) at 02d2edc against floors of 240, 260, 330, 293 mV; 270.5 mV at ss_cold against 256.7 mV at 08ad568; retention (current-mode generator): rail's least after the boost within 0.82 step of its code at every corner, trim code and codes 0 and 15; startup settles in 1.36 to 3.45 us at every corner | `signoff sim signoff/sram16x16.toml pattern --corner C --samples 0` (02d2edc; ss_cold at 08ad568); `retention --corner C` at b6197a8; `startup --corner C` at fe22476 |
 | OP-2 | A write stores the next word | D latched in each column at CLK rising (wrdrv); pattern turns A and D to their complements 3 ns after CLK rises (the datasheet's hold) and reads every row back | pattern errors 0 at tt, ff_hot, sf_hot and fs_hot at 02d2edc; at ss_cold 16 there (row 5: RET at its 3 ns setup did not stop the write at the entry edge), 0 at 08ad568 once RET reached each thing it stops through one kit gate (RV-5), and 0 at tt again at 08ad568 | `signoff sim signoff/sram16x16.toml pattern --corner C --samples 0` at each corner (02d2edc); at ss_cold and tt at 08ad568 |
-| OP-3 | The OTA cannot hold its output where a common-gate stage needs it | split output from the start: the pull-down a mirror of the OTA's output diode, the header's gate driven in current mode (no level shift); ladder prints the tail and output headroom at codes 0 and 15 | input stage headroom printed by loop at each case's operating point: at code 15 boosted the tail leaves saturation at tt, ss_cold and sf_hot (-40, -94, -73 mV), the rail still holds; at code 0, fs_hot the pair sits 33 to 46 mV from its loads (GR-4; signoff/pending: input-range-code15-boosted) | `signoff sim signoff/sram16x16.toml loop --corner C` at b6197a8 |
+| OP-3 | The OTA cannot hold its output where a common-gate stage needs it | split output from the start: the pull-down a mirror of the OTA's output diode, the header's gate driven in current mode (no level shift); ladder prints the tail and output headroom at codes 0 and 15 | input stage headroom printed by loop at each case's operating point: at code 15 boosted the tail leaves saturation at tt, ss_cold and sf_hot (-40, -94, -73 mV), the rail still holds; at code 0, fs_hot the pair sits 33 to 46 mV from its loads (GR-4; signoff/pending: input-range-code15-boosted); at e3c7988 (loads at 2 units) code 15 boosted -43, -95, -74 mV at tt, ss_cold, sf_hot, and at code 0, fs_hot the pair's room -51 mV (from -67) | `signoff sim signoff/sram16x16.toml loop --corner C` at b6197a8 and e3c7988 |
 | OP-4 | The tap is a gigaohm node that entry kicks | OTA pair biased in every mode; 1.25 pF hold capacitor on the selector output; pattern's rail_err_steps against (trim_code + 4) VDD / 30 computed from the measured supply over the last 10 us of each sleep | rail_err_steps 0.58 (tt), 0.73 (ff_hot), 0.77 (sf_hot), 0.75 (fs_hot), 0.39 (ss_cold; CI run of 449cf0f and again at 02d2edc) against at most 1: met | `signoff sim signoff/sram16x16.toml pattern --corner C --samples 0` at each corner (02d2edc); at ss_cold and tt at 08ad568 |
-| OP-5 | Hold SNM judged at an ideal tap | snm feeds the cell from the generator at code trim_code - 1, bitlines at 0 V and at VRET, the worse taken | hold_snm worst of 30 samples a corner in the CI run at 5e2457d (current-mode generator): tt 48.35, ss_cold 38.01, ff_hot 68.65, fs_hot 36.39 mV, and 29.40 mV at sf_hot (sample 13, rail 299.8 mV against 330 mV): missed there (signoff/pending: hold_snm); with the generator before fe22476 the worst was 59.0 mV (sf_hot); the header at 7 units gave 33.53 mV at sf_hot on a copy (attempt 1, not built in) | CI run at 5e2457d; `signoff sim signoff/sram16x16.toml snm --corner sf_hot` on a copy with XPH m=7 |
-| LM-1 | No single OTA bias meets both the entry and the standby budget | entry is the sequencer's counted phase with BOOST; quiescent bias in retention; loop prints the phase margin quiescent and boosted at codes 0 and 15 | phase margin, worst of codes 0 and 15, quiescent and boosted: 62.9 deg (tt), 65.1 (ss_cold), 63.6 (ff_hot), 62.8 (sf_hot), 82.0 (fs_hot): met | `signoff sim signoff/sram16x16.toml loop --corner C` at b6197a8 |
+| OP-5 | Hold SNM judged at an ideal tap | snm feeds the cell from the generator at code trim_code - 1, bitlines at 0 V and at VRET, the worse taken; the generator's header at 7 units and the OTA's loads at 2 units (f0b36dc, e3c7988) after the miss at sf_hot | hold_snm worst of 30 samples a corner at e3c7988: tt 51.41, ss_cold 41.07, ff_hot 72.16, sf_hot 33.59, fs_hot 40.11 mV: met (29.40 mV at sf_hot in the CI run at 5e2457d, the tap of sample 13 24.5 mV low by the ladder's mismatch; the generator's design notes, "The hold SNM repair") | `signoff sim signoff/sram16x16.toml snm` at e3c7988 (old sweep deck; the new deck of 93ab4b4 gave the same worst figures at tt and sf_hot and within 0.12 mV at fs_hot on f0b36dc); CI run at 5e2457d |
+| LM-1 | No single OTA bias meets both the entry and the standby budget | entry is the sequencer's counted phase with BOOST; quiescent bias in retention; loop prints the phase margin quiescent and boosted at codes 0 and 15 | phase margin, worst of codes 0 and 15, quiescent and boosted, at e3c7988: 53.5 deg (tt), 56.1 (ss_cold), 53.7 (ff_hot), 53.1 (sf_hot), 70.4 (fs_hot): met (62.8 to 82.0 at b6197a8, before the loads doubled) | `signoff sim signoff/sram16x16.toml loop --corner C` at e3c7988 |
 | LM-2 | The write window is not nested inside a stable address | address latched in the decoder before CLK rises; enables raised by CLK through the timing block; pattern writes rows 0 to 15 in turn (7 to 8) and reads 15 then 0 to 14 (15 to 0), with A and D at their setup and hold limits | pattern errors 0 at tt, ff_hot, sf_hot and fs_hot at 02d2edc; at ss_cold 16 there (row 5: RET at its 3 ns setup did not stop the write at the entry edge), 0 at 08ad568 once RET reached each thing it stops through one kit gate (RV-5), and 0 at tt again at 08ad568 | `signoff sim signoff/sram16x16.toml pattern --corner C --samples 0` at each corner (02d2edc); at ss_cold and tt at 08ad568 |
 | LM-3 | Sixteen StrongARMs kick one VREF net | 3 pF of VREF decoupling in pgate; the datasheet's largest source impedance 20 kOhm (a kit resistor in every bench); sa fires all 16 on one VREF through it, at VDD - 0.25 V and VDD - 0.35 V, with a solid word on one footer and the far cell | sa: errors 0 in all 150 samples (30 a corner); least margin 255.5 mV (ff_hot), VREF kick 4.1 to 4.4 mV at ss_cold and 8.4 to 9.2 mV at ff_hot over the samples | `signoff sim signoff/sram16x16.toml sa -j 2` at 02d2edc |
 | LM-4 | Upper codes lie outside the OTA's input range, and .op hides it | ladder measures VRET at all 16 codes after a transient entry; loop prints the unity-gain frequency beside the phase margin at code 15 | ladder: each code judged 200 us after its own boosted entry, steps 31.3 to 42.3 mV at every corner (met); loop prints the unity-gain frequency beside each margin | `signoff sim signoff/sram16x16.toml ladder --corner C` at e42cbca; `loop --corner C` at b6197a8 |
@@ -42,3 +42,5 @@ a row says otherwise.
 | GR-4 | The input stage leaves its range | code 15 boosted: tail headroom printed by loop and ladder; three attempts recorded in the generator's design notes | -40, -94 and -73 mV at tt, ss_cold and sf_hot; the rail holds (signoff/pending: input-range-code15-boosted) | `signoff sim signoff/sram16x16.toml loop --corner C` at b6197a8 |
 | GR-5 | The loop bench reads no phase margin at ss_cold | the loop bench finds its operating point by Newton (itl1 2000) from node sets near retention and prints whether the array holds its checkerboard | 65.1 deg at ss_cold, 62.8 to 82.0 deg elsewhere | `signoff sim signoff/sram16x16.toml loop --corner C` at b6197a8 |
 | GR-6 | Quiescent current at fs_hot above the share stated at ff_hot | recorded; the standby row is at ff_hot, where the generator draws 11.9 nA of its 15 nA share | 20.2 nA at fs_hot, 8.40 nA at tt, 37 C against the 5 nA stretch (signoff/pending: generator-quiescent-stretch) | `signoff sim signoff/sram16x16.toml retention --corner C` at b6197a8 |
+| generator-dc-path | The generator's operating point depends on the solver's path (found while speeding the hold-SNM sweeps) | not fixed; listed in signoff/pending (generator-dc-path) | rail up to about 1 mV apart between the old and new snm decks at sf_hot and fs_hot (hold SNM up to 0.8 mV), also at reltol 1e-6; at ss_cold, nominal, reltol 1e-6 with source stepping, a second solution with the selector at 19 mV and the rail at 61 mV | `signoff sim signoff/sram16x16.toml snm --samples 30` at f0b36dc and 93ab4b4 ("CI time of sram16x16", The hold-SNM bench's sweeps); copies of run.sp |
+| fs_hot-code0 | The 7-unit header leaves code 0 at fs_hot out of its band | the OTA's loads at 2 units with the header drive and pull-down doubled (e3c7988) | retention_rail at fs_hot, code 0: 1.10 steps at f0b36dc, 0.92 at e3c7988; the pair's room at code 0, fs_hot -67 then -51 mV | `signoff sim signoff/sram16x16.toml retention loop` at f0b36dc and e3c7988 |

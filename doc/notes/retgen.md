@@ -308,6 +308,46 @@ with what was done here.
   code 15, ladder, loop, the whole macro. The price is a rail that sits higher where the load is
   small (ss_cold moved from 0.50 to 0.67 step); gain at DC would remove both.
 
+### The hold SNM repair: header 7 units, loads 2 units (f0b36dc, e3c7988)
+
+Runs: `signoff sim signoff/sram16x16.toml snm retention ladder loop startup -j 5` at each row's
+corners (schematic, 2026-12-26, load 6 to 8 of 8 cores; snm 30 samples a corner, seed as signoff
+sets it). "f0b36dc" is the header at 7 units alone, "e3c7988" adds the loads at 2 units.
+
+- Where the low rail comes from at sf_hot. The snm samples at f0b36dc, with the tap printed
+  beside the rail (copies of each sample's deck saving v(xg.sel)): the tap of code 5 (330 mV
+  ideal) spans 299.2 to 340.3 mV over the 30 samples, the loop adds -28.6 to +50.4 mV. Sample 13,
+  the worst (33.53 mV), has its tap 24.5 mV low and the loop 1.2 mV high: the ladder's own
+  mismatch, not the loop. Nominally (mismatch off) the ladder sags at sf_hot: T4 142.3 mV
+  (-4.4), T9 321.4 (-8.6), T15 540.3 (-9.7), T29 1062.3 mV (-1.0): the n-well junctions' leakage
+  against the ladder's small current with slow pMOS, hot, 0.23 step at the mid tap against the
+  plan's 0.1 step (which was sized at ss, 0 C). Not fixed: a wider ladder device lowers both the
+  sag and the spread but costs standby at ff_hot (the ladder's share is 4 nA there).
+- Header 7 units (f0b36dc): the zero-error point moves to a net source of one tail, so the loop
+  stands the rail higher where the array's load is large. hold_snm worst tt 51.47, ss_cold 41.11,
+  ff_hot 72.14, sf_hot 33.53, fs_hot 40.40 mV (was 48.35, 38.01, 68.65, 29.40, 36.39 at
+  5e2457d). But retention_rail at fs_hot, code 0: 1.10 steps (missed; 0.79 with 6 units), and
+  ladder_step_min at fs_hot 30.01 mV (31.7 with 6 units). Cause: at code 0, fs, 70 C the pair's
+  drain-source room is -67 mV (the loads' Vgs is 250 mV with slow nMOS, hot, and the tail sits
+  only 297 mV up), so the pair works in triode there, the loop's gain collapses and the rail
+  stands high; the extra header unit adds to it.
+- Loads at 2 units, NH at 2, the pull-down at 10 (e3c7988): the same ratios at half the loads'
+  current density: at code 0, fs_hot D1 223.3 mV (from 250.4) and the tail 287.1 mV (from 297.5),
+  the pair's room -51 mV (from -67). retention_rail, trim code / code 0 / code 15: tt 0.53/0.69/0.27, ss_cold 0.66/0.79/0.04,
+  ff_hot 0.54/0.63/0.26, sf_hot 0.18/0.62/0.54, fs_hot 0.52/0.92/0.29 steps (all met; fs_hot code 0
+  is the closest, 0.08 step from the limit). hold_snm worst tt 51.41, ss_cold 41.07, ff_hot
+  72.16, sf_hot 33.59, fs_hot 40.11 mV. ladder lowest / least step / largest step: tt 182.6 /
+  38.7 / 40.3, ff_hot 194.6 / 41.8 / 43.2, sf_hot 159.5 / 31.5 / 35.5, fs_hot 170.6 / 32.4 /
+  37.0, ss_cold 170.9 / 34.0 / 37.6 mV. Phase margin, worst of codes 0 and 15 quiescent and
+  boosted: tt 53.5, ss_cold 56.1, ff_hot 53.7, sf_hot 53.1, fs_hot 70.4 deg (59.0 to 80.1 with one
+  unit: the doubled gate capacitance on D1 and D2 lowers their poles). Generator current from the
+  retention bench's settled record: tt 8.04, ss_cold 6.74, ff_hot 12.18, sf_hot 6.35, fs_hot
+  20.67 nA. Entry minima at the trim code all above code less one step (tt 281.4, ss_cold
+  276.4, ff_hot 307.2, sf_hot 351.2, fs_hot 338.9 mV), but at code 15, sf_hot 590.9 mV against
+  660 mV (signoff/pending, entry-undershoot).
+- Wall time a run, one thread, on that loaded machine: retention 218 to 289 s, ladder 423 to
+  554 s, loop 125 to 267 s, startup 22 to 24 s, snm 6 to 80 s a sample (means 22 to 48 s).
+
 ### The generator at the crossings (make crossings at 5e2457d)
 
 `scripts/crossings.py -j 3 --benches retention,startup` (schematic, 807 s): the reference did not
