@@ -86,7 +86,7 @@ bit right, 332.6 to 360.9 mV against 293.3 mV (40.7 min).
 ![The rail through a 2 ms sleep at tt](doc/img/retention_tt.png)
 
 The generator alone with the array's load through a 2 ms sleep at tt, trimmed code and codes 0
-and 15 (schematic, the retention run above; plotted by scripts/plot_retention.py).
+and 15 (schematic, `retention --corner tt` at b6197a8, the generator before f0b36dc; plotted by scripts/plot_retention.py).
 
 ![VRET through the pattern bench at tt](doc/img/pattern_tt.png)
 
@@ -119,11 +119,11 @@ printed).
 - The cell's n-well (VNW) is on VRET, not VDD: with the well on VDD the pull-ups held no hold
   margin at the retention rail (the cell's design notes).
 - The generator's output stage is class A in current mode: the header and the capped pull-down
-  are unit mirrors (6 and 5) of the input pair's two branches, with no integrating node and no
+  are unit mirrors (7 and 5) of the input pair's two branches, with no integrating node and no
   level shift; the header is off in active mode, where the bypass holds the rail
   (signoff/pending: header-active). Without an integrator the array's load and the mirrors'
-  errors leave a standing offset of up to 0.8 step (the generator's design notes; the design
-  review of the current-mode architecture).
+  errors leave a standing offset of up to 0.92 step (fs_hot, code 0; the generator's design
+  notes; the design review of the current-mode architecture).
 - The sequencer's RET reaches each thing it must stop through one kit gate placed by hand
   (RDQ and WRQ through a NOR2, the mode register through A21O and O21AI), and the trim register
   loads through a kit clock gate whose enable is a NOR2 of RET and RDY, so that RET wins at its
