@@ -208,3 +208,13 @@ At the new rates snm costs about 30 x (8.6 + 11.3 + 8.0 + 11.0 + 10.2) s, 25 CPU
 CI's, against the 95 of the table above. The floor under hs compatibility is a fresh operating
 point at every point: with the generator replaced by a fixed source (a diagnostic copy, tt,
 nominal) each point still took 24 iterations, against about 37 a point in the new deck's tt samples.
+
+## A CI run lost to memory (458a20f)
+
+`.ci/run` on a fresh clone of 458a20f was started at 13:35 UTC on 2026-12-26 and stopped 12
+minutes later: a `make crossings` (two generator runs) started beside CI's six whole-macro runs
+took the machine's last free memory, and the kernel's out-of-memory killer ended the pattern run
+at tt (3.3 GB). A run killed so would have failed its rows; the run was stopped and CI started
+again on a fresh clone of d79bf6f (which changed only text), with nothing else on the machine
+until its whole-macro runs had ended. Six whole-macro runs hold about 20 GB of the 23 GB here:
+nothing of more than a few hundred megabytes may run beside them.
