@@ -218,3 +218,35 @@ at tt (3.3 GB). A run killed so would have failed its rows; the run was stopped 
 again on a fresh clone of d79bf6f (which changed only text), with nothing else on the machine
 until its whole-macro runs had ended. Six whole-macro runs hold about 20 GB of the 23 GB here:
 nothing of more than a few hundred megabytes may run beside them.
+
+## The CI run at d79bf6f
+
+`.ci/run` on a fresh clone of d79bf6f with an empty HOME, six signoff jobs, 2026-12-26 13:47 to
+16:15 UTC: 8820 s in all (147 minutes), the spec check 8270 s, the planted fault 535 s (caught),
+`make test` 7 s (48 passed); verdict SIGNOFF OPEN, exit 0. The machine was not CI's alone: from
+14:53 on, up to four whole-macro long-retention runs (outside CI) shared it, so the second half
+(sa, retention, standby, the fault) ran on 9 to 10 busy processes on 8 cores; ngspice's user time
+over the whole run was 671 minutes. The kernel's out-of-memory killer ended one of those
+long-retention runs (tt) at about 15:17; no CI run was lost (every row came out, the planted
+fault was caught). This run's 147 minutes are therefore not CI's own time; the run at 5e2457d
+(6550 s, the same six jobs, a lighter load beside it) is the nearer figure, less what snm saves.
+
+One-thread wall time a run in this CI (from each run's log; schematic):
+
+| bench | runs | wall a run |
+|---|---|---|
+| pattern | 5 | 3222 to 3711 s (54 to 62 min) |
+| read | 2 (+ 2 for the fault) | 519 s (0 C), 461 s (70 C) |
+| snm | 150 | 5.6 to 14.0 s a sample, means 7.5 (tt) to 10.3 s (sf_hot) |
+| wm | 60 | 9.1 to 16.6 s a sample |
+| standby | 2 | 988 s (ff_hot); the tt, 37 C run about 25 min (ended after 16:00, on the loaded machine) |
+| active | 1 | 938 s |
+| ladder | 5 | 386 to 611 s |
+| loop | 5 | 81 to 172 s |
+| startup | 5 | 174 to 195 s |
+| sa | 150 | 46.5 to 131 s a sample, means 71 (tt) to 96 s (sf_hot), on the loaded machine (51 s at ss_cold in the table above) |
+| retention | 5 | 198 to 261 s |
+
+snm took about 25 CPU-minutes here against about 95 before its sweeps started from the
+generator's own operating point. pattern, at 54 to 62 minutes a corner, stays the bound under
+CI's time.

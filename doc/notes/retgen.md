@@ -345,6 +345,13 @@ sets it). "f0b36dc" is the header at 7 units alone, "e3c7988" adds the loads at 
   20.67 nA. Entry minima at the trim code all above code less one step (tt 281.4, ss_cold
   276.4, ff_hot 307.2, sf_hot 351.2, fs_hot 338.9 mV), but at code 15, sf_hot 590.9 mV against
   660 mV (signoff/pending, entry-undershoot).
+- Price in the whole macro (pattern in the CI run at d79bf6f): the rail's least after the bypass
+  opens went deeper, 222.3 mV at tt (234.0 before), 231.4 at ss_cold (243.0) and 325.5 mV at
+  sf_hot (339.1), under code less one step at all three, though every bit read right and
+  pattern_rail held (0.44 to 0.84 step). The doubled gate capacitance on D1 and D2 slows the
+  pull-down's turnaround at the end of the slew; the generator bench with the array's lumped
+  load does not show it (its least at the trim code stays above the floor at every corner).
+  signoff/pending: entry-undershoot.
 - Wall time a run, one thread, on that loaded machine: retention 218 to 289 s, ladder 423 to
   554 s, loop 125 to 267 s, startup 22 to 24 s, snm 6 to 80 s a sample (means 22 to 48 s).
 
