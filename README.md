@@ -79,11 +79,15 @@ are in "CI time of sram16x16" (doc folder).
 
 Retention in a real sleep: the whole macro through a 2 ms retention (benches/longret.sp, the
 command of `make long-retention`: checkerboard written, 2 ms asleep, every row read back, then
-the inverse), schematic, one thread, at 5e2457d: ff_hot read every bit right, the rail's least
-296.1 mV and greatest 330.1 mV over the whole sleep against code less one step 260 mV (44.4 min);
-sf_hot every bit right, 339.8 to 380.0 mV against 330 mV (48.2 min); ss_cold every bit right, 242.8 to 306.6 mV against 256.7 mV, the least 0.4 us after the bypass opens, in the boosted entry's undershoot; from 20 us into each sleep on, at least 291.0 mV (50.0 min). tt every bit right,
-234.5 to 299.3 mV against 240 mV, under it only in the entry undershoot (45.1 min); fs_hot every
-bit right, 332.6 to 360.9 mV against 293.3 mV (40.7 min).
+the inverse), schematic, one thread. On the generator of e3c7988 (header 7 units, loads 2; runs
+at c8a3a05): ss_cold every bit right, the rail's least 232.8 mV and greatest 315.6 mV over the
+whole sleep against code less one step 256.7 mV, under it only in the boosted entry's undershoot
+(rail_err_steps 0.35; 71 min, `make long-retention` beside CI); tt every bit right, 222.6 to
+309.7 mV against 240 mV, under it only in the entry undershoot (0.19 step; 59.6 min); sf_hot
+every bit right, 325.9 to 389.7 mV against 330 mV, likewise (0.13 step; 59.9 min). ff_hot and
+fs_hot: started, not ended when this was written (no figure on this generator). On the generator before f0b36dc (5e2457d) every corner read every bit
+right: ff_hot 296.1 to 330.1 mV (floor 260), sf_hot 339.8 to 380.0 (330), ss_cold 242.8 to 306.6
+(256.7), tt 234.5 to 299.3 (240), fs_hot 332.6 to 360.9 mV (293.3).
 
 ![The rail through a 2 ms sleep at tt](doc/img/retention_tt.png)
 

@@ -65,6 +65,9 @@ average given.
 | retpath | 0 (no row) | 08ad568, five corners | 5.1 to 6.3 min a corner | 5 to 8 |
 | column | 0 (no row; make crossings) | e6a7d76, one crossing | 53 s | 5 to 8 |
 | longret | 0 (no row; make long-retention) | 5e2457d, five corners, two at once | 40.7 to 50.0 min a corner | 6 to 10 |
+| longret | 0 | c8a3a05 (generator of e3c7988), tt and sf_hot at once beside other runs | 59.6 and 59.9 min; ss_cold (make long-retention, two at once, beside CI) 71 min | 4 to 10 |
+| periph_access | 0 (no row; make crossings) | c100631, tt, two at once | 91.6 s | 4 |
+| periph_standby | 0 (no row; make crossings) | c100631, tt, two at once | 15.3 s | 4 |
 
 Where pattern's time goes (tt, 4cf2795, the data file's time column counted per microsecond):
 of its 28 610 points, about 18 000 fall in the 64 accesses at 10 MHz (about 290 an access),
@@ -208,6 +211,9 @@ At the new rates snm costs about 30 x (8.6 + 11.3 + 8.0 + 11.0 + 10.2) s, 25 CPU
 CI's, against the 95 of the table above. The floor under hs compatibility is a fresh operating
 point at every point: with the generator replaced by a fixed source (a diagnostic copy, tt,
 nominal) each point still took 24 iterations, against about 37 a point in the new deck's tt samples.
+
+Not run: pattern with gear and the default chgtol on the current tree (a run at ss_cold on a
+copy of c8a3a05 was started at 16:25 UTC and had not ended when this was written).
 
 ## A CI run lost to memory (458a20f)
 
