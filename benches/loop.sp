@@ -21,7 +21,6 @@ loop: phase margin of the retention generator's loop, opened at VFB
 * (tail_headroom15_boost_mv and the like). [OP-1, LM-1, LM-4]
 * the trim table: every corner names its process's code, although this bench sets its own
 .include $ROOT/model/trim_codes.spice
-.include $ROOT/top/array16x16.spice
 .option gmin=1e-15
 .param code_sel = 0
 .param bst_sel = 0
@@ -52,142 +51,22 @@ lbrk VRET VFB 1e15
 cinj VINJ VFB 1
 vinj VINJ 0 dc 0 ac 1
 * the array's retention load
-xa 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ VRET VRET 0 array16x16
+* the array as its retention load: the 16 tiles see the same nodes (every bit and row line
+* at 0 V, the rail, VNW on the rail) and hold the same local checkerboard, so with no mismatch
+* drawn they carry the same currents and charges: one tile4x4, with 15 times its supply
+* current drawn from the rail beside it (fmul_a), is the array exactly
+xa 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VRETT VRETT 0 tile4x4
+vmeas_a VRET VRETT 0
+fmul_a VRET 0 vmeas_a 15
 * the stored checkerboard: Q = 1 where row + column is even
-.nodeset v(xa.xt00.xc00.q)=1 v(xa.xt00.xc00.qb)=0 v(xa.xt00.xc01.q)=0 v(xa.xt00.xc01.qb)=1
-+ v(xa.xt00.xc02.q)=1 v(xa.xt00.xc02.qb)=0 v(xa.xt00.xc03.q)=0 v(xa.xt00.xc03.qb)=1
-+ v(xa.xt00.xc10.q)=0 v(xa.xt00.xc10.qb)=1 v(xa.xt00.xc11.q)=1 v(xa.xt00.xc11.qb)=0
-+ v(xa.xt00.xc12.q)=0 v(xa.xt00.xc12.qb)=1 v(xa.xt00.xc13.q)=1 v(xa.xt00.xc13.qb)=0
-+ v(xa.xt00.xc20.q)=1 v(xa.xt00.xc20.qb)=0 v(xa.xt00.xc21.q)=0 v(xa.xt00.xc21.qb)=1
-+ v(xa.xt00.xc22.q)=1 v(xa.xt00.xc22.qb)=0 v(xa.xt00.xc23.q)=0 v(xa.xt00.xc23.qb)=1
-+ v(xa.xt00.xc30.q)=0 v(xa.xt00.xc30.qb)=1 v(xa.xt00.xc31.q)=1 v(xa.xt00.xc31.qb)=0
-+ v(xa.xt00.xc32.q)=0 v(xa.xt00.xc32.qb)=1 v(xa.xt00.xc33.q)=1 v(xa.xt00.xc33.qb)=0
-+ v(xa.xt01.xc00.q)=1 v(xa.xt01.xc00.qb)=0 v(xa.xt01.xc01.q)=0 v(xa.xt01.xc01.qb)=1
-+ v(xa.xt01.xc02.q)=1 v(xa.xt01.xc02.qb)=0 v(xa.xt01.xc03.q)=0 v(xa.xt01.xc03.qb)=1
-+ v(xa.xt01.xc10.q)=0 v(xa.xt01.xc10.qb)=1 v(xa.xt01.xc11.q)=1 v(xa.xt01.xc11.qb)=0
-+ v(xa.xt01.xc12.q)=0 v(xa.xt01.xc12.qb)=1 v(xa.xt01.xc13.q)=1 v(xa.xt01.xc13.qb)=0
-+ v(xa.xt01.xc20.q)=1 v(xa.xt01.xc20.qb)=0 v(xa.xt01.xc21.q)=0 v(xa.xt01.xc21.qb)=1
-+ v(xa.xt01.xc22.q)=1 v(xa.xt01.xc22.qb)=0 v(xa.xt01.xc23.q)=0 v(xa.xt01.xc23.qb)=1
-+ v(xa.xt01.xc30.q)=0 v(xa.xt01.xc30.qb)=1 v(xa.xt01.xc31.q)=1 v(xa.xt01.xc31.qb)=0
-+ v(xa.xt01.xc32.q)=0 v(xa.xt01.xc32.qb)=1 v(xa.xt01.xc33.q)=1 v(xa.xt01.xc33.qb)=0
-+ v(xa.xt02.xc00.q)=1 v(xa.xt02.xc00.qb)=0 v(xa.xt02.xc01.q)=0 v(xa.xt02.xc01.qb)=1
-+ v(xa.xt02.xc02.q)=1 v(xa.xt02.xc02.qb)=0 v(xa.xt02.xc03.q)=0 v(xa.xt02.xc03.qb)=1
-+ v(xa.xt02.xc10.q)=0 v(xa.xt02.xc10.qb)=1 v(xa.xt02.xc11.q)=1 v(xa.xt02.xc11.qb)=0
-+ v(xa.xt02.xc12.q)=0 v(xa.xt02.xc12.qb)=1 v(xa.xt02.xc13.q)=1 v(xa.xt02.xc13.qb)=0
-+ v(xa.xt02.xc20.q)=1 v(xa.xt02.xc20.qb)=0 v(xa.xt02.xc21.q)=0 v(xa.xt02.xc21.qb)=1
-+ v(xa.xt02.xc22.q)=1 v(xa.xt02.xc22.qb)=0 v(xa.xt02.xc23.q)=0 v(xa.xt02.xc23.qb)=1
-+ v(xa.xt02.xc30.q)=0 v(xa.xt02.xc30.qb)=1 v(xa.xt02.xc31.q)=1 v(xa.xt02.xc31.qb)=0
-+ v(xa.xt02.xc32.q)=0 v(xa.xt02.xc32.qb)=1 v(xa.xt02.xc33.q)=1 v(xa.xt02.xc33.qb)=0
-+ v(xa.xt03.xc00.q)=1 v(xa.xt03.xc00.qb)=0 v(xa.xt03.xc01.q)=0 v(xa.xt03.xc01.qb)=1
-+ v(xa.xt03.xc02.q)=1 v(xa.xt03.xc02.qb)=0 v(xa.xt03.xc03.q)=0 v(xa.xt03.xc03.qb)=1
-+ v(xa.xt03.xc10.q)=0 v(xa.xt03.xc10.qb)=1 v(xa.xt03.xc11.q)=1 v(xa.xt03.xc11.qb)=0
-+ v(xa.xt03.xc12.q)=0 v(xa.xt03.xc12.qb)=1 v(xa.xt03.xc13.q)=1 v(xa.xt03.xc13.qb)=0
-+ v(xa.xt03.xc20.q)=1 v(xa.xt03.xc20.qb)=0 v(xa.xt03.xc21.q)=0 v(xa.xt03.xc21.qb)=1
-+ v(xa.xt03.xc22.q)=1 v(xa.xt03.xc22.qb)=0 v(xa.xt03.xc23.q)=0 v(xa.xt03.xc23.qb)=1
-+ v(xa.xt03.xc30.q)=0 v(xa.xt03.xc30.qb)=1 v(xa.xt03.xc31.q)=1 v(xa.xt03.xc31.qb)=0
-+ v(xa.xt03.xc32.q)=0 v(xa.xt03.xc32.qb)=1 v(xa.xt03.xc33.q)=1 v(xa.xt03.xc33.qb)=0
-+ v(xa.xt10.xc00.q)=1 v(xa.xt10.xc00.qb)=0 v(xa.xt10.xc01.q)=0 v(xa.xt10.xc01.qb)=1
-+ v(xa.xt10.xc02.q)=1 v(xa.xt10.xc02.qb)=0 v(xa.xt10.xc03.q)=0 v(xa.xt10.xc03.qb)=1
-+ v(xa.xt10.xc10.q)=0 v(xa.xt10.xc10.qb)=1 v(xa.xt10.xc11.q)=1 v(xa.xt10.xc11.qb)=0
-+ v(xa.xt10.xc12.q)=0 v(xa.xt10.xc12.qb)=1 v(xa.xt10.xc13.q)=1 v(xa.xt10.xc13.qb)=0
-+ v(xa.xt10.xc20.q)=1 v(xa.xt10.xc20.qb)=0 v(xa.xt10.xc21.q)=0 v(xa.xt10.xc21.qb)=1
-+ v(xa.xt10.xc22.q)=1 v(xa.xt10.xc22.qb)=0 v(xa.xt10.xc23.q)=0 v(xa.xt10.xc23.qb)=1
-+ v(xa.xt10.xc30.q)=0 v(xa.xt10.xc30.qb)=1 v(xa.xt10.xc31.q)=1 v(xa.xt10.xc31.qb)=0
-+ v(xa.xt10.xc32.q)=0 v(xa.xt10.xc32.qb)=1 v(xa.xt10.xc33.q)=1 v(xa.xt10.xc33.qb)=0
-+ v(xa.xt11.xc00.q)=1 v(xa.xt11.xc00.qb)=0 v(xa.xt11.xc01.q)=0 v(xa.xt11.xc01.qb)=1
-+ v(xa.xt11.xc02.q)=1 v(xa.xt11.xc02.qb)=0 v(xa.xt11.xc03.q)=0 v(xa.xt11.xc03.qb)=1
-+ v(xa.xt11.xc10.q)=0 v(xa.xt11.xc10.qb)=1 v(xa.xt11.xc11.q)=1 v(xa.xt11.xc11.qb)=0
-+ v(xa.xt11.xc12.q)=0 v(xa.xt11.xc12.qb)=1 v(xa.xt11.xc13.q)=1 v(xa.xt11.xc13.qb)=0
-+ v(xa.xt11.xc20.q)=1 v(xa.xt11.xc20.qb)=0 v(xa.xt11.xc21.q)=0 v(xa.xt11.xc21.qb)=1
-+ v(xa.xt11.xc22.q)=1 v(xa.xt11.xc22.qb)=0 v(xa.xt11.xc23.q)=0 v(xa.xt11.xc23.qb)=1
-+ v(xa.xt11.xc30.q)=0 v(xa.xt11.xc30.qb)=1 v(xa.xt11.xc31.q)=1 v(xa.xt11.xc31.qb)=0
-+ v(xa.xt11.xc32.q)=0 v(xa.xt11.xc32.qb)=1 v(xa.xt11.xc33.q)=1 v(xa.xt11.xc33.qb)=0
-+ v(xa.xt12.xc00.q)=1 v(xa.xt12.xc00.qb)=0 v(xa.xt12.xc01.q)=0 v(xa.xt12.xc01.qb)=1
-+ v(xa.xt12.xc02.q)=1 v(xa.xt12.xc02.qb)=0 v(xa.xt12.xc03.q)=0 v(xa.xt12.xc03.qb)=1
-+ v(xa.xt12.xc10.q)=0 v(xa.xt12.xc10.qb)=1 v(xa.xt12.xc11.q)=1 v(xa.xt12.xc11.qb)=0
-+ v(xa.xt12.xc12.q)=0 v(xa.xt12.xc12.qb)=1 v(xa.xt12.xc13.q)=1 v(xa.xt12.xc13.qb)=0
-+ v(xa.xt12.xc20.q)=1 v(xa.xt12.xc20.qb)=0 v(xa.xt12.xc21.q)=0 v(xa.xt12.xc21.qb)=1
-+ v(xa.xt12.xc22.q)=1 v(xa.xt12.xc22.qb)=0 v(xa.xt12.xc23.q)=0 v(xa.xt12.xc23.qb)=1
-+ v(xa.xt12.xc30.q)=0 v(xa.xt12.xc30.qb)=1 v(xa.xt12.xc31.q)=1 v(xa.xt12.xc31.qb)=0
-+ v(xa.xt12.xc32.q)=0 v(xa.xt12.xc32.qb)=1 v(xa.xt12.xc33.q)=1 v(xa.xt12.xc33.qb)=0
-+ v(xa.xt13.xc00.q)=1 v(xa.xt13.xc00.qb)=0 v(xa.xt13.xc01.q)=0 v(xa.xt13.xc01.qb)=1
-+ v(xa.xt13.xc02.q)=1 v(xa.xt13.xc02.qb)=0 v(xa.xt13.xc03.q)=0 v(xa.xt13.xc03.qb)=1
-+ v(xa.xt13.xc10.q)=0 v(xa.xt13.xc10.qb)=1 v(xa.xt13.xc11.q)=1 v(xa.xt13.xc11.qb)=0
-+ v(xa.xt13.xc12.q)=0 v(xa.xt13.xc12.qb)=1 v(xa.xt13.xc13.q)=1 v(xa.xt13.xc13.qb)=0
-+ v(xa.xt13.xc20.q)=1 v(xa.xt13.xc20.qb)=0 v(xa.xt13.xc21.q)=0 v(xa.xt13.xc21.qb)=1
-+ v(xa.xt13.xc22.q)=1 v(xa.xt13.xc22.qb)=0 v(xa.xt13.xc23.q)=0 v(xa.xt13.xc23.qb)=1
-+ v(xa.xt13.xc30.q)=0 v(xa.xt13.xc30.qb)=1 v(xa.xt13.xc31.q)=1 v(xa.xt13.xc31.qb)=0
-+ v(xa.xt13.xc32.q)=0 v(xa.xt13.xc32.qb)=1 v(xa.xt13.xc33.q)=1 v(xa.xt13.xc33.qb)=0
-+ v(xa.xt20.xc00.q)=1 v(xa.xt20.xc00.qb)=0 v(xa.xt20.xc01.q)=0 v(xa.xt20.xc01.qb)=1
-+ v(xa.xt20.xc02.q)=1 v(xa.xt20.xc02.qb)=0 v(xa.xt20.xc03.q)=0 v(xa.xt20.xc03.qb)=1
-+ v(xa.xt20.xc10.q)=0 v(xa.xt20.xc10.qb)=1 v(xa.xt20.xc11.q)=1 v(xa.xt20.xc11.qb)=0
-+ v(xa.xt20.xc12.q)=0 v(xa.xt20.xc12.qb)=1 v(xa.xt20.xc13.q)=1 v(xa.xt20.xc13.qb)=0
-+ v(xa.xt20.xc20.q)=1 v(xa.xt20.xc20.qb)=0 v(xa.xt20.xc21.q)=0 v(xa.xt20.xc21.qb)=1
-+ v(xa.xt20.xc22.q)=1 v(xa.xt20.xc22.qb)=0 v(xa.xt20.xc23.q)=0 v(xa.xt20.xc23.qb)=1
-+ v(xa.xt20.xc30.q)=0 v(xa.xt20.xc30.qb)=1 v(xa.xt20.xc31.q)=1 v(xa.xt20.xc31.qb)=0
-+ v(xa.xt20.xc32.q)=0 v(xa.xt20.xc32.qb)=1 v(xa.xt20.xc33.q)=1 v(xa.xt20.xc33.qb)=0
-+ v(xa.xt21.xc00.q)=1 v(xa.xt21.xc00.qb)=0 v(xa.xt21.xc01.q)=0 v(xa.xt21.xc01.qb)=1
-+ v(xa.xt21.xc02.q)=1 v(xa.xt21.xc02.qb)=0 v(xa.xt21.xc03.q)=0 v(xa.xt21.xc03.qb)=1
-+ v(xa.xt21.xc10.q)=0 v(xa.xt21.xc10.qb)=1 v(xa.xt21.xc11.q)=1 v(xa.xt21.xc11.qb)=0
-+ v(xa.xt21.xc12.q)=0 v(xa.xt21.xc12.qb)=1 v(xa.xt21.xc13.q)=1 v(xa.xt21.xc13.qb)=0
-+ v(xa.xt21.xc20.q)=1 v(xa.xt21.xc20.qb)=0 v(xa.xt21.xc21.q)=0 v(xa.xt21.xc21.qb)=1
-+ v(xa.xt21.xc22.q)=1 v(xa.xt21.xc22.qb)=0 v(xa.xt21.xc23.q)=0 v(xa.xt21.xc23.qb)=1
-+ v(xa.xt21.xc30.q)=0 v(xa.xt21.xc30.qb)=1 v(xa.xt21.xc31.q)=1 v(xa.xt21.xc31.qb)=0
-+ v(xa.xt21.xc32.q)=0 v(xa.xt21.xc32.qb)=1 v(xa.xt21.xc33.q)=1 v(xa.xt21.xc33.qb)=0
-+ v(xa.xt22.xc00.q)=1 v(xa.xt22.xc00.qb)=0 v(xa.xt22.xc01.q)=0 v(xa.xt22.xc01.qb)=1
-+ v(xa.xt22.xc02.q)=1 v(xa.xt22.xc02.qb)=0 v(xa.xt22.xc03.q)=0 v(xa.xt22.xc03.qb)=1
-+ v(xa.xt22.xc10.q)=0 v(xa.xt22.xc10.qb)=1 v(xa.xt22.xc11.q)=1 v(xa.xt22.xc11.qb)=0
-+ v(xa.xt22.xc12.q)=0 v(xa.xt22.xc12.qb)=1 v(xa.xt22.xc13.q)=1 v(xa.xt22.xc13.qb)=0
-+ v(xa.xt22.xc20.q)=1 v(xa.xt22.xc20.qb)=0 v(xa.xt22.xc21.q)=0 v(xa.xt22.xc21.qb)=1
-+ v(xa.xt22.xc22.q)=1 v(xa.xt22.xc22.qb)=0 v(xa.xt22.xc23.q)=0 v(xa.xt22.xc23.qb)=1
-+ v(xa.xt22.xc30.q)=0 v(xa.xt22.xc30.qb)=1 v(xa.xt22.xc31.q)=1 v(xa.xt22.xc31.qb)=0
-+ v(xa.xt22.xc32.q)=0 v(xa.xt22.xc32.qb)=1 v(xa.xt22.xc33.q)=1 v(xa.xt22.xc33.qb)=0
-+ v(xa.xt23.xc00.q)=1 v(xa.xt23.xc00.qb)=0 v(xa.xt23.xc01.q)=0 v(xa.xt23.xc01.qb)=1
-+ v(xa.xt23.xc02.q)=1 v(xa.xt23.xc02.qb)=0 v(xa.xt23.xc03.q)=0 v(xa.xt23.xc03.qb)=1
-+ v(xa.xt23.xc10.q)=0 v(xa.xt23.xc10.qb)=1 v(xa.xt23.xc11.q)=1 v(xa.xt23.xc11.qb)=0
-+ v(xa.xt23.xc12.q)=0 v(xa.xt23.xc12.qb)=1 v(xa.xt23.xc13.q)=1 v(xa.xt23.xc13.qb)=0
-+ v(xa.xt23.xc20.q)=1 v(xa.xt23.xc20.qb)=0 v(xa.xt23.xc21.q)=0 v(xa.xt23.xc21.qb)=1
-+ v(xa.xt23.xc22.q)=1 v(xa.xt23.xc22.qb)=0 v(xa.xt23.xc23.q)=0 v(xa.xt23.xc23.qb)=1
-+ v(xa.xt23.xc30.q)=0 v(xa.xt23.xc30.qb)=1 v(xa.xt23.xc31.q)=1 v(xa.xt23.xc31.qb)=0
-+ v(xa.xt23.xc32.q)=0 v(xa.xt23.xc32.qb)=1 v(xa.xt23.xc33.q)=1 v(xa.xt23.xc33.qb)=0
-+ v(xa.xt30.xc00.q)=1 v(xa.xt30.xc00.qb)=0 v(xa.xt30.xc01.q)=0 v(xa.xt30.xc01.qb)=1
-+ v(xa.xt30.xc02.q)=1 v(xa.xt30.xc02.qb)=0 v(xa.xt30.xc03.q)=0 v(xa.xt30.xc03.qb)=1
-+ v(xa.xt30.xc10.q)=0 v(xa.xt30.xc10.qb)=1 v(xa.xt30.xc11.q)=1 v(xa.xt30.xc11.qb)=0
-+ v(xa.xt30.xc12.q)=0 v(xa.xt30.xc12.qb)=1 v(xa.xt30.xc13.q)=1 v(xa.xt30.xc13.qb)=0
-+ v(xa.xt30.xc20.q)=1 v(xa.xt30.xc20.qb)=0 v(xa.xt30.xc21.q)=0 v(xa.xt30.xc21.qb)=1
-+ v(xa.xt30.xc22.q)=1 v(xa.xt30.xc22.qb)=0 v(xa.xt30.xc23.q)=0 v(xa.xt30.xc23.qb)=1
-+ v(xa.xt30.xc30.q)=0 v(xa.xt30.xc30.qb)=1 v(xa.xt30.xc31.q)=1 v(xa.xt30.xc31.qb)=0
-+ v(xa.xt30.xc32.q)=0 v(xa.xt30.xc32.qb)=1 v(xa.xt30.xc33.q)=1 v(xa.xt30.xc33.qb)=0
-+ v(xa.xt31.xc00.q)=1 v(xa.xt31.xc00.qb)=0 v(xa.xt31.xc01.q)=0 v(xa.xt31.xc01.qb)=1
-+ v(xa.xt31.xc02.q)=1 v(xa.xt31.xc02.qb)=0 v(xa.xt31.xc03.q)=0 v(xa.xt31.xc03.qb)=1
-+ v(xa.xt31.xc10.q)=0 v(xa.xt31.xc10.qb)=1 v(xa.xt31.xc11.q)=1 v(xa.xt31.xc11.qb)=0
-+ v(xa.xt31.xc12.q)=0 v(xa.xt31.xc12.qb)=1 v(xa.xt31.xc13.q)=1 v(xa.xt31.xc13.qb)=0
-+ v(xa.xt31.xc20.q)=1 v(xa.xt31.xc20.qb)=0 v(xa.xt31.xc21.q)=0 v(xa.xt31.xc21.qb)=1
-+ v(xa.xt31.xc22.q)=1 v(xa.xt31.xc22.qb)=0 v(xa.xt31.xc23.q)=0 v(xa.xt31.xc23.qb)=1
-+ v(xa.xt31.xc30.q)=0 v(xa.xt31.xc30.qb)=1 v(xa.xt31.xc31.q)=1 v(xa.xt31.xc31.qb)=0
-+ v(xa.xt31.xc32.q)=0 v(xa.xt31.xc32.qb)=1 v(xa.xt31.xc33.q)=1 v(xa.xt31.xc33.qb)=0
-+ v(xa.xt32.xc00.q)=1 v(xa.xt32.xc00.qb)=0 v(xa.xt32.xc01.q)=0 v(xa.xt32.xc01.qb)=1
-+ v(xa.xt32.xc02.q)=1 v(xa.xt32.xc02.qb)=0 v(xa.xt32.xc03.q)=0 v(xa.xt32.xc03.qb)=1
-+ v(xa.xt32.xc10.q)=0 v(xa.xt32.xc10.qb)=1 v(xa.xt32.xc11.q)=1 v(xa.xt32.xc11.qb)=0
-+ v(xa.xt32.xc12.q)=0 v(xa.xt32.xc12.qb)=1 v(xa.xt32.xc13.q)=1 v(xa.xt32.xc13.qb)=0
-+ v(xa.xt32.xc20.q)=1 v(xa.xt32.xc20.qb)=0 v(xa.xt32.xc21.q)=0 v(xa.xt32.xc21.qb)=1
-+ v(xa.xt32.xc22.q)=1 v(xa.xt32.xc22.qb)=0 v(xa.xt32.xc23.q)=0 v(xa.xt32.xc23.qb)=1
-+ v(xa.xt32.xc30.q)=0 v(xa.xt32.xc30.qb)=1 v(xa.xt32.xc31.q)=1 v(xa.xt32.xc31.qb)=0
-+ v(xa.xt32.xc32.q)=0 v(xa.xt32.xc32.qb)=1 v(xa.xt32.xc33.q)=1 v(xa.xt32.xc33.qb)=0
-+ v(xa.xt33.xc00.q)=1 v(xa.xt33.xc00.qb)=0 v(xa.xt33.xc01.q)=0 v(xa.xt33.xc01.qb)=1
-+ v(xa.xt33.xc02.q)=1 v(xa.xt33.xc02.qb)=0 v(xa.xt33.xc03.q)=0 v(xa.xt33.xc03.qb)=1
-+ v(xa.xt33.xc10.q)=0 v(xa.xt33.xc10.qb)=1 v(xa.xt33.xc11.q)=1 v(xa.xt33.xc11.qb)=0
-+ v(xa.xt33.xc12.q)=0 v(xa.xt33.xc12.qb)=1 v(xa.xt33.xc13.q)=1 v(xa.xt33.xc13.qb)=0
-+ v(xa.xt33.xc20.q)=1 v(xa.xt33.xc20.qb)=0 v(xa.xt33.xc21.q)=0 v(xa.xt33.xc21.qb)=1
-+ v(xa.xt33.xc22.q)=1 v(xa.xt33.xc22.qb)=0 v(xa.xt33.xc23.q)=0 v(xa.xt33.xc23.qb)=1
-+ v(xa.xt33.xc30.q)=0 v(xa.xt33.xc30.qb)=1 v(xa.xt33.xc31.q)=1 v(xa.xt33.xc31.qb)=0
-+ v(xa.xt33.xc32.q)=0 v(xa.xt33.xc32.qb)=1 v(xa.xt33.xc33.q)=1 v(xa.xt33.xc33.qb)=0
+.nodeset v(xa.xc00.q)=1 v(xa.xc00.qb)=0 v(xa.xc01.q)=0 v(xa.xc01.qb)=1
++ v(xa.xc02.q)=1 v(xa.xc02.qb)=0 v(xa.xc03.q)=0 v(xa.xc03.qb)=1
++ v(xa.xc10.q)=0 v(xa.xc10.qb)=1 v(xa.xc11.q)=1 v(xa.xc11.qb)=0
++ v(xa.xc12.q)=0 v(xa.xc12.qb)=1 v(xa.xc13.q)=1 v(xa.xc13.qb)=0
++ v(xa.xc20.q)=1 v(xa.xc20.qb)=0 v(xa.xc21.q)=0 v(xa.xc21.qb)=1
++ v(xa.xc22.q)=1 v(xa.xc22.qb)=0 v(xa.xc23.q)=0 v(xa.xc23.qb)=1
++ v(xa.xc30.q)=0 v(xa.xc30.qb)=1 v(xa.xc31.q)=1 v(xa.xc31.qb)=0
++ v(xa.xc32.q)=0 v(xa.xc32.qb)=1 v(xa.xc33.q)=1 v(xa.xc33.qb)=0
 * the generator's own nodes near their retention levels, so that the operating point is found
 * by Newton from this guess and the array keeps the checkerboard of its .nodeset
 .nodeset v(xgen.T1)={1*vdd/30} v(xgen.T2)={2*vdd/30} v(xgen.T3)={3*vdd/30} v(xgen.T4)={4*vdd/30}
@@ -203,7 +82,7 @@ xa 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 * it runs out, ngspice falls back on gmin stepping, which drops the .nodeset, and every cell
 * then sits at its metastable point (Q = QB = 0.28 V) drawing about 3 nA from VRET
 .options itl1=2000
-.save v(VRET) v(VFB) v(VDD) v(xgen.TAIL) v(xgen.D1) v(xgen.D2) v(xa.xt00.xc00.q) v(xa.xt00.xc00.qb) v(xa.xt33.xc33.q) v(xa.xt33.xc33.qb)
+.save v(VRET) v(VFB) v(VDD) v(xgen.TAIL) v(xgen.D1) v(xgen.D2) v(xa.xc00.q) v(xa.xc00.qb) v(xa.xc33.q) v(xa.xc33.qb)
 .control
 * cases: 0 code 0 quiescent, 1 code 15 quiescent, 2 code 0 boosted, 3 code 15 boosted
 let pm = vector(4)
@@ -220,8 +99,8 @@ while n < 4
   alterparam bst_sel = $&b
   reset
   op
-  let h1 = abs(v(xa.xt00.xc00.q) - v(xa.xt00.xc00.qb)) / v(vret)
-  let h2 = abs(v(xa.xt33.xc33.q) - v(xa.xt33.xc33.qb)) / v(vret)
+  let h1 = abs(v(xa.xc00.q) - v(xa.xc00.qb)) / v(vret)
+  let h2 = abs(v(xa.xc33.q) - v(xa.xc33.qb)) / v(vret)
   let held[n] = h1
   let hrt[n] = (v(vdd) - v(xgen.tail) - 0.1) * 1000
   let dmax = v(xgen.d1)
