@@ -234,7 +234,8 @@ def macro_line():
     return "xdut " + " ".join(ports) + " sram16x16"
 
 
-def control(datafile, nodes, t_stop, tstep=5e-9, interp=True, tmax=None, chgtol=1e-15):
+def control(datafile, nodes, t_stop, tstep=5e-9, interp=True, tmax=None, chgtol=1e-15,
+            bypass=False):
     """Transient and data file; tmax bounds the internal step (default: tstep)."""
     tmax = tmax or tstep
     # KLU: about twice as fast as the default sparse solver on the whole macro (no .noise here)
@@ -249,7 +250,15 @@ def control(datafile, nodes, t_stop, tstep=5e-9, interp=True, tmax=None, chgtol=
     # The default 1e-14 C hid the latch: at ss, 0 C the StrongARM resolved a read of 1 as 0
     # ("Design failures met on sram16x16", Simulation); trapezoidal with 1e-16 C cost more
     # time points for the same decisions ("CI time of sram16x16", Old and new settings)
+    # bypass (pattern only): a device whose terminal voltages and currents moved less than the
+    # convergence tolerances since its last evaluation is not evaluated again. Most of the
+    # macro is still at any step, so pattern runs about 30% faster (44.6 against 64.1 min at tt
+    # on a loaded machine) with the same errors and trim moves at every corner; the rail's
+    # error over the last 10 us of each sleep reads 0.006 to 0.054 step larger and the entry's
+    # lowest rail 0 to 2.8 mV higher ("CI time of sram16x16", The array load and pattern's
+    # bypass). The benches that read currents (standby, active) and times (read) keep it off.
     return ([".options klu", ".option gmin=1e-15", f".options method=gear chgtol={chgtol:.0e}"]
+            + ([".options bypass=1"] if bypass else [])
             + ([".options interp"] if interp else [])
             + [f".tran {tstep:.3g} {t_stop:.6g} 0 {tmax:.3g}",
                ".save " + " ".join(nodes),
@@ -291,7 +300,8 @@ def pattern():
              + [f"v(xdut.TQ{i})" for i in range(4)])
     # no interpolation and a 50 ns step bound: the sleeps and the counted entry take long
     # steps, the accesses are followed by the truncation error and the sources' breakpoints
-    lines += control("pattern.data", nodes, p.t, tstep=1e-9, interp=False, tmax=50e-9)
+    lines += control("pattern.data", nodes, p.t, tstep=1e-9, interp=False, tmax=50e-9,
+                     bypass=True)
     write("pattern", lines, p.as_json())
 
 
