@@ -256,3 +256,75 @@ One-thread wall time a run in this CI (from each run's log; schematic):
 snm took about 25 CPU-minutes here against about 95 before its sweeps started from the
 generator's own operating point. pattern, at 54 to 62 minutes a corner, stays the bound under
 CI's time.
+
+## The array load and pattern's bypass
+
+The CI run of 2cc326b did not finish within CI's 7200 s. At the loaded rates of the CI run at
+d79bf6f the spec check needs about 680 CPU-minutes: on six slots, 114 minutes before the
+planted fault. Two changes, both in 988e73e, each shown old against new below; all runs
+`signoff sim signoff/sram16x16.toml BENCH --corner C -j 1` from the schematic on 2026-12-26,
+on the 8-core machine with three to nine other ngspice runs of this project beside them
+(one-minute load average 4 to 9).
+
+**The array as one tile.** ladder, retention, loop, startup and startup_ramp load the
+generator with the 256-cell array, every bit and row line at 0 V, VRET and VNW on the rail.
+The 16 tiles then see the same nodes and, the checkerboard being even in both directions of a
+tile, hold the same local pattern; with no mismatch drawn (none of these rows has samples) they
+carry the same currents and charges at every step. One tile4x4 on the rail through a 0 V
+source, with a current-controlled source drawing 15 times that current from the rail beside
+it, is therefore the array exactly, in the operating point, the transient and the small-signal
+analysis alike; the cells' initial conditions and nodesets are the one tile's. ngspice's
+`m` on a subcircuit call does not serve: it passes `m` to the bitcell's call, which has no
+parameters, and stops. Old is 2cc326b, new cca5905, tt:
+
+| bench | old | new | figures, old / new |
+|---|---|---|---|
+| ladder | 521.4 s | 16.3 s | lowest 182.580 / 182.581 mV, step min 38.7055 / 38.7051 mV, step max 40.2816 / 40.2794 mV; the largest change of a code's rail 0.66 mV (code 15: 770.04 / 769.38 mV) |
+| retention | 193.2 s | 12.5 s | rail_err_steps at the trimmed code 0.53172 / 0.53173, code 0 0.68891 / 0.68892; i_gen 8.0353 / 8.0353 nA; the array's current 13.109 / 13.070 pA |
+| startup | 213.9 s | 15.6 s | t_settle 2.062 / 2.062 us, vret_min 273.32 / 273.32 mV, i_gen 9.1007 / 9.1008 nA |
+| loop | 98.1 s | 5.0 s | pm_deg 53.5104 / 53.5109, ugf 11.177 / 11.177 kHz, every headroom the same to 0.01 mV |
+| startup_ramp (no row) | 181.2 s | 18.3 s | every figure the same to five digits (t_settle 160 us, vret_end 161.31 mV, the tap 144.79 mV short of its code in both: the wait after power-up, signoff/pending settling-wait) |
+
+The ladder's 0.66 mV at code 15 is the size of its step control's own spread (the two runs take
+their points at different times); every other figure agrees to the fourth digit. The ladder,
+first measured with bypass on as well (7.75 against 8.69 min, code 15 moved 0.7 mV), keeps it
+off.
+
+**Bypass in pattern.** `.options bypass=1` lets ngspice skip a device whose terminal voltages
+and currents moved less than the convergence tolerances since its last evaluation; most of the
+macro is still at any step. The old runs are 2cc326b at tt (this session) and the CI run at
+d79bf6f for the other corners (the same decks and cells: the commits between changed text only);
+the new runs are cispeed at 988e73e's pattern deck.
+
+| corner | errors old / new | trim_moves | rail_err_steps old / new | vret_min_mv old / new | timepoints new | wall new |
+|---|---|---|---|---|---|---|
+| tt | 0 / 0 | 0 / 0 | 0.49796 / 0.51644 | 222.29 / 225.12 | 28 623 (28 597 old) | 44.6 min (old 64.1 min beside it) |
+| ss_cold | 0 / 0 | 0 / 0 | 0.53 / 0.58372 | 231.4 / 231.32 | 28 574 | 51.0 min |
+| ff_hot | 0 / 0 | 0 / 0 | 0.59 / 0.58615 | 281.5 / 283.58 | 27 149 | 42.3 min |
+| sf_hot | 0 / 0 | 0 / 0 | 0.44 / 0.46598 | 325.5 / 326.87 | 28 056 | 44.7 min |
+| fs_hot | 0 / 0 | 0 / 0 | 0.84 / 0.84585 | 318.6 / 319.74 | 25 927 | 45.4 min |
+
+Every bit and trim move is the same. The rail's error reads up to 0.054 step (2.0 mV, ss_cold)
+larger under bypass, the entry's lowest rail up to 2.8 mV higher (tt): bypass holds a device's
+last evaluation while the rail drifts by less than the tolerance a step, so the slow settling
+of a sleep is followed a little late. The rail's row (at most 1 step) reads the larger error;
+the entry's lowest rail, already under its floor at tt, ss_cold and sf_hot (signoff/pending,
+entry-undershoot), reads up to 2.8 mV less deep under bypass, so the undershoot figures of the
+pending row stay those of the runs without it. On an earlier, trapezoidal tree bypass had
+changed nothing (the design-failure notes, Flow); under gear it takes about 30% off.
+
+**Measured and not taken (sa).** On copies of one sample's deck (tt, sample 1), four variants
+run side by side (user CPU seconds): as committed 61.6 s; with bypass 59.7 s; the two VREF
+levels as four reads in one transient (VREF moved between reads through a 0.1 S conductance
+switched on for 5 ns) 60.6 s, with bypass 54.0 s. The two levels already shared one ngspice
+process (one parse, about 12 s), so the merge saves only the second operating point (about
+2 s), and it was dropped. A 100 ps step bound in place of 50 ps took 12% off and left every
+decision of 30 samples at ss_cold and at ff_hot the same (with and without bypass), but read
+the VREF kickback 18% lower at tt (5.37 against 6.55 mV: a 0.1 ns dip read at the points) and
+moved trbl by up to 0.08 ns; it was not taken. sa stays as it was: about 60 s a sample, 150
+samples, now the larger part of what CI runs after the pattern runs.
+
+At these rates CI needs about 540 CPU-minutes: pattern 5 x 42 to 51 min, sa 150 x about 70 s,
+standby 39, snm 25, read 12 and wm 12 minutes, the generator benches about 5 in all: about 95
+minutes on six slots, over the 60-minute bound; the CI run of 988e73e is timed in the next
+section.

@@ -194,6 +194,17 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   bound at tt; codes 8 to 15, which do not settle, move); read bounds it at 10 ns (9.581 ns
   against 9.581 ns); each Q drives the flip-flop's input inverter, the only device that D
   reaches.
+- **CI ran past its 7200 s again.** The CI run of 2cc326b did not finish within CI's 7200 s
+  (the CI run of 5e2457d had passed in 6716 s). Cause: the pattern runs had grown to 54 to 64
+  minutes a corner under CI's load, and the generator's benches (ladder, retention, loop,
+  startup) each carried the whole 256-cell array, 2112 devices beside the generator's 185, as
+  the rail's load: about 680 CPU-minutes in all, 114 minutes on six slots before the planted
+  fault. Fix (988e73e): those benches load the rail with one tile and 15 times its current,
+  which is the array exactly while every bit and row line is at 0 V and no mismatch is drawn
+  (ladder 521 s to 16 s at tt, figures the same to 0.005 mV but for 0.66 mV at code 15); and
+  pattern runs with bypass, 30% faster with the same bits at every corner and a rail error up
+  to 0.054 step larger ("CI time of sram16x16", The array load and pattern's bypass). CI still
+  needs about 95 minutes on six slots, over its 60 (signoff/pending, ci-time).
 - **Seven macro runs at once ran out of memory.** A `signoff sim` of the read bench beside a
   `signoff run -j 6` was killed by the kernel (ngspice exit code -9; the kernel log names the
   out-of-memory killer). Cause: each ngspice run of a bench that holds the macro keeps about
