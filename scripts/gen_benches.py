@@ -250,13 +250,14 @@ def control(datafile, nodes, t_stop, tstep=5e-9, interp=True, tmax=None, chgtol=
     # The default 1e-14 C hid the latch: at ss, 0 C the StrongARM resolved a read of 1 as 0
     # ("Design failures met on sram16x16", Simulation); trapezoidal with 1e-16 C cost more
     # time points for the same decisions ("CI time of sram16x16", Old and new settings)
-    # bypass (pattern only): a device whose terminal voltages and currents moved less than the
-    # convergence tolerances since its last evaluation is not evaluated again. Most of the
-    # macro is still at any step, so pattern runs about 30% faster (44.6 against 64.1 min at tt
-    # on a loaded machine) with the same errors and trim moves at every corner; the rail's
+    # bypass (pattern, read, standby): a device whose terminal voltages and currents moved less
+    # than the convergence tolerances since its last evaluation is not evaluated again. Most of
+    # the macro is still at any step, so pattern runs about 30% faster (44.6 against 64.1 min at
+    # tt on a loaded machine) with the same errors and trim moves at every corner; the rail's
     # error over the last 10 us of each sleep reads 0.006 to 0.054 step larger and the entry's
-    # lowest rail 0 to 2.8 mV higher ("CI time of sram16x16", The array load and pattern's
-    # bypass). The benches that read currents (standby, active) and times (read) keep it off.
+    # lowest rail 0 to 2.8 mV higher. read: the same bits, t_access 5.5 and 9.5 ps shorter at
+    # ss_cold 0 and 70 C; standby: 0.01% (ff_hot) and 0.2% (tt, 37 C) more current ("CI time of
+    # sram16x16", The array load and pattern's bypass). active and longret keep it off.
     return ([".options klu", ".option gmin=1e-15", f".options method=gear chgtol={chgtol:.0e}"]
             + ([".options bypass=1"] if bypass else [])
             + ([".options interp"] if interp else [])
@@ -321,7 +322,8 @@ def read():
     nodes = (["v(VDD)", "v(CLK)", "v(xdut.FEN)", "v(xdut.RDEN)", "v(xdut.RWL0)", "v(xdut.RWL15)",
               "v(xdut.SAE)", "v(VREF)", "v(xdut.RBL0)", "v(xdut.RBL15)"]
              + [f"v(Q{i})" for i in range(N)])
-    lines += control("read.data", nodes, p.t, tstep=0.1e-9, interp=False, tmax=10e-9)
+    lines += control("read.data", nodes, p.t, tstep=0.1e-9, interp=False, tmax=10e-9,
+                     bypass=True)
     write("read", lines, p.as_json())
 
 
@@ -356,7 +358,8 @@ def standby():
     nodes = (["v(VDD)", "v(XVRET)", "v(CODE)", "i(vdd)", "i(vm_arr)"]
              + [f"i(vm_{x})" for x in gen_top.PARTS])
     # nothing switches in the sleep: microsecond steps once the entry has passed
-    lines += control("standby.data", nodes, p.t, tstep=1e-9, interp=False, tmax=T_SLEEP_STEP)
+    lines += control("standby.data", nodes, p.t, tstep=1e-9, interp=False, tmax=T_SLEEP_STEP,
+                     bypass=True)
     write("standby", lines, p.as_json({"windows": windows, "t_open": t_open,
                                        "parts": list(gen_top.PARTS)}))
 
