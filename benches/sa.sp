@@ -12,13 +12,16 @@ sa: 16 sense amplifiers on one VREF through its largest source impedance, readin
 * held low, cost about a sixth of the bench's run time (40 s against 33 s a sample, tt).
 * Step control: gear, and chgtol 1e-15 C, the charge of the latch's internal nodes (about
 * 1 fF at 1 V), so that the truncation error sees them: the charge floor reltol*chgtol/delta
-* is no larger than a node's own current tolerance through its 0.1 ns decision. A 50 ps step
-* bound, so that the figures read at time points (kickback, margin) have ten points in the
-* 0.5 ns window. A 100 ps bound with the default chgtol had left the StrongARM's regeneration
-* at ff, 1.3 V, 70 C unresolved (11 wrong decisions in one sample); the 20 ps bound that
-* replaced it took 4700 steps a sample, twice the run time of the 50 ps bound with chgtol
-* 1e-16 C for the same errors and ranges; gear with 1e-15 C gives the same decisions as that
-* over samples 1 to 30 at ss_cold ("CI time of sram16x16", Old and new settings).
+* is no larger than a node's own current tolerance through its 0.1 ns decision. A 100 ps step
+* bound and bypass (a device that did not move is not evaluated again), for CI's time: every
+* decision of samples 1 to 30 at ss_cold and at ff_hot the same as under the 50 ps bound
+* without bypass, the least margin 259.6 against 260.8 mV (ss_cold) and 255.1 against 255.5 mV
+* (ff_hot); but the figures read at time points see five points in the 0.5 ns window, not
+* ten: one sample's margin moved by up to 16 mV, the VREF kickback (a dip of about 0.1 ns) by
+* up to 2.0 mV (5.45 against 6.55 mV at tt, sample 1), tsae and trbl by up to 0.12 ns ("CI time
+* of sram16x16", The array load and pattern's bypass). A 100 ps bound with the default chgtol
+* had left the StrongARM's regeneration at ff, 1.3 V, 70 C unresolved (11 wrong decisions in
+* one sample); chgtol 1e-15 C resolves it at 100 ps.
 * Figures: errors (wrong decisions over both runs), kickback_mv (largest VREF dip while SAE
 * is high), margin_mv (least RBL - VREF for a 1, VREF - RBL for a 0, over the first 0.5 ns
 * after SAE rising, while the latch decides, so the kick of the input devices on the floating
@@ -423,8 +426,8 @@ xffn15 FFX15 Q15 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .save v(CLK) v(SAE) v(VREF) v(VDD) v(RWL0)
 .save v(RBL0) v(Q0) v(RBL1) v(Q1) v(RBL2) v(Q2) v(RBL3) v(Q3) v(RBL4) v(Q4) v(RBL5) v(Q5) v(RBL6) v(Q6) v(RBL7) v(Q7)
 .save v(RBL8) v(Q8) v(RBL9) v(Q9) v(RBL10) v(Q10) v(RBL11) v(Q11) v(RBL12) v(Q12) v(RBL13) v(Q13) v(RBL14) v(Q14) v(RBL15) v(Q15)
-.options klu method=gear chgtol=1e-15
-.tran 0.02n 46.6n 0 0.05n
+.options klu method=gear chgtol=1e-15 bypass=1
+.tran 0.02n 46.6n 0 0.1n
 .control
 let errors = 0
 let kick = 0
