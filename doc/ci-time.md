@@ -261,8 +261,10 @@ CI's time.
 
 The CI run of 2cc326b did not finish within CI's 7200 s. At the loaded rates of the CI run at
 d79bf6f the spec check needs about 680 CPU-minutes: on six slots, 114 minutes before the
-planted fault. Two changes, both in 988e73e, each shown old against new below; all runs
-`signoff sim signoff/sram16x16.toml BENCH --corner C -j 1` from the schematic on 2026-12-26,
+planted fault. The changes below (the array as one tile, cca5905; bypass in pattern, 988e73e;
+bypass in read and standby, d84c57c; sa's 100 ps bound with bypass, e1eed80), each shown old
+against new; all runs `signoff sim signoff/sram16x16.toml BENCH --corner C -j N` from the
+schematic on 2026-12-26,
 on the 8-core machine with three to nine other ngspice runs of this project beside them
 (one-minute load average 4 to 9).
 
@@ -313,18 +315,39 @@ entry-undershoot), reads up to 2.8 mV less deep under bypass, so the undershoot 
 pending row stay those of the runs without it. On an earlier, trapezoidal tree bypass had
 changed nothing (the design-failure notes, Flow); under gear it takes about 30% off.
 
-**Measured and not taken (sa).** On copies of one sample's deck (tt, sample 1), four variants
-run side by side (user CPU seconds): as committed 61.6 s; with bypass 59.7 s; the two VREF
-levels as four reads in one transient (VREF moved between reads through a 0.1 S conductance
-switched on for 5 ns) 60.6 s, with bypass 54.0 s. The two levels already shared one ngspice
-process (one parse, about 12 s), so the merge saves only the second operating point (about
-2 s), and it was dropped. A 100 ps step bound in place of 50 ps took 12% off and left every
-decision of 30 samples at ss_cold and at ff_hot the same (with and without bypass), but read
-the VREF kickback 18% lower at tt (5.37 against 6.55 mV: a 0.1 ns dip read at the points) and
-moved trbl by up to 0.08 ns; it was not taken. sa stays as it was: about 60 s a sample, 150
-samples, now the larger part of what CI runs after the pattern runs.
+**sa.** On copies of one sample's deck (tt, sample 1), four variants run side by side (user
+CPU seconds): as it was 61.6 s; with bypass 59.7 s; the two VREF levels as four reads in one
+transient (VREF moved between reads through a 0.1 S conductance switched on for 5 ns) 60.6 s,
+with bypass 54.0 s. The two levels already shared one ngspice process (one parse of the kit,
+about 12 s), so the merge saves only the second operating point (about 2 s): dropped. A 100 ps
+step bound in place of 50 ps took 12% off alone and about 25% with bypass (three runs side by
+side: 60.6, 53.7 and 46.3 s). Taken in e1eed80, after 30 samples at ss_cold and at ff_hot under
+100 ps with bypass against the same samples of the CI run of 988e73e (50 ps, no bypass):
 
-At these rates CI needs about 540 CPU-minutes: pattern 5 x 42 to 51 min, sa 150 x about 70 s,
-standby 39, snm 25, read 12 and wm 12 minutes, the generator benches about 5 in all: about 95
-minutes on six slots, over the 60-minute bound; the CI run of 988e73e is timed in the next
-section.
+| corner | errors old / new | least margin old / new | largest change of one sample | kickback range old / new | tsae, tsa, trbl: largest change |
+|---|---|---|---|---|---|
+| ss_cold | 0 / 0 in every sample | 260.84 / 259.59 mV | margin 16.0 mV, kickback 0.54 mV, swing 0.77 mV | 4.12 to 4.38 / 3.80 to 4.38 mV | 0.11, 0.09, 0.12 ns |
+| ff_hot | 0 / 0 in every sample | 255.51 / 255.05 mV | margin 2.4 mV, kickback 2.0 mV, swing 3.1 mV | 7.00 to 9.17 / 6.98 to 9.15 mV | 0.03, 0.07, 0.06 ns |
+
+Every decision is the same; the figures read at time points (margin over the 0.5 ns after SAE,
+the VREF kick, the delays read at the first point past their event) see five points in the
+window instead of ten and move by the amounts above: at tt, sample 1, the kickback read 5.45
+against 6.55 mV. The sa figures of the results table are those of the 50 ps runs (the CI run of
+988e73e) and say so.
+
+**read and standby with bypass (d84c57c).** read at ss_cold, 0 and 70 C, beside CI's tail: the
+same bits; t_access 9.6367 against 9.6422 ns (0 C) and 6.5189 against 6.5284 ns (70 C), FEN
+1.1926 and RDEN 2.5973 ns at 0 C; 7.7 and 7.0 min against 9.0 and 8.4 min in the CI run of
+988e73e (different loads). standby at ff_hot: 14.0609 against 14.0597 nA (generator 12.2272
+against 12.2265 nA), 14.7 against 14.0 min (no gain); at tt, 37 C: 8.7109 nA (generator 8.6128
+nA) in 17.9 min, against the CI run of 988e73e's run without bypass (next section), which
+started 10 minutes later on the same machine and took more than 30 minutes. Under the locked
+order of the rows the stretch rows' run at tt, 37 C is the last long run of CI, alone on the
+machine after the sense-amplifier samples; its time is the tail of CI's.
+
+At these rates CI needs about 500 CPU-minutes: pattern 5 x 42 to 51 min, sa 150 x about 55 s,
+standby 33, snm 25, read 10 and wm 12 minutes, the generator benches about 5 in all. CI's wall
+time is set by the order: the five pattern runs (about 50 min), then the sense-amplifier
+samples on six slots, then the stretch rows' standby at tt, 37 C alone, then the planted fault's
+two read runs: about 50 + 25 + 18 + 7, some 100 minutes, over the 60-minute bound. The CI run
+of 988e73e (before read, standby and sa changed) is timed in the next section.

@@ -203,8 +203,13 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   which is the array exactly while every bit and row line is at 0 V and no mismatch is drawn
   (ladder 521 s to 16 s at tt, figures the same to 0.005 mV but for 0.66 mV at code 15); and
   pattern runs with bypass, 30% faster with the same bits at every corner and a rail error up
-  to 0.054 step larger ("CI time of sram16x16", The array load and pattern's bypass). CI still
-  needs about 95 minutes on six slots, over its 60 (signoff/pending, ci-time).
+  to 0.054 step larger ("CI time of sram16x16", The array load and pattern's bypass); then read
+  and standby run with bypass (the same bits, t_access 5 to 10 ps shorter, standby 0.01% more)
+  and sa with a 100 ps bound and bypass (the same decisions over 30 samples at ss_cold and
+  ff_hot; figures read at points, such as the VREF kick, move by up to 2 mV). The CI run of
+  988e73e showed the tail: under the locked order of rows, the stretch rows' standby at tt,
+  37 C runs last and alone (over 30 minutes without bypass, 17.9 with). CI still needs about
+  100 minutes, over its 60 (signoff/pending, ci-time).
 - **Seven macro runs at once ran out of memory.** A `signoff sim` of the read bench beside a
   `signoff run -j 6` was killed by the kernel (ngspice exit code -9; the kernel log names the
   out-of-memory killer). Cause: each ngspice run of a bench that holds the macro keeps about

@@ -24,7 +24,7 @@ a row says otherwise.
 | BG-2 | A pMOS-input OTA cannot follow the upper taps | lvt pair with each ladder device in its own well; the 16-code ladder at every corner | lowest code 152.4 to 187.1 mV; steps 31.3 to 42.3 mV at all 16 codes at every corner (met); code 15 boosted still leaves the tail's headroom negative at three corners (GR-4) | `signoff sim signoff/sram16x16.toml ladder --corner C` at e42cbca |
 | BG-3 | The kit's flip-flop eats the read-access budget | no kit cell between CLK and a row line: address latches in the decoder, a self-timed timing block, the sequencer only qualifies (RDQ, WRQ) ahead of the edge; read prints each stage | read at ss_cold: t_access 9.58 ns at 0 C (CLK to FEN 1.20, RDEN 2.60, RWL 3.73, SAE 7.49 ns) and 6.49 ns at 70 C, against at most 20 ns: met | `signoff sim signoff/sram16x16.toml read --corner ss_cold` |
 | BG-4 | The standby allocation is full at hd-like sizes | periphery on VDDP behind an hvt header, off in retention, with clamps on row lines and Q; standby prints each part's current (array on VRET, VDDP header, seq, retgen) | standby at ff_hot, 70 C: 9.47 nA settled (array 0.67, generator 7.58 with the earlier generator, sequencer 0.84, header 0.28, decoder 0.054, sense amplifiers 0.030 nA) against 150 nA: met; tt, 37 C 5.25 nA | `signoff sim signoff/sram16x16.toml standby --corner ff_hot` and `--corner tt --at temp=37` at 2870779 (gear, 2 ms sleep) |
-| BG-5 | CI's time budget did not count the runs | each bench's wall time recorded below and in the results; six jobs at once by memory; the CI runs of 449cf0f and 2cc326b did not finish within CI's 7200 s, so the benches' step bounds, loads and start states were cut (design-failure notes, Flow), and at 988e73e the generator benches load the rail with one tile and 15 times its current (the array exactly) and pattern runs with bypass | one-thread wall times in "CI time of sram16x16": pattern 42 to 51 min a corner (64 min without bypass at tt), sa about 60 to 70 s a sample, snm 8 to 11 s a sample, standby 16 and 25 min, read 8 min, ladder 16 s, retention 12.5 s, startup 15.6 s, loop 5 s at tt; about 540 CPU-minutes, about 95 minutes on six slots, over the 60 minute bound (signoff/pending: ci-time) | the runs named in "CI time of sram16x16", The array load and pattern's bypass |
+| BG-5 | CI's time budget did not count the runs | each bench's wall time recorded below and in the results; six jobs at once by memory; the CI runs of 449cf0f and 2cc326b did not finish within CI's 7200 s, so the benches' step bounds, loads and start states were cut (design-failure notes, Flow), and at 988e73e the generator benches load the rail with one tile and 15 times its current (the array exactly) and pattern runs with bypass; read, standby (d84c57c) and sa (e1eed80, with a 100 ps bound) after it | one-thread wall times in "CI time of sram16x16": pattern 42 to 51 min a corner (64 min without bypass at tt), sa about 60 to 70 s a sample at 50 ps (about 25% less at 100 ps with bypass), snm 8 to 11 s a sample, standby 14 and 17.9 min (over 30 without bypass at tt, 37 C), read 7 to 8 min, ladder 16 s, retention 12.5 s, startup 15.6 s, loop 5 s at tt; about 500 CPU-minutes, some 100 minutes of wall time, over the 60 minute bound (signoff/pending: ci-time) | the runs named in "CI time of sram16x16", The array load and pattern's bypass |
 | review 2, case 1 | BOOST counted in clocks with no maximum clock frequency | the datasheet bounds the clock through entry and wake at 2 MHz; N_ENTER = 24 clocks, at least 12 us; pattern enters at 2 MHz | pattern errors 0 at tt, ff_hot, sf_hot and fs_hot at 02d2edc; at ss_cold 16 there (row 5: RET at its 3 ns setup did not stop the write at the entry edge), 0 at 08ad568 once RET reached each thing it stops through one kit gate (RV-5), and 0 at tt again at 08ad568 | `signoff sim signoff/sram16x16.toml pattern --corner C --samples 0` at each corner (02d2edc); at ss_cold and tt at 08ad568 |
 | review 2, case 2 | RET = 1 and EN = 1 at one edge start an access and an entry together | RDQ and WRQ gated by !RET (RET wins, also over a trim load); pattern presents a write of the inverted word with RET at its first entry edge and reads the row back unchanged | pattern errors 0 at tt, ff_hot, sf_hot and fs_hot at 02d2edc; at ss_cold 16 there (row 5: RET at its 3 ns setup did not stop the write at the entry edge), 0 at 08ad568 once RET reached each thing it stops through one kit gate (RV-5), and 0 at tt again at 08ad568 | `signoff sim signoff/sram16x16.toml pattern --corner C --samples 0` at each corner (02d2edc); at ss_cold and tt at 08ad568 |
 | review 2, case 3 | After a reset the tap can sit at the reset code | trim register resets to 15; the datasheet's settling wait runs from the first clock that loads TRIM after a reset or TRIM change | the register's reset value is in rtl/seq.sv; the wait is not measured yet (signoff/pending: settling-wait) | (no run) |
