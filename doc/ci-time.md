@@ -351,3 +351,35 @@ time is set by the order: the five pattern runs (about 50 min), then the sense-a
 samples on six slots, then the stretch rows' standby at tt, 37 C alone, then the planted fault's
 two read runs: about 50 + 25 + 18 + 7, some 100 minutes, over the 60-minute bound. The CI run
 of 988e73e (before read, standby and sa changed) is timed in the next section.
+
+## The CI run of 988e73e
+
+`.ci/run` on a fresh clone of 988e73e with an empty HOME, six signoff jobs, 2026-12-26 21:11 to
+23:21 UTC: 7801 s in all, the spec check 7141 s, the planted fault 646 s (caught), `make test`
+8 s (48 passed); verdict SIGNOFF OPEN, exit 0. Not CI's own time either: from 22:27 to 22:56,
+while CI ran its last sense-amplifier samples and its standby at tt, 37 C, up to four of the
+runs of the previous section (standby and read with bypass) shared the machine. The commits
+after it (d84c57c, e1eed80 and text) were not taken through a whole CI run in this session.
+
+One-thread wall time a run in this CI (from each run's log; schematic):
+
+| bench | runs | wall a run |
+|---|---|---|
+| pattern | 5 | 45.9 to 52.2 min (bypass) |
+| read | 2 (+ 2 for the fault) | 9.0 min (0 C), 8.4 min (70 C) |
+| snm | 150 | mean 10.3 s, 5.7 to 16.3 s |
+| wm | 60 | mean 13.0 s, 9.7 to 16.4 s |
+| standby | 2 | 14.0 min (ff_hot); 32.7 min (tt, 37 C: the last long run, from 22:37, with the runs above beside it) |
+| active | 1 | 16.5 min |
+| ladder | 5 | 18 to 24 s |
+| loop | 5 | 6 to 24 s |
+| startup | 5 | 12 to 18 s |
+| retention | 5 | 12 to 18 s |
+| sa | 150 | mean 74.1 s, 53.8 to 100.0 s (50 ps, no bypass) |
+
+The order behind the 7141 s: the five pattern runs from the start to about 52 minutes, read,
+snm and wm in the sixth slot beside them; then active, standby at ff_hot, the generator benches
+and the 150 sense-amplifier samples, ending at about 86 minutes; then the stretch rows' standby
+at tt, 37 C alone for 32.7 minutes; then the planted fault's two read runs. With d84c57c and
+e1eed80 the samples take about a quarter less and the standby at tt, 37 C about 18 minutes
+(17.9 in the run of the previous section), some 100 minutes in all.
