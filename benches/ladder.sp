@@ -52,6 +52,8 @@ xgen TQ0 TQ1 TQ2 TQ3 RETEN BOOST BYP_N VRET VRET VDD 0 retgen
 * VRET, VNW on VRET) and hold the same local checkerboard, so with no mismatch drawn they
 * carry the same currents and charges: one tile4x4, with 15 times its supply current drawn
 * from VRET beside it, is the array exactly
+* (a run with samples would draw one tile's mismatch sixteen times, not the array's: the
+* array's mismatch needs the whole array16x16 in its place)
 xa 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VRETT VRETT 0 tile4x4
 vmeas_a VRET VRETT 0
 fmul_a VRET 0 vmeas_a 15

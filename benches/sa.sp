@@ -21,7 +21,8 @@ sa: 16 sense amplifiers on one VREF through its largest source impedance, readin
 * up to 2.0 mV (5.45 against 6.55 mV at tt, sample 1), tsae and trbl by up to 0.12 ns ("CI time
 * of sram16x16", The array load and pattern's bypass). A 100 ps bound with the default chgtol
 * had left the StrongARM's regeneration at ff, 1.3 V, 70 C unresolved (11 wrong decisions in
-* one sample); chgtol 1e-15 C resolves it at 100 ps.
+* one sample); with chgtol 1e-15 C the 30 samples at ff_hot decide right at 100 ps (tt, sf_hot
+* and fs_hot at 100 ps were first run by the whole CI run after e1eed80).
 * Figures: errors (wrong decisions over both runs), kickback_mv (largest VREF dip while SAE
 * is high), margin_mv (least RBL - VREF for a 1, VREF - RBL for a 0, over the first 0.5 ns
 * after SAE rising, while the latch decides, so the kick of the input devices on the floating

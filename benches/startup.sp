@@ -44,6 +44,8 @@ vm_arr VRET VRETA 0
 * at 0 V, the rail, VNW on the rail) and hold the same local checkerboard, so with no mismatch
 * drawn they carry the same currents and charges: one tile4x4, with 15 times its supply
 * current drawn from the rail beside it (fmul_a), is the array exactly
+* (a run with samples would draw one tile's mismatch sixteen times, not the array's: the
+* array's mismatch needs the whole array16x16 in its place)
 xa 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 VRETAT VRETAT 0 tile4x4
 vmeas_a VRETA VRETAT 0
 fmul_a VRETA 0 vmeas_a 15
