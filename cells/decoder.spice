@@ -16,37 +16,101 @@
 * row footers of 4 x 1.5 um (about 45 fF) plus 8.8 fF.
 
 * ---- gates ------------------------------------------------------------------------------
-.subckt dec_inv A Y VDDP VNW VSS wn=0.42 wp=0.84
-XP Y A VDDP VNW sky130_fd_pr__pfet_01v8 w={wp} l=0.15
-+ ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XN Y A VSS  VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15
-+ ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* Each gate has its sizes fixed in its own subcircuit: a subcircuit parameter that reaches a
+* kit device (w = wp) makes ngspice expand every instance on its own, in a time that grows
+* with the square of their number (the sense-amplifier bench's netlist took 17 s to read with
+* such parameters, 5 s without).
+
+* inverter 0.42/0.84: the address latches' inverters
+.subckt dec_inv A Y VDDP VNW VSS
+XP Y A VDDP VNW sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XN Y A VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dec_inv
 
+* inverter 0.64/1.26: a predecoder's output
+.subckt dec_inv_pre A Y VDDP VNW VSS
+XP Y A VDDP VNW sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
++ ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XN Y A VSS  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
++ ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+.ends dec_inv_pre
+
+* inverter 0.84/1.68: GN, along the four address latches
+.subckt dec_inv_g A Y VDDP VNW VSS
+XP Y A VDDP VNW sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
++ ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XN Y A VSS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends dec_inv_g
+
+* inverter 4/4: the WL and RWL enable inverters
+.subckt dec_inv_en A Y VDDP VNW VSS
+XP Y A VDDP VNW sky130_fd_pr__pfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN Y A VSS  VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends dec_inv_en
+
+* inverter 5/5: the FOOT enable inverter
+.subckt dec_inv_enf A Y VDDP VNW VSS
+XP Y A VDDP VNW sky130_fd_pr__pfet_01v8 w=5 l=0.15
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+XN Y A VSS  VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
++ ad=1.45 as=1.45 pd=10.58 ps=10.58
+.ends dec_inv_enf
+
 * NAND2: input A on the nMOS next to the output
-.subckt dec_nand2 A B Y VDDP VNW VSS wn=0.64 wp=0.64
-XPA Y A VDDP VNW sky130_fd_pr__pfet_01v8 w={wp} l=0.15
-+ ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XPB Y B VDDP VNW sky130_fd_pr__pfet_01v8 w={wp} l=0.15
-+ ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XNA Y A NM   VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15
-+ ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XNB NM B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15
-+ ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* NAND2 0.64/0.64: a predecoder's NAND2
+.subckt dec_nand2 A B Y VDDP VNW VSS
+XPA Y A VDDP VNW sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
++ ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XPB Y B VDDP VNW sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
++ ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XNA Y A NM   VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
++ ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XNB NM B VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
++ ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 .ends dec_nand2
+
+* NAND2 0.84/0.64: a row's select NAND2
+.subckt dec_nand2_row A B Y VDDP VNW VSS
+XPA Y A VDDP VNW sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
++ ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XPB Y B VDDP VNW sky130_fd_pr__pfet_01v8 w=0.64 l=0.15
++ ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+XNA Y A NM   VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNB NM B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends dec_nand2_row
 
 * row driver NOR2: S (row select, early and static) on the pMOS at VDDP, E (the enable,
 * late) on the pMOS next to the output, so the series node is already at VDDP when E falls
-.subckt dec_drv S E Y VDDP VNW VSS wn=0.5 wp=2
-XPS M  S VDDP VNW sky130_fd_pr__pfet_01v8 w={wp} l=0.15
-+ ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XPE Y  E M    VNW sky130_fd_pr__pfet_01v8 w={wp} l=0.15
-+ ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XNS Y  S VSS  VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15
-+ ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XNE Y  E VSS  VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15
-+ ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+* NOR2 0.5/2: the WL and RWL drivers
+.subckt dec_drv S E Y VDDP VNW VSS
+XPS M  S VDDP VNW sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPE Y  E M    VNW sky130_fd_pr__pfet_01v8 w=2 l=0.15
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNS Y  S VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNE Y  E VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends dec_drv
+
+* NOR2 0.5/3: the FOOT driver
+.subckt dec_drv_foot S E Y VDDP VNW VSS
+XPS M  S VDDP VNW sky130_fd_pr__pfet_01v8 w=3 l=0.15
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPE Y  E M    VNW sky130_fd_pr__pfet_01v8 w=3 l=0.15
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNS Y  S VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNE Y  E VSS  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends dec_drv_foot
 
 * NOR4 for the latch enable: G = !(CLK | WLEN | RDEN | FEN). CLK is on the nMOS and on the
 * pMOS next to the output: closing (G falling) is one parallel nMOS, about 60 ps; reopening
@@ -83,7 +147,7 @@ XN2 X  G  N2   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN1 N2 A  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI1 X  AL  VDDP VNW VSS dec_inv wn=0.42 wp=0.84
+XI1 X  AL  VDDP VNW VSS dec_inv
 * feedback: weak (0.42 both), enabled while G = 0
 XP3 N3 AL VDDP VNW sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -93,7 +157,7 @@ XN4 X  GN N4   VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN3 N4 AL VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XI2 AL ALB VDDP VNW VSS dec_inv wn=0.42 wp=0.84
+XI2 AL ALB VDDP VNW VSS dec_inv
 .ends dec_alat
 
 * one row: select NAND2, three drivers, three clamps. WL and RWL pMOS 2 um in series (about
@@ -101,10 +165,10 @@ XI2 AL ALB VDDP VNW VSS dec_inv wn=0.42 wp=0.84
 * 0.45 ns at tt, 1.16 ns at ss_cold); FOOT, 55 fF, gets 3 um. nMOS 0.5 um each: a row line
 * falls through one of two parallel nMOS.
 .subckt dec_row PA PB WLENB RDENB FENB SLEEP WL RWL FOOT VDDP VNW VSS
-XS  PA PB SELN VDDP VNW VSS dec_nand2 wn=0.84 wp=0.64
-XDW SELN WLENB WL   VDDP VNW VSS dec_drv wn=0.5 wp=2
-XDR SELN RDENB RWL  VDDP VNW VSS dec_drv wn=0.5 wp=2
-XDF SELN FENB  FOOT VDDP VNW VSS dec_drv wn=0.5 wp=3
+XS  PA PB SELN VDDP VNW VSS dec_nand2_row
+XDW SELN WLENB WL   VDDP VNW VSS dec_drv
+XDR SELN RDENB RWL  VDDP VNW VSS dec_drv
+XDF SELN FENB  FOOT VDDP VNW VSS dec_drv_foot
 * clamps: minimum nMOS; they only hold a line already low, and add 0.2 fF of drain
 XCW WL   SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -124,7 +188,7 @@ CW_S SELN VSS 0.7f
 + FOOT14 FOOT15 VDDP VDD VSS
 * latch enable: G = 1 only while CLK, WLEN, RDEN and FEN are all low
 XG  CLK WLEN RDEN FEN G VDDP VDD VSS dec_nor4
-XGN G GN VDDP VDD VSS dec_inv wn=0.84 wp=1.68
+XGN G GN VDDP VDD VSS dec_inv_g
 * wire load estimate: G and GN along four latches, 20 um at 0.12 fF/um
 CW_G  G  VSS 2.4f
 CW_GN GN VSS 2.4f
@@ -142,14 +206,14 @@ XPB0N L2B L3B PB0N VDDP VDD VSS dec_nand2
 XPB1N L2  L3B PB1N VDDP VDD VSS dec_nand2
 XPB2N L2B L3  PB2N VDDP VDD VSS dec_nand2
 XPB3N L2  L3  PB3N VDDP VDD VSS dec_nand2
-XPA0 PA0N PA0 VDDP VDD VSS dec_inv wn=0.64 wp=1.26
-XPA1 PA1N PA1 VDDP VDD VSS dec_inv wn=0.64 wp=1.26
-XPA2 PA2N PA2 VDDP VDD VSS dec_inv wn=0.64 wp=1.26
-XPA3 PA3N PA3 VDDP VDD VSS dec_inv wn=0.64 wp=1.26
-XPB0 PB0N PB0 VDDP VDD VSS dec_inv wn=0.64 wp=1.26
-XPB1 PB1N PB1 VDDP VDD VSS dec_inv wn=0.64 wp=1.26
-XPB2 PB2N PB2 VDDP VDD VSS dec_inv wn=0.64 wp=1.26
-XPB3 PB3N PB3 VDDP VDD VSS dec_inv wn=0.64 wp=1.26
+XPA0 PA0N PA0 VDDP VDD VSS dec_inv_pre
+XPA1 PA1N PA1 VDDP VDD VSS dec_inv_pre
+XPA2 PA2N PA2 VDDP VDD VSS dec_inv_pre
+XPA3 PA3N PA3 VDDP VDD VSS dec_inv_pre
+XPB0 PB0N PB0 VDDP VDD VSS dec_inv_pre
+XPB1 PB1N PB1 VDDP VDD VSS dec_inv_pre
+XPB2 PB2N PB2 VDDP VDD VSS dec_inv_pre
+XPB3 PB3N PB3 VDDP VDD VSS dec_inv_pre
 * wire load estimate: predecoded lines along the 16-row decoder, 54 um at 0.12 fF/um
 CW_PA0 PA0 VSS 6.5f
 CW_PA1 PA1 VSS 6.5f
@@ -162,9 +226,9 @@ CW_PB3 PB3 VSS 6.5f
 * enable inverters: each drives 16 driver E inputs (2.5 um of gate for WL and RWL, 3.5 um
 * for FOOT, about 70 and 95 fF with the wire): fan-out about 5. The nMOS pulls the enable
 * bar down, which raises the row line; the pMOS lowers it at the end of the access
-XEW WLEN WLENB VDDP VDD VSS dec_inv wn=4 wp=4
-XER RDEN RDENB VDDP VDD VSS dec_inv wn=4 wp=4
-XEF FEN  FENB  VDDP VDD VSS dec_inv wn=5 wp=5
+XEW WLEN WLENB VDDP VDD VSS dec_inv_en
+XER RDEN RDENB VDDP VDD VSS dec_inv_en
+XEF FEN  FENB  VDDP VDD VSS dec_inv_enf
 * wire load estimate: enable-bar lines along the 16 rows, 54 um at 0.12 fF/um
 CW_WLENB WLENB VSS 6.5f
 CW_RDENB RDENB VSS 6.5f
