@@ -33,7 +33,9 @@ T_EDGE = 0.2e-9        # source edge into the bench's buffers
 SLEEP = 20e-6          # retention after the counted entry
 LONG_SLEEP = 2e-3      # the long retention and standby: the quiescent loop and the floating
 #                        nodes settle over milliseconds [RV-1, RV-2]
-T_SLEEP_STEP = 1e-6    # step bound of the long benches: a settled sleep takes microsecond steps
+T_SLEEP_STEP = 1e-6    # step bound of the long retention: a settled sleep takes microsecond steps
+T_STANDBY_STEP = 5e-6  # step bound of standby: its 200 us windows see 40 points each; gear's
+#                        long steps neither ring nor alternate in sign (scripts/measure.py checks)
 T_AVG = 200e-6         # standby's averaging window; two in succession must agree within 5%
 T_IDLE = 4e-6          # active's idle window; two in succession must agree within 5%
 VREF_BELOW = 0.25      # VREF = VDD - VREF_BELOW, inside the datasheet's range
@@ -310,19 +312,23 @@ def read():
     p = Plan()
     p.reset_and_wake()
     ones, zeros = [1] * N, [0] * N
-    p.write(0, ones)
-    p.write(N - 1, zeros)
-    p.idle(T_ACCESS)
+    # row 0 holds 1s and row 15 0s from the start (cell_state), the rows between a
+    # checkerboard: the reads need a written array, not the writes (pattern benches them, and
+    # they were a quarter of this bench's time points)
+    words = [ones] + [checkerboard(r) for r in range(1, N - 1)] + [zeros]
     for _ in range(2):
         p.read(0, ones)
         p.read(N - 1, zeros)
     p.t += 100e-9
     lines = header("read: access time from CLK rising to Q, stage by stage", p)
     lines.append(macro_line())
+    lines += cell_state(words)
     nodes = (["v(VDD)", "v(CLK)", "v(xdut.FEN)", "v(xdut.RDEN)", "v(xdut.RWL0)", "v(xdut.RWL15)",
               "v(xdut.SAE)", "v(VREF)", "v(xdut.RBL0)", "v(xdut.RBL15)"]
              + [f"v(Q{i})" for i in range(N)])
-    lines += control("read.data", nodes, p.t, tstep=0.1e-9, interp=False, tmax=10e-9,
+    # the accesses follow the truncation error and the sources' breakpoints; the 50 ns bound
+    # (pattern's) binds only in the wake's idle clock periods
+    lines += control("read.data", nodes, p.t, tstep=0.1e-9, interp=False, tmax=50e-9,
                      bypass=True)
     write("read", lines, p.as_json())
 
@@ -357,8 +363,8 @@ def standby():
     lines += cell_state([checkerboard(r) for r in range(N)])
     nodes = (["v(VDD)", "v(XVRET)", "v(CODE)", "i(vdd)", "i(vm_arr)"]
              + [f"i(vm_{x})" for x in gen_top.PARTS])
-    # nothing switches in the sleep: microsecond steps once the entry has passed
-    lines += control("standby.data", nodes, p.t, tstep=1e-9, interp=False, tmax=T_SLEEP_STEP,
+    # nothing switches in the sleep: steps of microseconds once the entry has passed
+    lines += control("standby.data", nodes, p.t, tstep=1e-9, interp=False, tmax=T_STANDBY_STEP,
                      bypass=True)
     write("standby", lines, p.as_json({"windows": windows, "t_open": t_open,
                                        "parts": list(gen_top.PARTS)}))
@@ -382,8 +388,10 @@ def active():
     lines = header("active: charge per read and per write, and idle current", p)
     lines.append(macro_line())
     lines += cell_state([checkerboard(r) for r in range(N)])
+    # the accesses' charge follows the truncation error; a 50 ns bound in the wake and the idle
+    # windows (80 points in each 4 us window), where a 5 ns bound had set two thirds of the points
     lines += control("active.data", ["v(VDD)", "i(vdd)"], p.t, tstep=0.1e-9, interp=False,
-                     tmax=5e-9)
+                     tmax=50e-9)
     write("active", lines, p.as_json({"idle": idle, "windows": windows, "f_access": 100e3}))
 
 
