@@ -407,23 +407,45 @@ xffp15 FFX15 Q15 VTB VTB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xffn15 FFX15 Q15 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* stored data: row 0 all 0s (QB high: the read stack discharges RBL), row 1 all 1s
-.ic v(xc0_0.q)=0 v(xc0_0.qb)={vdd} v(xc1_0.q)={vdd} v(xc1_0.qb)=0
-.ic v(xc0_1.q)=0 v(xc0_1.qb)={vdd} v(xc1_1.q)={vdd} v(xc1_1.qb)=0
-.ic v(xc0_2.q)=0 v(xc0_2.qb)={vdd} v(xc1_2.q)={vdd} v(xc1_2.qb)=0
-.ic v(xc0_3.q)=0 v(xc0_3.qb)={vdd} v(xc1_3.q)={vdd} v(xc1_3.qb)=0
-.ic v(xc0_4.q)=0 v(xc0_4.qb)={vdd} v(xc1_4.q)={vdd} v(xc1_4.qb)=0
-.ic v(xc0_5.q)=0 v(xc0_5.qb)={vdd} v(xc1_5.q)={vdd} v(xc1_5.qb)=0
-.ic v(xc0_6.q)=0 v(xc0_6.qb)={vdd} v(xc1_6.q)={vdd} v(xc1_6.qb)=0
-.ic v(xc0_7.q)=0 v(xc0_7.qb)={vdd} v(xc1_7.q)={vdd} v(xc1_7.qb)=0
-.ic v(xc0_8.q)=0 v(xc0_8.qb)={vdd} v(xc1_8.q)={vdd} v(xc1_8.qb)=0
-.ic v(xc0_9.q)=0 v(xc0_9.qb)={vdd} v(xc1_9.q)={vdd} v(xc1_9.qb)=0
-.ic v(xc0_10.q)=0 v(xc0_10.qb)={vdd} v(xc1_10.q)={vdd} v(xc1_10.qb)=0
-.ic v(xc0_11.q)=0 v(xc0_11.qb)={vdd} v(xc1_11.q)={vdd} v(xc1_11.qb)=0
-.ic v(xc0_12.q)=0 v(xc0_12.qb)={vdd} v(xc1_12.q)={vdd} v(xc1_12.qb)=0
-.ic v(xc0_13.q)=0 v(xc0_13.qb)={vdd} v(xc1_13.q)={vdd} v(xc1_13.qb)=0
-.ic v(xc0_14.q)=0 v(xc0_14.qb)={vdd} v(xc1_14.q)={vdd} v(xc1_14.qb)=0
-.ic v(xc0_15.q)=0 v(xc0_15.qb)={vdd} v(xc1_15.q)={vdd} v(xc1_15.qb)=0
+* stored data: row 0 all 0s (QB high: the read stack discharges RBL), row 1 all 1s; each
+* cell's Q tied to its level through a switch of 1 kOhm that opens at 1 ns (1e15 Ohm
+* open). An .ic on the cells held each operating point: ngspice clears each such node's
+* matrix row in every Newton step of a transient's operating point
+vic_ctl ICTL 0 pwl(0 1 1n 1 1.1n 0)
+vic_hi ICHI 0 {vdd}
+.model sw_ic sw vt=0.5 vh=0 ron=1k roff=1e15
+sic0_0 xc0_0.q 0 ICTL 0 sw_ic
+sic1_0 xc1_0.q ICHI ICTL 0 sw_ic
+sic0_1 xc0_1.q 0 ICTL 0 sw_ic
+sic1_1 xc1_1.q ICHI ICTL 0 sw_ic
+sic0_2 xc0_2.q 0 ICTL 0 sw_ic
+sic1_2 xc1_2.q ICHI ICTL 0 sw_ic
+sic0_3 xc0_3.q 0 ICTL 0 sw_ic
+sic1_3 xc1_3.q ICHI ICTL 0 sw_ic
+sic0_4 xc0_4.q 0 ICTL 0 sw_ic
+sic1_4 xc1_4.q ICHI ICTL 0 sw_ic
+sic0_5 xc0_5.q 0 ICTL 0 sw_ic
+sic1_5 xc1_5.q ICHI ICTL 0 sw_ic
+sic0_6 xc0_6.q 0 ICTL 0 sw_ic
+sic1_6 xc1_6.q ICHI ICTL 0 sw_ic
+sic0_7 xc0_7.q 0 ICTL 0 sw_ic
+sic1_7 xc1_7.q ICHI ICTL 0 sw_ic
+sic0_8 xc0_8.q 0 ICTL 0 sw_ic
+sic1_8 xc1_8.q ICHI ICTL 0 sw_ic
+sic0_9 xc0_9.q 0 ICTL 0 sw_ic
+sic1_9 xc1_9.q ICHI ICTL 0 sw_ic
+sic0_10 xc0_10.q 0 ICTL 0 sw_ic
+sic1_10 xc1_10.q ICHI ICTL 0 sw_ic
+sic0_11 xc0_11.q 0 ICTL 0 sw_ic
+sic1_11 xc1_11.q ICHI ICTL 0 sw_ic
+sic0_12 xc0_12.q 0 ICTL 0 sw_ic
+sic1_12 xc1_12.q ICHI ICTL 0 sw_ic
+sic0_13 xc0_13.q 0 ICTL 0 sw_ic
+sic1_13 xc1_13.q ICHI ICTL 0 sw_ic
+sic0_14 xc0_14.q 0 ICTL 0 sw_ic
+sic1_14 xc1_14.q ICHI ICTL 0 sw_ic
+sic0_15 xc0_15.q 0 ICTL 0 sw_ic
+sic1_15 xc1_15.q ICHI ICTL 0 sw_ic
 .save v(CLK) v(SAE) v(VREF) v(VDD) v(RWL0)
 .save v(RBL0) v(Q0) v(RBL1) v(Q1) v(RBL2) v(Q2) v(RBL3) v(Q3) v(RBL4) v(Q4) v(RBL5) v(Q5) v(RBL6) v(Q6) v(RBL7) v(Q7)
 .save v(RBL8) v(Q8) v(RBL9) v(Q9) v(RBL10) v(Q10) v(RBL11) v(Q11) v(RBL12) v(Q12) v(RBL13) v(Q13) v(RBL14) v(Q14) v(RBL15) v(Q15)

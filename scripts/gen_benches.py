@@ -216,17 +216,20 @@ def header(title, plan, macro="x"):
 
 
 def cell_state(words, prefix="xdut.xarr"):
-    """The array holding words[r] in row r, as the cells' initial state (.ic): for the benches
-    that need a written array but do not bench the writes (pattern does)."""
-    out = []
+    """The array holding words[r] in row r from the start: for the benches that need a written
+    array but do not bench the writes (pattern does). Each cell's Q is tied to VDD or to ground
+    through a switch of 1 kOhm that opens at 1 ns (1e15 Ohm open: under 1 fA a cell). An .ic on
+    the same nodes held the operating point: ngspice clears each such node's matrix row in
+    every Newton step of the transient's operating point, about a second a step with 512 of
+    them, so standby spent 6 to 15 minutes there ("CI time of sram16x16")."""
+    out = ["* the array's state at the start: each Q through a switch to its level, open from 1 ns",
+           "vic_ctl ICTL 0 pwl(0 1 1n 1 1.1n 0)",
+           "vic_hi ICHI 0 {vdd}",
+           ".model sw_ic sw vt=0.5 vh=0 ron=1k roff=1e15"]
     for r, word in enumerate(words):
-        ics = []
         for c, b in enumerate(word):
             cell = f"{prefix}.xt{r // 4}{c // 4}.xc{r % 4}{c % 4}"
-            q, qb = ("{vdd}", "0") if b else ("0", "{vdd}")
-            ics.append(f"v({cell}.q)={q} v({cell}.qb)={qb}")
-        for k in range(0, N, 4):
-            out.append(".ic " + " ".join(ics[k:k + 4]))
+            out.append(f"sic{r}_{c} {cell}.q {'ICHI' if b else '0'} ICTL 0 sw_ic")
     return out
 
 
