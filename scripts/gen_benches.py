@@ -33,9 +33,9 @@ T_EDGE = 0.2e-9        # source edge into the bench's buffers
 SLEEP = 20e-6          # retention after the counted entry
 LONG_SLEEP = 2e-3      # the long retention and standby: the quiescent loop and the floating
 #                        nodes settle over milliseconds [RV-1, RV-2]
-T_SLEEP_STEP = 1e-6    # step bound of the long retention: a settled sleep takes microsecond steps
-T_STANDBY_STEP = 5e-6  # step bound of standby: its 200 us windows see 40 points each; gear's
-#                        long steps neither ring nor alternate in sign (scripts/measure.py checks)
+T_SLEEP_STEP = 1e-6    # step bound of the long benches: a settled sleep takes microsecond steps
+#                        (with 5 us, standby's pgate current alternated from point to point at
+#                        tt, 37 C, and scripts/measure.py refused it)
 T_AVG = 200e-6         # standby's averaging window; two in succession must agree within 5%
 T_IDLE = 4e-6          # active's idle window; two in succession must agree within 5%
 VREF_BELOW = 0.25      # VREF = VDD - VREF_BELOW, inside the datasheet's range
@@ -366,8 +366,8 @@ def standby():
     lines += cell_state([checkerboard(r) for r in range(N)])
     nodes = (["v(VDD)", "v(XVRET)", "v(CODE)", "i(vdd)", "i(vm_arr)"]
              + [f"i(vm_{x})" for x in gen_top.PARTS])
-    # nothing switches in the sleep: steps of microseconds once the entry has passed
-    lines += control("standby.data", nodes, p.t, tstep=1e-9, interp=False, tmax=T_STANDBY_STEP,
+    # nothing switches in the sleep: microsecond steps once the entry has passed
+    lines += control("standby.data", nodes, p.t, tstep=1e-9, interp=False, tmax=T_SLEEP_STEP,
                      bypass=True)
     write("standby", lines, p.as_json({"windows": windows, "t_open": t_open,
                                        "parts": list(gen_top.PARTS)}))

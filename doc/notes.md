@@ -210,6 +210,29 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   988e73e showed the tail: under the locked order of rows, the stretch rows' standby at tt,
   37 C runs last and alone (over 30 minutes without bypass, 17.9 with). CI still needs about
   100 minutes, over its 60 (signoff/pending, ci-time).
+- **CI ran past its 7200 s a third time.** The CI run of 7277050 did not finish within CI's
+  7200 s. A `.ci/run` of the same commit here (fresh clone, empty HOME, 2026-12-27 from
+  01:58 UTC, stopped after its pattern runs) showed why: the five pattern runs took 60.5 to
+  68.1 minutes (45.9 to 52.2 in the CI run of 988e73e, the same decks and the same figures to
+  the last digit), so the machine ran about a quarter slower than the day before, and the
+  benches that start from a written array spent minutes in their operating point. Causes,
+  read from ngspice's `rusage` on copies of the decks: (1) an `.ic` or `.nodeset` on many
+  nodes makes each Newton step of the operating point cost about a second (345 steps in
+  345 s with the array's 512 nodes set, against 29 s for the whole set-up and operating
+  point without them): standby, active and sa set the array's state so, and standby and
+  active spent 6 to 15 minutes in their first operating point; (2) a subcircuit parameter
+  that reaches a kit device (`w={wp}` in the decoder's and the timing block's gates) makes
+  ngspice expand each instance on its own, in a time that grows with the square of their
+  number (sa's netlist: 17 s to read, 5 s without). Fix: the array's state through switches
+  of 1 kOhm that open at 1 ns (c8491a3 and 23311b2: the same figures, read at ss_cold 9.6335
+  against 9.6367 ns, standby at ff_hot 14.061 against 14.061 nA, active 0.17441 against
+  0.1743 uA, a sense-amplifier sample the same to 0.1 ps); every gate with fixed sizes; read
+  starts from the written array, and read and active bound their step at 50 ns, where the
+  bound alone had set two thirds of active's points (14ea0fc). Standby's sleep at a 5 us
+  bound (the same commit) read ff_hot right (14.061 nA), but at tt, 37 C the periphery
+  header's current alternated from point to point (swing 19 pA about a mean of 9.9 pA) and
+  scripts/measure.py refused the run; standby keeps its 1 us bound. The pattern runs, the
+  bound under any schedule, are unchanged (signoff/pending, ci-time).
 - **Seven macro runs at once ran out of memory.** A `signoff sim` of the read bench beside a
   `signoff run -j 6` was killed by the kernel (ngspice exit code -9; the kernel log names the
   out-of-memory killer). Cause: each ngspice run of a bench that holds the macro keeps about
