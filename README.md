@@ -126,6 +126,10 @@ printed).
 
 ## Departures from the architecture
 
+- CI runs seven whole-macro runs at once, not the architecture's six at about 3.3 GB: with every
+  gate's sizes fixed a macro run keeps 3.11 GiB, and seven left 1.24 GiB free here
+  (scripts/jobs.sh; "CI time of sram16x16", The CI run of 7277050 and the operating points).
+
 - The cell's n-well (VNW) is on VRET, not VDD: with the well on VDD the pull-ups held no hold
   margin at the retention rail (the cell's design notes).
 - The generator's output stage is class A in current mode: the header and the capped pull-down

@@ -12,8 +12,8 @@ interpolation).
 
 ## What CI runs
 
-`.ci/run` runs `signoff run signoff/sram16x16.toml -j 6` (six slots: a macro run holds about
-3.4 GB). signoff starts the rows' runs in the order of the locked limits file's rows: the five
+`.ci/run` runs `signoff run signoff/sram16x16.toml -j N` with N from scripts/jobs.sh (six slots
+until bb6c0b3, when a macro run held about 3.4 GB; seven after it, at 3.11 GiB). signoff starts the rows' runs in the order of the locked limits file's rows: the five
 pattern runs first, then read, snm, wm, standby, active, ladder, loop, startup and sa last; the
 planted fault reruns read_access. A run that two rows share (pattern_typical and pattern at tt;
 the two standby stretch rows at tt, 37 C) is made once.
@@ -383,3 +383,59 @@ and the 150 sense-amplifier samples, ending at about 86 minutes; then the stretc
 at tt, 37 C alone for 32.7 minutes; then the planted fault's two read runs. With d84c57c and
 e1eed80 the samples take about a quarter less and the standby at tt, 37 C about 18 minutes
 (17.9 in the run of the previous section), some 100 minutes in all.
+
+## The CI run of 7277050 and the operating points
+
+The CI run of 7277050 did not finish within CI's 7200 s. `.ci/run` on a fresh clone of
+7277050 here (empty HOME, ../shared beside it, six signoff jobs), 2026-12-27 from 01:58:40
+UTC, was stopped at 03:19 once its pattern runs and the first sense-amplifier samples had
+run; beside it, for up to 15 minutes in all, ran two to six short ngspice runs of the next
+section. Wall times of its runs (schematic, from each run's log):
+
+| bench | runs | wall a run | figures |
+|---|---|---|---|
+| pattern | 5 | ff_hot 61.2, fs_hot 60.5, tt 65.4, sf_hot 65.4, ss_cold 68.1 min | the same as in the CI run of 988e73e, every digit (errors 0, rail_err_steps 0.516 to 0.846) |
+| read | 2 | 9.5 min (0 C), 9.3 min (70 C) | t_access 9.63668, 6.51889 ns |
+| snm | 150 | about 13 s a sample (ss_cold) | not read: the run was stopped |
+| ladder, loop, startup | 5 each | 20 to 25 s, 6 to 27 s, 15 to 17 s | not read |
+
+The same pattern decks took 45.9 to 52.2 minutes in the CI run of 988e73e: the machine ran
+about a quarter slower, and the pattern runs alone then hold five slots for over an hour.
+What follows them was measured on copies of the decks with ngspice's `rusage`:
+
+- **Operating points under `.ic`.** standby, active and sa set the array's state with `.ic`
+  on each cell's Q and QB (512 nodes in the macro benches, 64 in sa). In the transient's
+  operating point ngspice then clears each such node's matrix row in every Newton step: the
+  standby deck's operating point at tt, 37 C took 369 s for 345 steps with the same nodes as
+  `.nodeset`, and 32.5 s for set-up and operating point together without them; the CI runs
+  of standby and active spent 6 to 15 minutes before their first time point. Fix (23311b2):
+  each cell's Q is tied to its level through a switch of 1 kOhm that opens at 1 ns (1e15 Ohm
+  open, under 1 fA a cell); the operating point converges in under a minute and the cells
+  hold their state (checked on six cells of the standby deck at 3 ns).
+- **Subcircuit parameters.** The decoder's and the timing block's gates took their sizes as
+  parameters (`w={wp}`); ngspice then expands each instance on its own, in a time that grows
+  with the square of their number (400 such inverters: 28 s; the same without parameters:
+  2.9 s). Fix (c8491a3): each gate size is its own subcircuit; the netlists are the same
+  devices.
+- **Step bounds.** read's 10 ns bound set 482 of the 1 567 points of its wake (2 MHz clock),
+  active's 5 ns bound 3 933 of its 6 139 points. Both now bound at 50 ns, and read starts from
+  the written array instead of writing it (14ea0fc). Standby's sleep at 5 us instead of 1 us
+  was tried and refused (below).
+
+Old against new, each `signoff sim signoff/sram16x16.toml BENCH --corner C -j 1`, schematic,
+2026-12-27 03:41 to 04:02 UTC with seven macro runs at once on the 8-core machine (so a wall
+time here is slower than the same run in CI's six slots); old is the run above or the run
+named:
+
+| bench | old | new | figures old / new |
+|---|---|---|---|
+| read ss_cold 0 C | 3 383 points, 9.5 min | 2 364 points, 7.2 min | t_access 9.63668 / 9.6335 ns, t_sae 7.52336 / 7.5198 ns |
+| read ss_cold 70 C | 3 210 points, 9.3 min | 2 234 points, 6.8 min | t_access 6.51889 / 6.5234 ns |
+| read 0 C, planted fault (patched copy) | 10.8 min for both temperatures in the CI run of 988e73e | 7.6 min | t_access 26.68 ns: caught (at most 20) |
+| active tt | 6 139 points, 16.5 min (CI run of 988e73e) | 2 664 points, 9.4 min | i_avg 0.1743 / 0.17441 uA, idle 10.384 nA |
+| standby ff_hot (sleep at 5 us, not kept) | 14.0 min (CI run of 988e73e) | 4 115 points, 10.6 min | 14.0609 / 14.061 nA |
+| standby tt, 37 C (sleep at 5 us, not kept) | 17.9 min | 20 min, refused | the periphery header's current alternated from point to point over the last window (swing 19 pA about a mean of 9.9 pA): not a measurement; the 1 us bound stays |
+| sa tt sample 1 (.ic against switches, ngspice alone on the deck) | 73.4 s | 62.2 s | every figure the same to 0.1 ps and 0.0001 mV (tsa 1.10581 / 1.10572 ns) |
+| periph_access tt (gate parameters against fixed sizes) | 152 s | 133 s | every figure the same to five digits |
+
+Standby with the switches and its 1 us bound was first run by the whole CI run below.

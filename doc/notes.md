@@ -239,3 +239,6 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   3.5 GB resident (the kit's models are instantiated per device, some 3000 devices), and the
   machine has 24 GB. Fix: `make` and CI run signoff with `-j 6` (six macro runs at once held
   21.4 GB with 2.5 GB free); work runs beside a full run keep the total of macro runs at six.
+  Once every gate carried fixed sizes (c8491a3) a macro run kept 3.11 GiB, and seven at once
+  (the five pattern runs of the CI run at bb6c0b3, a long-retention run and standby) left
+  1.24 GiB free; scripts/jobs.sh counts 3.2 GiB a run and keeps 1 GiB, seven jobs here.
