@@ -43,40 +43,40 @@ the macro, written by scripts/gen_top.py. "Block interfaces of sram16x16" (doc f
 
 Every figure below is from the schematic: transistors with junction areas and estimated wire
 loads, the sequencer as the kit's standard cells, nothing drawn yet. None is from an extracted
-layout or from the model (neither exists yet). Most come from the CI run at commit 988e73e
-(`.ci/run` on a fresh clone, `signoff run signoff/sram16x16.toml -j 6`, 2026-12-26, 7801 s):
-the generator's current-mode output stage with its header at 7 units and the OTA's loads at 2
-(e3c7988), the hold-SNM bench that starts its sweeps from the generator's own operating point
-(93ab4b4), the sequencer whose RET reaches each thing it stops through one kit gate (08ad568),
-the generator benches' array load as one tile and 15 times its current (cca5905, the array
-exactly) and pattern with bypass (988e73e). After that run read and standby took bypass
-(d84c57c) and sa a 100 ps bound with bypass (e1eed80), each checked against it bench by bench
-("CI time of sram16x16", The array load and pattern's bypass) but not by a whole CI run: their
-figures below are the CI run's. Others come from a `signoff sim` of one bench, named with its corner, commit and wall
-time (one ngspice thread, on a machine shared with other runs: load average 5 to 10 of 8
-cores). Figures are on nominal devices unless samples are named. What is not met stands in
+layout or from the model (neither exists yet). Most come from the CI run at commit bb6c0b3
+(`.ci/run` on a fresh clone with ../shared beside it, `signoff run signoff/sram16x16.toml -j 6`,
+2026-12-27 04:02 to 05:58 UTC, 6966 s, SIGNOFF OPEN, exit 0, the planted fault caught, 48
+tests passed; a long-retention run shared the machine throughout): the generator's
+current-mode output stage with its header at 7 units and the OTA's loads at 2 (e3c7988), the
+array as one tile in the generator benches (cca5905), bypass in pattern, read and standby and
+sa's 100 ps bound (988e73e, d84c57c, e1eed80), every gate with fixed sizes (c8491a3), read
+from the written array with a 50 ns bound, active at 50 ns (14ea0fc) and the array's starting
+state through switches (23311b2). The commit after it (81c016d) only raises CI's jobs from six
+to seven and changes text. Others come from a `signoff sim` of one bench, named with its
+corner, commit and wall time (one ngspice thread, on a machine shared with other runs: load
+average 5 to 10 of 8 cores). Figures are on nominal devices unless samples are named. What is not met stands in
 signoff/pending. One-thread wall times of every bench and the runs behind each change of method
 are in "CI time of sram16x16" (doc folder).
 
 | row | figure | limit | corner | value | run | state |
 |---|---|---|---|---|---|---|
-| pattern_typical | pattern.errors | 0 | tt | 0 (rail_err_steps 0.52, trim_moves 0) | CI run at 988e73e | met |
-| pattern | pattern.errors | 0 | every corner | 0 at every corner, trim_moves 0; the rail's minimum after the bypass opens dips under code less one step during the boosted entry at tt (222.3 against 240 mV), ss_cold (231.4 against 256.7 mV) and sf_hot (325.5 against 330 mV); ff_hot 281.5 (260), fs_hot 318.6 mV (293.3): signoff/pending, entry-undershoot (these minima from the CI run at d79bf6f, without bypass, which reads them up to 2.8 mV higher: 225.1, 231.3, 326.9, 283.6, 319.7 mV) | CI run at 988e73e (46 to 52 min a corner with bypass, six jobs) | met |
-| pattern_rail | pattern.rail_err_steps | at most 1 | every corner | tt 0.52, ss_cold 0.58, ff_hot 0.59, sf_hot 0.47, fs_hot 0.85 (with bypass; 0.50, 0.53, 0.59, 0.44, 0.84 without, CI run at d79bf6f) | CI run at 988e73e | met |
-| retention_rail (project row) | retention.rail_err_steps | at most 1 | every corner | worst of trim code, code 0 and code 15 through 2 ms after the boost: tt 0.53/0.69/0.27, ss_cold 0.66/0.79/0.04, ff_hot 0.54/0.63/0.26, sf_hot 0.18/0.62/0.54, fs_hot 0.52/0.92/0.29 | CI run at 988e73e (the array as one tile: 10 to 20 s a corner; the same figures as at d79bf6f) | met |
-| read_access | read.t_access_ns | at most 20 | ss_cold, 0 and 70 C | 9.642 (0 C), 6.528 (70 C), every bit right (9.637 and 6.519 with bypass, d84c57c) | CI run at 988e73e | met |
-| hold_snm | snm.hold_snm_mv | at least 30, 30 samples | every corner | worst tt 51.41, ss_cold 41.08, ff_hot 72.16, sf_hot 33.57, fs_hot 39.92 (29.40 at sf_hot in the CI run at 5e2457d, before the header went to 7 units and the loads to 2) | CI run at 988e73e | met |
-| write_margin | wm.wtv_mv | at least 150, 30 samples | ss_cold, 0 and 70 C | worst 269.5 | CI run at 988e73e | met |
-| standby_current | standby.i_standby_na | at most 150 | ff_hot | 14.06 nA, settled (two windows 14.071 and 14.060 nA), every part positive: generator 12.23, sequencer 0.80, array 0.66, header 0.28, decoder 0.054, sense amplifiers 0.030 nA (14.061 with bypass, d84c57c) | CI run at 988e73e (gear, 2 ms sleep) | met |
-| average_current | active.i_avg_ua | at most 0.5 | tt | 0.174 uA (idle 10.38 nA, settled in two windows; 1.485 pC a write, 1.794 pC a read) | CI run at 988e73e | met |
-| ladder_lowest | ladder.lowest_mv | at most 200 | every corner | tt 182.6, ss_cold 170.9, ff_hot 194.6, sf_hot 159.4, fs_hot 170.6 | CI run at 988e73e (the array as one tile), each code judged 200 us after its own boosted entry | met |
+| pattern_typical | pattern.errors | 0 | tt | 0 (rail_err_steps 0.52, trim_moves 0) | CI run at bb6c0b3 | met |
+| pattern | pattern.errors | 0 | every corner | 0 at every corner, trim_moves 0; the rail's minimum after the bypass opens dips under code less one step during the boosted entry at tt (225.1 against 240 mV), ss_cold (231.2 against 256.7 mV) and sf_hot (326.9 against 330 mV); ff_hot 283.6 (260), fs_hot 319.8 mV (293.3): signoff/pending, entry-undershoot | CI run at bb6c0b3 (62 to 72 min a corner, six jobs and a long-retention run beside them) | met |
+| pattern_rail | pattern.rail_err_steps | at most 1 | every corner | tt 0.52, ss_cold 0.59, ff_hot 0.59, sf_hot 0.47, fs_hot 0.85 | CI run at bb6c0b3 | met |
+| retention_rail (project row) | retention.rail_err_steps | at most 1 | every corner | worst of trim code, code 0 and code 15 through 2 ms after the boost: tt 0.53/0.69/0.27, ss_cold 0.66/0.79/0.04, ff_hot 0.54/0.63/0.26, sf_hot 0.18/0.62/0.54, fs_hot 0.52/0.92/0.29 | CI run at bb6c0b3 (the array as one tile: 10 to 20 s a corner; the same figures as at d79bf6f) | met |
+| read_access | read.t_access_ns | at most 20 | ss_cold, 0 and 70 C | 9.634 (0 C), 6.523 (70 C), every bit right | CI run at bb6c0b3 (6.6 and 5.5 min) | met |
+| hold_snm | snm.hold_snm_mv | at least 30, 30 samples | every corner | worst tt 51.41, ss_cold 41.08, ff_hot 72.16, sf_hot 33.57, fs_hot 39.92 (29.40 at sf_hot in the CI run at 5e2457d, before the header went to 7 units and the loads to 2) | CI run at bb6c0b3 | met |
+| write_margin | wm.wtv_mv | at least 150, 30 samples | ss_cold, 0 and 70 C | worst 269.5 | CI run at bb6c0b3 | met |
+| standby_current | standby.i_standby_na | at most 150 | ff_hot | 14.06 nA, settled in two windows, every part positive: generator 12.23, sequencer 0.80, array 0.66, header 0.28, decoder 0.054, sense amplifiers 0.030 nA (the value from ff_hot's run at 03:41 with a 5 us sleep step: 14.061) | CI run at bb6c0b3 (gear, 2 ms sleep, 11.8 min) | met |
+| average_current | active.i_avg_ua | at most 0.5 | tt | 0.174 uA (idle 10.38 nA, settled in two windows; 1.490 pC a write, 1.791 pC a read) | CI run at bb6c0b3 (8.9 min) | met |
+| ladder_lowest | ladder.lowest_mv | at most 200 | every corner | tt 182.6, ss_cold 170.9, ff_hot 194.6, sf_hot 159.4, fs_hot 170.6 | CI run at bb6c0b3 (the array as one tile), each code judged 200 us after its own boosted entry | met |
 | ladder_step_min | ladder.step_min_mv | at least 30 | every corner | tt 38.7, ss_cold 34.0, ff_hot 41.8, sf_hot 31.5, fs_hot 32.4 | as above | met |
 | ladder_step_max | ladder.step_max_mv | at most 50 | every corner | tt 40.3, ss_cold 37.6, ff_hot 43.2, sf_hot 35.5, fs_hot 37.0 | as above | met |
-| generator_phase_margin | loop.pm_deg | at least 45 | every corner | worst of codes 0 and 15, quiescent and boosted: tt 53.5, ss_cold 56.1, ff_hot 53.7, sf_hot 53.1, fs_hot 70.4 (each the boosted code 0) | CI run at 988e73e | met |
-| generator_startup | startup.t_settle_us | at most 10 | every corner | tt 2.06, ss_cold 3.45, ff_hot 1.36, sf_hot 2.69, fs_hot 2.64; the reference also starts from a VDD ramp at every corner (startup_ramp at fe22476, the generator before f0b36dc) | CI run at 988e73e | met |
-| sense_mismatch | sa.errors | 0, 30 samples | every corner | 0 in all 150 samples; least margin 255.5 mV (sf_hot), at the 50 ps bound (e1eed80 reads at 100 ps with bypass: the same decisions at ss_cold and ff_hot) | CI run at 988e73e | met |
-| standby_typical_37c (stretch) | standby.i_standby_na | at most 20 | tt, 37 C | 8.69 nA, settled in two windows (generator 8.62 nA; 8.71 and 8.61 nA with bypass, d84c57c) | CI run at 988e73e | met (stretch) |
-| generator_quiescent (stretch) | standby.i_gen_na | at most 5 | tt, 37 C | 8.62 nA (12.23 nA at ff_hot, 70 C, inside its 15 nA share; 20.7 nA at fs_hot from the retention bench) | CI run at 988e73e | missed (stretch, gates nothing) |
+| generator_phase_margin | loop.pm_deg | at least 45 | every corner | worst of codes 0 and 15, quiescent and boosted: tt 53.5, ss_cold 56.1, ff_hot 53.7, sf_hot 53.1, fs_hot 70.4 (each the boosted code 0) | CI run at bb6c0b3 | met |
+| generator_startup | startup.t_settle_us | at most 10 | every corner | tt 2.06, ss_cold 3.45, ff_hot 1.36, sf_hot 2.69, fs_hot 2.64; the reference also starts from a VDD ramp at every corner (startup_ramp at fe22476, the generator before f0b36dc) | CI run at bb6c0b3 | met |
+| sense_mismatch | sa.errors | 0, 30 samples | every corner | 0 in all 150 samples; least margin tt 257.5, ss_cold 259.1, ff_hot 255.4, sf_hot 255.7, fs_hot 261.4 mV (100 ps bound with bypass) | CI run at bb6c0b3 (60.6 s a sample) | met |
+| standby_typical_37c (stretch) | standby.i_standby_na | at most 20 | tt, 37 C | 8.71 nA, settled in two windows (generator 8.61 nA) | CI run at bb6c0b3 | met (stretch) |
+| generator_quiescent (stretch) | standby.i_gen_na | at most 5 | tt, 37 C | 8.61 nA (12.23 nA at ff_hot, 70 C, inside its 15 nA share; 20.7 nA at fs_hot from the retention bench) | CI run at bb6c0b3 | missed (stretch, gates nothing) |
 | model_standby_agreement | model.standby_err_pct | at most 20 | every corner | no model yet | | not built |
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | tt | no bench yet | | not built |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | flow.* | 0, 0 ns, 0 ns, 5% | tt | no flow script yet | | not built |
@@ -88,8 +88,10 @@ at c8a3a05): ss_cold every bit right, the rail's least 232.8 mV and greatest 315
 whole sleep against code less one step 256.7 mV, under it only in the boosted entry's undershoot
 (rail_err_steps 0.35; 71 min, `make long-retention` beside CI); tt every bit right, 222.6 to
 309.7 mV against 240 mV, under it only in the entry undershoot (0.19 step; 59.6 min); sf_hot
-every bit right, 325.9 to 389.7 mV against 330 mV, likewise (0.13 step; 59.9 min). ff_hot and
-fs_hot: started, not ended when this was written (no figure on this generator). On the generator before f0b36dc (5e2457d) every corner read every bit
+every bit right, 325.9 to 389.7 mV against 330 mV, likewise (0.13 step; 59.9 min); ff_hot
+(run at 14ea0fc, the same generator) every bit right, 283.4 to 341.2 mV against 260 mV and a
+ceiling of 346.7 mV (0.41 step; 84.9 min beside CI). fs_hot: started at bb6c0b3, see
+signoff/pending (long-retention-corners). On the generator before f0b36dc (5e2457d) every corner read every bit
 right: ff_hot 296.1 to 330.1 mV (floor 260), sf_hot 339.8 to 380.0 (330), ss_cold 242.8 to 306.6
 (256.7), tt 234.5 to 299.3 (240), fs_hot 332.6 to 360.9 mV (293.3).
 

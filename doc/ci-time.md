@@ -439,3 +439,34 @@ named:
 | periph_access tt (gate parameters against fixed sizes) | 152 s | 133 s | every figure the same to five digits |
 
 Standby with the switches and its 1 us bound was first run by the whole CI run below.
+
+## The CI run of bb6c0b3
+
+`.ci/run` on a fresh clone of bb6c0b3 (empty HOME, ../shared beside it, six signoff jobs),
+2026-12-27 04:02:17 to 05:58:23 UTC: 6966 s in all, the spec check 6568 s, the planted fault
+382 s (caught: t_access 26.7 ns at ss_cold, 0 C), `make test` 48 passed; SIGNOFF OPEN, exit 0.
+A long-retention run (`signoff sim ... longret`, one thread, ff_hot then fs_hot) shared the
+machine from start to end, so this is slower than CI's own run of the same commit. The pattern
+runs were the slowest yet here (62 to 72 minutes, the same decks as the day before at 46 to
+52). Wall time a run (schematic, from each run's log):
+
+| bench | runs | wall a run | start to end |
+|---|---|---|---|
+| pattern | 5 | ff_hot 64.6, fs_hot 62.3, sf_hot 68.6, tt 69.7, ss_cold 72.4 min | 04:02 to 05:15 |
+| read | 2 | 6.6 min (0 C), 5.5 min (70 C) | 04:02 to 04:14 |
+| snm | 150 | mean 11.6 s, 7.1 to 17.4 s | 04:14 to 04:44 |
+| wm | 60 | mean 13.6 s, 10.3 to 17.2 s | 04:44 to 04:57 |
+| standby | 2 | ff_hot 11.8 min; tt, 37 C 14.9 min (the last run, alone) | 04:57 to 05:52 |
+| active | 1 | 8.9 min | 05:05 to 05:14 |
+| ladder, loop, startup | 5 each | 0.4 to 0.5, 0.1 to 0.4, 0.2 to 0.3 min | 05:07 to 05:11 |
+| sa | 150 | mean 60.6 s, 49.9 to 76.5 s | 05:10 to 05:38 |
+| retention | 5 | 0.2 to 0.4 min | 05:37 to 05:38 |
+| planted fault (read twice) | 2 | 6.4 min for both | 05:52 to 05:58 |
+
+The order is the one of the CI run of 988e73e: the pattern runs hold five slots for over an
+hour, the sixth runs read, snm, wm, standby at ff_hot and active beside them, the sense
+amplifier's samples follow, then standby at tt, 37 C alone and the planted fault. A macro
+run kept 3.11 GiB here, and seven at once (five pattern runs, standby and the long-retention
+run) left 1.24 GiB free, so from 81c016d CI runs seven jobs: the seventh slot takes about 70
+minutes of the work that now follows the pattern runs, which would bring this run to about
+100 minutes. That count of seven has not been taken through a whole CI run here.
