@@ -469,4 +469,9 @@ amplifier's samples follow, then standby at tt, 37 C alone and the planted fault
 run kept 3.11 GiB here, and seven at once (five pattern runs, standby and the long-retention
 run) left 1.24 GiB free, so from 81c016d CI runs seven jobs: the seventh slot takes about 70
 minutes of the work that now follows the pattern runs, which would bring this run to about
-100 minutes. That count of seven has not been taken through a whole CI run here.
+100 minutes. That count of seven has not been taken through a whole CI run here. Its first
+eight minutes were (`signoff run signoff/sram16x16.toml -j 7` on a fresh clone of 3d9c069,
+2026-12-27 06:06 to 06:15 UTC, stopped then): the five pattern runs and both reads at once,
+the machine's memory in use 22.76 GB with 1.34 GB available, steady over the six minutes
+that the reads took (398 s and 375 s, t_access 9.6335 and 6.52337 ns), then 7.36 GB
+available once the reads had ended.
