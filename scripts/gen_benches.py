@@ -220,8 +220,9 @@ def cell_state(words, prefix="xdut.xarr"):
     array but do not bench the writes (pattern does). Each cell's Q is tied to VDD or to ground
     through a switch of 1 kOhm that opens at 1 ns (1e15 Ohm open: under 1 fA a cell). An .ic on
     the same nodes held the operating point: ngspice clears each such node's matrix row in
-    every Newton step of the transient's operating point, about a second a step with 512 of
-    them, so standby spent 6 to 15 minutes there ("CI time of sram16x16")."""
+    every Newton step of the transient's operating point (a second a step with the 512 nodes
+    as .nodeset in an op of the standby deck), and standby and active spent 6 to 15 minutes
+    before their first time point ("CI time of sram16x16")."""
     out = ["* the array's state at the start: each Q through a switch to its level, open from 1 ns",
            "vic_ctl ICTL 0 pwl(0 1 1n 1 1.1n 0)",
            "vic_hi ICHI 0 {vdd}",
