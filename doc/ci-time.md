@@ -66,6 +66,7 @@ average given.
 | column | 0 (no row; make crossings) | e6a7d76, one crossing | 53 s | 5 to 8 |
 | longret | 0 (no row; make long-retention) | 5e2457d, five corners, two at once | 40.7 to 50.0 min a corner | 6 to 10 |
 | longret | 0 | c8a3a05 (generator of e3c7988), tt and sf_hot at once beside other runs | 59.6 and 59.9 min; ss_cold (make long-retention, two at once, beside CI) 71 min | 4 to 10 |
+| longret | 0 | ff_hot at 14ea0fc and fs_hot at bb6c0b3, each beside a whole CI run | 84.9 min (ff_hot), 79.4 min (fs_hot) | 7 to 8 |
 | periph_access | 0 (no row; make crossings) | c100631, tt, two at once | 91.6 s | 4 |
 | periph_standby | 0 (no row; make crossings) | c100631, tt, two at once | 15.3 s | 4 |
 
