@@ -92,7 +92,8 @@ every bit right, 325.9 to 389.7 mV against 330 mV, likewise (0.13 step; 59.9 min
 (run at 14ea0fc, the same generator) every bit right, 283.4 to 341.2 mV against 260 mV and a
 ceiling of 346.7 mV (0.41 step; 84.9 min beside CI); fs_hot (at bb6c0b3) every bit right,
 319.1 to 371.1 mV against a floor of 293.3 mV, but 4.4 mV over its ceiling of code plus one
-step (366.7 mV) somewhere in the sleep (79.4 min beside CI; signoff/pending,
+step (366.7 mV) at the first boost's release, from 19.41 to 21.07 us; from 10 us after the boost
+to the end of each sleep 342.1 to 360.3 mV (79.4 min beside CI; signoff/pending,
 long-retention-corners). On the generator before f0b36dc (5e2457d) every corner read every bit
 right: ff_hot 296.1 to 330.1 mV (floor 260), sf_hot 339.8 to 380.0 (330), ss_cold 242.8 to 306.6
 (256.7), tt 234.5 to 299.3 (240), fs_hot 332.6 to 360.9 mV (293.3).
