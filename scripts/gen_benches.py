@@ -34,6 +34,7 @@ SLEEP = 20e-6          # retention after the counted entry
 LONG_SLEEP = 2e-3      # the long retention and standby: the quiescent loop and the floating
 #                        nodes settle over milliseconds [RV-1, RV-2]
 T_SLEEP_STEP = 1e-6    # step bound of the long benches: a settled sleep takes microsecond steps
+TRTOL = 20            # truncation-error factor of pattern, read and standby (control)
 #                        (with 5 us, standby's pgate current alternated from point to point at
 #                        tt, 37 C, and scripts/measure.py refused it)
 T_AVG = 200e-6         # standby's averaging window; two in succession must agree within 5%
@@ -241,7 +242,7 @@ def macro_line():
 
 
 def control(datafile, nodes, t_stop, tstep=5e-9, interp=True, tmax=None, chgtol=1e-15,
-            bypass=False):
+            bypass=False, trtol=None):
     """Transient and data file; tmax bounds the internal step (default: tstep)."""
     tmax = tmax or tstep
     # KLU: about twice as fast as the default sparse solver on the whole macro (no .noise here)
@@ -264,7 +265,12 @@ def control(datafile, nodes, t_stop, tstep=5e-9, interp=True, tmax=None, chgtol=
     # lowest rail 0 to 2.8 mV higher. read: the same bits, t_access 5.5 and 9.5 ps shorter at
     # ss_cold 0 and 70 C; standby: 0.01% (ff_hot) and 0.2% (tt, 37 C) more current ("CI time of
     # sram16x16", The array load and pattern's bypass). active and longret keep it off.
+    # trtol 20 (pattern, read, standby; ngspice's default 7): the factor by which the step
+    # control takes the truncation error to be overestimated. The step grows with its cube
+    # root; pattern's first 6.6 us took 2 596 time points against 4 080 at the default
+    # ("CI time of sram16x16", Truncation-error tolerance).
     return ([".options klu", ".option gmin=1e-15", f".options method=gear chgtol={chgtol:.0e}"]
+            + ([f".options trtol={trtol:g}"] if trtol else [])
             + ([".options bypass=1"] if bypass else [])
             + ([".options interp"] if interp else [])
             + [f".tran {tstep:.3g} {t_stop:.6g} 0 {tmax:.3g}",
@@ -308,7 +314,7 @@ def pattern():
     # no interpolation and a 50 ns step bound: the sleeps and the counted entry take long
     # steps, the accesses are followed by the truncation error and the sources' breakpoints
     lines += control("pattern.data", nodes, p.t, tstep=1e-9, interp=False, tmax=50e-9,
-                     bypass=True)
+                     bypass=True, trtol=TRTOL)
     write("pattern", lines, p.as_json())
 
 
@@ -333,7 +339,7 @@ def read():
     # the accesses follow the truncation error and the sources' breakpoints; the 50 ns bound
     # (pattern's) binds only in the wake's idle clock periods
     lines += control("read.data", nodes, p.t, tstep=0.1e-9, interp=False, tmax=50e-9,
-                     bypass=True)
+                     bypass=True, trtol=TRTOL)
     write("read", lines, p.as_json())
 
 
@@ -369,7 +375,7 @@ def standby():
              + [f"i(vm_{x})" for x in gen_top.PARTS])
     # nothing switches in the sleep: microsecond steps once the entry has passed
     lines += control("standby.data", nodes, p.t, tstep=1e-9, interp=False, tmax=T_SLEEP_STEP,
-                     bypass=True)
+                     bypass=True, trtol=TRTOL)
     write("standby", lines, p.as_json({"windows": windows, "t_open": t_open,
                                        "parts": list(gen_top.PARTS)}))
 

@@ -476,3 +476,69 @@ eight minutes were (`signoff run signoff/sram16x16.toml -j 7` on a fresh clone o
 the machine's memory in use 22.76 GB with 1.34 GB available, steady over the six minutes
 that the reads took (398 s and 375 s, t_access 9.6335 and 6.52337 ns), then 7.36 GB
 available once the reads had ended.
+
+## Truncation-error tolerance
+
+Where pattern's time goes, per time point. ngspice's `rusage all` on a copy of pattern's tt
+deck from a fresh clone of 28336ef, cut at 3 us (`.tran` stop only), 2026-12-27: 24 633
+circuit equations for 4 526 transistors, 654 accepted and 185 rejected time points, 3 821
+Newton iterations, 68.0 s of transient analysis, of which loading the devices took 47.3 s,
+factoring 10.3 s and solving 1.9 s. So the time is the device evaluations, about 12.4 ms an
+iteration, and the number of iterations follows the number of time points: about 4.5 an
+accepted point with the rejected ones. A quarter of the points are rejected, each by the
+truncation-error test (raising the Newton limit `itl4` from 10 to 30 gave the same points to
+the last one, below). In an access, the points stand where the sources and the circuit switch:
+about 55 in the 3 ns after the data pins change (the bench drives each D to its inverse
+outside its setup and hold window), 110 after CLK rises and 100 after it falls, at steps of 20
+to 50 ps that the truncation error sets, and under ten in the rest of the 100 ns period.
+
+Two facts met on the way, recorded and not used. The kit's 1.8 V transistor models select
+`rbodymod = 1` (a body-resistance network of five 50-Ohm resistors and three inner nodes a
+transistor); a copy of the kit's model file outside the repository with `rbodymod = 0` took the
+same 3 us in 11 184 equations, 593 accepted points and 50.4 s, but the benches use the kit's
+models as the kit gives them. And a macro run holds 3.10 GiB (3 254 988 kB of maximum resident size, `time -v`)
+already after its operating point, before any time point: the macro's memory does not grow
+with its run.
+
+The settings tried, each on the same deck cut at 6.6 us (the reset, the wake and ten writes),
+all `ngspice -b` runs on the 8-core machine beside two to seven other runs of this section:
+
+| setting (on top of gear, chgtol 1e-15 C, bypass, 50 ns bound) | accepted | rejected | iterations | analysis |
+|---|---|---|---|---|
+| as committed (trtol 7) | 4 080 | 1 387 | 22 025 | 483 s |
+| `itl4=30` | 4 080 | 1 387 | 22 025 | 393 s (load only) |
+| `maxord=3` | 4 028 | 1 364 | 21 429 | 446 s |
+| `trtol=14` | 3 004 | 835 | 16 177 | 346 s |
+| `trtol=20` | 2 596 | 653 | 14 200 | 248 s |
+
+`trtol` is the factor by which the step control takes the truncation error to be
+overestimated (ngspice's default 7); the step grows with about its cube root. trtol 20 was
+then run old against new on every row's bench that it would touch. Old is the CI run of
+bb6c0b3 here (trtol 7, six jobs beside a long-retention run); new is `signoff sim
+signoff/sram16x16.toml BENCH [--corner C] -j N` on a work tree of 28336ef with only the
+`.options trtol=20` line added, 2026-12-27 08:34 to 09:22 UTC, with five pattern runs, two
+sa runs, a read and a standby run on the machine at once (schematic):
+
+| bench, corner | old (trtol 7) | new (trtol 20) |
+|---|---|---|
+| pattern tt | errors 0, trim_moves 0, rail_err_steps 0.5159, vret_min 225.06 mV; 28 656 points, 69.7 min | errors 0, trim_moves 0, 0.5165, 225.34 mV; 18 462 points, 35.8 min |
+| pattern ss_cold | 0, 0, 0.5907, 231.24 mV; 28 644 points, 72.4 min | 0, 0, 0.5852, 232.22 mV; 17 974 points, 37.5 min |
+| pattern ff_hot | 0, 0, 0.5874, 283.62 mV; 27 148 points, 64.6 min | 0, 0, 0.5857, 284.71 mV; 17 821 points, 34.3 min |
+| pattern sf_hot | 0, 0, 0.4680, 326.93 mV; 28 037 points, 68.6 min | 0, 0, 0.4659, 326.67 mV; 18 171 points, 36.5 min |
+| pattern fs_hot | 0, 0, 0.8465, 319.75 mV; 25 922 points, 62.3 min | 0, 0, 0.8476, 319.82 mV; 17 067 points, 33.2 min |
+| read ss_cold 0 C | every bit right, t_access 9.6335 ns | every bit right, 9.7222 ns (+0.92%); 1 523 points, 3.4 min |
+| read ss_cold 70 C | every bit right, 6.5234 ns | every bit right, 6.5643 ns (+0.63%); 1 490 points, 3.0 min |
+| standby ff_hot | 14.063 nA (previous window 14.069), generator 12.231, array 0.6624, seq 0.8007 nA, VRET 320.93 mV; 5 711 points, 11.8 min | 14.056 nA (14.075), 12.223, 0.6639, 0.8007 nA, 320.92 mV; 4 595 points, 7.5 min |
+| standby tt, 37 C | 8.7107 nA (previous window 8.7299), generator 8.6122 nA, VRET 283.51 mV; 6 000 points, 14.9 min | 8.7119 nA (8.7241), 8.6150 nA, 283.51 mV; 4 748 points, 10.9 min |
+| sa ss_cold, samples 1 to 30 | errors 0 in every sample | errors 0 in every sample: the same decisions; margin 262.2 to 274.9 mV (one sample moved by up to 10.6 mV, read at time points), tsae up to 0.07 ns; 36.8 s a sample |
+| sa ff_hot, samples 1 to 30 | errors 0 in every sample | sample 13: one wrong decision (a Q that never reached VDD/2, tsa 11.9 ns): refused |
+| sa ff_hot, samples 1 to 30, trtol 14 | errors 0 in every sample | errors 0 in every sample; 41.2 s a sample; not taken (below) |
+
+pattern, read and standby keep every decision and every figure within what a change of step
+moves (the rail's error within 0.006 step, its least value within 1.1 mV, read 0.9% longer,
+standby within 0.05%), in 20 to 37% fewer points; they set trtol 20 (scripts/gen_benches.py, control). The
+sense-amplifier bench does not: at ff_hot one StrongARM stayed near its balance point under
+the looser bound (the design-failure notes, Simulation), and at trtol 14 it
+decided right in all 30 samples but only 40% inside the setting that failed, so sa keeps
+ngspice's default. pattern's own reads passed at trtol 20 at every corner; its 512 decisions a
+corner are not a mismatch run.

@@ -161,6 +161,16 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   of rows 9 and 11 besides row 5), so the latch still needs 1e-15 C under gear ("CI time of
   sram16x16", Proposals).
 
+- **A looser truncation-error factor left a StrongARM undecided.** sa at ff_hot, samples 1 to
+  30, with `.options trtol=20` (ngspice's default 7) for CI's time: sample 13 made one wrong
+  decision, a Q that never reached VDD/2 (tsa 11.9 ns), where the default decides all 30 right.
+  Cause, as far as the run shows: the latch stayed near its balance point; an implicit step
+  long against the regeneration's time constant damps the growing mode instead of following
+  it, and the looser factor lets the step grow there (no finer run of that sample was made to
+  show it). Fix: sa keeps
+  the default; pattern, read and standby take trtol 20 with every decision and figure kept at
+  every corner that their rows name ("CI time of sram16x16", Truncation-error tolerance).
+
 - **Every point of the hold-SNM sweeps was a fresh operating point.** snm at tt (f0b36dc,
   `rusage` on a copy of one sample's deck): 48 138 Newton iterations a sample, 194 of the 236
   sweep points in dynamic gmin stepping; `.options itl2=400` changed nothing. Cause: signoff's
