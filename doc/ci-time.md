@@ -542,3 +542,12 @@ the looser bound (the design-failure notes, Simulation), and at trtol 14 it
 decided right in all 30 samples but only 40% inside the setting that failed, so sa keeps
 ngspice's default. pattern's own reads passed at trtol 20 at every corner; its 512 decisions a
 corner are not a mismatch run.
+
+Standby's sleep at a 2 us bound in place of 1 us, on top of trtol 20 (`signoff sim
+signoff/sram16x16.toml standby -j 3` on a copy of the tree with only the `.tran` bound changed,
+2026-12-27 09:22 to 09:35 UTC, two runs at once): ff_hot 14.060 nA in 3 597 points and 6.0 min
+against 14.056 nA, 4 595 points and 7.5 min at 1 us; tt, 37 C 8.7058 nA in 3 928 points and
+12.5 min against 8.7119 nA, 4 748 points and 10.9 min, but its small parts moved by 15 to 27%
+(header 0.0138 against 0.0175 nA, sense amplifiers 0.0080 against 0.0109 nA) and VRET by
+1.5 mV (285.04 against 283.51 mV). Longer in wall time where the tail of CI waits for it, and
+not the same figures: the 1 us bound stays.
