@@ -31,7 +31,7 @@ a row says otherwise.
 | review 2, case 4 | Reset in retention skips the wake order | reset enters the clamped wake and counts it; SLEEP clears timing's latches; pattern ends its second sleep with a reset and reads the retained inverse | pattern errors 0 at tt, ff_hot, sf_hot and fs_hot at 02d2edc; at ss_cold 16 there (row 5: RET at its 3 ns setup did not stop the write at the entry edge), 0 at 08ad568 once RET reached each thing it stops through one kit gate (RV-5), and 0 at tt again at 08ad568 | `signoff sim signoff/sram16x16.toml pattern --corner C --samples 0` at each corner (02d2edc); at ss_cold and tt at 08ad568 |
 | review 2, case 5 | Hold SNM and the sleeping bitlines | snm with bitlines at 0 V and at VRET, the worse taken | as OP-5 | as OP-5 |
 | RV-1 | The standby row is met by integration ringing, not by a measurement | the macro benches integrate with `method=gear` (chgtol 1e-15); standby retains 2 ms with a 1 us step bound and takes its figure from the last of two successive 200 us windows, which must agree within 5%, every part positive; active's idle likewise; scripts/measure.py refuses a record that turns at more than half its points by more than its mean; the start-up and retention benches print their generator current from gear records in two windows | standby at ff_hot 9.478 then 9.465 nA, every part positive (array 0.67, generator 7.58, sequencer 0.84, header 0.28 nA), no window turning at more than 9% of its points; tt, 37 C 5.263 then 5.241 nA; active idle 9.868 then 9.863 nA; tests: the trapezoidal record (tests/cases) is refused, the settled gear record gives its known parts | `signoff sim signoff/sram16x16.toml standby --corner ff_hot` and `--corner tt --at temp=37`, `active` at 2870779; tests/test_measure.py |
-| RV-2 | The rail leaves its window in a real sleep | generator redesigned: class-A current-mode output stage, header and pull-down unit mirrors of the pair's branches, no integrating node (the generator's design notes, attempt 4; reviewed before it was built out: "Design review: cases held against the plan", section on the current-mode architecture); benches/retention.sp retains 2 ms after the sequencer's boosted entry and prints the rail's extremes; project row retention_rail in CI at every corner; `make long-retention` for the whole macro | retention_rail worst of trim code, codes 0 and 15: 0.36 (tt), 0.62 (ss_cold), 0.46 (ff_hot), 0.82 (sf_hot), 0.79 (fs_hot) steps; whole macro through 2 ms at 5e2457d: 0 errors at ff_hot (rail 296.1 to 330.1 mV), sf_hot (339.8 to 380.0 mV) and ss_cold (242.8 to 306.6 mV, under its 256.7 mV floor only in the entry undershoot); at tt with the earlier generator 0 errors, 259.3 to 307.3 mV; tt and fs_hot not run on the current generator (signoff/pending: long-retention-corners); under mismatch up to 1.35 steps (GR-1, pending) | `signoff sim signoff/sram16x16.toml retention --corner C` at b6197a8; `longret --corner C` at 5e2457d (ff_hot, sf_hot) and 2870779 (tt) |
+| RV-2 | The rail leaves its window in a real sleep | generator redesigned: class-A current-mode output stage, header and pull-down unit mirrors of the pair's branches, no integrating node (the generator's design notes, attempt 4; reviewed before it was built out: "Design review: cases held against the plan", section on the current-mode architecture); benches/retention.sp retains 2 ms after the sequencer's boosted entry and prints the rail's extremes; project row retention_rail in CI at every corner; `make long-retention` for the whole macro | retention_rail worst of trim code, codes 0 and 15 (2 ms after the boost): tt 0.53/0.69/0.27, ss_cold 0.66/0.79/0.04, ff_hot 0.54/0.63/0.26, sf_hot 0.18/0.62/0.54, fs_hot 0.52/0.92/0.29 steps; whole macro through 2 ms on the generator of e3c7988: every bit right at every corner; rail 232.8 to 315.6 mV at ss_cold, 222.6 to 309.7 at tt, 325.9 to 389.7 at sf_hot (each under its floor only in the first entry's undershoot, signoff/pending: entry-undershoot), 283.4 to 341.2 at ff_hot, 319.1 to 371.1 mV at fs_hot (over its ceiling of 366.7 mV only from 19.41 to 21.07 us, at the first boost's release; 342.1 to 360.3 mV from 10 us after it; signoff/pending: long-retention-corners); under mismatch up to 1.35 steps (GR-1, pending) | retention_rail in the CI run of bb6c0b3; `make long-retention` and `signoff sim ... longret --corner C` at c8a3a05 (ss_cold, tt, sf_hot), 14ea0fc (ff_hot) and bb6c0b3 (fs_hot), whose data file was read for where the rail peaks |
 | RV-3 | Half the trim codes do not regulate 20 us after the boost | the same redesign; ladder judges each code 200 us after its own boosted entry and prints when it settled and its drift over the last 100 us; loop and ladder print the input stage's headroom at codes 0 and 15, quiescent and boosted | ladder step 31.3 to 42.3 mV at every corner, settled by 17 to 81 us, drift at most 2.4 mV; phase margin 62.8 to 82.0 deg (worst of four cases a corner); at code 15 boosted the tail leaves saturation at tt, ss_cold and sf_hot (-40, -94, -73 mV) though the rail holds (signoff/pending: input-range-code15-boosted) | `signoff sim signoff/sram16x16.toml ladder --corner C` at e42cbca; `loop --corner C` at b6197a8 |
 | RV-4 | The reference does not start at every corner | start-up device SK on the ladder's tap T28 with a stacked sense of G (NK1, NK2); startup from rest and startup_ramp from a VDD ramp at every corner | settling 2.05 (tt), 3.45 (ss_cold), 1.36 (ff_hot), 2.67 (sf_hot), 2.65 us (fs_hot); from the ramp the reference starts at all five (G3 at entry equals its end value); at the crossing sf, 1.1 V, 0 C it does not start from zero current (signoff/pending: crossings-generator); but the tap lags its code after power-up at tt, ss_cold and sf_hot (GR-2; signoff/pending: settling-wait) | `signoff sim signoff/sram16x16.toml startup startup_ramp --corner C` at fe22476 |
 | RV-5 | RET loses to an access at its setup at ss_cold | RET through one kit gate to each thing it stops (RDQ, WRQ by NOR2; the mode register by A21O and O21AI); the trim register loads through a kit clock gate enabled by NOR2(RET, !RDY); benches/retpath.sp times RET against the clock and bisects the least setup | least RET setup 6.13 ns before, 2.06 ns after at ss_cold (margin 0.94 ns); 0.38 to 1.22 ns at the other corners; pattern at ss_cold 0 errors, trim_moves 0 (16 errors before); 3.63 ns at the crossing sf, 1.1 V, 0 C (signoff/pending: retpath-sf-cold) | `signoff sim signoff/sram16x16.toml retpath --corner C` and `pattern --corner ss_cold --samples 0` at 08ad568; `make crossings` |
