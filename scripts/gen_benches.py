@@ -34,7 +34,7 @@ SLEEP = 20e-6          # retention after the counted entry
 LONG_SLEEP = 2e-3      # the long retention and standby: the quiescent loop and the floating
 #                        nodes settle over milliseconds [RV-1, RV-2]
 T_SLEEP_STEP = 1e-6    # step bound of the long benches: a settled sleep takes microsecond steps
-TRTOL = 20            # truncation-error factor of pattern, read and standby (control)
+TRTOL = 20            # truncation-error factor of pattern and standby (control)
 #                        (with 5 us, standby's pgate current alternated from point to point at
 #                        tt, 37 C, and scripts/measure.py refused it)
 T_AVG = 200e-6         # standby's averaging window; two in succession must agree within 5%
@@ -265,7 +265,7 @@ def control(datafile, nodes, t_stop, tstep=5e-9, interp=True, tmax=None, chgtol=
     # lowest rail 0 to 2.8 mV higher. read: the same bits, t_access 5.5 and 9.5 ps shorter at
     # ss_cold 0 and 70 C; standby: 0.01% (ff_hot) and 0.2% (tt, 37 C) more current ("CI time of
     # sram16x16", The array load and pattern's bypass). active and longret keep it off.
-    # trtol 20 (pattern, read, standby; ngspice's default 7): the factor by which the step
+    # trtol 20 (pattern and standby; ngspice's default 7): the factor by which the step
     # control takes the truncation error to be overestimated. The step grows with its cube
     # root; pattern's first 6.6 us took 2 596 time points against 4 080 at the default
     # ("CI time of sram16x16", Truncation-error tolerance).
@@ -338,8 +338,10 @@ def read():
              + [f"v(Q{i})" for i in range(N)])
     # the accesses follow the truncation error and the sources' breakpoints; the 50 ns bound
     # (pattern's) binds only in the wake's idle clock periods
+    # ngspice's default trtol: at 20, the planted fault's run at 70 C read row 0 wrong (the
+    # design-failure notes, Simulation)
     lines += control("read.data", nodes, p.t, tstep=0.1e-9, interp=False, tmax=50e-9,
-                     bypass=True, trtol=TRTOL)
+                     bypass=True)
     write("read", lines, p.as_json())
 
 

@@ -536,7 +536,10 @@ sa runs, a read and a standby run on the machine at once (schematic):
 
 pattern, read and standby keep every decision and every figure within what a change of step
 moves (the rail's error within 0.006 step, its least value within 1.1 mV, read 0.9% longer,
-standby within 0.05%), in 20 to 37% fewer points; they set trtol 20 (scripts/gen_benches.py, control). The
+standby within 0.05%), in 20 to 37% fewer points; pattern and standby set trtol 20
+(scripts/gen_benches.py, control). read went back to the default after the CI run of c7b4357
+(next section): under the planted fault its run at 70 C read a word wrong and so gave no value,
+which signoff's fault check counts as a fault not caught. The
 sense-amplifier bench does not: at ff_hot one StrongARM stayed near its balance point under
 the looser bound (the design-failure notes, Simulation), and at trtol 14 it
 decided right in all 30 samples but only 40% inside the setting that failed, so sa keeps
@@ -551,3 +554,30 @@ against 14.056 nA, 4 595 points and 7.5 min at 1 us; tt, 37 C 8.7058 nA in 3 928
 (header 0.0138 against 0.0175 nA, sense amplifiers 0.0080 against 0.0109 nA) and VRET by
 1.5 mV (285.04 against 283.51 mV). Longer in wall time where the tail of CI waits for it, and
 not the same figures: the 1 us bound stays.
+
+## The CI run of c7b4357
+
+`.ci/run` on a fresh clone of c7b4357 (pattern, read and standby at trtol 20; empty HOME,
+../shared beside it, seven signoff jobs), 2026-12-27 09:36 to 10:43 UTC, nothing else run on the
+machine: 4040 s in all, the spec check 3821 s (15 of 22 items, the rest pending), `make test`
+48 passed; but the fault check failed (203 s): under the planted fault read at ss_cold, 70 C read
+a word wrong (Q0 stayed 0 through a read of 1s though RBL0 stood at 1.153 V against VREF 0.852 V
+when SAE rose), so that run printed no access time, and signoff counts a run without a value as
+a fault not caught (at 0 C it read 27.2 ns against the 20 ns limit). SIGNOFF FAIL, exit 1. read
+went back to ngspice's default trtol (the design-failure notes, Simulation). Wall time a run
+(schematic, from each run's log):
+
+| bench | runs | wall a run |
+|---|---|---|
+| pattern | 5 | ff_hot 35.0, fs_hot 33.9, sf_hot 35.9, tt 35.9, ss_cold 38.2 min |
+| read | 2 (+2 under the fault) | 3.6 min (0 C), 3.1 min (70 C); under the fault 3.3 and 3.2 min |
+| snm | 150 | means 8.5 (tt) to 11.6 s (sf_hot), 5.8 to 15.2 s |
+| wm | 60 | means 12.3 and 12.1 s, 9.2 to 15.9 s |
+| standby | 2 | ff_hot 8.0 min; tt, 37 C 11.0 min (the last run of the spec check, alone) |
+| active | 1 | 7.7 min |
+| ladder, loop, startup, retention | 5 each | 0.4 to 0.5, 0.1 to 0.5, 0.3 to 0.4, 0.3 to 0.4 min |
+| sa | 150 | means 48.5 (sf_hot) to 52.6 s (ff_hot), 41.9 to 62.1 s |
+
+The five pattern runs ended at about 38 minutes, the sense amplifier's samples at about 56, and
+standby at tt, 37 C, which the locked order puts last, ran alone for its 11 minutes: the spec
+check's 64 minutes are the pattern runs, then a quarter of CI's work in sa, then that tail.

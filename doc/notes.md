@@ -171,6 +171,20 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   the default; pattern, read and standby take trtol 20 with every decision and figure kept at
   every corner that their rows name ("CI time of sram16x16", Truncation-error tolerance).
 
+- **trtol 20 in read turned the planted fault's run at 70 C into a wrong read.** The CI run of
+  c7b4357 (read at trtol 20): under the planted fault (the SAE delay chain loaded), read at
+  ss_cold, 70 C left Q0 at 0 through the third read, a read of row 0's 1s, though SAE rose with
+  RBL0 at 1.153 V against VREF at 0.852 V; the measurement gives no access time for a wrong word,
+  and signoff's fault check counts a run without a value as a failure to catch the fault (at
+  0 C it read 27.2 ns, over the 20 ns limit). At ngspice's default the same faulty read gave
+  19.36 ns at 70 C and 26.68 ns at 0 C (the CI run of bb6c0b3). Cause: not read further; it
+  is a decision of a sense amplifier under trtol 20, as in the sa bench above. Fix: read keeps
+  the default. pattern keeps trtol 20: every read but the first after a wake flips every Q
+  (the rows are read 15, 0, 1 ... 14, each the inverse of the one before), so there a latch
+  that does not decide leaves a wrong bit, which is counted; in the first read after a wake
+  the Qs start at 0 (SLEEP clears them), so an undecided latch would pass there for the eight
+  bits that read 0. pattern read every bit right at every corner under trtol 20.
+
 - **Every point of the hold-SNM sweeps was a fresh operating point.** snm at tt (f0b36dc,
   `rusage` on a copy of one sample's deck): 48 138 Newton iterations a sample, 194 of the 236
   sweep points in dynamic gmin stepping; `.options itl2=400` changed nothing. Cause: signoff's
