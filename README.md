@@ -43,16 +43,17 @@ the macro, written by scripts/gen_top.py. "Block interfaces of sram16x16" (doc f
 
 Every figure below is from the schematic: transistors with junction areas and estimated wire
 loads, the sequencer as the kit's standard cells, nothing drawn yet. None is from an extracted
-layout or from the model (neither exists yet). Most come from the CI run at commit bb6c0b3
-(`.ci/run` on a fresh clone with ../shared beside it, `signoff run signoff/sram16x16.toml -j 6`,
-2026-12-27 04:02 to 05:58 UTC, 6966 s, SIGNOFF OPEN, exit 0, the planted fault caught, 48
-tests passed; a long-retention run shared the machine throughout): the generator's
-current-mode output stage with its header at 7 units and the OTA's loads at 2 (e3c7988), the
-array as one tile in the generator benches (cca5905), bypass in pattern, read and standby and
-sa's 100 ps bound (988e73e, d84c57c, e1eed80), every gate with fixed sizes (c8491a3), read
-from the written array with a 50 ns bound, active at 50 ns (14ea0fc) and the array's starting
-state through switches (23311b2). The commit after it (81c016d) only raises CI's jobs from six
-to seven and changes text. Others come from a `signoff sim` of one bench, named with its
+layout or from the model (neither exists yet). Most come from the CI run at commit d92774b
+(`.ci/run` on a fresh clone with ../shared beside it, `signoff run signoff/sram16x16.toml -j 7`,
+2026-12-27 10:48 to 11:57 UTC, 4111 s, SIGNOFF OPEN, exit 0, the planted fault caught, 48
+tests passed; nothing else ran on the machine): the generator's current-mode output stage with
+its header at 7 units and the OTA's loads at 2 (e3c7988), the array as one tile in the
+generator benches (cca5905), bypass in pattern, read and standby and sa's 100 ps bound
+(988e73e, d84c57c, e1eed80), every gate with fixed sizes (c8491a3), read from the written
+array with a 50 ns bound, active at 50 ns (14ea0fc), the array's starting state through
+switches (23311b2), and pattern and standby at a truncation-error factor (trtol) of 20
+(222ff13; read stays at ngspice's default, d92774b). Every figure but pattern's and standby's
+is the same to its last digit as in the CI run of bb6c0b3, whose decks they share. Others come from a `signoff sim` of one bench, named with its
 corner, commit and wall time (one ngspice thread, on a machine shared with other runs: load
 average 5 to 10 of 8 cores). Figures are on nominal devices unless samples are named. What is not met stands in
 signoff/pending. One-thread wall times of every bench and the runs behind each change of method
@@ -60,23 +61,23 @@ are in "CI time of sram16x16" (doc folder).
 
 | row | figure | limit | corner | value | run | state |
 |---|---|---|---|---|---|---|
-| pattern_typical | pattern.errors | 0 | tt | 0 (rail_err_steps 0.52, trim_moves 0) | CI run at bb6c0b3 | met |
-| pattern | pattern.errors | 0 | every corner | 0 at every corner, trim_moves 0; the rail's minimum after the bypass opens dips under code less one step during the boosted entry at tt (225.1 against 240 mV), ss_cold (231.2 against 256.7 mV) and sf_hot (326.9 against 330 mV); ff_hot 283.6 (260), fs_hot 319.8 mV (293.3): signoff/pending, entry-undershoot | CI run at bb6c0b3 (62 to 72 min a corner, six jobs and a long-retention run beside them) | met |
-| pattern_rail | pattern.rail_err_steps | at most 1 | every corner | tt 0.52, ss_cold 0.59, ff_hot 0.59, sf_hot 0.47, fs_hot 0.85 | CI run at bb6c0b3 | met |
-| retention_rail (project row) | retention.rail_err_steps | at most 1 | every corner | worst of trim code, code 0 and code 15 through 2 ms after the boost: tt 0.53/0.69/0.27, ss_cold 0.66/0.79/0.04, ff_hot 0.54/0.63/0.26, sf_hot 0.18/0.62/0.54, fs_hot 0.52/0.92/0.29 | CI run at bb6c0b3 (the array as one tile: 10 to 20 s a corner; the same figures as at d79bf6f) | met |
-| read_access | read.t_access_ns | at most 20 | ss_cold, 0 and 70 C | 9.634 (0 C), 6.523 (70 C), every bit right | CI run at bb6c0b3 (6.6 and 5.5 min) | met |
-| hold_snm | snm.hold_snm_mv | at least 30, 30 samples | every corner | worst tt 51.41, ss_cold 41.08, ff_hot 72.16, sf_hot 33.57, fs_hot 39.92 (29.40 at sf_hot in the CI run at 5e2457d, before the header went to 7 units and the loads to 2) | CI run at bb6c0b3 | met |
-| write_margin | wm.wtv_mv | at least 150, 30 samples | ss_cold, 0 and 70 C | worst 269.5 | CI run at bb6c0b3 | met |
-| standby_current | standby.i_standby_na | at most 150 | ff_hot | 14.06 nA, settled in two windows, every part positive: generator 12.23, sequencer 0.80, array 0.66, header 0.28, decoder 0.054, sense amplifiers 0.030 nA (the value from ff_hot's run at 03:41 with a 5 us sleep step: 14.061) | CI run at bb6c0b3 (gear, 2 ms sleep, 11.8 min) | met |
-| average_current | active.i_avg_ua | at most 0.5 | tt | 0.174 uA (idle 10.38 nA, settled in two windows; 1.490 pC a write, 1.791 pC a read) | CI run at bb6c0b3 (8.9 min) | met |
-| ladder_lowest | ladder.lowest_mv | at most 200 | every corner | tt 182.6, ss_cold 170.9, ff_hot 194.6, sf_hot 159.4, fs_hot 170.6 | CI run at bb6c0b3 (the array as one tile), each code judged 200 us after its own boosted entry | met |
+| pattern_typical | pattern.errors | 0 | tt | 0 (rail_err_steps 0.52, trim_moves 0) | CI run at d92774b | met |
+| pattern | pattern.errors | 0 | every corner | 0 at every corner, trim_moves 0; the rail's minimum after the bypass opens dips under code less one step in the first boosted entry at tt (225.3 against 240 mV), ss_cold (232.2 against 256.7 mV) and sf_hot (326.7 against 330 mV), for 49 to 145 ns; ff_hot 284.7 (260), fs_hot 319.8 mV (293.3): signoff/pending, entry-undershoot | CI run at d92774b (trtol 20: 31.4 to 36.6 min a corner, 17 067 to 18 462 points) | met |
+| pattern_rail | pattern.rail_err_steps | at most 1 | every corner | tt 0.52, ss_cold 0.59, ff_hot 0.59, sf_hot 0.47, fs_hot 0.85 | CI run at d92774b | met |
+| retention_rail (project row) | retention.rail_err_steps | at most 1 | every corner | worst of trim code, code 0 and code 15 through 2 ms after the boost: tt 0.53/0.69/0.27, ss_cold 0.66/0.79/0.04, ff_hot 0.54/0.63/0.26, sf_hot 0.18/0.62/0.54, fs_hot 0.52/0.92/0.29 | CI run at d92774b (the array as one tile: 16 to 22 s a corner; the same figures as at d79bf6f) | met |
+| read_access | read.t_access_ns | at most 20 | ss_cold, 0 and 70 C | 9.634 (0 C), 6.523 (70 C), every bit right | CI run at d92774b (5.9 and 5.1 min) | met |
+| hold_snm | snm.hold_snm_mv | at least 30, 30 samples | every corner | worst tt 51.41, ss_cold 41.08, ff_hot 72.16, sf_hot 33.57, fs_hot 39.92 (29.40 at sf_hot in the CI run at 5e2457d, before the header went to 7 units and the loads to 2) | CI run at d92774b | met |
+| write_margin | wm.wtv_mv | at least 150, 30 samples | ss_cold, 0 and 70 C | worst 269.5 | CI run at d92774b | met |
+| standby_current | standby.i_standby_na | at most 150 | ff_hot | 14.06 nA, settled in two windows (14.075 and 14.056 nA), every part positive: generator 12.22, sequencer 0.80, array 0.66, header 0.28, decoder 0.054, sense amplifiers 0.030 nA (14.063 at trtol 7, the CI run of bb6c0b3) | CI run at d92774b (gear, trtol 20, 2 ms sleep, 7.0 min) | met |
+| average_current | active.i_avg_ua | at most 0.5 | tt | 0.174 uA (idle 10.38 nA, settled in two windows; 1.490 pC a write, 1.791 pC a read) | CI run at d92774b (6.3 min) | met |
+| ladder_lowest | ladder.lowest_mv | at most 200 | every corner | tt 182.6, ss_cold 170.9, ff_hot 194.6, sf_hot 159.4, fs_hot 170.6 | CI run at d92774b (the array as one tile), each code judged 200 us after its own boosted entry | met |
 | ladder_step_min | ladder.step_min_mv | at least 30 | every corner | tt 38.7, ss_cold 34.0, ff_hot 41.8, sf_hot 31.5, fs_hot 32.4 | as above | met |
 | ladder_step_max | ladder.step_max_mv | at most 50 | every corner | tt 40.3, ss_cold 37.6, ff_hot 43.2, sf_hot 35.5, fs_hot 37.0 | as above | met |
-| generator_phase_margin | loop.pm_deg | at least 45 | every corner | worst of codes 0 and 15, quiescent and boosted: tt 53.5, ss_cold 56.1, ff_hot 53.7, sf_hot 53.1, fs_hot 70.4 (each the boosted code 0) | CI run at bb6c0b3 | met |
-| generator_startup | startup.t_settle_us | at most 10 | every corner | tt 2.06, ss_cold 3.45, ff_hot 1.36, sf_hot 2.69, fs_hot 2.64; the reference also starts from a VDD ramp at every corner (startup_ramp at fe22476, the generator before f0b36dc) | CI run at bb6c0b3 | met |
-| sense_mismatch | sa.errors | 0, 30 samples | every corner | 0 in all 150 samples; least margin tt 257.5, ss_cold 259.1, ff_hot 255.4, sf_hot 255.7, fs_hot 261.4 mV (100 ps bound with bypass) | CI run at bb6c0b3 (60.6 s a sample) | met |
-| standby_typical_37c (stretch) | standby.i_standby_na | at most 20 | tt, 37 C | 8.71 nA, settled in two windows (generator 8.61 nA) | CI run at bb6c0b3 | met (stretch) |
-| generator_quiescent (stretch) | standby.i_gen_na | at most 5 | tt, 37 C | 8.61 nA (12.23 nA at ff_hot, 70 C, inside its 15 nA share; 20.7 nA at fs_hot from the retention bench) | CI run at bb6c0b3 | missed (stretch, gates nothing) |
+| generator_phase_margin | loop.pm_deg | at least 45 | every corner | worst of codes 0 and 15, quiescent and boosted: tt 53.5, ss_cold 56.1, ff_hot 53.7, sf_hot 53.1, fs_hot 70.4 (each the boosted code 0) | CI run at d92774b | met |
+| generator_startup | startup.t_settle_us | at most 10 | every corner | tt 2.06, ss_cold 3.45, ff_hot 1.36, sf_hot 2.69, fs_hot 2.64; the reference also starts from a VDD ramp at every corner (startup_ramp at fe22476, the generator before f0b36dc) | CI run at d92774b | met |
+| sense_mismatch | sa.errors | 0, 30 samples | every corner | 0 in all 150 samples; least margin tt 257.5, ss_cold 259.1, ff_hot 255.4, sf_hot 255.7, fs_hot 261.4 mV (100 ps bound with bypass) | CI run at d92774b (47.6 s a sample) | met |
+| standby_typical_37c (stretch) | standby.i_standby_na | at most 20 | tt, 37 C | 8.71 nA, settled in two windows (generator 8.62 nA) | CI run at d92774b (11.8 min, the last run, alone) | met (stretch) |
+| generator_quiescent (stretch) | standby.i_gen_na | at most 5 | tt, 37 C | 8.62 nA (12.22 nA at ff_hot, 70 C, inside its 15 nA share; 20.7 nA at fs_hot from the retention bench) | CI run at d92774b | missed (stretch, gates nothing) |
 | model_standby_agreement | model.standby_err_pct | at most 20 | every corner | no model yet | | not built |
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | tt | no bench yet | | not built |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | flow.* | 0, 0 ns, 0 ns, 5% | tt | no flow script yet | | not built |

@@ -581,3 +581,33 @@ went back to ngspice's default trtol (the design-failure notes, Simulation). Wal
 The five pattern runs ended at about 38 minutes, the sense amplifier's samples at about 56, and
 standby at tt, 37 C, which the locked order puts last, ran alone for its 11 minutes: the spec
 check's 64 minutes are the pattern runs, then a quarter of CI's work in sa, then that tail.
+
+## The CI run of d92774b
+
+`.ci/run` on a fresh clone of d92774b (pattern and standby at trtol 20, read at the default;
+empty HOME, ../shared beside it, seven signoff jobs), 2026-12-27 10:48 to 11:57 UTC, nothing
+else run on the machine: 4111 s in all (68.5 min), the spec check 3750 s (15 of 22 items, the
+rest pending), the planted fault caught in 346 s (t_access 26.68 ns at 0 C, 19.36 ns at
+70 C), `make test` 48 passed; SIGNOFF OPEN, exit 0. Every figure but pattern's and standby's
+is the same to its last digit as in the CI run of bb6c0b3 (values.csv of both compared).
+Wall time a run (schematic, from each run's log):
+
+| bench | runs | wall a run |
+|---|---|---|
+| pattern | 5 | fs_hot 31.4, ff_hot 33.4, tt 35.7, sf_hot 36.1, ss_cold 36.6 min |
+| read | 2 (+2 under the fault) | 5.9 min (0 C), 5.1 min (70 C); under the fault 5.7 and 5.2 min |
+| snm | 150 | means 7.5 (ff_hot) to 9.7 s (ss_cold), 5.6 to 13.2 s |
+| wm | 60 | means 12.9 and 12.6 s, 9.9 to 16.4 s |
+| standby | 2 | ff_hot 7.0 min; tt, 37 C 11.8 min (the last run of the spec check, alone) |
+| active | 1 | 6.3 min |
+| ladder | 5 | 19 to 27 s |
+| loop | 5 | 4 to 21 s |
+| startup | 5 | 14 to 18 s |
+| retention | 5 | 16 to 22 s |
+| sa | 150 | means 45.4 (ss_cold) to 50.1 s (ff_hot), 37.8 to 56.5 s |
+
+Against 60 minutes: the pattern runs end at about 37 minutes; the sense amplifier's 150
+samples (about 120 CPU-minutes) follow the rows before theirs in the locked order and end at
+about 50; standby at tt, 37 C, the stretch rows' run and the last in that order, runs alone
+for 12 minutes; then the planted fault's two reads, 6 minutes. CI's 68.5 minutes here stay
+over the 60 asked (signoff/pending, ci-time).

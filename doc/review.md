@@ -24,7 +24,7 @@ a row says otherwise.
 | BG-2 | A pMOS-input OTA cannot follow the upper taps | lvt pair with each ladder device in its own well; the 16-code ladder at every corner | lowest code 152.4 to 187.1 mV; steps 31.3 to 42.3 mV at all 16 codes at every corner (met); code 15 boosted still leaves the tail's headroom negative at three corners (GR-4) | `signoff sim signoff/sram16x16.toml ladder --corner C` at e42cbca |
 | BG-3 | The kit's flip-flop eats the read-access budget | no kit cell between CLK and a row line: address latches in the decoder, a self-timed timing block, the sequencer only qualifies (RDQ, WRQ) ahead of the edge; read prints each stage | read at ss_cold: t_access 9.58 ns at 0 C (CLK to FEN 1.20, RDEN 2.60, RWL 3.73, SAE 7.49 ns) and 6.49 ns at 70 C, against at most 20 ns: met | `signoff sim signoff/sram16x16.toml read --corner ss_cold` |
 | BG-4 | The standby allocation is full at hd-like sizes | periphery on VDDP behind an hvt header, off in retention, with clamps on row lines and Q; standby prints each part's current (array on VRET, VDDP header, seq, retgen) | standby at ff_hot, 70 C: 9.47 nA settled (array 0.67, generator 7.58 with the earlier generator, sequencer 0.84, header 0.28, decoder 0.054, sense amplifiers 0.030 nA) against 150 nA: met; tt, 37 C 5.25 nA | `signoff sim signoff/sram16x16.toml standby --corner ff_hot` and `--corner tt --at temp=37` at 2870779 (gear, 2 ms sleep) |
-| BG-5 | CI's time budget did not count the runs | each bench's wall time recorded below and in the results; six jobs at once by memory; the CI runs of 449cf0f and 2cc326b did not finish within CI's 7200 s, so the benches' step bounds, loads and start states were cut (design-failure notes, Flow), and at 988e73e the generator benches load the rail with one tile and 15 times its current (the array exactly) and pattern runs with bypass; read, standby (d84c57c) and sa (e1eed80, with a 100 ps bound) after it; at bb6c0b3 every gate with fixed sizes, the array's starting state through switches instead of .ic (an .ic operating point had cost standby and active 6 to 15 minutes), read and active at a 50 ns bound; seven jobs from 81c016d | one-thread wall times in "CI time of sram16x16": pattern 42 to 51 min a corner (64 min without bypass at tt), sa about 60 to 70 s a sample at 50 ps (about 25% less at 100 ps with bypass), snm 8 to 11 s a sample, standby 14 and 17.9 min (over 30 without bypass at tt, 37 C), read 7 to 8 min, ladder 16 s, retention 12.5 s, startup 15.6 s, loop 5 s at tt; about 500 CPU-minutes, some 100 minutes of wall time, over the 60 minute bound (signoff/pending: ci-time); the CI run of bb6c0b3: 6966 s with a long-retention run beside it, pattern 62 to 72 min a corner on a slower day, read 6.6 and 5.5 min, standby 11.8 and 14.9 min, active 8.9 min, sa 60.6 s a sample, snm 11.6 s, wm 13.6 s | the runs named in "CI time of sram16x16", The array load and pattern's bypass, The CI run of 7277050 and the operating points, The CI run of bb6c0b3 |
+| BG-5 | CI's time budget did not count the runs | each bench's wall time recorded below and in the results; six jobs at once by memory; the CI runs of 449cf0f and 2cc326b did not finish within CI's 7200 s, so the benches' step bounds, loads and start states were cut (design-failure notes, Flow), and at 988e73e the generator benches load the rail with one tile and 15 times its current (the array exactly) and pattern runs with bypass; read, standby (d84c57c) and sa (e1eed80, with a 100 ps bound) after it; at bb6c0b3 every gate with fixed sizes, the array's starting state through switches instead of .ic (an .ic operating point had cost standby and active 6 to 15 minutes), read and active at a 50 ns bound; seven jobs from 81c016d; pattern and standby at trtol 20 from 222ff13 (read back at the default in d92774b) | one-thread wall times in "CI time of sram16x16": pattern 42 to 51 min a corner (64 min without bypass at tt), sa about 60 to 70 s a sample at 50 ps (about 25% less at 100 ps with bypass), snm 8 to 11 s a sample, standby 14 and 17.9 min (over 30 without bypass at tt, 37 C), read 7 to 8 min, ladder 16 s, retention 12.5 s, startup 15.6 s, loop 5 s at tt; about 500 CPU-minutes, some 100 minutes of wall time, over the 60 minute bound (signoff/pending: ci-time); the CI run of bb6c0b3: 6966 s with a long-retention run beside it, pattern 62 to 72 min a corner on a slower day, read 6.6 and 5.5 min, standby 11.8 and 14.9 min, active 8.9 min, sa 60.6 s a sample, snm 11.6 s, wm 13.6 s; the CI run of d92774b: 4111 s (68.5 min) here, pattern 31.4 to 36.6 min a corner, read 5.9 and 5.1 min, standby 7.0 and 11.8 min, active 6.3 min, sa 47.6 s a sample, snm 7.5 to 9.7 s, wm 12.8 s; still over 60 minutes (signoff/pending: ci-time) | the runs named in "CI time of sram16x16", The array load and pattern's bypass, The CI run of 7277050 and the operating points, The CI run of bb6c0b3, Truncation-error tolerance, The CI run of c7b4357, The CI run of d92774b |
 | review 2, case 1 | BOOST counted in clocks with no maximum clock frequency | the datasheet bounds the clock through entry and wake at 2 MHz; N_ENTER = 24 clocks, at least 12 us; pattern enters at 2 MHz | pattern errors 0 at tt, ff_hot, sf_hot and fs_hot at 02d2edc; at ss_cold 16 there (row 5: RET at its 3 ns setup did not stop the write at the entry edge), 0 at 08ad568 once RET reached each thing it stops through one kit gate (RV-5), and 0 at tt again at 08ad568 | `signoff sim signoff/sram16x16.toml pattern --corner C --samples 0` at each corner (02d2edc); at ss_cold and tt at 08ad568 |
 | review 2, case 2 | RET = 1 and EN = 1 at one edge start an access and an entry together | RDQ and WRQ gated by !RET (RET wins, also over a trim load); pattern presents a write of the inverted word with RET at its first entry edge and reads the row back unchanged | pattern errors 0 at tt, ff_hot, sf_hot and fs_hot at 02d2edc; at ss_cold 16 there (row 5: RET at its 3 ns setup did not stop the write at the entry edge), 0 at 08ad568 once RET reached each thing it stops through one kit gate (RV-5), and 0 at tt again at 08ad568 | `signoff sim signoff/sram16x16.toml pattern --corner C --samples 0` at each corner (02d2edc); at ss_cold and tt at 08ad568 |
 | review 2, case 3 | After a reset the tap can sit at the reset code | trim register resets to 15; the datasheet's settling wait runs from the first clock that loads TRIM after a reset or TRIM change | the register's reset value is in rtl/seq.sv; the wait is not measured yet (signoff/pending: settling-wait) | (no run) |
@@ -35,7 +35,7 @@ a row says otherwise.
 | RV-3 | Half the trim codes do not regulate 20 us after the boost | the same redesign; ladder judges each code 200 us after its own boosted entry and prints when it settled and its drift over the last 100 us; loop and ladder print the input stage's headroom at codes 0 and 15, quiescent and boosted | ladder step 31.3 to 42.3 mV at every corner, settled by 17 to 81 us, drift at most 2.4 mV; phase margin 62.8 to 82.0 deg (worst of four cases a corner); at code 15 boosted the tail leaves saturation at tt, ss_cold and sf_hot (-40, -94, -73 mV) though the rail holds (signoff/pending: input-range-code15-boosted) | `signoff sim signoff/sram16x16.toml ladder --corner C` at e42cbca; `loop --corner C` at b6197a8 |
 | RV-4 | The reference does not start at every corner | start-up device SK on the ladder's tap T28 with a stacked sense of G (NK1, NK2); startup from rest and startup_ramp from a VDD ramp at every corner | settling 2.05 (tt), 3.45 (ss_cold), 1.36 (ff_hot), 2.67 (sf_hot), 2.65 us (fs_hot); from the ramp the reference starts at all five (G3 at entry equals its end value); at the crossing sf, 1.1 V, 0 C it does not start from zero current (signoff/pending: crossings-generator); but the tap lags its code after power-up at tt, ss_cold and sf_hot (GR-2; signoff/pending: settling-wait) | `signoff sim signoff/sram16x16.toml startup startup_ramp --corner C` at fe22476 |
 | RV-5 | RET loses to an access at its setup at ss_cold | RET through one kit gate to each thing it stops (RDQ, WRQ by NOR2; the mode register by A21O and O21AI); the trim register loads through a kit clock gate enabled by NOR2(RET, !RDY); benches/retpath.sp times RET against the clock and bisects the least setup | least RET setup 6.13 ns before, 2.06 ns after at ss_cold (margin 0.94 ns); 0.38 to 1.22 ns at the other corners; pattern at ss_cold 0 errors, trim_moves 0 (16 errors before); 3.63 ns at the crossing sf, 1.1 V, 0 C (signoff/pending: retpath-sf-cold) | `signoff sim signoff/sram16x16.toml retpath --corner C` and `pattern --corner ss_cold --samples 0` at 08ad568; `make crossings` |
-| RV-6 | CI sits at 85% of its hard limit | scripts/jobs.sh takes signoff's job count from cores and memory (six here); each bench's one-thread wall time and every change of method shown old against new in "CI time of sram16x16" | read at ss_cold: the same bits, t_access +0.78% (0 C) and +0.53% (70 C); sa at ss_cold, 30 samples: the same decisions; pattern at tt: the same errors and rail (0.5821 steps against 0.58); at ss_cold 16 errors in both, rail 0.385 against 0.39 steps; gear with the default chgtol refused (48 errors at ss_cold); the CI run at 5e2457d took 6550 s and the CI run of 2cc326b did not finish within 7200 s; at 988e73e the generator benches' array as one tile (the same figures to 0.005 mV but for 0.66 mV at the ladder's code 15) and pattern with bypass (the same bits and trim moves at all five corners, the rail error up to 0.054 step larger) (signoff/pending: ci-time); at bb6c0b3 each change old against new: read t_access 9.6335 against 9.6367 ns, standby ff_hot 14.063 against 14.061 nA, active 0.17441 against 0.1743 uA, a sense-amplifier sample the same to 0.1 ps, periph_access the same to five digits; standby's 5 us sleep step refused (alternation at tt, 37 C); the CI run of 7277050 did not finish within 7200 s, bb6c0b3 took 6966 s here | the runs named in "CI time of sram16x16", with The array load and pattern's bypass and The CI run of 7277050 and the operating points |
+| RV-6 | CI sits at 85% of its hard limit | scripts/jobs.sh takes signoff's job count from cores and memory (six here); each bench's one-thread wall time and every change of method shown old against new in "CI time of sram16x16"; trtol 20 in pattern and standby (222ff13), shown old against new at every corner of their rows | read at ss_cold: the same bits, t_access +0.78% (0 C) and +0.53% (70 C); sa at ss_cold, 30 samples: the same decisions; pattern at tt: the same errors and rail (0.5821 steps against 0.58); at ss_cold 16 errors in both, rail 0.385 against 0.39 steps; gear with the default chgtol refused (48 errors at ss_cold); the CI run at 5e2457d took 6550 s and the CI run of 2cc326b did not finish within 7200 s; at 988e73e the generator benches' array as one tile (the same figures to 0.005 mV but for 0.66 mV at the ladder's code 15) and pattern with bypass (the same bits and trim moves at all five corners, the rail error up to 0.054 step larger) (signoff/pending: ci-time); at bb6c0b3 each change old against new: read t_access 9.6335 against 9.6367 ns, standby ff_hot 14.063 against 14.061 nA, active 0.17441 against 0.1743 uA, a sense-amplifier sample the same to 0.1 ps, periph_access the same to five digits; standby's 5 us sleep step refused (alternation at tt, 37 C); the CI run of 7277050 did not finish within 7200 s, bb6c0b3 took 6966 s here; trtol 20: pattern 0 errors and trim_moves 0 at all five corners in both, rail_err_steps within 0.0055 step, the rail's least value within 1.1 mV, 34 to 37% fewer points; standby ff_hot 14.056 against 14.063 nA, tt 37 C 8.7119 against 8.7107 nA; read +0.92% and +0.63% but under the planted fault its 70 C run read a word wrong (the CI run of c7b4357 failed its fault check), so read keeps the default; sa at trtol 20 refused (ff_hot sample 13 undecided); the CI run of d92774b took 4111 s here, SIGNOFF OPEN, the fault caught | the runs named in "CI time of sram16x16", with The array load and pattern's bypass and The CI run of 7277050 and the operating points, Truncation-error tolerance, The CI run of c7b4357, The CI run of d92774b |
 | GR-1 | The rail leaves its band under mismatch (review of the current-mode generator) | not fixed: L = 2 on the output mirrors made no difference; the header at 7 units (zero-error point at one tail) tried on a copy; the fix needs the zero-error point at the hot load or gain at DC | up to 1.35 steps in 4 samples (signoff/pending: retention-mismatch); it costs hold_snm at sf_hot in CI, 29.40 mV (signoff/pending: hold_snm) | the review's `retention --samples 4` at sf_hot and fs_hot, fe22476; the CI run at 5e2457d |
 | GR-2 | Power-up from a VDD ramp leaves the tap far from its code | not fixed; the datasheet says the wait is tens of milliseconds to about a second | tap 144.8 to 278.7 mV short 6 ms after the ramp at tt, ss_cold and sf_hot (signoff/pending: settling-wait) | the review's `startup_ramp --corner C` at fe22476 |
 | GR-3 | A TRIM change barely moves the rail | not fixed; same cause as GR-2 | code 7 to 8 at sf_hot: rail 1.27 steps low after 3 ms (signoff/pending: settling-wait) | the review's TRIM-step copy of the retention bench |
