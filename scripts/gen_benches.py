@@ -34,9 +34,9 @@ SLEEP = 20e-6          # retention after the counted entry
 LONG_SLEEP = 2e-3      # the long retention and standby: the quiescent loop and the floating
 #                        nodes settle over milliseconds [RV-1, RV-2]
 T_SLEEP_STEP = 1e-6    # step bound of the long benches: a settled sleep takes microsecond steps
-TRTOL = 20            # truncation-error factor of pattern and standby (control)
 #                        (with 5 us, standby's pgate current alternated from point to point at
 #                        tt, 37 C, and scripts/measure.py refused it)
+TRTOL = 20            # truncation-error factor of pattern and standby (control)
 T_AVG = 200e-6         # standby's averaging window; two in succession must agree within 5%
 T_IDLE = 4e-6          # active's idle window; two in succession must agree within 5%
 VREF_BELOW = 0.25      # VREF = VDD - VREF_BELOW, inside the datasheet's range

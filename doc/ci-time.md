@@ -540,10 +540,10 @@ standby within 0.05%), in 20 to 37% fewer points; pattern and standby set trtol 
 (scripts/gen_benches.py, control). read went back to the default after the CI run of c7b4357
 (next section): under the planted fault its run at 70 C read a word wrong and so gave no value,
 which signoff's fault check counts as a fault not caught. The
-sense-amplifier bench does not: at ff_hot one StrongARM stayed near its balance point under
-the looser bound (the design-failure notes, Simulation), and at trtol 14 it
-decided right in all 30 samples but only 40% inside the setting that failed, so sa keeps
-ngspice's default. pattern's own reads passed at trtol 20 at every corner; its 512 decisions a
+sense-amplifier bench did not keep its decisions: at ff_hot one StrongARM stayed near its
+balance point under the looser bound (the design-failure notes, Simulation); at trtol 14, 30%
+under the setting that failed, it decided right in all 30 samples at ff_hot (no other corner
+run), so sa keeps ngspice's default. pattern's own reads passed at trtol 20 at every corner; its 512 decisions a
 corner are not a mismatch run.
 
 Standby's sleep at a 2 us bound in place of 1 us, on top of trtol 20 (`signoff sim

@@ -167,9 +167,9 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   Cause, as far as the run shows: the latch stayed near its balance point; an implicit step
   long against the regeneration's time constant damps the growing mode instead of following
   it, and the looser factor lets the step grow there (no finer run of that sample was made to
-  show it). Fix: sa keeps
-  the default; pattern, read and standby take trtol 20 with every decision and figure kept at
-  every corner that their rows name ("CI time of sram16x16", Truncation-error tolerance).
+  show it). Fix: sa keeps the default; pattern and standby take trtol 20 with every decision
+  and figure kept at every corner that their rows name (read went back to the default, next
+  note; "CI time of sram16x16", Truncation-error tolerance).
 
 - **trtol 20 in read turned the planted fault's run at 70 C into a wrong read.** The CI run of
   c7b4357 (read at trtol 20): under the planted fault (the SAE delay chain loaded), read at
