@@ -4,6 +4,8 @@
 #   make crossings  each block's shortest bench at the corner crossings (outside CI; results in
 #                 build/crossings/results.txt)
 #   make long-retention  the 2 ms retention bench at all five corners (outside CI; hours)
+#   make power-up   the whole macro from a power-up from 0 V, both ramps, at tt and ss_cold
+#                 (outside CI; about an hour a run)
 PYTHON  ?= python3
 # PDK_ROOT: the kit's root, from the environment (.ci/run exports it)
 ifndef PDK_ROOT
@@ -12,7 +14,7 @@ endif
 HD      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ_PORTS := CLK RST_N EN WE RET TRIM0 TRIM1 TRIM2 TRIM3 RDQ WRQ TQ0 TQ1 TQ2 TQ3 PG_N SLEEP RETEN BOOST BYP_N RDY
 
-.PHONY: all build seq generated signoff test crossings long-retention clean
+.PHONY: all build seq generated signoff test crossings long-retention power-up clean
 
 all: build signoff
 
@@ -56,6 +58,17 @@ long-retention: build
 	signoff sim signoff/sram16x16.toml longret --corner $(LONGRET_CORNERS) --samples 0 \
 	  -j $(LONGRET_JOBS) --out build/long-retention > build/long-retention.txt 2>&1; \
 	  rc=$$?; cat build/long-retention.txt; exit $$rc
+
+# The whole macro from a power-up from 0 V (benches/powerup_fast.sp, powerup_slow.sp): no row
+# names them, so signoff run leaves them out. POWERUP_JOBS macro runs at once (about 3.5 GB each).
+POWERUP_CORNERS ?= tt,ss_cold
+POWERUP_JOBS ?= 2
+power-up: build
+	{ signoff sim signoff/sram16x16.toml powerup_fast --corner $(POWERUP_CORNERS) --samples 0 \
+	    -j $(POWERUP_JOBS) --out build/power-up/fast && \
+	  signoff sim signoff/sram16x16.toml powerup_slow --corner $(POWERUP_CORNERS) --samples 0 \
+	    -j $(POWERUP_JOBS) --out build/power-up/slow; } > build/power-up.txt 2>&1; \
+	  rc=$$?; cat build/power-up.txt; exit $$rc
 
 clean:
 	rm -rf build

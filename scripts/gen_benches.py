@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Write the whole-macro benches: benches/{pattern,read,standby,active,longret}.sp and their
-plans, and the generator's settling benches benches/{settle_trim,settle_ramp}.sp.
+plans, the whole macro from power-up (benches/powerup_{fast,slow}.sp and their plans), and the
+generator's settling benches benches/{settle_trim,settle_ramp}.sp.
 
 Each deck holds the macro (top/sram16x16.spice, or for standby the same body with one supply
 pin a part), drives every input from a PWL source through a sky130_fd_sc_hd__buf_2 (CLK
@@ -732,6 +733,43 @@ def plan_points(plan, pin):
     return pts
 
 
+def powerup(name, t_ramp, t_rst):
+    """The whole macro from power-up: VDD from 0 V with every node at 0 V, RST_N released at
+    t_rst, the clock from when VDD is up and RST_N has risen: the counted wake and the first
+    TRIM load, a checkerboard written, retention at the next edge for 2 ms, every row read back.
+    No settling wait: the tap moves with TQ and VDD by the hold capacitor's division (retgen)."""
+    p = Plan()
+    p.levels["RST_N"] = [(0.0, 0)]
+    p.set(t_rst, "RST_N", 1)
+    p.t = max(t_ramp, t_rst)
+    p.idle(T_ENTRY, 2 * N_WAKE + 2)     # RDY rises at edge 8; edges 9 and 10 load TRIM
+    for r in range(N):
+        p.write(r, checkerboard(r))
+    p.retain(sleep=LONG_SLEEP)
+    for r in [N - 1] + list(range(N - 1)):
+        p.read(r, checkerboard(r))
+    p.t += 100e-9
+    lines = header(f"{name}: the whole macro from a power-up from 0 V, a checkerboard, 2 ms "
+                   "retention and read", p)
+    ramp = f"pwl(0 0 {t_ramp:.9g} {{vdd}})"
+    lines = [l for l in lines if "The tap SEL starts" not in l and "and moves to the trim code" not in l
+             and "division (retgen), as after any power-up" not in l]
+    lines = [l.replace("vdd VDD 0 {vdd}", f"vdd VDD 0 {ramp}")
+              .replace("vtb VTB 0 {vdd}", f"vtb VTB 0 {ramp}")
+              .replace(f"vrefs VREFS 0 {{vdd-{VREF_BELOW}}}",
+                       f"vrefs VREFS 0 pwl(0 0 {t_ramp:.9g} {{vdd-{VREF_BELOW}}})")
+             for l in lines]
+    lines[2:2] = [f"* VDD, the bench's supply and VREF's source ramp from 0 V in {t_ramp * 1e6:g} us "
+                  "with every", f"* node at 0 V (uic); RST_N rises at {t_rst * 1e6:g} us; the "
+                  "clock starts once both have passed."]
+    lines.append(macro_line())
+    nodes = ["v(VDD)", "v(xdut.VRET)", "v(CODE)", "v(RDY)"] + [f"v(Q{i})" for i in range(N)]
+    ctl = control(f"{name}.data", nodes, p.t, tstep=1e-9, interp=False, tmax=T_SLEEP_STEP)
+    ctl = [c + " uic" if c.startswith(".tran") else c for c in ctl]
+    lines += ctl
+    write(name, lines, p.as_json())
+
+
 def main():
     pattern()
     read()
@@ -740,6 +778,8 @@ def main():
     longret()
     settle_trim()
     settle_ramp()
+    powerup("powerup_fast", RAMP_FAST_UP, RAMP_FAST_RST)
+    powerup("powerup_slow", RAMP_SLOW_UP, RAMP_SLOW_RST)
 
 
 if __name__ == "__main__":

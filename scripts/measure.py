@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Measurements of the whole-macro benches, from the data that each deck writes.
 
-usage: measure.py pattern|read|standby|active|longret [DATA [PLAN]]
+usage: measure.py pattern|read|standby|active|longret|powerup_fast|powerup_slow [DATA [PLAN]]
+(the power-up benches are measured as longret is)
 DATA defaults to $SIGNOFF_DIR/<bench>.data (ngspice wrdata with one time column and a header
 of vector names), PLAN to benches/<bench>.plan.json (written by scripts/gen_benches.py). Each
 prints its figures as "name = number". Anything missing, garbled or outside the data stops it
@@ -333,7 +334,7 @@ def longret(data_path, plan):
 
 
 BENCHES = {"pattern": pattern, "read": read, "standby": standby, "active": active,
-           "longret": longret}
+           "longret": longret, "powerup_fast": longret, "powerup_slow": longret}
 
 
 def main(argv):

@@ -18,23 +18,39 @@ to 3 on the earlier generators, kept for their failures.
 ### How it works
 
 - Ladder and selector: 30 diode-connected lvt pMOS, each in its own n-well; a 16:1
-  transmission-gate tree on TQ[3:0] picks tap code + 4 onto SEL, held by a 1.25 pF MIM.
+  transmission-gate tree on TQ[3:0] picks tap code + 4 onto SEL.
+- Tap hold, a capacitive divider matched to the ladder: 30 MIM units of 4.5 x 4.5 um (43 fF,
+  1.3 pF in all) on SEL; 4 units have their bottom plates on VDD, 11 on VSS, and 1, 2, 4 and 8
+  units on TQ0 to TQ3 through local inverter pairs. SEL therefore sits at (code + 4) VDD / 30
+  by charge alone whenever TQ and VDD have moved: a TRIM load moves it by the code difference
+  within the register's clock-to-output, a supply ramp moves it in proportion, and from a
+  power-up from 0 V (no charge on SEL) it starts at its code. The ladder's own current is far
+  too small to move a picofarad quickly (0.2 pA at ss, 0 C; 10 pA at sf, 70 C: a second and
+  tens of milliseconds for the old single capacitor to VSS [RV-7]), but it no longer has to:
+  through the selector it only holds SEL at its DC value over seconds, and the two agree to
+  the ladder's own error (up to -0.24 step at sf_hot, the n-well leakage). The divider draws no
+  current, so there is nothing to switch off in retention and no settling wait. It still
+  screens the tap from the OTA's input kicks as the single capacitor did [OP-4]: 1.3 pF against
+  the pair's few femtofarads.
 - Bias: a self-cascode reference (M3, M4, M1, M2) gives I_c, about 1 nA, on the pMOS line BP
   and the nMOS line G3. Its start-up (SK, NK1-NK2, NS) pulls BP down while G, the SCM's slow
   gate, is low, so the reference settles from above.
-- Input stage: an lvt pMOS pair (VFB against SEL) with diode loads on both branches, I1 on D1
-  and I2 on D2. Its well is on VDD for codes 0 to 7 (body effect lifts TAIL clear of the diode
-  loads at the low taps) and on TAIL for codes 8 to 15 (TAIL stays under VDD at the high taps).
-- Output stage, class A, current mode: the header is 6 unit mirrors of I1 (through NH and the
+- Input stage: an lvt pMOS pair (VFB against SEL) with diode loads of two units on both
+  branches, I1 on D1 and I2 on D2. Its well is on VDD for codes 0 to 7 (body effect lifts TAIL
+  clear of the diode loads at the low taps) and on TAIL for codes 8 to 15 (TAIL stays under VDD
+  at the high taps).
+- Output stage, class A, current mode: the header is 7 unit mirrors of I1 (through NH and the
   pMOS diode PD on H), the pull-down 5 unit mirrors of I2. The net current into VRET is
-  6 I1 - 5 I2: with no load I1 = 5/11 of the tail. No node of the generator integrates or
-  slews; VRET itself is the loop's one slow node, so the loop is one pole at
-  11 gm(branch) / C(VRET) with the diode nodes' poles far above it.
+  7 I1 - 5 I2, zero at I1 = 5/12 of the tail with no load; the zero-error point I1 = I2 sits at
+  a net source of one tail, the middle of the array's load from cold (near 0) to sf_hot (about
+  1.7 tails). No node of the generator integrates or slews; VRET itself is the loop's one slow
+  node, so the loop is one pole at 12 gm(branch) / C(VRET) with the diode nodes' poles far
+  above it.
 - Boost: BOOST turns on NB0, two long nMOS in series, which pull BPB down through the diode
   PBB; the tail gets PBB / 8 more (40 nA at ss, 0 C to 125 nA at ff, 70 C), so the pull-down
   can sink 5 boosted tails during entry. The release is the quiescent loop itself: when BOOST
   falls BPB recharges through PBB alone and the boosted tail decays as C nUt / t, while header
-  and pull-down stay in the same 6:5 ratio to the pair's branches all through it, so no node
+  and pull-down stay in the same 7:5 ratio to the pair's branches all through it, so no node
   has to catch up (the failure of attempts 1 to 3 [RV-2, RV-3]).
 - Bypass: an hvt pMOS, W = 20, VDD to VRET in active mode.
 
