@@ -100,21 +100,22 @@ XS3_2 S2_2 S3_1 TQ2B TQ2 VDD VSS retgen_tg
 XS3_3 S2_3 S3_1 TQ2 TQ2B VDD VSS retgen_tg
 XS4_0 S3_0 SEL TQ3B TQ3 VDD VSS retgen_tg
 XS4_1 S3_1 SEL TQ3 TQ3B VDD VSS retgen_tg
-* ---- hold capacitor as a capacitive divider of the ladder [OP-4, LM-5, RV-7]: 30 MIM units
-* on SEL, (code + 4) of them with their bottom plates on VDD and the rest on VSS, so that SEL
-* sits at (code + 4) VDD / 30 by charge alone, the moment TQ or VDD moves, with no current
-* from the ladder; the ladder holds it there in DC. Units of 4.5 x 4.5 um (43 fF, 1.3 pF in
-* all); unit copies (m), so the kit's edge correction cancels in the ratio
+* ---- tap hold: a capacitive divider matched to the ladder [OP-4, LM-5, RV-7]. 30 MIM units on
+* SEL, code + 4 of them with bottom plates on VDD (4 fixed, 1 2 4 8 on TQ0 to TQ3), the rest on
+* VSS: SEL sits at (code + 4) VDD / 30 by charge the moment TQ or VDD moves; the ladder only
+* holds it in DC. Units 9 x 9 um (162 fF, 4.9 pF in all): after a power-up the ladder's own
+* nodes, far under their DC values, drain SEL for a second at ss, 0 C: 0.12 step at most with
+* 4.9 pF (0.40 step with 1.3 pF); unit copies (m), so the kit's edge correction cancels
 XTD0 TQ0B TQ0D VDD VSS retgen_inv
 XTD1 TQ1B TQ1D VDD VSS retgen_inv
 XTD2 TQ2B TQ2D VDD VSS retgen_inv
 XTD3 TQ3B TQ3D VDD VSS retgen_inv
-XCH4 SEL VDD sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=4
-XCH0 SEL TQ0D sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=1
-XCH1 SEL TQ1D sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=2
-XCH2 SEL TQ2D sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=4
-XCH3 SEL TQ3D sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=8
-XCH11 SEL VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 m=11
+XCH4 SEL VDD sky130_fd_pr__cap_mim_m3_1 w=9 l=9 m=4
+XCH0 SEL TQ0D sky130_fd_pr__cap_mim_m3_1 w=9 l=9 m=1
+XCH1 SEL TQ1D sky130_fd_pr__cap_mim_m3_1 w=9 l=9 m=2
+XCH2 SEL TQ2D sky130_fd_pr__cap_mim_m3_1 w=9 l=9 m=4
+XCH3 SEL TQ3D sky130_fd_pr__cap_mim_m3_1 w=9 l=9 m=8
+XCH11 SEL VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9 m=11
 
 * ---- bias: self-cascode current reference, three branches of I_c (about 1 nA) from BP.
 * M4/M3 = 32 sets V(X) near Ut ln 32; the SCM M1 (saturated) over M2 (triode), S2/S1 = 1/3,

@@ -48,6 +48,7 @@ RAMP_FAST_RST = 20e-6  # 20 us (fast) or 5 ms, half the supply (slow); a 2 us st
 RAMP_SLOW_UP = 10e-3
 RAMP_SLOW_RST = 5e-3
 RAMP_STEP = 2e-6
+RAMP_LOAD_WAIT = 10e-3  # the first TRIM load, this long after RST_N's release (settle_ramp)
 R_VREF_L = 17.5        # res_high_po_0p35 length: 20 kOhm (590 Ohm of ends + 1112 Ohm/um),
 #                        the datasheet's largest source impedance
 
@@ -625,113 +626,102 @@ def settle_trim():
 
 
 def settle_ramp():
-    """Power-up from zero: VDD from 0 V with every node at 0 V, RST_N released on the ramp, the
-    counted wake and the first TRIM load once VDD is up, and retention at the next edge [RV-7]."""
-    # times of the fast case; the slow case scales the ramp and the reset's release (.param)
-    p = Plan()
-    p.levels["RST_N"] = [(0.0, 0)]
-    p.set(RAMP_FAST_RST, "RST_N", 1)
-    p.t = RAMP_FAST_RST
-    p.idle(T_ENTRY, 2 * N_WAKE + 1)   # RDY rises at edge 8; edge 9 loads TRIM
-    t_load = p.edges[-1]
-    t_open = p.clock(T_ENTRY, ret=1)
-    p.idle(T_ENTRY, N_ENTER, ret=1)
-    t_boost_end = p.edges[-1]
-    p.t = t_boost_end + SETTLE_SLEEP
-
-    def trim_pwl(i):
-        return f"0 {{vdd*{bit_expr('trim_code', i)}}}"
-
+    """Power-up from zero: VDD from 0 V with every node at 0 V, the trim register at its reset
+    code 15 until the first TRIM load, 10 ms after RST_N's release, and retention at the next
+    clock edge [RV-7]. The generator and the array's load, their inputs through kit buffers as
+    the sequencer drives them (the sequencer itself from 0 V costs a fifth of a second of CPU a
+    time point; the whole macro's power-up, with it, is benches/powerup_*.sp)."""
+    cases = [("fast", RAMP_FAST_UP, RAMP_FAST_RST), ("slow", RAMP_SLOW_UP, RAMP_SLOW_RST)]
     doc = [
         "* VDD (and the bench's own supply) ramps from 0 V with every node at 0 V (uic), in",
-        "* 10 us (case fast) or 10 ms (case slow). RST_N rises at 20 us (fast), or at 5 ms with",
-        "* VDD at half its value (slow: a host's power-on reset may release it that low). The",
-        "* clock stays stopped until VDD is up; then 9 clocks at 2 MHz (the counted wake, RDY at",
-        "* edge 8, TRIM loaded at edge 9), RET 3 ns before edge 10 (the entry edge), boosted entry",
-        "* for 24 clocks and 1 ms of retention. TRIM holds the corner's trim code from the ramp.",
-        "* Gear; the tap SEL is compared at every point with (code + 4) VDD / 30 of that point.",
+        "* 10 us with RST_N released at 20 us (case fast), or over 10 ms with RST_N released at",
+        "* 5 ms, half the supply (case slow: a host's power-on reset may release it that low).",
+        "* TQ holds the trim register's reset code 15 from the ramp on; the first TRIM load,",
+        "* 10 ms after RST_N's release, sets the corner's trim code (the worst wait: the ladder's",
+        "* own nodes, far under their DC values after power-up, drain the tap the longest at",
+        "* code 15); the entry edge 0.5 us later switches BYP_N, RETEN and BOOST at once, as",
+        "* the sequencer's one clock edge does; BOOST falls 12 us later (24 clocks at 2 MHz);",
+        "* 2 ms of retention. Inputs through sky130_fd_sc_hd__buf_2 on the bench's supply.",
+        "* Gear, 2 us step bound; the tap SEL is compared at every point with (code + 4) VDD / 30",
+        "* of that point.",
         "* Prints, per case (suffix _fast, _slow), and the worst of both without a suffix:",
         "*   t_sel_us        the last time from 100 ns after the TRIM load at which",
         "*                   |SEL - code| > 0.25 step, counted from RST_N's release",
         "*   sel_over_steps, sel_entry_steps, rail_err_steps, vret_min_mv, floor_mv  as in",
         "*                   settle_trim",
-        "* [RV-7, LM-5, RV-4]"]
-    # the slow case: RST_N's release moves by tsr, the clock and RET by tshift (the clock
-    # starts once VDD is up and RST_N has risen)
-    def pwl_shift(pin):
-        pts = plan_points(p, pin)
-        return " ".join(f"{{{t:.9g}+({'tsr' if pin == 'RST_N' else 'tshift'})*{int(t > 0)}}} "
-                        f"{{{'vdd' if v else '0'}}}" for t, v in pts)
-
-    lines = harness("settle_ramp: the tap and the rail after a power-up from 0 V", doc, p,
-                    trim_pwl, "vdd VDD 0 pwl(0 0 {tramp} {vdd})\nvtb VTB 0 pwl(0 0 {tramp} {vdd})")
-    # sources of CLK, RST_N and RET with the slow case's shift
-    lines = [l for l in lines if not l.startswith(("vs_clk", "vs_rst_n", "vs_ret"))]
-    at = lines.index(".options klu method=gear") + 1
-    lines[at:at] = [f".param slow = 0",
-                    f".param tramp = {{{RAMP_FAST_UP:.9g} + slow*{RAMP_SLOW_UP - RAMP_FAST_UP:.9g}}}",
-                    f".param tshift = {{slow*{RAMP_SLOW_UP - RAMP_FAST_RST:.9g}}}",
-                    f".param tsr = {{slow*{RAMP_SLOW_RST - RAMP_FAST_RST:.9g}}}",
-                    f"vs_clk S_CLK 0 pwl({pwl_shift('CLK')})",
-                    f"vs_rst_n S_RST_N 0 pwl({pwl_shift('RST_N')})",
-                    f"vs_ret S_RET 0 pwl({pwl_shift('RET')})"]
-    lines += tile_checkerboard("imbalance")
-    lines += [".save v(VDD) v(VRET) v(CODE) v(xgen.SEL)",
-              ".control",
-              "let nc = 0",
-              "let worst_t = 0",
-              "let worst_over = -100",
-              "let worst_rail = 0",
-              "while nc < 2",
-              "  if nc = 1",
-              "    alterparam slow = 1",
-              "    reset",
-              "  end",
-              f"  let tsh = nc * {RAMP_SLOW_UP - RAMP_FAST_RST:.9g}",
-              f"  let tload = {t_load:.9g} + tsh",
-              f"  let tref = {RAMP_FAST_RST:.9g} + nc * {RAMP_SLOW_RST - RAMP_FAST_RST:.9g}",
-              f"  let tentry = {t_open:.9g} + tsh",
-              f"  let tjudge = {t_boost_end + 10e-6:.9g} + tsh",
-              f"  let tstop = {p.t:.9g} + tsh",
-              f"  tran 1n $&tstop 0 {RAMP_STEP:.3g} uic",
-              "  if nc = 0",
-              "    set sfx = fast",
-              "  end",
-              "  if nc = 1",
-              "    set sfx = slow",
-              "  end",
-              SETTLE_MEASURE.rstrip("\n"),
-              "  let worst_t = max(worst_t, t_sel_us)",
-              "  let worst_over = max(worst_over, sel_over_steps)",
-              "  let worst_rail = max(worst_rail, rail_err_steps)",
-              "  let nc = nc + 1",
-              "end",
-              "let t_sel_us = worst_t",
-              "let sel_over_steps = worst_over",
-              "let rail_err_steps = worst_rail",
-              'echo "t_sel_us = $&t_sel_us"',
-              'echo "sel_over_steps = $&sel_over_steps"',
-              'echo "rail_err_steps = $&rail_err_steps"',
-              ".endc",
-              ".end"]
+        "* [RV-7, LM-5]"]
+    out = ["settle_ramp: the tap and the rail after a power-up from 0 V",
+           "* Generated by scripts/gen_benches.py; do not edit."] + doc
+    out += [".include $ROOT/model/trim_codes.spice",
+            ".option gmin=1e-15",
+            ".options klu method=gear",
+            ".param slow = 0",
+            f".param tramp = {{{RAMP_FAST_UP:.9g} + slow*{RAMP_SLOW_UP - RAMP_FAST_UP:.9g}}}",
+            f".param trst = {{{RAMP_FAST_RST:.9g} + slow*{RAMP_SLOW_RST - RAMP_FAST_RST:.9g}}}",
+            f".param tload = {{trst + {RAMP_LOAD_WAIT:.9g}}}",
+            ".param tentry = {tload + 0.5u}",
+            "vdd VDD 0 pwl(0 0 {tramp} {vdd})",
+            "vtb VTB 0 pwl(0 0 {tramp} {vdd})",
+            "vcode CODE 0 {trim_code}"]
+    for i in range(4):
+        b = bit_expr("trim_code", i)
+        out.append(f"vs_tq{i} S_TQ{i} 0 pwl(0 0 {{tramp}} {{vdd}} {{tload}} {{vdd}} "
+                   f"{{tload+{T_EDGE:.9g}}} {{vdd*{b}}})")
+        out.append(f"xb_tq{i} S_TQ{i} 0 0 VTB VTB TQ{i} sky130_fd_sc_hd__buf_2")
+    out += ["* the entry edge: OFF (BYP_N, RETEN) and BOOST rise together",
+            f"vs_off S_OFF 0 pwl(0 0 {{tentry}} 0 {{tentry+{T_EDGE:.9g}}} {{vdd}})",
+            "xb_byp S_OFF 0 0 VTB VTB BYP_N sky130_fd_sc_hd__buf_2",
+            "xb_ret S_OFF 0 0 VTB VTB RETEN sky130_fd_sc_hd__buf_2",
+            f"vs_bst S_BST 0 pwl(0 0 {{tentry}} 0 {{tentry+{T_EDGE:.9g}}} {{vdd}} "
+            f"{{tentry+{N_ENTER * T_ENTRY:.9g}}} {{vdd}} {{tentry+{N_ENTER * T_ENTRY + T_EDGE:.9g}}} 0)",
+            "xb_bst S_BST 0 0 VTB VTB BOOST sky130_fd_sc_hd__buf_2",
+            "* the generator, its supply through an ammeter; VFB tied to VRET as one level up",
+            "vm_gen VDD VDD_GEN 0",
+            "xgen TQ0 TQ1 TQ2 TQ3 RETEN BOOST BYP_N VRET VRET VDD_GEN 0 retgen",
+            "* the array's retention load: one tile4x4 (row lines and bitlines at 0 V, VNW on the",
+            "* rail) and 15 times its current beside it",
+            "vm_arr VRET VRETA 0",
+            "xa " + " ".join(["0"] * 24) + " VRETAT VRETAT 0 tile4x4",
+            "vmeas_a VRETA VRETAT 0",
+            "fmul_a VRETA 0 vmeas_a 15"]
+    out += tile_checkerboard("imbalance")
+    out += [".save v(VDD) v(VRET) v(CODE) v(xgen.SEL)",
+            ".control",
+            "let nc = 0",
+            "let worst_t = 0",
+            "let worst_over = -100",
+            "let worst_rail = 0",
+            "while nc < 2"]
+    for nc, (name, t_up, t_rst) in enumerate(cases):
+        t_load = t_rst + RAMP_LOAD_WAIT
+        t_open = t_load + 0.5e-6
+        t_bend = t_open + N_ENTER * T_ENTRY
+        if nc == 1:
+            out += ["  if nc = 1", "    alterparam slow = 1", "    reset", "  end"]
+        out += [f"  if nc = {nc}",
+                f"    let tload = {t_load:.9g}",
+                f"    let tref = {t_rst:.9g}",
+                f"    let tentry = {t_open:.9g}",
+                f"    let tjudge = {t_bend + 10e-6:.9g}",
+                f"    tran 1n {t_bend + LONG_SLEEP:.9g} 0 {RAMP_STEP:.3g} uic",
+                f"    set sfx = {name}",
+                "  end"]
+    out += [SETTLE_MEASURE.rstrip("\n"),
+            "  let worst_t = max(worst_t, t_sel_us)",
+            "  let worst_over = max(worst_over, sel_over_steps)",
+            "  let worst_rail = max(worst_rail, rail_err_steps)",
+            "  let nc = nc + 1",
+            "end",
+            "let t_sel_us = worst_t",
+            "let sel_over_steps = worst_over",
+            "let rail_err_steps = worst_rail",
+            'echo "t_sel_us = $&t_sel_us"',
+            'echo "sel_over_steps = $&sel_over_steps"',
+            'echo "rail_err_steps = $&rail_err_steps"',
+            ".endc",
+            ".end"]
     with open(os.path.join(ROOT, "benches", "settle_ramp.sp"), "w") as f:
-        f.write("\n".join(lines) + "\n")
-
-
-def plan_points(plan, pin):
-    """The PWL corners of a pin as (time, level) pairs, as Plan.pwl writes them."""
-    pts, last = [], None
-    for t, v in sorted(plan.levels[pin], key=lambda x: x[0]):
-        if v == last:
-            continue
-        if last is None:
-            pts.append((0.0, v))
-        else:
-            pts.append((t, last))
-            pts.append((t + T_EDGE, v))
-        last = v
-    return pts
-
+        f.write("\n".join(out) + "\n")
 
 def powerup(name, t_ramp, t_rst):
     """The whole macro from power-up: VDD from 0 V with every node at 0 V, RST_N released at

@@ -19,19 +19,24 @@ to 3 on the earlier generators, kept for their failures.
 
 - Ladder and selector: 30 diode-connected lvt pMOS, each in its own n-well; a 16:1
   transmission-gate tree on TQ[3:0] picks tap code + 4 onto SEL.
-- Tap hold, a capacitive divider matched to the ladder: 30 MIM units of 4.5 x 4.5 um (43 fF,
-  1.3 pF in all) on SEL; 4 units have their bottom plates on VDD, 11 on VSS, and 1, 2, 4 and 8
+- Tap hold, a capacitive divider matched to the ladder: 30 MIM units of 9 x 9 um (162 fF,
+  4.9 pF in all) on SEL; 4 units have their bottom plates on VDD, 11 on VSS, and 1, 2, 4 and 8
   units on TQ0 to TQ3 through local inverter pairs. SEL therefore sits at (code + 4) VDD / 30
   by charge alone whenever TQ and VDD have moved: a TRIM load moves it by the code difference
-  within the register's clock-to-output, a supply ramp moves it in proportion, and from a
-  power-up from 0 V (no charge on SEL) it starts at its code. The ladder's own current is far
-  too small to move a picofarad quickly (0.2 pA at ss, 0 C; 10 pA at sf, 70 C: a second and
-  tens of milliseconds for the old single capacitor to VSS [RV-7]), but it no longer has to:
-  through the selector it only holds SEL at its DC value over seconds, and the two agree to
-  the ladder's own error (up to -0.24 step at sf_hot, the n-well leakage). The divider draws no
-  current, so there is nothing to switch off in retention and no settling wait. It still
-  screens the tap from the OTA's input kicks as the single capacitor did [OP-4]: 1.3 pF against
-  the pair's few femtofarads.
+  within the register's clock-to-output and the inverters' edge, a supply ramp moves it in
+  proportion, and from a power-up from 0 V (no charge on SEL) it starts at its code. The
+  ladder's own current is far too small to move a picofarad quickly (0.2 pA at ss, 0 C; 10 pA
+  at sf, 70 C: a second and tens of milliseconds for a single capacitor to VSS [RV-7]), and it
+  no longer has to: through the selector it only holds SEL at its DC value over seconds. The
+  two agree to the ladder's own error (up to -0.24 step at sf_hot, the n-well leakage) and the
+  divider's parasitic share (SEL's tree and the pair's gate against 4.9 pF, about 0.3% short).
+  After a power-up the ladder's own nodes start far under their DC values (the n-wells' junctions
+  to the substrate divide the ramp unevenly) and settle over a second at ss, 0 C, draining SEL
+  through the selected tap meanwhile: the unit size is set by that, 0.12 step at most at
+  ss, 0 C against 0.40 step with 1.3 pF (the design review of the tap's capacitive hold,
+  GR-7). The divider draws no current, so there is nothing to switch off in retention and no
+  settling wait. It screens the tap from the OTA's input kicks as a single capacitor does
+  [OP-4]. Area: 30 units of 81 um2, on metal 3 and 4 above the generator's devices.
 - Bias: a self-cascode reference (M3, M4, M1, M2) gives I_c, about 1 nA, on the pMOS line BP
   and the nMOS line G3. Its start-up (SK, NK1-NK2, NS) pulls BP down while G, the SCM's slow
   gate, is low, so the reference settles from above.
