@@ -29,6 +29,15 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends retgen_inv
 
+* Bottom-plate driver of the tap hold: W = 1, L = 0.15 moves 1.3 pF (8 units) in tens of
+* nanoseconds at ss, 0 C, where the L = 0.5 inverter took 0.4 us.
+.subckt retgen_drv A Y VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends retgen_drv
+
 .subckt retgen TQ0 TQ1 TQ2 TQ3 RETEN BOOST BYP_N VRET VFB VDD VSS
 
 * ---- complements of the digital inputs (levels on VDD)
@@ -106,10 +115,10 @@ XS4_1 S3_1 SEL TQ3 TQ3B VDD VSS retgen_tg
 * holds it in DC. Units 9 x 9 um (162 fF, 4.9 pF in all): after a power-up the ladder's own
 * nodes, far under their DC values, drain SEL for a second at ss, 0 C: 0.12 step at most with
 * 4.9 pF (0.40 step with 1.3 pF); unit copies (m), so the kit's edge correction cancels
-XTD0 TQ0B TQ0D VDD VSS retgen_inv
-XTD1 TQ1B TQ1D VDD VSS retgen_inv
-XTD2 TQ2B TQ2D VDD VSS retgen_inv
-XTD3 TQ3B TQ3D VDD VSS retgen_inv
+XTD0 TQ0B TQ0D VDD VSS retgen_drv
+XTD1 TQ1B TQ1D VDD VSS retgen_drv
+XTD2 TQ2B TQ2D VDD VSS retgen_drv
+XTD3 TQ3B TQ3D VDD VSS retgen_drv
 XCH4 SEL VDD sky130_fd_pr__cap_mim_m3_1 w=9 l=9 m=4
 XCH0 SEL TQ0D sky130_fd_pr__cap_mim_m3_1 w=9 l=9 m=1
 XCH1 SEL TQ1D sky130_fd_pr__cap_mim_m3_1 w=9 l=9 m=2

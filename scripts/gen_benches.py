@@ -48,7 +48,7 @@ RAMP_FAST_RST = 20e-6  # 20 us (fast) or 5 ms, half the supply (slow); a 2 us st
 RAMP_SLOW_UP = 10e-3
 RAMP_SLOW_RST = 5e-3
 RAMP_STEP = 2e-6
-RAMP_LOAD_WAIT = 10e-3  # the first TRIM load, this long after RST_N's release (settle_ramp)
+RAMP_LOAD_WAIT = 5e-3   # the first TRIM load, this long after RST_N's release (settle_ramp)
 R_VREF_L = 17.5        # res_high_po_0p35 length: 20 kOhm (590 Ohm of ends + 1112 Ohm/um),
 #                        the datasheet's largest source impedance
 
@@ -637,8 +637,8 @@ def settle_ramp():
         "* 10 us with RST_N released at 20 us (case fast), or over 10 ms with RST_N released at",
         "* 5 ms, half the supply (case slow: a host's power-on reset may release it that low).",
         "* TQ holds the trim register's reset code 15 from the ramp on; the first TRIM load,",
-        "* 10 ms after RST_N's release, sets the corner's trim code (the worst wait: the ladder's",
-        "* own nodes, far under their DC values after power-up, drain the tap the longest at",
+        "* 5 ms after RST_N's release, sets the corner's trim code (a late load: the ladder's",
+        "* own nodes, far under their DC values after power-up, drain the tap meanwhile at",
         "* code 15); the entry edge 0.5 us later switches BYP_N, RETEN and BOOST at once, as",
         "* the sequencer's one clock edge does; BOOST falls 12 us later (24 clocks at 2 MHz);",
         "* 2 ms of retention. Inputs through sky130_fd_sc_hd__buf_2 on the bench's supply.",

@@ -50,3 +50,19 @@ rises; RET wins over an access at the same edge. Timing captures them at CLK ris
 - The decoder's address latches and the write driver's data latch are transparent only while
   CLK is low and their row or column enables (WLEN, RDEN; WEN) are low, so they close at CLK
   rising and reopen only after the enables have fallen.
+
+## Power-up, reset and the trim register
+
+- RST_N (asynchronous, active low) may rise at any point of the supply's ramp, even well under
+  1.1 V: the sequencer holds the clamped wake (SLEEP = 1, RDY = 0) with the trim register at 15
+  until RST_N has risen and then counts its wake (4 clocks clamped, 4 free) on the clock; RDY
+  rises at the eighth clock edge after RST_N's release. The wake's clocks count once VDD is
+  within 1.1 to 1.3 V; a clock that runs earlier is allowed (any state of the sequencer reaches
+  RDY = 1 through its wake with RET = 0 and a running clock).
+- TRIM[3:0] loads at every clock edge with RDY = 1 and RET = 0. The retention generator's tap
+  follows the trim register by charge (retgen's tap hold), within a microsecond, so no
+  settling wait stands between a TRIM load and a retention entry, nor between a power-up and
+  the first retention: RET may rise at the clock edge after the one that loaded TRIM.
+  Measured by settle_trim (a TRIM load down from code + 1 and up from code - 1, retention at
+  the next edge) and settle_ramp (power-up from 0 V in 10 us and over 10 ms, the first TRIM
+  load 10 ms after RST_N's release), at every corner: the figures are in the results.

@@ -121,6 +121,27 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   (e3c7988). hold_snm worst 33.59 mV at sf_hot, every other row of the generator met (the
   generator's design notes, "The hold SNM repair").
 
+- **The tap took a second to follow a TRIM load or a power-up.** startup_ramp and a TRIM-step
+  copy of the retention bench (schematic, commit 4ab77da; the design review, RV-7): 6 ms after
+  power-up the tap SEL was 145 to 279 mV short of its code at tt, ss_cold and sf_hot and the
+  rail in the following retention sat under its floor; after a step from code + 1 the tap
+  stayed 1.08 steps high for milliseconds at ss_cold (time constant about 0.2 s), so a trim
+  walking down would have retained each code at a higher one. Cause: the ladder's own current
+  (0.2 pA at ss, 0 C) charged the 1.25 pF hold capacitor to VSS, and nothing else moved it.
+  Fix: the hold capacitor is a capacitive divider matched to the ladder (30 MIM units on SEL,
+  code + 4 of them on VDD through TQ), so SEL moves with TQ and VDD by charge; no wait
+  (settle_trim, settle_ramp).
+- **The divider's first size let the unsettled ladder drain the tap after a power-up.** The
+  design review of the tap's capacitive hold (GR-7; its scratch deck of a 10 us ramp with the
+  first TRIM load at 10 ms, ss_cold, at ac2b29b): with 43 fF units (1.3 pF) SEL sat 0.37 step
+  low at the load and 0.40 step low 20 to 100 ms later. Cause: the ladder's nodes power up far
+  under their DC values (87 mV at T10 after 10.5 ms) and settle over a second; through the
+  selected tap they drain SEL's charge meanwhile. Fix: 162 fF units (4.9 pF): 0.10 step at the
+  load, 0.12 step at worst (same deck, 9ebd9ee's cell).
+- **The divider's bottom plates moved slowly at ss, 0 C.** settle_ramp at ss_cold (9ebd9ee):
+  SEL was still more than 0.25 step from its new code 0.4 us after the TRIM load, the minimum
+  inverter (L = 0.5) driving 1.3 pF of bottom plates. Fix: W = 1, L = 0.15 drivers (retgen_drv).
+
 ## Simulation
 
 - **The step control did not see the sense amplifier.** read at ss_cold, 0 C (`signoff sim
