@@ -29,13 +29,14 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends retgen_inv
 
-* Bottom-plate driver of the tap hold: W = 1, L = 0.15 moves 1.3 pF (8 units) in tens of
-* nanoseconds at ss, 0 C, where the L = 0.5 inverter took 0.4 us.
+* Bottom-plate driver of the tap hold: W = 2 moves 1.3 pF (8 units) in about 0.1 us at ss,
+* 0 C (the W = 0.42 inverter took 0.4 us); L = 0.5, since at L = 0.15 four drivers leaked
+* 15 nA at ff, 70 C
 .subckt retgen_drv A Y VDD VSS
-XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends retgen_drv
 
 .subckt retgen TQ0 TQ1 TQ2 TQ3 RETEN BOOST BYP_N VRET VFB VDD VSS
@@ -217,6 +218,12 @@ XNK2 NKS G VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNS BP K VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
+* boosted start-up: during BOOST a 1/300 copy of PBB (1 to 3.5 nA) also pulls K up, against
+* NK: K rises only while G is still low, so a reference that a slow supply ramp left off (sf,
+* 70 C: it started by itself only 20 ms after a 10 ms ramp) starts at the first entry, and a
+* running one is left alone (K stays under 4 mV at ss, 0 C)
+XSKB K BPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- boost level: NB0, two nMOS in series (L = 20 um) gated by BOOST, in strong inversion at
 * Vgs = VDD, needs no reference: I(PBB) 0.30 uA at ss, 0 C to 1.0 uA at ff, 70 C. Boosted
