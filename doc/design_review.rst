@@ -116,3 +116,105 @@ sf_hot. Code 0: 0.46 at ff_hot, 0.79 at fs_hot. Loop, worst of its four cases: 6
 Not run by the review: the ladder bench, mismatch beyond four samples, the loop at 1.3 V on the
 skew corners, the whole macro (pattern, standby), TRIM changes of more than one code, active
 mode, power-up at ss_cold beyond 6 ms, anything extracted.
+
+The tap's capacitive hold, reviewed before it was built out
+===========================================================
+
+At commit ac2b29b the hold capacitor on SEL became a capacitive divider of the ladder: 30 MIM
+units on SEL, 4 with their bottom plates on VDD, 11 on VSS and 1, 2, 4 and 8 on TQ0..TQ3 through
+local inverter pairs, so that SEL moves to (code + 4) VDD / 30 by charge alone when TQ or VDD
+moves, and no settling wait or aid is kept. The cases below were worked on that commit's
+schematic by `signoff sim` of scratch copies of the startup_ramp and retention benches, with a
+configuration outside signoff/ that includes signoff/sram16x16.toml and adds the crossing sf,
+1.1 V, 0 C (sf_cold); the decks are not in the repository. The copies: the generator alone in
+active mode after a VDD ramp from 0 V (every node at 0 V) of 10 us or 10 ms, TQ at 15 (the trim
+register's reset value) and a TRIM load to the corner's trim code 0.1 ms or 10 ms later,
+followed to 1 s; the same ramps with the array's retention load (one tile4x4 and 15 times its
+current), the TRIM load 2 us before entry and 2 ms of sleep; TRIM steps trim + 1 to trim, trim -
+1 to trim, 15 to 0 and 0 to 15 from the operating point, entry 2 us later, 2 ms of sleep, at
+every corner and with three fixed-seed samples (seed 1) at tt; the trim's walk from 15 down to 0
+at one code a millisecond at sf_hot and fs_hot; VDD stepped in 1 us to the other end of its
+range and back in retention, then a 0.2 V dip for 50 us, at ss_cold and ff_hot; and the entry's
+least rail, with and without a TRIM step, at step bounds of 1 us down to 0.005 us, and at 1 and
+0.1 us against the generator of 54db565 (one 1.25 pF capacitor) in the same deck. A step is VDD
+/ 30; each corner runs at its own supply and temperature.
+
+GR-7, after power-up the tap sits up to 0.41 step under its code
+-----------------------------------------------------------------
+Case: VDD from 0 V in 10 us with every node at 0 V, TQ at 15, TRIM loaded to code 4 at 10 ms,
+ss_cold (generator alone, active): SEL is 13.5 mV (0.37 step) under its code at the load, 14.5
+mV (0.39 step) 10 ms after it, at most 14.9 mV (0.41 step) between 20 and 100 ms, 11.4 mV (0.31
+step) at 0.3 s and 3.5 mV at 1 s (the reset taken as released at the ramp's end). With a 10 ms
+ramp and the load 0.1 ms after it: 0.24 step low at the load, 0.27 step 10 ms after the ramp's
+end, 0.34 step at 0.1 s, 0.08 step at 1 s. At tt (10 us ramp, load at 0.1 ms) the tap is 0.31
+step low at the load and 0.37 step low 0.9 ms later, 0.12 step at 10 ms. With the load 2 us
+before entry and a 2 ms sleep, the tap at entry is 0.33 step low at ss_cold (10 us ramp, entry
+at 6 ms; 0.34 step through the sleep) and 0.35 step low after the 10 ms ramp (entry 6 ms after
+its end); the rail held there (least 296.0 and 296.9 mV after the boost, floor 256.7 mV) only
+because the loop's own offset sits half a step high at ss_cold. The architecture asks 0.25 step
+within 1 ms of a TRIM load and within 10 ms of a reset's release on power-up, at every corner,
+with a counted wait and RDY low; the design keeps none. Cause: the capacitors set SEL's charge,
+but the selector ties SEL to a tap of a ladder whose own nodes come up far under their DC values
+(at ss_cold, 10.5 ms after the 10 us ramp, T10 sits 87 mV, T7 45 mV and T19 32 mV under theirs,
+within 1.4 to 7 mV only at 1 s), and the ladder's devices next to the selected tap draw charge
+from SEL until those nodes have risen, at the ladder's own picoamps; a TRIM load then carries
+the error to the new code (code 15 before the load 14.2 mV low, code 4 after it 11.9 mV low, at
+ss_cold). Fix asked: keep the architecture's power-up wait, counted with RDY low and sized at
+ss_cold, with an aid that brings the ladder's own nodes (not SEL alone) to their DC values and
+is off in retention; bench it at every corner with both ramps and with the TRIM load at any time
+after the reset.
+
+GR-8, the generator's retention benches hide an entry undershoot under the floor
+---------------------------------------------------------------------------------
+Case: a copy of the retention bench, entry at tt, trim code 3, no TRIM step, the array's load.
+The rail's least value from the bypass opening, by the gear step bound: 281.5 mV at 1 us (the
+retention bench's bound), 231.2 mV at 0.1 us, 220.1 mV at 0.02 us, 219.6 mV at 0.01 us and 219.2
+mV at 0.005 us (converged), about 1.9 us after the bypass opens; the floor is 240 mV. At
+ss_cold: 276.2 mV at 1 us, 239.1 mV at 0.1 us, 234.9 mV at 0.02 us (floor 256.7 mV). The
+generator of 54db565 gives the same at tt (281.5 and 231.2 mV) and at ss_cold (276.2 and 239.1
+mV), so the undershoot is not the new hold's; a TRIM step 2 us before entry leaves it as it is
+(231.7 mV at 0.1 us). At the 1 us bound the figure also moves with the record's length (one TRIM
+step case at ss_cold: -0.82 step in a 2 ms record, -0.48 step in a 0.5 ms one). These figures
+agree with the whole macro's first-entry minima (222.3 mV at tt, 231.4 mV at ss_cold in
+signoff/pending: entry-undershoot), which that item calls deeper than the generator bench
+predicts: the generator bench's 281.4 mV there is the 1 us bound's. Fix asked: a step bound
+through entry and boost that is shown converged (0.01 us or finer at tt), the entry-undershoot
+item's generator figures taken again with it, and the undershoot then brought within the
+architecture's half step.
+
+Cases that held (nominal devices unless said)
+---------------------------------------------
+TRIM steps with entry 2 us later, SEL against the new code at entry and through 2 ms of sleep
+(steps): tt -0.04 to +0.02 for one code, +0.18 for 15 to 0, -0.08 to -0.14 for 0 to 15; ss_cold
++0.11 to +0.12 for one code (its DC value, 4 mV high, carried), -0.01 for 15 to 0, +0.05 to
++0.11 for 0 to 15; ff_hot (1.3 V) -0.02 to -0.04, +0.22 for 15 to 0 (settled within the sleep),
+-0.14 to -0.17 for 0 to 15; fs_hot 0.00 to -0.04, +0.18 for 15 to 0, -0.05 to -0.07 for 0 to 15;
+sf_hot -0.23 to -0.24 for one code (its DC error, the ladder's well leakage, signoff/pending:
+retention-mismatch), -0.05 for 15 to 0, -0.19 to -0.27 for 0 to 15. The divider moves SEL 0.5 to
+1.3% short of the code difference (the tree's and the OTA's own capacitance on SEL: 592.5 mV for
+600 mV at tt, 15 to 0). From 10 us after the boost to the end of those sleeps the rail stayed
+within one step of its code in every case (at most 0.99 step at fs_hot, 0.86 at tt and 0.80 at
+ff_hot, each 15 to 0; at least -0.57 step at sf_hot, 0 to 15). Three samples at tt: the tap at
+entry carries the old tap's own error (one sample: +15.1 mV at code 3 from code 4, +6.1 mV from
+code 2; at most 0.47 step, 15 to 0) and moves towards the new tap's value during the sleep. The
+trim's walk from 15 to 0 at 1 ms a code: never above its code (sf_hot -0.10 to -0.24 step,
+fs_hot within 0.001 step). Power-up at ff_hot and fs_hot: within 0.07 step at the load, 0.001
+step after 1 ms; sf_hot -0.21 to -0.26 step, its DC value at 1 s (-0.24 step). VDD moving in
+retention: SEL follows the supply within 0.06 step at ff_hot, and at 0.11 to 0.14 step at
+ss_cold where its DC value is 0.13 step, through the 1 us steps between 1.1 and 1.3 V and the
+0.2 V dip; the rail does not (1.55 steps high at ff_hot and 1.72 at ss_cold after the fall to
+1.1 V, 1.17 and 1.44 after the dip, 0.55 and 0.34 step low after the rise), which is the loop's
+slew, not the hold's; no supply slew is specified, and a slower drift was not run. The kit's MIM
+mismatch is 2.8% over sqrt(area in um2) a unit, 0.6% for 4.5 x 4.5 um: about 1 mV on SEL by
+arithmetic, which the ladder takes out (the three samples draw it with every other device). At
+the crossing sf_cold the TRIM-step runs start from an operating point whose taps sit up to 22 mV
+from their codes (code 0 +22.3 mV, code 15 -26.0 mV) while the 1 s transient from zero holds
+code 6 within 0.11 step; the operating point there is not trusted (signoff/pending:
+generator-dc-path) and those runs are not used.
+
+Not run: the whole macro (pattern, longret) on this generator; a clock stopped high or low after
+the TRIM load and a reset in retention, which reach the hold only through TQ, here a source
+through the kit's buffer (the sequencer's netlist not in these decks); the ladder and loop
+benches; mismatch beyond three samples at tt; charge injection apart from what the step records
+hold; leakage over sleeps longer than 2 ms in retention (the generator alone was followed to 1 s
+in active mode only); anything extracted.
