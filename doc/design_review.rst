@@ -166,21 +166,23 @@ after the reset.
 
 GR-8, the generator's retention benches hide an entry undershoot under the floor
 ---------------------------------------------------------------------------------
-Case: a copy of the retention bench, entry at tt, trim code 3, no TRIM step, the array's load.
-The rail's least value from the bypass opening, by the gear step bound: 281.5 mV at 1 us (the
-retention bench's bound), 231.2 mV at 0.1 us, 220.1 mV at 0.02 us, 219.6 mV at 0.01 us and 219.2
-mV at 0.005 us (converged), about 1.9 us after the bypass opens; the floor is 240 mV. At
-ss_cold: 276.2 mV at 1 us, 239.1 mV at 0.1 us, 234.9 mV at 0.02 us (floor 256.7 mV). The
-generator of 54db565 gives the same at tt (281.5 and 231.2 mV) and at ss_cold (276.2 and 239.1
-mV), so the undershoot is not the new hold's; a TRIM step 2 us before entry leaves it as it is
-(231.7 mV at 0.1 us). At the 1 us bound the figure also moves with the record's length (one TRIM
-step case at ss_cold: -0.82 step in a 2 ms record, -0.48 step in a 0.5 ms one). These figures
-agree with the whole macro's first-entry minima (222.3 mV at tt, 231.4 mV at ss_cold in
-signoff/pending: entry-undershoot), which that item calls deeper than the generator bench
-predicts: the generator bench's 281.4 mV there is the 1 us bound's. Fix asked: a step bound
-through entry and boost that is shown converged (0.01 us or finer at tt), the entry-undershoot
-item's generator figures taken again with it, and the undershoot then brought within the
-architecture's half step.
+Case: a copy of the retention bench, entry at the trim code, no TRIM step, the array's load.
+The rail's least value from the bypass opening, by the gear step bound, at tt: 281.5 mV at
+1 us (the retention bench's bound), 231.2 mV at 0.1 us, 220.1 mV at 0.02 us, 219.6 mV at
+0.01 us and 219.2 mV at 0.005 us, about 1.9 us after the bypass opens, against a floor of
+240 mV. At 0.01 and 0.005 us (converged): ss_cold 234.3 and 234.4 mV (floor 256.7 mV; 276.2 mV
+at 1 us), sf_hot 315.8 and 315.9 mV (floor 330 mV; 351.4 mV at 1 us), ff_hot 261.1 and 260.6 mV
+(floor 260 mV), fs_hot 299.1 and 299.3 mV (floor 293.3 mV). The generator of 54db565 gives the
+same at tt (281.5 mV at 1 us, 231.2 mV at 0.1 us) and at ss_cold (276.2 and 239.1 mV), so the
+undershoot is not the new hold's; a TRIM step 2 us before entry leaves it as it is (tt, 231.7
+mV at 0.1 us against 231.2 mV without). At the 1 us bound the figure also moves with the record's length (one TRIM
+step case at ss_cold: -0.82 step in a 2 ms record, -0.48 step in a 0.5 ms one). The converged
+figures agree with the whole macro's first-entry minima (222.3 mV at tt, 231.4 mV at ss_cold,
+325.5 mV at sf_hot in signoff/pending: entry-undershoot), which that item calls deeper than the
+generator bench predicts: the generator bench's 281.4, 276.4 and 351.2 mV there are the 1 us
+bound's. Fix asked: a step bound through entry and boost that is shown converged (0.01 us or
+finer), the entry-undershoot item's generator figures taken again with it, and the undershoot
+then brought within the architecture's half step.
 
 Cases that held (nominal devices unless said)
 ---------------------------------------------
