@@ -19,8 +19,12 @@
 // RET = 0: RET wins over a trim load as over an access, so a sleep runs at the code loaded
 // before its entry edge.
 // RDQ and WRQ qualify the next access before CLK rises; RET wins over an access at one edge.
-// RET's paths to RDQ, WRQ, the mode register's D pins and the trim register's clock gate are
-// kit cells placed by hand (below), one gate from RET, since at ss, 1.1 V, 0 C every kit gate
+// In RETENTION the clock is gated (u_gcg, below): only the gate's enable, NAND(RETENTION, RET),
+// sees CLK, so a clock left running in retention toggles one kit cell, not the registers. The
+// mode register, the counter and the trim register's clock gate run on the gated clock; the
+// gate passes the first edge with RET = 0 set up, and that edge wakes the sequencer.
+// RET's paths to RDQ, WRQ, the mode register's D pins and both clock gates' enables are kit
+// cells placed by hand (below), one gate from RET, since at ss, 1.1 V, 0 C every kit gate
 // is slow (about 0.5 to 2 ns a stage, 3.8 ns through a mux2's select) and synthesis had put
 // RET two to three stages deep.
 module seq #(
@@ -49,6 +53,7 @@ module seq #(
   logic [3:0] nx, st_d;     // {SLEEP, OFF, BOOST, RDY} next: nx the RET-free part, st_d the D pins
   logic nx_rdy_n, rdy_n;
   logic tload, tclk;        // the trim register's load enable and gated clock
+  logic ren, gclk;          // the sequencer's clock enable and gated clock
 
   wire active     = rdy_q;
   wire enter      = boost_q;
@@ -56,19 +61,19 @@ module seq #(
   wire wake_clamp = sleep_q & ~off_q;
   wire wake_free  = ~sleep_q & ~off_q & ~rdy_q;
 
-  // the next mode in every mode but ACTIVE (0000 in ACTIVE): RET-free but for RETENTION's exit
+  // the next mode in every mode but ACTIVE (0000 in ACTIVE), free of RET: in RETENTION the
+  // registers see an edge only once the clock gate has taken RET = 0, so its next mode is
+  // WAKE_CLAMP
   always_comb begin
     nx = {sleep_q, off_q, boost_q, rdy_q};
     if (active) nx = 4'b0000;  // ACTIVE's exit is RET's path, below
     else if (enter && count == 5'(N_ENTER - 1)) nx = 4'b1100;  // RETENTION
-    else if (retention) begin
-      if (!RET) nx = 4'b1000;  // WAKE_CLAMP
-    end
+    else if (retention) nx = 4'b1000;  // WAKE_CLAMP
     else if (wake_clamp && count == 5'(N_WAKE - 1)) nx = 4'b0000;  // WAKE_FREE
     else if (wake_free && count == 5'(N_WAKE - 1)) nx = 4'b0001;   // ACTIVE
   end
 
-  always_ff @(posedge CLK or negedge RST_N) begin
+  always_ff @(posedge gclk or negedge RST_N) begin
     if (!RST_N) begin
       {sleep_q, off_q, boost_q, rdy_q} <= 4'b1000;  // WAKE_CLAMP
       count <= '0;
@@ -91,21 +96,27 @@ module seq #(
   assign RDY   = rdy_q;
 
   // ---- RET's paths, placed by hand -------------------------------------------------------
+  // The sequencer's clock gate: a kit clock gate (latch transparent while CLK is low, closed
+  // at CLK rising) whose enable is one NAND3B from RET: ren = !(OFF & !BOOST & RET), 0 only in
+  // RETENTION with RET = 1. RET falling raises ren through one pMOS; RST_N resets the
+  // registers without a clock and leaves RETENTION, which reopens the gate.
+  sky130_fd_sc_hd__nand3b_1  u_ren   (.A_N(boost_q), .B(off_q), .C(RET), .Y(ren));
+  sky130_fd_sc_hd__dlclkp_1  u_gcg   (.CLK(CLK), .GATE(ren), .GCLK(gclk));
   // RDQ = EN & !WE & RDY & !RET and WRQ = EN & WE & RDY & !RET: RET on a NOR2 whose other
   // input is the synthesised rest, so RET rising pulls the qualifier low through one nMOS.
   assign rd_n = ~(EN & ~WE & rdy_q);
   assign wr_n = ~(EN & WE & rdy_q);
   sky130_fd_sc_hd__nor2_1 u_rdq (.A(RET), .B(rd_n), .Y(RDQ));
   sky130_fd_sc_hd__nor2_1 u_wrq (.A(RET), .B(wr_n), .Y(WRQ));
-  // The trim register: loaded at an edge with RDY = 1 and RET = 0, through a kit clock gate
-  // (its latch is transparent while CLK is low, so it closes at CLK rising, as timing's
-  // qualifier latches do) whose enable is one NOR2 from RET: tload = !(RET | !RDY). TRIM goes
-  // to the D pins straight, so a TRIM that changes with RET races nothing. (A next-state mux,
-  // and then a NOR2 and an A21O with RET, had TRIM and RET race at the D pins: a TRIM 3 ns
-  // before CLK pulsed D two stages before RET closed it, and the pulse was still in the
-  // flip-flops' setup window at ss, 1.1 V, 0 C.)
+  // The trim register: loaded at an edge with RDY = 1 and RET = 0, through a kit clock gate on
+  // the gated clock (its latch is transparent while that is low, so it closes at CLK rising, as
+  // timing's qualifier latches do) whose enable is one NOR2 from RET: tload = !(RET | !RDY).
+  // TRIM goes to the D pins straight, so a TRIM that changes with RET races nothing. (A
+  // next-state mux, and then a NOR2 and an A21O with RET, had TRIM and RET race at the D pins:
+  // a TRIM 3 ns before CLK pulsed D two stages before RET closed it, and the pulse was still in
+  // the flip-flops' setup window at ss, 1.1 V, 0 C.)
   sky130_fd_sc_hd__nor2_1    u_tload (.A(RET), .B(rdy_n), .Y(tload));
-  sky130_fd_sc_hd__dlclkp_1  u_tcg   (.CLK(CLK), .GATE(tload), .GCLK(tclk));
+  sky130_fd_sc_hd__dlclkp_1  u_tcg   (.CLK(gclk), .GATE(tload), .GCLK(tclk));
   always_ff @(posedge tclk or negedge RST_N) begin
     if (!RST_N) TQ <= 4'd15;
     else        TQ <= TRIM;
