@@ -1,4 +1,4 @@
-retpath: RET against an access and a trim load at the entry edge, through the sequencer
+retpath: RET against an access and a trim load at the entry edge, and RET = 0 at the wake edge
 * The sequencer (build/seq/seq.spice, the kit's hd cells as transistors) with the blocks that
 * its outputs and the clock pin really drive: timing (its RDQ/WRQ latches close at CLK rising),
 * the decoder (address latches on CLK), sixteen write drivers (each 2.52 um of CLK gate) with
@@ -21,11 +21,21 @@ retpath: RET against an access and a trim load at the entry edge, through the se
 *   (checks failed at 3 ns; one check is that the trim register's gated clock stays low);
 *   tsu_min_ns_wr, tsu_min_ns_rd: the least RET setup at which every check holds, by bisection
 *   (from [0, 3] ns if 3 ns holds, else from [3, 8] ns) in five halvings, so to 0.09 ns or
-*   0.16 ns; margin_ns = 3 - the larger tsu_min (negative: the datasheet's setup does not hold).
-* Each run is one transient of 5.65 us (trapezoidal, ngspice's default: no current is read;
-* the 10 ns step bound is cut at every source edge by its breakpoints).
+*   0.16 ns (negative margin_ns: the datasheet's setup does not hold).
+* Wake: edges 11 to 34 count the boosted entry at 2 MHz; edges 35 to 39 come at 10 MHz with
+* RET held 1 (the sequencer must stay in retention, its gated clock low); RET falls tsu_wake
+* before edge 40, which must wake it (PG_N falls before edge 41), SLEEP falls at edge 44 and RDY
+* rises at edge 48 (4 + 4 clocks at 2 MHz), TQ still 5. fails_3ns_wake, d_ret_ren (RET pin
+* falling to the sequencer's clock-gate enable rising), s_ren (that to CLK at its pin),
+* d_clk_gclk_wake (CLK pin to the gated clock, edge 40), d_clk_gclk and d_clk_tclk (CLK pin to
+* the gated clock and to the trim register's clock at the load, edge 9; what RET, TRIM and
+* their sources must be held past CLK grows with them); tsu_min_ns_wake by three halvings
+* (to 0.38 ns); margin_ns = 3 - the largest of the three least setups.
+* Each entry run is one transient of 5.65 us, each wake run 21.95 us, gear: under trapezoidal
+* integration a counter bit rang at the gated clock's edge and the entry counted 20 clocks.
+* The 10 ns step bound is cut at every source edge by its breakpoints.
 .include $ROOT/model/trim_codes.spice
-.param tsu_ret=3 we_e=1
+.param tsu_ret=3 we_e=1 tsu_wake=3
 vdd VDD 0 {vdd}
 vtb VTB 0 {vdd}
 vs_clk S_CLK 0 pwl(0 0
@@ -34,7 +44,25 @@ vs_clk S_CLK 0 pwl(0 0
 + 2750n 0 2750.2n {vdd} 3000n {vdd} 3000.2n 0 3250n 0 3250.2n {vdd} 3500n {vdd} 3500.2n 0
 + 3750n 0 3750.2n {vdd} 4000n {vdd} 4000.2n 0 4250n 0 4250.2n {vdd} 4500n {vdd} 4500.2n 0
 + 4550n 0 4550.2n {vdd} 4600n {vdd} 4600.2n 0 4850n 0 4850.2n {vdd} 5100n {vdd} 5100.2n 0
-+ 5350n 0 5350.2n {vdd} 5600n {vdd} 5600.2n 0)
++ 5350n 0 5350.2n {vdd} 5600n {vdd} 5600.2n 0 5850n 0 5850.2n {vdd} 6100n {vdd} 6100.2n 0
++ 6350n 0 6350.2n {vdd} 6600n {vdd} 6600.2n 0 6850n 0 6850.2n {vdd} 7100n {vdd} 7100.2n 0
++ 7350n 0 7350.2n {vdd} 7600n {vdd} 7600.2n 0 7850n 0 7850.2n {vdd} 8100n {vdd} 8100.2n 0
++ 8350n 0 8350.2n {vdd} 8600n {vdd} 8600.2n 0 8850n 0 8850.2n {vdd} 9100n {vdd} 9100.2n 0
++ 9350n 0 9350.2n {vdd} 9600n {vdd} 9600.2n 0 9850n 0 9850.2n {vdd} 10100n {vdd} 10100.2n 0
++ 10350n 0 10350.2n {vdd} 10600n {vdd} 10600.2n 0 10850n 0 10850.2n {vdd} 11100n {vdd} 11100.2n 0
++ 11350n 0 11350.2n {vdd} 11600n {vdd} 11600.2n 0 11850n 0 11850.2n {vdd} 12100n {vdd} 12100.2n 0
++ 12350n 0 12350.2n {vdd} 12600n {vdd} 12600.2n 0 12850n 0 12850.2n {vdd} 13100n {vdd} 13100.2n 0
++ 13350n 0 13350.2n {vdd} 13600n {vdd} 13600.2n 0 13850n 0 13850.2n {vdd} 14100n {vdd} 14100.2n 0
++ 14350n 0 14350.2n {vdd} 14600n {vdd} 14600.2n 0 14850n 0 14850.2n {vdd} 15100n {vdd} 15100.2n 0
++ 15350n 0 15350.2n {vdd} 15600n {vdd} 15600.2n 0 15850n 0 15850.2n {vdd} 16100n {vdd} 16100.2n 0
++ 16350n 0 16350.2n {vdd} 16600n {vdd} 16600.2n 0 16850n 0 16850.2n {vdd} 17100n {vdd} 17100.2n 0
++ 17200n 0 17200.2n {vdd} 17250n {vdd} 17250.2n 0 17300n 0 17300.2n {vdd} 17350n {vdd} 17350.2n 0
++ 17400n 0 17400.2n {vdd} 17450n {vdd} 17450.2n 0 17500n 0 17500.2n {vdd} 17550n {vdd} 17550.2n 0
++ 17600n 0 17600.2n {vdd} 17650n {vdd} 17650.2n 0 17700n 0 17700.2n {vdd} 17950n {vdd} 17950.2n 0
++ 18200n 0 18200.2n {vdd} 18450n {vdd} 18450.2n 0 18700n 0 18700.2n {vdd} 18950n {vdd} 18950.2n 0
++ 19200n 0 19200.2n {vdd} 19450n {vdd} 19450.2n 0 19700n 0 19700.2n {vdd} 19950n {vdd} 19950.2n 0
++ 20200n 0 20200.2n {vdd} 20450n {vdd} 20450.2n 0 20700n 0 20700.2n {vdd} 20950n {vdd} 20950.2n 0
++ 21200n 0 21200.2n {vdd} 21450n {vdd} 21450.2n 0 21700n 0 21700.2n {vdd} 21950n {vdd} 21950.2n 0)
 xb_clk S_CLK 0 0 VTB VTB CLK sky130_fd_sc_hd__clkbuf_16
 vs_rst S_RST 0 pwl(0 0 500n 0 500.2n {vdd})
 xb_rst S_RST 0 0 VTB VTB RST_N sky130_fd_sc_hd__buf_2
@@ -42,7 +70,8 @@ vs_en S_EN 0 pwl(0 0 4247n 0 4247.2n {vdd} 5347n {vdd} 5347.2n 0)
 xb_en S_EN 0 0 VTB VTB EN sky130_fd_sc_hd__buf_2
 vs_we S_WE 0 pwl(0 0 4247n 0 4247.2n {vdd*we_e} 5347n {vdd*we_e} 5347.2n 0)
 xb_we S_WE 0 0 VTB VTB WE sky130_fd_sc_hd__buf_2
-vs_ret S_RET 0 pwl(0 0 {4850n-tsu_ret*1n} 0 {4850.2n-tsu_ret*1n} {vdd})
+vs_ret S_RET 0 pwl(0 0 {4850n-tsu_ret*1n} 0 {4850.2n-tsu_ret*1n} {vdd}
++ {17700n-tsu_wake*1n} {vdd} {17700.2n-tsu_wake*1n} 0)
 xb_ret S_RET 0 0 VTB VTB RET sky130_fd_sc_hd__buf_2
 * TRIM: 15 (the reset code), 5 from 3 ns before edge 8, 10 from 3 ns before edge 10
 vs_t0 S_T0 0 pwl(0 {vdd} 4847n {vdd} 4847.2n 0)
@@ -119,11 +148,11 @@ xlren 0 RETEN 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 xlbst 0 BOOST 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=10 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xlslpn 0 SLEEP 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.46 ps=27.46
 xlslpp VDD SLEEP VDD VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 ad=3.9 as=3.9 pd=27.46 ps=27.46
-.options klu
+.options klu method=gear
 .option gmin=1e-15
 .save v(VDD) v(S_CLK) v(CLK) v(S_RET) v(RET) v(WRQ) v(RDQ) v(xtim.CLKB) v(xtim.WQ) v(xtim.RQ)
 + v(WLEN) v(WEN) v(FEN) v(RDY) v(TQ0) v(TQ1) v(TQ2) v(TQ3)
-+ v(xseq.tload) v(xseq.tclk)
++ v(xseq.tload) v(xseq.tclk) v(xseq.ren) v(xseq.gclk) v(PG_N) v(SLEEP) v(BOOST)
 .control
 foreach we 1 0
   alterparam we_e = $we
@@ -205,6 +234,14 @@ foreach we 1 0
         let s_tload_ns = (t_clk - t_tload)*1e9
         echo "d_ret_tload_ns = $&d_ret_tload_ns"
         echo "s_tload_ns = $&s_tload_ns"
+        * edge 9, the load: CLK at its pin to the gated clock and to the trim register's clock
+        meas tran t_c9 when v(clk)=vh rise=1 td=4540n
+        meas tran t_g9 when v(xseq.gclk)=vh rise=1 td=4540n
+        meas tran t_t9 when v(xseq.tclk)=vh rise=1 td=4540n
+        let d_clk_gclk_ns = (t_g9 - t_c9)*1e9
+        let d_clk_tclk_ns = (t_t9 - t_c9)*1e9
+        echo "d_clk_gclk_ns = $&d_clk_gclk_ns"
+        echo "d_clk_tclk_ns = $&d_clk_tclk_ns"
       else
         meas tran t_rdq when v(rdq)=vh fall=1 td=4840n
         let d_ret_rdq_ns = (t_rdq - t_retp)*1e9
@@ -240,10 +277,84 @@ foreach we 1 0
     set tsu_min_rd = $hi
   end
 end
-let margin = 3 - $tsu_min_wr
-if $tsu_min_rd gt $tsu_min_wr
-  let margin = 3 - $tsu_min_rd
+* the wake: the entry edge at 3 ns (a write presented), 24 boosted clocks (edges 11 to 34),
+* five edges at 10 MHz in retention with RET held 1 (35 to 39), RET falling tsu_wake before
+* edge 40, and the counted wake at 2 MHz (41 to 48): run 0 at 3 ns, then three halvings
+alterparam we_e = 1
+alterparam tsu_ret = 3
+set t = 3
+set lo = 0
+set hi = 3
+set n = 0
+repeat 4
+  alterparam tsu_wake = $t
+  reset
+  tran 0.02n 21945n 0 10n
+  let vh = v(vdd)[0]/2
+  * entry counted: BOOST still 1 before edge 34, 0 after it
+  meas tran r_boost33 find v(boost) at=16840n
+  meas tran r_boost find v(boost) at=17190n
+  * asleep through edges 35 to 39: OFF (PG_N) and SLEEP 1, RDY 0, the gated clock low
+  meas tran r_pg find v(pg_n) at=17690n
+  meas tran r_sleep find v(sleep) at=17690n
+  meas tran r_rdy find v(rdy) at=17690n
+  meas tran r_gclk max v(xseq.gclk) from=17150n to=17690n
+  * woken at edge 40: OFF falls before edge 41; SLEEP falls at edge 44, RDY rises at edge 48
+  meas tran w_pg find v(pg_n) at=18190n
+  meas tran w_sleep4 find v(sleep) at=19690n
+  meas tran w_sleep5 find v(sleep) at=20190n
+  meas tran w_rdy7 find v(rdy) at=21690n
+  meas tran w_rdy8 find v(rdy) at=21940n
+  meas tran w_tq0 find v(tq0) at=21940n
+  meas tran w_tq1 find v(tq1) at=21940n
+  meas tran w_tq2 find v(tq2) at=21940n
+  meas tran w_tq3 find v(tq3) at=21940n
+  let cw = (w_tq0 gt vh) + 2*(w_tq1 gt vh) + 4*(w_tq2 gt vh) + 8*(w_tq3 gt vh)
+  let f = (r_boost33 lt vh) + (r_boost gt vh) + (r_pg lt vh) + (r_sleep lt vh) + (r_rdy gt vh)
+  let f = f + (r_gclk gt vh) + (w_pg gt vh) + (w_sleep4 lt vh) + (w_sleep5 gt vh)
+  let f = f + (w_rdy7 gt vh) + (w_rdy8 lt vh) + (cw ne 5)
+  echo "run: wake, RET setup $t ns, checks failed $&f; retention: BOOST $&r_boost33 then $&r_boost, PG_N $&r_pg SLEEP $&r_sleep RDY $&r_rdy GCLK max $&r_gclk; wake: PG_N $&w_pg SLEEP $&w_sleep4 then $&w_sleep5 RDY $&w_rdy7 then $&w_rdy8 TQ $&cw"
+  if $n eq 0
+    echo "fails_3ns_wake = $&f"
+    meas tran t_retf when v(ret)=vh fall=1 td=17000n
+    meas tran t_ren when v(xseq.ren)=vh rise=1 td=17000n
+    meas tran t_c40 when v(clk)=vh rise=1 td=17690n
+    meas tran t_g40 when v(xseq.gclk)=vh rise=1 td=17690n
+    let d_ret_ren_ns = (t_ren - t_retf)*1e9
+    let s_ren_ns = (t_c40 - t_ren)*1e9
+    let d_clk_gclk_wake_ns = (t_g40 - t_c40)*1e9
+    echo "d_ret_ren_ns = $&d_ret_ren_ns"
+    echo "s_ren_ns = $&s_ren_ns"
+    echo "d_clk_gclk_wake_ns = $&d_clk_gclk_wake_ns"
+    if f gt 0
+      set lo = 3
+      set hi = 8
+    end
+  else
+    if f eq 0
+      set hi = $t
+    else
+      set lo = $t
+    end
+  end
+  let mid = ($lo + $hi)/2
+  set t = "$&mid"
+  let n = $n + 1
+  set n = "$&n"
 end
+if $hi eq 8
+  echo "retpath: the wake fails at every setup tried up to 7.38 ns"
+else
+  echo "tsu_min_ns_wake = $hi"
+end
+let tsu_worst = $tsu_min_wr
+if $tsu_min_rd gt tsu_worst
+  let tsu_worst = $tsu_min_rd
+end
+if $hi gt tsu_worst
+  let tsu_worst = $hi
+end
+let margin = 3 - tsu_worst
 echo "margin_ns = $&margin"
 .endc
 .end
