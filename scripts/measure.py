@@ -249,40 +249,54 @@ def read(data_path, plan):
     del words
 
 
-def standby(data_path, plan):
-    """Supply current in retention and each part's share, from the last of two successive
-    windows at the end of the sleep; the two totals are printed and must agree within 5%, no
-    record may ring, and every part must draw (a part that returns charge to VDD is still
-    settling)."""
-    parts = plan["parts"]
-    cols = ["vdd", "vret", "code", "i_vdd", "i_arr"] + [f"i_{x}" for x in parts]
-    d = read_data(data_path, cols)
-    (a0, a1), (b0, b1) = plan["windows"]
+def standby_parts(d, parts, windows, tag=""):
+    """Supply current and each part's share from the last of two successive windows; the two
+    totals are printed and must agree within 5%, no record may ring, and every part must draw
+    (a part that returns charge to VDD is still settling). tag goes into every figure's name
+    after "i_standby", "i_<part>" or "vret" (clk: the windows with the clock running)."""
+    what = f" ({tag})" if tag else ""
+    if len(windows) != 2:
+        raise MeasureError(f"the plan holds {len(windows)} standby windows{what}, expected two "
+                           "in succession")
+    (a0, a1), (b0, b1) = windows
     if not a1 <= b0:
         raise MeasureError("the plan's standby windows are not in succession")
+    sfx = f"_{tag}" if tag else ""
     t = d["time"]
     total_prev = -steady_mean(t, d["i_vdd"], a0, a1, "i(vdd)")
     total = -steady_mean(t, d["i_vdd"], b0, b1, "i(vdd)")
-    emit("i_standby_prev_na", 1e9 * total_prev)
-    emit("i_standby_na", 1e9 * total)
+    emit(f"i_standby{sfx}_prev_na", 1e9 * total_prev)
+    emit(f"i_standby{sfx}_na", 1e9 * total)
     # each part's ammeter runs from VDD into the part (positive: the part draws); the array's
     # from the generator's output into the array (positive: the array draws from VRET)
     arr = steady_mean(t, d["i_arr"], b0, b1, "i(vm_arr)")
-    shares = {"i_array_na": arr}
-    emit("i_array_na", 1e9 * arr)
+    shares = {f"i_array{sfx}_na": arr}
+    emit(f"i_array{sfx}_na", 1e9 * arr)
     for x in parts:
         i = steady_mean(t, d[f"i_{x}"], b0, b1, f"i(vm_{x})")
         # the generator's own current: what it takes from VDD less what it passes to the array
-        name, value = ("i_gen_na", i - arr) if x == "retgen" else (f"i_{x}_na", i)
+        name, value = (f"i_gen{sfx}_na", i - arr) if x == "retgen" else (f"i_{x}{sfx}_na", i)
         shares[name] = value
         emit(name, 1e9 * value)
-    emit("vret_mv", 1e3 * mean_over(t, d["vret"], b0, b1))
+    emit(f"vret{sfx}_mv", 1e3 * mean_over(t, d["vret"], b0, b1))
     if not settled(total_prev, total):
-        raise MeasureError(f"not settled: {1e9 * total_prev:.4g} nA then {1e9 * total:.4g} nA "
-                           "in two successive windows (more than 5% apart)")
+        raise MeasureError(f"not settled{what}: {1e9 * total_prev:.4g} nA then "
+                           f"{1e9 * total:.4g} nA in two successive windows (more than 5% apart)")
     negative = [k for k, v in shares.items() if not v > 0]
     if negative:
         raise MeasureError("not settled: " + ", ".join(negative) + " not positive")
+
+
+def standby(data_path, plan):
+    """Supply current in retention and each part's share, first with the clock stopped (the
+    plan's windows), then with it running and RET held 1 (its clk_windows): figures named
+    i_standby_na, i_seq_na, ... and i_standby_clk_na, i_seq_clk_na, ..."""
+    parts = plan["parts"]
+    cols = ["vdd", "vret", "code", "i_vdd", "i_arr"] + [f"i_{x}" for x in parts]
+    d = read_data(data_path, cols)
+    clk_windows = plan["clk_windows"]
+    standby_parts(d, parts, plan["windows"])
+    standby_parts(d, parts, clk_windows, "clk")
 
 
 def active(data_path, plan):

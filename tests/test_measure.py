@@ -172,7 +172,9 @@ def test_trim_register_code_and_moves():
 
 STANDBY_PARTS = ["seq", "pgate", "retgen"]
 STANDBY_COLS = ["vdd", "vret", "code", "i_vdd", "i_arr"] + [f"i_{x}" for x in STANDBY_PARTS]
-STANDBY_PLAN = {"parts": STANDBY_PARTS, "windows": [[1.6e-3, 1.8e-3], [1.8e-3, 2.0e-3]]}
+# the clock-stopped records below serve the clocked windows as well (the same windows)
+STANDBY_PLAN = {"parts": STANDBY_PARTS, "windows": [[1.6e-3, 1.8e-3], [1.8e-3, 2.0e-3]],
+                "clk_windows": [[1.6e-3, 1.8e-3], [1.8e-3, 2.0e-3]]}
 
 
 def standby_rows(t, total=100e-9, arr=8e-9, seq=50e-9, pgate=2e-9, gen=30e-9):
@@ -197,8 +199,8 @@ def test_standby_parts_signs_and_generator_share(tmp_path, capsys):
     assert out["i_gen_na"] == pytest.approx(22, rel=1e-3)
     assert out["vret_mv"] == pytest.approx(400, rel=1e-3)
     with pytest.raises(measure.MeasureError):
-        measure.standby(str(path), {"parts": STANDBY_PARTS,
-                                    "windows": [[1.8e-3, 2.0e-3], [2.0e-3, 2.2e-3]]})
+        measure.standby(str(path), dict(STANDBY_PLAN,
+                                        windows=[[1.8e-3, 2.0e-3], [2.0e-3, 2.2e-3]]))
 
 
 def test_standby_part_returning_charge_fails(tmp_path):
@@ -331,6 +333,89 @@ def test_standby_case_from_trapezoidal_ringing_is_refused():
     # +-5.15 uA at every point around a 4 nA residue; no figure may come of it
     with pytest.raises(measure.MeasureError, match="alternates"):
         run(measure.standby, os.path.join(CASES, "standby_trap.data"), STANDBY_PLAN)
+
+
+# tests/cases/standby_clocked.data: 0 to 20 us clock stopped (a point a microsecond), then
+# 30 periods of a 10 MHz clock, CLK rising at 20.05 us + k 100 ns. VDD delivers 13.98 nA with
+# the clock stopped: sequencer 0.8, header 0.28, the generator's ammeter 12.9 nA of which
+# 0.66 nA go on to the array. With the clock running the sequencer also draws a triangle of
+# 4 fC 0.4 ns wide at each rising edge and returns 1 fC at each falling edge: 3 fC at 10 MHz,
+# +30 nA, so 30.8 nA for the sequencer and 43.98 nA in all. The windows start in the middle
+# of a low phase and hold ten whole periods each.
+CLK_PLAN = {"parts": STANDBY_PARTS, "windows": [[10e-6, 15e-6], [15e-6, 20e-6]],
+            "clk_windows": [[20.625e-6, 21.625e-6], [21.625e-6, 22.625e-6]]}
+
+
+def test_standby_clocked_case_gives_its_known_parts():
+    out = run(measure.standby, os.path.join(CASES, "standby_clocked.data"), CLK_PLAN)
+    assert out["i_standby_na"] == pytest.approx(13.98, rel=1e-3)
+    assert out["i_seq_na"] == pytest.approx(0.8, rel=1e-3)
+    assert out["i_standby_clk_prev_na"] == pytest.approx(43.98, rel=1e-3)
+    assert out["i_standby_clk_na"] == pytest.approx(43.98, rel=1e-3)
+    assert out["i_seq_clk_na"] == pytest.approx(30.8, rel=1e-3)
+    assert out["i_pgate_clk_na"] == pytest.approx(0.28, rel=1e-3)
+    assert out["i_array_clk_na"] == pytest.approx(0.66, rel=1e-3)
+    assert out["i_gen_clk_na"] == pytest.approx(12.24, rel=1e-3)
+    assert out["vret_clk_mv"] == pytest.approx(303, rel=1e-3)
+
+
+def test_standby_clocked_windows_that_disagree_fail_in_either_order(tmp_path):
+    # the second clocked window with twice the edge charge (the sequencer at 60.8 nA) after
+    # the first, or before it: 43.98 against 73.98 nA either way is refused
+    d = np.loadtxt(os.path.join(CASES, "standby_clocked.data"), skiprows=1)
+    t = d[:, 0]
+    base = 0.8e-9 + 0.28e-9 + 12.9e-9
+    pulse = d[:, 6] - 0.8e-9
+    cols = ["vdd", "vret", "code", "i_vdd", "i_arr"] + [f"i_{x}" for x in STANDBY_PARTS]
+    path = tmp_path / "standby.data"
+    for late_doubled in (True, False):
+        rows = d.copy()
+        two = (t >= 21.625e-6) if late_doubled else (t < 21.625e-6)
+        rows[:, 6] = 0.8e-9 + pulse * np.where(two & (t > 20e-6), 2.0, 1.0)
+        rows[:, 4] = -(rows[:, 6] - 0.8e-9 + base)
+        write(path, cols, rows)
+        with pytest.raises(measure.MeasureError, match=r"not settled \(clk\)"):
+            run(measure.standby, path, CLK_PLAN)
+
+
+def test_standby_clocked_part_returning_charge_or_ringing_fails(tmp_path):
+    d = np.loadtxt(os.path.join(CASES, "standby_clocked.data"), skiprows=1)
+    t = d[:, 0]
+    cols = ["vdd", "vret", "code", "i_vdd", "i_arr"] + [f"i_{x}" for x in STANDBY_PARTS]
+    path = tmp_path / "standby.data"
+    # edge charges swapped (1 fC drawn at rising, 4 fC returned at falling): the sequencer
+    # returns 30 nA to VDD net, -29.2 nA, and is refused
+    rows = d.copy()
+    pulse = d[:, 6] - 0.8e-9
+    rows[:, 6] = 0.8e-9 - pulse
+    rows[:, 4] = -(rows[:, 6] + 0.28e-9 + 12.9e-9)
+    write(path, cols, rows)
+    with pytest.raises(measure.MeasureError, match="i_seq_clk_na not positive"):
+        run(measure.standby, path, CLK_PLAN)
+    # i(vdd) alternating by 5 uA at every point of the clocked part: refused
+    rows = d.copy()
+    clk = t > 20e-6
+    rows[clk, 4] += 5e-6 * (-1.0) ** np.arange(np.count_nonzero(clk))
+    write(path, cols, rows)
+    with pytest.raises(measure.MeasureError, match="alternates"):
+        run(measure.standby, path, CLK_PLAN)
+
+
+def test_standby_clocked_garbled_or_missing_input_fails():
+    with pytest.raises(measure.MeasureError, match="unparsed"):
+        measure.standby(os.path.join(CASES, "standby_clocked_garbled.data"), CLK_PLAN)
+    with pytest.raises(measure.MeasureError, match="no such data file"):
+        measure.standby(os.path.join(CASES, "standby_clocked_missing.data"), CLK_PLAN)
+    # clocked windows past the end of the record, one window only, or no clocked windows
+    with pytest.raises(measure.MeasureError, match="not covered"):
+        measure.standby(os.path.join(CASES, "standby_clocked.data"),
+                        dict(CLK_PLAN, clk_windows=[[22.6e-6, 23.6e-6], [23.6e-6, 24.6e-6]]))
+    with pytest.raises(measure.MeasureError, match="expected two"):
+        measure.standby(os.path.join(CASES, "standby_clocked.data"),
+                        dict(CLK_PLAN, clk_windows=[[20.625e-6, 21.625e-6]]))
+    with pytest.raises(KeyError):
+        measure.standby(os.path.join(CASES, "standby_clocked.data"),
+                        {k: v for k, v in CLK_PLAN.items() if k != "clk_windows"})
 
 
 def test_standby_plan_without_windows_or_part_column_fails(tmp_path):
