@@ -39,6 +39,10 @@ T_SLEEP_STEP = 1e-6    # step bound of the long benches: a settled sleep takes m
 TRTOL = 20            # truncation-error factor of pattern and standby (control)
 T_AVG = 200e-6         # standby's averaging window; two in succession must agree within 5%
 T_IDLE = 4e-6          # active's idle window; two in succession must agree within 5%
+T_RET_CLK = 100e-9     # the clock left running in retention: 10 MHz, the access clock, the
+#                        fastest that the datasheet allows there
+N_CLK_LEAD = 20        # standby's clocked periods before its first clocked window
+N_CLK_AVG = 50         # clocked periods a window (5 us); two in succession must agree within 5%
 VREF_BELOW = 0.25      # VREF = VDD - VREF_BELOW, inside the datasheet's range
 R_VREF_L = 17.5        # res_high_po_0p35 length: 20 kOhm (590 Ohm of ends + 1112 Ohm/um),
 #                        the datasheet's largest source impedance
@@ -358,8 +362,14 @@ def standby():
     t_sleep = p.edges[-1]
     p.t = t_sleep + LONG_SLEEP
     windows = [[p.t - 2 * T_AVG, p.t - T_AVG], [p.t - T_AVG, p.t]]
-    lines = header("standby: supply current in retention at the trimmed code, part by part", p,
-                   macro="own")
+    # then the host's access clock left running, RET held 1: only the sequencer's clock gate
+    # may see it [RV-8]. Each clocked window spans whole periods from the middle of a low phase.
+    p.idle(T_RET_CLK, N_CLK_LEAD, ret=1)
+    t_c = [round(p.t + T_RET_CLK / 4 + k * N_CLK_AVG * T_RET_CLK, 12) for k in range(3)]
+    clk_windows = [[t_c[0], t_c[1]], [t_c[1], t_c[2]]]
+    p.idle(T_RET_CLK, 2 * N_CLK_AVG + 1, ret=1)
+    lines = header("standby: supply current in retention at the trimmed code, part by part, with "
+                   "the clock stopped and then running at 10 MHz", p, macro="own")
     parts = " ".join(f"VDD_{x}" for x in gen_top.PARTS)
     lines += ["* the macro's body (scripts/gen_top.py) with one supply pin a part, each joined to",
               "* VDD by an ammeter of the bench, and the array's rail VRETA joined to VRET by one",
@@ -375,10 +385,12 @@ def standby():
     lines += cell_state([checkerboard(r) for r in range(N)])
     nodes = (["v(VDD)", "v(XVRET)", "v(CODE)", "i(vdd)", "i(vm_arr)"]
              + [f"i(vm_{x})" for x in gen_top.PARTS])
-    # nothing switches in the sleep: microsecond steps once the entry has passed
+    # nothing switches in the sleep: microsecond steps once the entry has passed; the clocked
+    # end follows the sources' breakpoints and the truncation error
     lines += control("standby.data", nodes, p.t, tstep=1e-9, interp=False, tmax=T_SLEEP_STEP,
                      bypass=True, trtol=TRTOL)
-    write("standby", lines, p.as_json({"windows": windows, "t_open": t_open,
+    write("standby", lines, p.as_json({"windows": windows, "clk_windows": clk_windows,
+                                       "f_clk": 1 / T_RET_CLK, "t_open": t_open,
                                        "parts": list(gen_top.PARTS)}))
 
 
