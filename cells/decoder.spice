@@ -1,19 +1,4 @@
-* decoder: address latches, static 4-to-16 row decoder and row drivers of sram16x16.
-* A0..A3 are latched while CLK, WLEN, RDEN and FEN are all low (closed at CLK rising, reopened
-* only after the timing block has lowered every row enable); two 2-to-4 predecoders (NAND2 +
-* inverter) and one NAND2 per row give SELN (0 on the addressed row); each row has three
-* NOR2 drivers: WL = !SELN & WLEN, RWL = !SELN & RDEN, FOOT = !SELN & FEN.
-* An enable reaches a row line through two stages: the enable inverter (one per enable,
-* driving 16 NOR2 inputs) and the row's NOR2, whose late input (the enable) is the pMOS next
-* to the output. Every row line has an nMOS clamp to VSS with gate SLEEP (a VDD-domain
-* signal), which holds it low while VDDP is off.
-* Supplies: every device on VDDP; pMOS wells on VDD (always-on well). The address pins drive
-* gates only (clocked-inverter latch input, no transmission gate), so a pin held high in
-* retention cannot feed the gated VDDP through a diffusion.
-* Diffusion: single finger, 0.29 um beyond the gate: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
-* Loads per row (tile4x4, four tiles to a row): WL 32 access gates nfet 0.42/0.15 (about
-* 25 fF) plus 8.8 fF wire; RWL 16 lvt gates 0.42/0.15 (about 12 fF) plus 8.8 fF; FOOT four
-* row footers of 4 x 1.5 um (about 45 fF) plus 8.8 fF.
+* decoder: address latches, static 4-to-16 decoder and row drivers with sleep clamps
 
 * ---- gates ------------------------------------------------------------------------------
 * Each gate has its sizes fixed in its own subcircuit: a subcircuit parameter that reaches a

@@ -1,18 +1,4 @@
-* sa: the sense amplifier of one sram16x16 column.
-* StrongARM latch comparing the single-ended read bitline RBL with the shared reference VREF
-* while SAE is high; a static SR latch that holds Q from one read to the next; a Q driver with
-* an nMOS clamp to VSS while SLEEP = 1, so Q is driven low, never floating, while VDDP is off.
-* Q = 1 when RBL > VREF (a stored 1 leaves RBL at its precharge level).
-* VREF range: VDD - 0.35 V to VDD - 0.25 V, decoupled by pgate's 3 pF capacitor; largest
-* source impedance 20 kOhm (see the periphery's design notes). At VDD - 0.15 V, 1.3 V, 70 C (ff),
-* reads of 1s went wrong in both of the first two samples of the mismatch draw (2 and 1
-* columns): at that common mode the pair and the latch switch together and the latch's own
-* mismatch decides. At VDD - 0.25 V the first sample reads right with 259 mV of margin.
-* Supplies: every device on VDDP; pMOS wells on VDD (always-on well: no well charge at wake,
-* reverse body bias on the gated devices in retention). SLEEP is a VDD-domain signal and
-* drives gates only; RBL and VREF drive gates only, so no pin feeds the gated rail.
-* Diffusion: single finger, 0.29 um beyond the gate: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
-* Every device is its own instance, so each has its own mismatch draw.
+* sa: StrongARM sense amplifier of one column, with its hold latch and sleep clamp
 .subckt sa RBL VREF SAE SLEEP Q VDDP VDD VSS
 * ---- StrongARM latch -----------------------------------------------------------------
 * tail: 2 um so the pair's source falls within about 100 ps of SAE; the input pair, not the

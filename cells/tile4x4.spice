@@ -1,13 +1,4 @@
-* tile4x4: the drawn core of sram16x16: 4 rows x 4 columns of bitcell with the 4 row footers,
-* mirrored and abutted (rows mirrored about their shared VSS, columns about their shared
-* bitline contacts). The array16x16 is 4 x 4 of these tiles; each tile row has its own footer,
-* so a row of 16 cells is cut by 4 footers, each of which alone is sized for a solid word.
-* Cell pitch assumed for the wire estimates until the layout exists: 4.0 um wide (row lines)
-* by 3.4 um high (bitlines); footer column 2.0 um wide at the row end.
-* Wire estimates: 0.12 fF/um on metal 1/2 with the neighbours' coupling lumped to ground.
-*   BL, BLB, RBL: 4 x 3.4 um = 13.6 um per tile -> 1.6 fF
-*   WL, RWL, FOOT: 4 x 4.0 + 2.0 um = 18 um per tile -> 2.2 fF
-*   VGR (tile-internal read ground of a row): 16 um -> 1.9 fF
+* tile4x4: 4 x 4 bitcells with their row footers, mirrored and abutted
 .subckt tile4x4 BL0 BLB0 RBL0 BL1 BLB1 RBL1 BL2 BLB2 RBL2 BL3 BLB3 RBL3
 + WL0 RWL0 FOOT0 WL1 RWL1 FOOT1 WL2 RWL2 FOOT2 WL3 RWL3 FOOT3 VRET VNW VSS
 * row 0

@@ -1,23 +1,4 @@
-* timing: the self-timed access of sram16x16.
-* RDQ and WRQ (settled by the sequencer before CLK rises) are held by latches transparent
-* while CLK is low, so they are captured at CLK rising and may change about 1 ns after it;
-* SLEEP = 1 clears both latches, so a reset or a wake never finds an enable high.
-*   RGO = CLK & RQ, WGO = CLK & WQ: the access lasts while CLK is high.
-*   Write: PCW_N = WGO | D2, WEN = D1, WLEN = WGO & D2, with D1 = R(WGO), D2 = R(D1):
-*     CLK rising  -> PCW_N high -> WEN high -> WLEN high,
-*     CLK falling -> WLEN low   -> WEN low  -> PCW_N low, each step one replica R apart.
-*   Read: FEN = RGO, RDEN = RGO & FEN, PCR_N = RGO | E1, with E1 = R(RGO),
-*     SAE = RGO & S, with S = RDEN through a plain delay (inverter chain with MOS loads):
-*     CLK rising  -> PCR_N and FEN high -> RDEN high -> SAE,
-*     CLK falling -> RDEN, FEN, SAE low -> PCR_N low (one replica after RWL is down).
-* R is a replica of the path from an enable output to a row line: an enable output driver,
-* a quarter-scale copy of the decoder's enable inverter with a quarter of its load, a full
-* copy of the row driver NOR2 with a word line's load (32 access gates and the wire), and
-* an inverter to restore the sense. It is slower than the real enable-to-row-line path by one
-* inverter, so each step starts only once the row line before it has moved.
-* Supplies: every device on VDDP, pMOS wells on VDDP (this block has no VDD port). CLK, RDQ,
-* WRQ and SLEEP drive gates only.
-* Diffusion: single finger, 0.29 um beyond the gate: ad = as = 0.29 W, pd = ps = 2 (W + 0.29).
+* timing: the self-timed access, CLK and the qualifiers RDQ, WRQ to the enables in order
 
 * ---- gates ------------------------------------------------------------------------------
 * Each gate has its sizes fixed in its own subcircuit (the decoder says why).

@@ -1,13 +1,4 @@
-* wrdrv: one column's write driver of sram16x16, on VDDP, with its data latch.
-* The latch is transparent only while G = NOR(CLK, WEN) = 1: it closes at CLK rising and
-* reopens only after WEN has fallen at the end of the write, so data changed at CLK falling
-* never reaches an open row. The input is a clocked inverter, so the D pin (driven in
-* retention while VDDP is off) reaches gates only, never a diffusion on VDDP.
-* Drivers: while WEN = 1 an nMOS stack pulls BL low for a 0 (DL = 0) or BLB low for a 1;
-* the other bitline stays at its precharged level. While WEN = 0 both bitlines float.
-* pMOS wells on VDDP (no VDD port). Diffusion: single finger, ad = as = 0.29 W,
-* pd = ps = 2 (W + 0.29); series-stack internal nodes counted the same (pessimistic).
-* Wire loads: internal latch nodes about 0.5 fF each.
+* wrdrv: one column's write driver, with its data latch
 .subckt wrdrv D CLK WEN BL BLB VDDP VSS
 * G = NOR(CLK, WEN), skewed to fall early in CLK's rise: a 1.26 um nMOS on CLK against
 * 0.42 um series pMOS. With minimum nMOS and 0.84 um pMOS, G fell only once CLK passed about

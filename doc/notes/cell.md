@@ -24,6 +24,17 @@ nothing (tt, 27 C). In weak inversion the pfet_01v8 is far stronger at short L (
 roll-off) and the nfet_01v8 hardly weakens with L, so the pair is balanced by the pull-up's
 length; the sizes centre the two lobes between the sf and fs processes.
 
+## The tile
+
+tile4x4 is the drawn core: 4 rows of 4 bitcells with the 4 row footers, rows mirrored about
+their shared VSS and columns about their shared bitline contacts. array16x16 is 4 x 4 tiles, and
+each tile row has its own footer, so a row of 16 cells is cut by 4 footers, each sized alone for
+a solid word. Until the layout exists the wire loads are estimated from an assumed pitch of
+4.0 um (row lines) by 3.4 um (bitlines), with a 2.0 um footer column at the row end, at
+0.12 fF/um on metal 1 and 2 with the neighbours' coupling lumped to ground: BL, BLB and RBL
+13.6 um a tile (1.6 fF); WL, RWL and FOOT 18 um (2.2 fF); VGR, a row's read ground inside the
+tile, 16 um (1.9 fF).
+
 ## The cell as it stands
 
 | device | W / L (um) | why |

@@ -14,7 +14,14 @@ the sense amplifiers are on VDD (always on: no well charge at wake, reverse body
 gated devices in retention); timing has no VDD port, so its wells are on VDDP. Every pin that
 stays driven in retention (A0..A3, CLK, RDQ, WRQ, SLEEP, RBL, VREF) reaches only gates: the
 address latch input is a clocked inverter, not a transmission gate, so an address pin held high
-cannot feed VDDP through a diffusion.
+cannot feed VDDP through a diffusion. SLEEP is a VDD-domain signal: it drives the row lines' and
+Q's nMOS clamps, so every row line and Q is driven low, never floating, while VDDP is off.
+
+Diffusion of every periphery device: one finger, 0.29 um beyond the gate, so ad = as = 0.29 W
+and pd = ps = 2 (W + 0.29); the internal nodes of series stacks are counted the same
+(pessimistic); the header per finger. Each sense-amplifier device is its own instance, so each
+has its own mismatch draw. Estimated wire loads: the write driver's internal latch nodes about
+0.5 fF each, the row lines' as under Decoder.
 
 ## Decoder
 
@@ -25,8 +32,11 @@ cannot feed VDDP through a diffusion.
   is gated by its enable, so once the enables are low no row line can rise whatever the
   latches do; the reopening order is therefore safe by construction, and the row lines have
   fallen within one driver delay of the enables.
-- Predecode: two 2-to-4 (NAND2 + inverter), one NAND2 per row (SELN), three NOR2 drivers per
-  row with the enable (late) on the pMOS next to the output.
+- Predecode: two 2-to-4 (NAND2 + inverter), one NAND2 per row (SELN, 0 on the addressed
+  row), three NOR2 drivers per row, WL = !SELN & WLEN, RWL = !SELN & RDEN,
+  FOOT = !SELN & FEN, with the enable (late) on the pMOS next to the output. An enable reaches
+  a row line through two stages: its enable inverter (one per enable, into 16 NOR2 inputs)
+  and the row's NOR2. Every row line has an nMOS clamp to VSS with gate SLEEP.
 - Loads per row from tile4x4 (four tiles a row): WL 32 access gates + 8.8 fF, RWL 16 lvt gates
   + 8.8 fF, FOOT four row footers (4 x 1.5 um each, 24 um of gate) + 8.8 fF. FOOT's pMOS is
   3 um in series, WL and RWL 2 um.
@@ -34,14 +44,19 @@ cannot feed VDDP through a diffusion.
 
 ## Timing
 
-- RDQ and WRQ latches transparent while CLK is low (so captured at CLK rising), cleared by
-  SLEEP through a NOR in the loop. RGO = CLK & RQ, WGO = CLK & WQ.
+- RDQ and WRQ (settled by the sequencer before CLK rises) go into latches transparent while
+  CLK is low, so they are captured at CLK rising and may change about 1 ns after it; SLEEP
+  clears both through a NOR in the loop, so a reset or a wake never finds an enable high.
+  RGO = CLK & RQ, WGO = CLK & WQ: the access lasts while CLK is high.
 - Write: PCW_N = WGO | D2, WEN = D1, WLEN = WGO & D2, D1 = R(WGO), D2 = R(D1).
 - Read: FEN = RGO, RDEN = FEN & RGO (so RDEN follows FEN), PCR_N = RGO | E1 with E1 = R(RGO),
   SAE = RGO & S, S = RDEN through the plain delay.
 - R, the replica: enable driver, the decoder enable inverter's input load and a quarter-scale
   copy of that inverter with a quarter of its load, a full row driver NOR2 with a word line's
   load (one 13.44 um nMOS gate for the 32 access gates, 8.8 fF wire), and a restoring inverter.
+  It is slower than the real path from an enable to a row line by that inverter, so each step
+  starts only once the row line before it has moved (the order is in the block interfaces,
+  The access).
 - SAE delay: eight minimum inverters, each with a 1 x 0.8 um nMOS gate load.
 - CLKB (the qualifier latches' nMOS clock): inverter skewed 1.26/0.42 um so that it falls
   early in a slow CLK rise.
@@ -90,6 +105,11 @@ whose channel empties as SAE rises while the input device's fills); a NAND/AOI21
 (SLEEP forces QI = 0 without a ratioed fight); Q = !QIB through a 1.0/0.5 um inverter; nMOS
 clamp on Q with gate SLEEP.
 
+It compares the single-ended read bitline RBL with the shared VREF while SAE is high; Q = 1
+when RBL > VREF (a stored 1 leaves RBL at its precharge level). The SR latch holds Q from one
+read to the next; while SLEEP = 1 the clamp drives Q low, never floating, with VDDP off. RBL,
+VREF and SLEEP reach gates only.
+
 Datasheet figures:
 - VREF range: VDD - 0.35 V to VDD - 0.25 V (was VDD - 0.35 V to VDD - 0.15 V; the upper end
   failed at ff_hot, see failures).
@@ -100,9 +120,12 @@ Datasheet figures:
 
 ## Write driver and precharge
 
-- wrdrv: data latch transparent while G = NOR(CLK, WEN) = 1; clocked-inverter input (the D pin
-  reaches gates only); a weak clocked keeper; two series 1 um nMOS per bitline with WEN next
-  to the bitline. The NOR is skewed (1.26 um nMOS on CLK, 0.42 um series pMOS) so that G falls
+- wrdrv: data latch transparent while G = NOR(CLK, WEN) = 1, so it closes at CLK rising and
+  reopens only after WEN has fallen at the end of the write: data changed at CLK falling never
+  reaches an open row. Clocked-inverter input (the D pin, driven in retention while VDDP is
+  off, reaches gates only); a weak clocked keeper; two series 1 um nMOS per bitline with WEN
+  next to the bitline: while WEN = 1 one stack pulls BL low for a 0 or BLB low for a 1 and the
+  other bitline stays precharged; while WEN = 0 both bitlines float. The NOR is skewed (1.26 um nMOS on CLK, 0.42 um series pMOS) so that G falls
   early in CLK's rise, and the input's pull-up has a third series pMOS on CLK itself; CLK now
   loads each column with 2.52 um of gate (was 1.26 um).
 - precharge: 0.84 um pMOS on BL, BLB and RBL, 0.42 um equaliser; unchanged, the column bench
@@ -137,10 +160,16 @@ a run, 1000 core-seconds for the 150 sa runs. Measured (one ngspice a run, machi
 
 ## pgate
 
-Header pfet_01v8_hvt, 80 fingers of 5 um (400 um). Measured on the device (build-time check
-at ss_cold and ff_hot, a single 10 um device): on resistance 36 kOhm um at ss, 1.1 V, 0 C with
+Header pfet_01v8_hvt from VDD to VDDP, on while PG_N = 0; in retention PG_N = 1 and VDDP floats
+down to where the header's off current equals the periphery's leakage. Its width is set by the
+access's peak, the bitline restore (16 columns' BL or BLB and RBL back to VDD at the end of an
+access): VDDP dropped 15 mV at most through a write and a read (periph_access, tt and
+ss_cold). PG_N sees about 1 pF of gate, a mode change, not an access. 80 fingers of 5 um
+(400 um). Measured on the device (build-time check at ss_cold and ff_hot, a single 10 um
+device): on resistance 36 kOhm um at ss, 1.1 V, 0 C with
 50 mV across it; off current 0.9 pA/um at ff, 1.3 V, 70 C. 400 um: about 90 Ohm on, 0.36 nA
-off. VREF decoupling: three 22 x 22 um MIM plates, 3 pF.
+off, well inside the periphery's 10 nA standby share. VREF decoupling: three 22 x 22 um MIM
+plates, 3 pF.
 
 ## Corner crossings
 
