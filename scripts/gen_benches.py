@@ -42,7 +42,7 @@ T_IDLE = 4e-6          # active's idle window; two in succession must agree with
 T_RET_CLK = 100e-9     # the clock left running in retention: 10 MHz, the access clock, the
 #                        fastest that the datasheet allows there
 N_CLK_LEAD = 20        # standby's clocked periods before its first clocked window
-N_CLK_AVG = 50         # clocked periods a window (5 us); two in succession must agree within 5%
+N_CLK_AVG = 20         # clocked periods a window (2 us); two in succession must agree within 5%
 VREF_BELOW = 0.25      # VREF = VDD - VREF_BELOW, inside the datasheet's range
 R_VREF_L = 17.5        # res_high_po_0p35 length: 20 kOhm (590 Ohm of ends + 1112 Ohm/um),
 #                        the datasheet's largest source impedance
