@@ -135,6 +135,18 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   as many steps (6078 against 3984 points). The sense amplifiers' bench ran at a fixed 20 ps
   step then; it now sets the same chgtol with a 50 ps bound (Flow, "CI ran past its 7200 s").
 
+- **The sequencer's counter rang at its own gated clock.** retpath's wake check at tt on the
+  sequencer of 91d3a8d (a copy of the bench holding only the wake run, trapezoidal, 10 ns
+  bound, counter bits written out): the boosted entry counted 20 clocks, not 24, and BOOST
+  fell at edge 30: the count went from 7 to 12 at edge 18, bit 2 dipping to -0.44 V at a
+  0.8 ns step just after the gated clock's edge and landing high again. A gate-level Icarus
+  run of the same netlist counted 24; the same deck with `method=gear` counted 24 and held
+  every check (192 s wall); the sequencer before the clock gate counted 24 under trapezoidal
+  integration. Cause: GCLK rises inside the sequencer, 0.6 ns after CLK at its pin, so no
+  source breakpoint falls on the flip-flops' switching, the step control took 0.4 to 0.8 ns
+  steps through it and trapezoidal integration carried the error on undamped. Fix: retpath
+  runs with gear (the macro benches already do).
+
 - **Currents read from a trapezoidal transient were its ringing.** The standby entry under
   Retention; and active at tt on the bench of 02d2edc: its idle window alternated at every one
   of its 400 points by 100 to 300 nA around the printed 9.87 nA. Cause: trapezoidal

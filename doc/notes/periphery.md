@@ -83,16 +83,43 @@ keeps them):
 - The trim register: a kit clock gate (dlclkp_1, latch transparent while CLK is low, as
   timing's qualifier latches) with enable NOR2(RET, !RDY); TRIM goes to D straight, so a TRIM
   that changes with RET races nothing at the D pins.
-RET's pin carries nine kit inputs; with sixteen it took 1.7 ns from a buf_2 to VDD/2 at
+RET's pin carries eight kit inputs; with sixteen it took 1.7 ns from a buf_2 to VDD/2 at
 ss_cold (see the failures).
+
+The sequencer's clock is gated in retention [RV-8]. A kit clock gate, u_gcg (dlclkp_1: a latch
+transparent while CLK is low, closed at CLK rising, and an AND), makes GCLK from CLK; the mode
+register, the counter and the trim register's clock gate u_tcg run on GCLK. Its enable is one
+hand-placed gate from RET, ren = NAND3B(BOOST, OFF, RET) = !(RETENTION & RET): 1 in every mode
+but RETENTION, where GCLK is CLK one cell late, and 0 in RETENTION while RET = 1, where GCLK
+stays low and a running clock toggles only u_gcg's own clock input. RET = 0 set up before an
+edge raises ren through one pMOS, the latch passes it while CLK is low, and that edge reaches
+the registers. Their next mode in RETENTION is WAKE_CLAMP whatever RET is, since they see an
+edge there only once the gate has taken RET = 0: one latch decides the wake, and no
+synthesised path from RET races it (RET reaches only the eight hand-placed cells). RST_N
+resets the registers without a clock and leaves RETENTION, which reopens the gate at the next
+low phase of CLK. The cost is delay from CLK: GCLK comes one clock gate after CLK and the trim
+register's clock two, so RET (at the mode register's D pins and the trim load enable) and TRIM
+(at the trim register's D pins) must be held past CLK rising by about those delays (figures
+below).
 
 The bench benches/retpath.sp holds the sequencer with the blocks its outputs and CLK drive
 (timing, decoder, 16 write drivers and precharge, pgate, the generator's gate loads), presents
 an access and a new TRIM 3 ns before the entry edge with RET at a setup that it bisects, and
-checks that no access starts, TQ keeps its code, the gated clock stays low and RDY falls.
-At 08ad568 the datasheet's 3 ns holds at all five corners of the specification, least setup
-2.06 ns at ss_cold (margin 0.94 ns), 1.22 ns at sf_hot, 0.56 ns at tt and fs_hot, 0.38 ns at
-ff_hot; it does not hold at the crossing sf, 1.1 V, 0 C (3.63 ns). Figures and runs below.
+checks that no access starts, TQ keeps its code, the trim register's gated clock stays low and
+RDY falls. It then counts the 24 boosted clocks into retention, gives five edges at 10 MHz with
+RET held 1 (the sequencer must stay asleep with GCLK low) and drops RET at a setup that it
+bisects before the next edge, which must wake the sequencer (OFF falls at that edge, SLEEP 4
+and RDY 8 clocks later). With the clock gate (05c31fc, gear, schematic) every check holds at
+the datasheet's 3 ns at ss_cold, tt and ff_hot; the least setup at ss_cold is 1.875 ns at the
+entry edge (write and read) and 1.875 ns at the wake edge (to 0.375 ns: at 1.5 ns the gate
+missed the edge and the sequencer woke one clock late), margin 1.125 ns; at tt 0.5625 ns
+(entry) and 0.75 ns (wake), at ff_hot 0.375 ns (entry) and at most 0.375 ns (wake, the least
+tried). GCLK follows CLK at its pin by 2.20, 0.57 and 0.30 ns at ss_cold, tt and ff_hot, the
+trim register's clock by 4.57, 1.13 and 0.57 ns. Before the clock gate (08ad568,
+trapezoidal) the entry's least setup was 2.06 ns at ss_cold, 1.22 ns at sf_hot, 0.56 ns at tt
+and fs_hot, 0.38 ns at ff_hot, and 3.63 ns at the crossing sf, 1.1 V, 0 C, where 3 ns did not
+hold; sf_hot, fs_hot and the crossings are not rerun with the clock gate. Figures and runs
+below.
 TRIM's setup is benched only at the entry edge (where it must not load); a normal load with
 TRIM 3 ns before the edge is not in retpath (the trim register loads TRIM 300 ns early there).
 
@@ -225,6 +252,9 @@ machine with two periphery runs and others' runs beside them.
 | retpath | tt | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 0.56 ns (write and read), margin 2.44 ns; RET source to pin 0.36, RET pin to WRQ and RDQ 0.17, to the clock gate's enable 0.17 ns; WRQ to CLKB 2.90 ns, the enable to CLK at its pin 2.79 ns; CLK source to pin 0.32, CLK pin to CLKB 0.12 ns | 6 min 18 s, load 9.4 |
 | retpath | sf_hot | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 1.22 ns (write and read), margin 1.78 ns; RET source to pin 0.52, RET pin to WRQ and RDQ 0.14, to the clock gate's enable 0.14 ns; WRQ to CLKB 2.82 ns, the enable to CLK at its pin 2.76 ns; CLK source to pin 0.41, CLK pin to CLKB 0.07 ns | 5 min 9 s, load 7.3 |
 | retpath | fs_hot | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 0.56 ns (write and read), margin 2.44 ns; RET source to pin 0.43, RET pin to WRQ and RDQ 0.20, to the clock gate's enable 0.19 ns; WRQ to CLKB 2.89 ns, the enable to CLK at its pin 2.85 ns; CLK source to pin 0.47, CLK pin to CLKB 0.04 ns | 5 min 13 s, load 5.9 |
+| retpath | ss_cold | nominal | 05c31fc (the clock gate, gear; `signoff sim signoff/sram16x16.toml retpath --corner C`, two runs at once): every check holds at 3 ns (entry write and read, wake); least setup 1.875 ns at entry (write and read) and 1.875 ns at the wake, margin 1.125 ns; RET source to pin 1.05, RET pin to WRQ and RDQ 0.63, to the trim enable 0.63 ns, those to CLKB 2.45 and to CLK at its pin 2.14 ns; wake: RET pin falling to ren rising 0.82 ns, ren to CLK at its pin 1.57 ns; CLK pin to GCLK 2.20 ns (2.16 at the wake edge), to the trim register's clock 4.57 ns | 1618 s wall, 1609 s CPU |
+| retpath | ff_hot | nominal | 05c31fc: every check holds at 3 ns; least setup 0.375 ns at entry (write and read), at most 0.375 ns at the wake (every setup tried held), margin 2.625 ns; RET pin to WRQ and RDQ 0.074 ns, to CLKB 2.95 ns; RET pin falling to ren 0.11 ns, ren to CLK 2.84 ns; CLK pin to GCLK 0.30 ns, to the trim register's clock 0.57 ns | 1391 s wall, 1390 s CPU |
+| retpath | tt | nominal | 05c31fc: every check holds at 3 ns; least setup 0.5625 ns at entry (write and read), 0.75 ns at the wake, margin 2.25 ns; RET pin to WRQ and RDQ 0.14 ns, to CLKB 2.89 ns; RET pin falling to ren 0.20 ns, ren to CLK 2.70 ns; CLK pin to GCLK 0.57 ns, to the trim register's clock 1.13 ns | 1443 s wall, 1435 s CPU |
 | pattern (whole macro) | ss_cold | nominal | 08ad568: errors 0, trim_moves 0, rail_err_steps 0.67, rail minimum 270.5 mV against a floor of 256.7 mV (the datasheet's 3 ns RET setup, as the bench has it; before the change: errors 16 in row 5, trim_moves 1, in the CI run of 449cf0f) | 49 min 21 s, load 9.3 |
 
 The sa runs used timing before its CLK inverter was skewed (a change to the qualifier
