@@ -14,7 +14,14 @@ the sense amplifiers are on VDD (always on: no well charge at wake, reverse body
 gated devices in retention); timing has no VDD port, so its wells are on VDDP. Every pin that
 stays driven in retention (A0..A3, CLK, RDQ, WRQ, SLEEP, RBL, VREF) reaches only gates: the
 address latch input is a clocked inverter, not a transmission gate, so an address pin held high
-cannot feed VDDP through a diffusion.
+cannot feed VDDP through a diffusion. SLEEP is a VDD-domain signal: it drives the row lines' and
+Q's nMOS clamps, so every row line and Q is driven low, never floating, while VDDP is off.
+
+Diffusion of every periphery device: one finger, 0.29 um beyond the gate, so ad = as = 0.29 W
+and pd = ps = 2 (W + 0.29); the internal nodes of series stacks are counted the same
+(pessimistic); the header per finger. Each sense-amplifier device is its own instance, so each
+has its own mismatch draw. Estimated wire loads: the write driver's internal latch nodes about
+0.5 fF each, the row lines' as under Decoder.
 
 ## Decoder
 
@@ -25,8 +32,11 @@ cannot feed VDDP through a diffusion.
   is gated by its enable, so once the enables are low no row line can rise whatever the
   latches do; the reopening order is therefore safe by construction, and the row lines have
   fallen within one driver delay of the enables.
-- Predecode: two 2-to-4 (NAND2 + inverter), one NAND2 per row (SELN), three NOR2 drivers per
-  row with the enable (late) on the pMOS next to the output.
+- Predecode: two 2-to-4 (NAND2 + inverter), one NAND2 per row (SELN, 0 on the addressed
+  row), three NOR2 drivers per row, WL = !SELN & WLEN, RWL = !SELN & RDEN,
+  FOOT = !SELN & FEN, with the enable (late) on the pMOS next to the output. An enable reaches
+  a row line through two stages: its enable inverter (one per enable, into 16 NOR2 inputs)
+  and the row's NOR2. Every row line has an nMOS clamp to VSS with gate SLEEP.
 - Loads per row from tile4x4 (four tiles a row): WL 32 access gates + 8.8 fF, RWL 16 lvt gates
   + 8.8 fF, FOOT four row footers (4 x 1.5 um each, 24 um of gate) + 8.8 fF. FOOT's pMOS is
   3 um in series, WL and RWL 2 um.
@@ -34,14 +44,19 @@ cannot feed VDDP through a diffusion.
 
 ## Timing
 
-- RDQ and WRQ latches transparent while CLK is low (so captured at CLK rising), cleared by
-  SLEEP through a NOR in the loop. RGO = CLK & RQ, WGO = CLK & WQ.
+- RDQ and WRQ (settled by the sequencer before CLK rises) go into latches transparent while
+  CLK is low, so they are captured at CLK rising and may change about 1 ns after it; SLEEP
+  clears both through a NOR in the loop, so a reset or a wake never finds an enable high.
+  RGO = CLK & RQ, WGO = CLK & WQ: the access lasts while CLK is high.
 - Write: PCW_N = WGO | D2, WEN = D1, WLEN = WGO & D2, D1 = R(WGO), D2 = R(D1).
 - Read: FEN = RGO, RDEN = FEN & RGO (so RDEN follows FEN), PCR_N = RGO | E1 with E1 = R(RGO),
   SAE = RGO & S, S = RDEN through the plain delay.
 - R, the replica: enable driver, the decoder enable inverter's input load and a quarter-scale
   copy of that inverter with a quarter of its load, a full row driver NOR2 with a word line's
   load (one 13.44 um nMOS gate for the 32 access gates, 8.8 fF wire), and a restoring inverter.
+  It is slower than the real path from an enable to a row line by that inverter, so each step
+  starts only once the row line before it has moved (the order is in the block interfaces,
+  The access).
 - SAE delay: eight minimum inverters, each with a 1 x 0.8 um nMOS gate load.
 - CLKB (the qualifier latches' nMOS clock): inverter skewed 1.26/0.42 um so that it falls
   early in a slow CLK rise.
@@ -68,16 +83,43 @@ keeps them):
 - The trim register: a kit clock gate (dlclkp_1, latch transparent while CLK is low, as
   timing's qualifier latches) with enable NOR2(RET, !RDY); TRIM goes to D straight, so a TRIM
   that changes with RET races nothing at the D pins.
-RET's pin carries nine kit inputs; with sixteen it took 1.7 ns from a buf_2 to VDD/2 at
+RET's pin carries eight kit inputs; with sixteen it took 1.7 ns from a buf_2 to VDD/2 at
 ss_cold (see the failures).
+
+The sequencer's clock is gated in retention [RV-8]. A kit clock gate, u_gcg (dlclkp_1: a latch
+transparent while CLK is low, closed at CLK rising, and an AND), makes GCLK from CLK; the mode
+register, the counter and the trim register's clock gate u_tcg run on GCLK. Its enable is one
+hand-placed gate from RET, ren = NAND3B(BOOST, OFF, RET) = !(RETENTION & RET): 1 in every mode
+but RETENTION, where GCLK is CLK one cell late, and 0 in RETENTION while RET = 1, where GCLK
+stays low and a running clock toggles only u_gcg's own clock input. RET = 0 set up before an
+edge raises ren through one pMOS, the latch passes it while CLK is low, and that edge reaches
+the registers. Their next mode in RETENTION is WAKE_CLAMP whatever RET is, since they see an
+edge there only once the gate has taken RET = 0: one latch decides the wake, and no
+synthesised path from RET races it (RET reaches only the eight hand-placed cells). RST_N
+resets the registers without a clock and leaves RETENTION, which reopens the gate at the next
+low phase of CLK. The cost is delay from CLK: GCLK comes one clock gate after CLK and the trim
+register's clock two, so RET (at the mode register's D pins and the trim load enable) and TRIM
+(at the trim register's D pins) must be held past CLK rising by about those delays (figures
+below).
 
 The bench benches/retpath.sp holds the sequencer with the blocks its outputs and CLK drive
 (timing, decoder, 16 write drivers and precharge, pgate, the generator's gate loads), presents
 an access and a new TRIM 3 ns before the entry edge with RET at a setup that it bisects, and
-checks that no access starts, TQ keeps its code, the gated clock stays low and RDY falls.
-At 08ad568 the datasheet's 3 ns holds at all five corners of the specification, least setup
-2.06 ns at ss_cold (margin 0.94 ns), 1.22 ns at sf_hot, 0.56 ns at tt and fs_hot, 0.38 ns at
-ff_hot; it does not hold at the crossing sf, 1.1 V, 0 C (3.63 ns). Figures and runs below.
+checks that no access starts, TQ keeps its code, the trim register's gated clock stays low and
+RDY falls. It then counts the 24 boosted clocks into retention, gives five edges at 10 MHz with
+RET held 1 (the sequencer must stay asleep with GCLK low) and drops RET at a setup that it
+bisects before the next edge, which must wake the sequencer (OFF falls at that edge, SLEEP 4
+and RDY 8 clocks later). With the clock gate (05c31fc, gear, schematic) every check holds at
+the datasheet's 3 ns at ss_cold, tt and ff_hot; the least setup at ss_cold is 1.875 ns at the
+entry edge (write and read) and 1.875 ns at the wake edge (to 0.375 ns: at 1.5 ns the gate
+missed the edge and the sequencer woke one clock late), margin 1.125 ns; at tt 0.5625 ns
+(entry) and 0.75 ns (wake), at ff_hot 0.375 ns (entry) and at most 0.375 ns (wake, the least
+tried). GCLK follows CLK at its pin by 2.20, 0.57 and 0.30 ns at ss_cold, tt and ff_hot, the
+trim register's clock by 4.57, 1.13 and 0.57 ns. Before the clock gate (08ad568,
+trapezoidal) the entry's least setup was 2.06 ns at ss_cold, 1.22 ns at sf_hot, 0.56 ns at tt
+and fs_hot, 0.38 ns at ff_hot, and 3.63 ns at the crossing sf, 1.1 V, 0 C, where 3 ns did not
+hold; sf_hot, fs_hot and the crossings are not rerun with the clock gate. Figures and runs
+below.
 TRIM's setup is benched only at the entry edge (where it must not load); a normal load with
 TRIM 3 ns before the edge is not in retpath (the trim register loads TRIM 300 ns early there).
 
@@ -90,6 +132,11 @@ whose channel empties as SAE rises while the input device's fills); a NAND/AOI21
 (SLEEP forces QI = 0 without a ratioed fight); Q = !QIB through a 1.0/0.5 um inverter; nMOS
 clamp on Q with gate SLEEP.
 
+It compares the single-ended read bitline RBL with the shared VREF while SAE is high; Q = 1
+when RBL > VREF (a stored 1 leaves RBL at its precharge level). The SR latch holds Q from one
+read to the next; while SLEEP = 1 the clamp drives Q low, never floating, with VDDP off. RBL,
+VREF and SLEEP reach gates only.
+
 Datasheet figures:
 - VREF range: VDD - 0.35 V to VDD - 0.25 V (was VDD - 0.35 V to VDD - 0.15 V; the upper end
   failed at ff_hot, see failures).
@@ -100,9 +147,12 @@ Datasheet figures:
 
 ## Write driver and precharge
 
-- wrdrv: data latch transparent while G = NOR(CLK, WEN) = 1; clocked-inverter input (the D pin
-  reaches gates only); a weak clocked keeper; two series 1 um nMOS per bitline with WEN next
-  to the bitline. The NOR is skewed (1.26 um nMOS on CLK, 0.42 um series pMOS) so that G falls
+- wrdrv: data latch transparent while G = NOR(CLK, WEN) = 1, so it closes at CLK rising and
+  reopens only after WEN has fallen at the end of the write: data changed at CLK falling never
+  reaches an open row. Clocked-inverter input (the D pin, driven in retention while VDDP is
+  off, reaches gates only); a weak clocked keeper; two series 1 um nMOS per bitline with WEN
+  next to the bitline: while WEN = 1 one stack pulls BL low for a 0 or BLB low for a 1 and the
+  other bitline stays precharged; while WEN = 0 both bitlines float. The NOR is skewed (1.26 um nMOS on CLK, 0.42 um series pMOS) so that G falls
   early in CLK's rise, and the input's pull-up has a third series pMOS on CLK itself; CLK now
   loads each column with 2.52 um of gate (was 1.26 um).
 - precharge: 0.84 um pMOS on BL, BLB and RBL, 0.42 um equaliser; unchanged, the column bench
@@ -137,10 +187,16 @@ a run, 1000 core-seconds for the 150 sa runs. Measured (one ngspice a run, machi
 
 ## pgate
 
-Header pfet_01v8_hvt, 80 fingers of 5 um (400 um). Measured on the device (build-time check
-at ss_cold and ff_hot, a single 10 um device): on resistance 36 kOhm um at ss, 1.1 V, 0 C with
+Header pfet_01v8_hvt from VDD to VDDP, on while PG_N = 0; in retention PG_N = 1 and VDDP floats
+down to where the header's off current equals the periphery's leakage. Its width is set by the
+access's peak, the bitline restore (16 columns' BL or BLB and RBL back to VDD at the end of an
+access): VDDP dropped 15 mV at most through a write and a read (periph_access, tt and
+ss_cold). PG_N sees about 1 pF of gate, a mode change, not an access. 80 fingers of 5 um
+(400 um). Measured on the device (build-time check at ss_cold and ff_hot, a single 10 um
+device): on resistance 36 kOhm um at ss, 1.1 V, 0 C with
 50 mV across it; off current 0.9 pA/um at ff, 1.3 V, 70 C. 400 um: about 90 Ohm on, 0.36 nA
-off. VREF decoupling: three 22 x 22 um MIM plates, 3 pF.
+off, well inside the periphery's 10 nA standby share. VREF decoupling: three 22 x 22 um MIM
+plates, 3 pF.
 
 ## Corner crossings
 
@@ -196,6 +252,9 @@ machine with two periphery runs and others' runs beside them.
 | retpath | tt | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 0.56 ns (write and read), margin 2.44 ns; RET source to pin 0.36, RET pin to WRQ and RDQ 0.17, to the clock gate's enable 0.17 ns; WRQ to CLKB 2.90 ns, the enable to CLK at its pin 2.79 ns; CLK source to pin 0.32, CLK pin to CLKB 0.12 ns | 6 min 18 s, load 9.4 |
 | retpath | sf_hot | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 1.22 ns (write and read), margin 1.78 ns; RET source to pin 0.52, RET pin to WRQ and RDQ 0.14, to the clock gate's enable 0.14 ns; WRQ to CLKB 2.82 ns, the enable to CLK at its pin 2.76 ns; CLK source to pin 0.41, CLK pin to CLKB 0.07 ns | 5 min 9 s, load 7.3 |
 | retpath | fs_hot | nominal | 08ad568: at 3 ns every check holds (write and read); least setup 0.56 ns (write and read), margin 2.44 ns; RET source to pin 0.43, RET pin to WRQ and RDQ 0.20, to the clock gate's enable 0.19 ns; WRQ to CLKB 2.89 ns, the enable to CLK at its pin 2.85 ns; CLK source to pin 0.47, CLK pin to CLKB 0.04 ns | 5 min 13 s, load 5.9 |
+| retpath | ss_cold | nominal | 05c31fc (the clock gate, gear; `signoff sim signoff/sram16x16.toml retpath --corner C`, two runs at once): every check holds at 3 ns (entry write and read, wake); least setup 1.875 ns at entry (write and read) and 1.875 ns at the wake, margin 1.125 ns; RET source to pin 1.05, RET pin to WRQ and RDQ 0.63, to the trim enable 0.63 ns, those to CLKB 2.45 and to CLK at its pin 2.14 ns; wake: RET pin falling to ren rising 0.82 ns, ren to CLK at its pin 1.57 ns; CLK pin to GCLK 2.20 ns (2.16 at the wake edge), to the trim register's clock 4.57 ns | 1618 s wall, 1609 s CPU |
+| retpath | ff_hot | nominal | 05c31fc: every check holds at 3 ns; least setup 0.375 ns at entry (write and read), at most 0.375 ns at the wake (every setup tried held), margin 2.625 ns; RET pin to WRQ and RDQ 0.074 ns, to CLKB 2.95 ns; RET pin falling to ren 0.11 ns, ren to CLK 2.84 ns; CLK pin to GCLK 0.30 ns, to the trim register's clock 0.57 ns | 1391 s wall, 1390 s CPU |
+| retpath | tt | nominal | 05c31fc: every check holds at 3 ns; least setup 0.5625 ns at entry (write and read), 0.75 ns at the wake, margin 2.25 ns; RET pin to WRQ and RDQ 0.14 ns, to CLKB 2.89 ns; RET pin falling to ren 0.20 ns, ren to CLK 2.70 ns; CLK pin to GCLK 0.57 ns, to the trim register's clock 1.13 ns | 1443 s wall, 1435 s CPU |
 | pattern (whole macro) | ss_cold | nominal | 08ad568: errors 0, trim_moves 0, rail_err_steps 0.67, rail minimum 270.5 mV against a floor of 256.7 mV (the datasheet's 3 ns RET setup, as the bench has it; before the change: errors 16 in row 5, trim_moves 1, in the CI run of 449cf0f) | 49 min 21 s, load 9.3 |
 
 The sa runs used timing before its CLK inverter was skewed (a change to the qualifier
