@@ -166,6 +166,6 @@ with its run.
 | VREF | VDD - 0.35 V to VDD - 0.25 V, from a source of at most 20 kOhm; decoupled on chip by 3 pF (the sense amplifiers read wrong at ff_hot with VREF at VDD - 0.15 V) |
 | retention entry | RET = 1 at a CLK rising edge while RDY = 1; RET wins over an access at the same edge; then 24 clocks of boosted entry; the clock through entry and wake runs at most 2 MHz, so the boost lasts at least 12 us |
 | wake | RET = 0 at a CLK rising edge in retention; RDY rises 8 clocks later (4 with the rows clamped, 4 free) |
-| reset | RST_N low (asynchronous) enters the clamped wake: VDDP and the rail rise with every row clamped, RDY follows 8 clocks after RST_N rises; the trim register resets to 15 |
-| trim | TRIM[3:0] is loaded at CLK rising only while RDY = 1 and RET = 0 (a sleep runs at the code loaded before its entry edge); rail (code + 4) VDD / 30 in retention; wait for the tap to settle after the first clock that loads TRIM after any reset, TRIM change or power-up: the ladder's own current (0.2 pA at ss_cold, 10 pA at sf_hot, 2 nA at ff_hot) charges the 1.25 pF hold capacitor, so the wait is tens of milliseconds at sf_hot and, by hand, about a second at ss_cold (the design review of the current-mode architecture, GR-2 and GR-3); not measured as a datasheet figure yet (signoff/pending: settling-wait) |
+| reset | RST_N low (asynchronous) enters the clamped wake: VDDP and the rail rise with every row clamped, RDY follows 8 clocks after RST_N rises; the trim register resets to 15; RST_N may rise anywhere on the supply's ramp, even at half the supply (settle_ramp) |
+| trim | TRIM[3:0] is loaded at CLK rising only while RDY = 1 and RET = 0 (a sleep runs at the code loaded before its entry edge); rail (code + 4) VDD / 30 in retention; no settling wait: the tap follows the trim register by charge within about 0.2 us (retgen's tap hold), so RET may rise at the edge after the one that loads TRIM, after a power-up too (settle_trim, settle_ramp) |
 | retention | the clock may stop, high or low, in retention and between accesses |
