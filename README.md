@@ -68,7 +68,7 @@ are in "CI time of sram16x16" (doc folder).
 | read_access | read.t_access_ns | at most 20 | ss_cold, 0 and 70 C | 9.634 (0 C), 6.523 (70 C), every bit right | CI run at d92774b (5.9 and 5.1 min) | met |
 | hold_snm | snm.hold_snm_mv | at least 30, 30 samples | every corner | worst tt 51.41, ss_cold 41.08, ff_hot 72.16, sf_hot 33.57, fs_hot 39.92 (29.40 at sf_hot in the CI run at 5e2457d, before the header went to 7 units and the loads to 2) | CI run at d92774b | met |
 | write_margin | wm.wtv_mv | at least 150, 30 samples | ss_cold, 0 and 70 C | worst 269.5 | CI run at d92774b | met |
-| standby_current | standby.i_standby_na | at most 150 | ff_hot | 14.06 nA, settled in two windows (14.075 and 14.056 nA), every part positive: generator 12.22, sequencer 0.80, array 0.66, header 0.28, decoder 0.054, sense amplifiers 0.030 nA (14.063 at trtol 7, the CI run of bb6c0b3) | CI run at d92774b (gear, trtol 20, 2 ms sleep, 7.0 min) | met |
+| standby_current | standby.i_standby_na | at most 150 | ff_hot | 14.06 nA, settled in two windows (14.075 and 14.056 nA), every part positive: generator 12.22, sequencer 0.80, array 0.66, header 0.28, decoder 0.054, sense amplifiers 0.030 nA (14.063 at trtol 7, the CI run of bb6c0b3); 14.13 nA on the clock-gated sequencer (14.138 and 14.130 nA, sequencer 0.87 nA; `signoff sim` of the standby bench at d17c534, ff_hot) | CI run at d92774b (gear, trtol 20, 2 ms sleep, 7.0 min) | met |
 | average_current | active.i_avg_ua | at most 0.5 | tt | 0.174 uA (idle 10.38 nA, settled in two windows; 1.490 pC a write, 1.791 pC a read) | CI run at d92774b (6.3 min) | met |
 | ladder_lowest | ladder.lowest_mv | at most 200 | every corner | tt 182.6, ss_cold 170.9, ff_hot 194.6, sf_hot 159.4, fs_hot 170.6 | CI run at d92774b (the array as one tile), each code judged 200 us after its own boosted entry | met |
 | ladder_step_min | ladder.step_min_mv | at least 30 | every corner | tt 38.7, ss_cold 34.0, ff_hot 41.8, sf_hot 31.5, fs_hot 32.4 | as above | met |
@@ -76,6 +76,7 @@ are in "CI time of sram16x16" (doc folder).
 | generator_phase_margin | loop.pm_deg | at least 45 | every corner | worst of codes 0 and 15, quiescent and boosted: tt 53.5, ss_cold 56.1, ff_hot 53.7, sf_hot 53.1, fs_hot 70.4 (each the boosted code 0) | CI run at d92774b | met |
 | generator_startup | startup.t_settle_us | at most 10 | every corner | tt 2.06, ss_cold 3.45, ff_hot 1.36, sf_hot 2.69, fs_hot 2.64; the reference also starts from a VDD ramp at every corner (startup_ramp at fe22476, the generator before f0b36dc) | CI run at d92774b | met |
 | sense_mismatch | sa.errors | 0, 30 samples | every corner | 0 in all 150 samples; least margin tt 257.5, ss_cold 259.1, ff_hot 255.4, sf_hot 255.7, fs_hot 261.4 mV (100 ps bound with bypass) | CI run at d92774b (47.6 s a sample) | met |
+| standby_clocked (project row) | standby.i_standby_clk_na | at most 150 | ff_hot | 76.35 nA with CLK at 10 MHz and RET held 1, settled in two windows of 20 periods (76.47 and 76.35 nA), every part positive: sequencer 51.88, generator 12.26, header 6.58, decoder 3.38, sense amplifiers 1.58, array 0.67 nA; the same run with the clock stopped 14.13 nA (sequencer 0.87 nA) on the clock-gated sequencer | `signoff sim` of the standby bench at d17c534 (14.0 min, the clocked windows added about 2 860 of 7 691 time points) | met |
 | standby_typical_37c (stretch) | standby.i_standby_na | at most 20 | tt, 37 C | 8.71 nA, settled in two windows (generator 8.62 nA) | CI run at d92774b (11.8 min, the last run, alone) | met (stretch) |
 | generator_quiescent (stretch) | standby.i_gen_na | at most 5 | tt, 37 C | 8.62 nA (12.22 nA at ff_hot, 70 C, inside its 15 nA share; 20.7 nA at fs_hot from the retention bench) | CI run at d92774b | missed (stretch, gates nothing) |
 | model_standby_agreement | model.standby_err_pct | at most 20 | every corner | no model yet | | not built |
@@ -159,7 +160,7 @@ with its run.
 | organisation | 16 words of 16 bits, one word a row, no column multiplexer |
 | supply, temperature | VDD 1.1 to 1.3 V, 0 to 70 C |
 | access | a rising CLK edge with EN = 1 and RDY = 1 starts one self-timed access (WE = 1 write, WE = 0 read); the access ends at the falling edge; benched at 10 MHz, 50% duty |
-| input setup and hold | A, D, EN, WE, RET, TRIM set up 3 ns before CLK rises; A and D held 3 ns after it (benched at exactly these limits); RET's least setup 2.06 ns at ss_cold and 0.38 to 1.22 ns at the other corners (retpath bench), but 3.63 ns at the crossing sf, 1.1 V, 0 C (signoff/pending: retpath-sf-cold) |
+| input setup and hold | A, D, EN, WE, RET, TRIM set up 3 ns before CLK rises; A and D held 3 ns after it (benched at exactly these limits); RET held 3 ns and TRIM 6 ns after it, since the sequencer's gated clock follows CLK by up to 2.2 ns and the trim register's clock by up to 4.6 ns (ss_cold; not benched, signoff/pending: seq-hold); RET's least setup with the clock-gated sequencer (retpath at 05c31fc): at the entry edge 1.875 ns at ss_cold, 0.56 ns at tt, 0.38 ns at ff_hot; at the wake edge 1.875, 0.75 and at most 0.38 ns; sf_hot, fs_hot and the crossings not rerun on it (before it, 3.63 ns at the crossing sf, 1.1 V, 0 C: signoff/pending: retpath-sf-cold) |
 | clock pin | drive it as a clock-tree leaf (the benches use sky130_fd_sc_hd__clkbuf_16); a sky130_fd_sc_hd__buf_2 is too slow at ss, 1.1 V, 0 C |
 | read data | Q valid at most the read access time after CLK rises, held until the next read while RDY = 1, driven low while RDY = 0 |
 | minimum clock-high time | the SAE delay plus the sense amplifier's decision at ss, 1.1 V, 0 C: see t_sae_ns and t_access_ns of the read bench |
@@ -168,4 +169,4 @@ with its run.
 | wake | RET = 0 at a CLK rising edge in retention; RDY rises 8 clocks later (4 with the rows clamped, 4 free) |
 | reset | RST_N low (asynchronous) enters the clamped wake: VDDP and the rail rise with every row clamped, RDY follows 8 clocks after RST_N rises; the trim register resets to 15 |
 | trim | TRIM[3:0] is loaded at CLK rising only while RDY = 1 and RET = 0 (a sleep runs at the code loaded before its entry edge); rail (code + 4) VDD / 30 in retention; wait for the tap to settle after the first clock that loads TRIM after any reset, TRIM change or power-up: the ladder's own current (0.2 pA at ss_cold, 10 pA at sf_hot, 2 nA at ff_hot) charges the 1.25 pF hold capacitor, so the wait is tens of milliseconds at sf_hot and, by hand, about a second at ss_cold (the design review of the current-mode architecture, GR-2 and GR-3); not measured as a datasheet figure yet (signoff/pending: settling-wait) |
-| retention | the clock may stop, high or low, in retention and between accesses |
+| retention | between accesses the clock may stop, high or low; in retention (after the 24th boosted clock, up to the wake edge) it may stop, high or low, or run at up to 10 MHz, and only the sequencer's clock gate sees it; with CLK at 10 MHz standby at ff_hot is 76.4 nA against 14.1 nA with it stopped (the results table, standby_clocked) |

@@ -50,3 +50,23 @@ rises; RET wins over an access at the same edge. Timing captures them at CLK ris
 - The decoder's address latches and the write driver's data latch are transparent only while
   CLK is low and their row or column enables (WLEN, RDEN; WEN) are low, so they close at CLK
   rising and reopen only after the enables have fallen.
+
+## The clock in retention
+
+- From the entry edge through the 24 boosted clocks of entry, and from the wake edge through
+  the 4 + 4 clocks of the wake, CLK runs at most 2 MHz (the boost must last at least 12 us).
+- In retention (after the last boosted clock, up to the wake edge) CLK may stop, high or low,
+  or run at up to 10 MHz, the access clock, so a host may leave its access clock running.
+  In the sequencer only its clock gate, the detection of RET = 0, sees it there: the mode
+  register, the counter and the trim register keep still. CLK also reaches the periphery's
+  clock inputs (timing, the decoder's latches, the write drivers), which sit on VDDP, off
+  behind its header.
+- The wake edge is the first CLK rising edge with RET = 0 set up 3 ns before it; with RET held
+  1 the macro stays asleep (retpath: five edges at 10 MHz).
+- RET is held 3 ns and TRIM 6 ns past CLK rising: the sequencer's gated clock follows CLK at
+  its pin by 2.2 ns and the trim register's clock by 4.6 ns at ss, 1.1 V, 0 C (retpath; the
+  holds themselves are not benched).
+- What a running clock costs: at ff, 1.3 V, 70 C the macro draws 76.4 nA in retention with
+  CLK at 10 MHz against 14.1 nA with it stopped: the sequencer 51.9 nA (0.87 nA stopped), the
+  periphery on VDDP 11.5 nA (header 6.6, decoder 3.4, sense amplifiers 1.6 nA), the generator
+  and the array as with the clock stopped (standby bench at d17c534, ff_hot, schematic).

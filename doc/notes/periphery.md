@@ -78,10 +78,11 @@ keeps them):
   ACTIVE (0000 in ACTIVE). The RTL with these gates and the trim register's next state still
   as gates (e22ec44) was proven equivalent to the previous RTL (Yosys equiv_simple and
   equiv_induct, 5 steps, behavioural stand-ins for the placed cells, asynchronous reset made
-  synchronous on both sides); the clock-gated trim register that replaced those gates was not
-  part of that proof, and retpath and pattern check it.
-- The trim register: a kit clock gate (dlclkp_1, latch transparent while CLK is low, as
-  timing's qualifier latches) with enable NOR2(RET, !RDY); TRIM goes to D straight, so a TRIM
+  synchronous on both sides); the clock-gated trim register that replaced those gates and the
+  sequencer's clock gate (below) were not part of that proof, and retpath and pattern check
+  them.
+- The trim register: a kit clock gate (dlclkp_1, latch transparent while its clock is low, as
+  timing's qualifier latches) on GCLK (below) with enable NOR2(RET, !RDY); TRIM goes to D straight, so a TRIM
   that changes with RET races nothing at the D pins.
 RET's pin carries eight kit inputs; with sixteen it took 1.7 ns from a buf_2 to VDD/2 at
 ss_cold (see the failures).
@@ -100,7 +101,8 @@ resets the registers without a clock and leaves RETENTION, which reopens the gat
 low phase of CLK. The cost is delay from CLK: GCLK comes one clock gate after CLK and the trim
 register's clock two, so RET (at the mode register's D pins and the trim load enable) and TRIM
 (at the trim register's D pins) must be held past CLK rising by about those delays (figures
-below).
+below). With CLK at 10 MHz in retention the sequencer draws 51.9 nA at ff_hot (0.87 nA with the
+clock stopped; standby at d17c534), where every register toggling at 2 MHz had drawn 130.9 nA.
 
 The bench benches/retpath.sp holds the sequencer with the blocks its outputs and CLK drive
 (timing, decoder, 16 write drivers and precharge, pgate, the generator's gate loads), presents
