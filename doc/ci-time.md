@@ -611,3 +611,29 @@ samples (about 120 CPU-minutes) follow the rows before theirs in the locked orde
 about 50; standby at tt, 37 C, the stretch rows' run and the last in that order, runs alone
 for 12 minutes; then the planted fault's two reads, 6 minutes. CI's 68.5 minutes here stay
 over the 60 asked (signoff/pending, ci-time).
+
+## The clock-gated sequencer: standby's clocked windows and retpath
+
+standby at ff_hot on the clock-gated sequencer, `signoff sim` of benches/standby.sp alone (a
+copy of the configuration with the bench under another name, so that one run is made), one
+thread, beside five other designers' whole-macro runs (load average 6 to 7):
+
+| deck | clocked part | timepoints | wall, CPU |
+|---|---|---|---|
+| 05c31fc (clock stopped only) | none | not read (no data kept) | 552.0 s, 547.6 s |
+| 5b9ef30 (2 us lead, two windows of 50 periods at 10 MHz) | 12.1 us | 10 511, of which 5 680 clocked | 1176.7 s, 1172.0 s |
+| d17c534 (2 us lead, two windows of 20 periods) | 6.1 us | 7 691, of which 2 860 clocked | 840.9 s, 838.1 s |
+
+The clocked windows of d17c534 add about 290 CPU-seconds (4.8 minutes) to the ff_hot run, about
+47 timepoints a 100 ns period (the truncation error after each edge). The 50-period windows
+gave the same figures within 0.05% (76.32 against 76.35 nA) and showed the clocked record
+settled within 3 us of the clock's start (means over blocks of ten periods: 82.07, 77.04,
+76.54, then 76.27 to 76.40 nA). The stretch rows' standby at tt, 37 C, the last run of CI and
+alone there, gains the same clocked windows; it was not run here (started, then stopped so as
+not to crowd the machine's memory: five other macro runs held 16.5 GB). By the ff_hot ratio
+(838 against 548 s) its 11.8 minutes in the CI run of d92774b would grow to about 18.
+
+retpath (no row; `make crossings` only) now also runs the wake, four transients of 21.95 us,
+and integrates with gear: 1443 s (tt), 1618 s (ss_cold), 1391 s (ff_hot), 1496 s (sf_hot) of
+wall time on one thread with one other run of the bench beside it, against 5 to 6.5 minutes
+at 08ad568.

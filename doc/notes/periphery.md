@@ -82,8 +82,8 @@ keeps them):
   sequencer's clock gate (below) were not part of that proof, and retpath and pattern check
   them.
 - The trim register: a kit clock gate (dlclkp_1, latch transparent while its clock is low, as
-  timing's qualifier latches) on GCLK (below) with enable NOR2(RET, !RDY); TRIM goes to D straight, so a TRIM
-  that changes with RET races nothing at the D pins.
+  timing's qualifier latches) on GCLK (below) with enable NOR2(RET, !RDY); TRIM goes to D
+  straight, so a TRIM that changes with RET races nothing at the D pins.
 RET's pin carries eight kit inputs; with sixteen it took 1.7 ns from a buf_2 to VDD/2 at
 ss_cold (see the failures).
 
@@ -151,12 +151,13 @@ Datasheet figures:
 
 - wrdrv: data latch transparent while G = NOR(CLK, WEN) = 1, so it closes at CLK rising and
   reopens only after WEN has fallen at the end of the write: data changed at CLK falling never
-  reaches an open row. Clocked-inverter input (the D pin, driven in retention while VDDP is
-  off, reaches gates only); a weak clocked keeper; two series 1 um nMOS per bitline with WEN
-  next to the bitline: while WEN = 1 one stack pulls BL low for a 0 or BLB low for a 1 and the
-  other bitline stays precharged; while WEN = 0 both bitlines float. The NOR is skewed (1.26 um nMOS on CLK, 0.42 um series pMOS) so that G falls
-  early in CLK's rise, and the input's pull-up has a third series pMOS on CLK itself; CLK now
-  loads each column with 2.52 um of gate (was 1.26 um).
+  reaches an open row. Clocked-inverter input (the D pin, driven in retention while VDDP is off,
+  reaches gates only); a weak clocked keeper; two series 1 um nMOS per bitline with WEN next to
+  the bitline: while WEN = 1 one stack pulls BL low for a 0 or BLB low for a 1 and the other
+  bitline stays precharged; while WEN = 0 both bitlines float. The NOR is skewed (1.26 um nMOS
+  on CLK, 0.42 um series pMOS) so that G falls early in CLK's rise, and the input's pull-up has
+  a third series pMOS on CLK itself; CLK now loads each column with 2.52 um of gate (was 1.26
+  um).
 - precharge: 0.84 um pMOS on BL, BLB and RBL, 0.42 um equaliser; unchanged, the column bench
   restores every bitline well inside the 50 ns clock-low phase of 10 MHz.
 
