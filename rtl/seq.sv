@@ -24,7 +24,7 @@
 // mode register, the counter and the trim register's clock gate run on the gated clock; the
 // gate passes the first edge with RET = 0 set up, and that edge wakes the sequencer.
 // RET's paths to RDQ, WRQ, the mode register's D pins and both clock gates' enables are kit
-// cells placed by hand (below), one gate from RET, since at ss, 1.1 V, 0 C every kit gate
+// cells instantiated in the RTL (below), one gate from RET, since at ss, 1.1 V, 0 C every kit gate
 // is slow (about 0.5 to 2 ns a stage, 3.8 ns through a mux2's select) and synthesis had put
 // RET two to three stages deep.
 module seq #(
@@ -95,7 +95,7 @@ module seq #(
   assign BOOST = boost_q;
   assign RDY   = rdy_q;
 
-  // ---- RET's paths, placed by hand -------------------------------------------------------
+  // ---- RET's paths, kit cells instantiated here -----------------------------------------
   // The sequencer's clock gate: a kit clock gate (latch transparent while CLK is low, closed
   // at CLK rising) whose enable is one NAND3B from RET: ren = !(OFF & !BOOST & RET), 0 only in
   // RETENTION with RET = 1. RET falling raises ren through one pMOS; RST_N resets the

@@ -89,14 +89,14 @@ ss_cold (see the failures).
 
 The sequencer's clock is gated in retention [RV-8]. A kit clock gate, u_gcg (dlclkp_1: a latch
 transparent while CLK is low, closed at CLK rising, and an AND), makes GCLK from CLK; the mode
-register, the counter and the trim register's clock gate u_tcg run on GCLK. Its enable is one
-hand-placed gate from RET, ren = NAND3B(BOOST, OFF, RET) = !(RETENTION & RET): 1 in every mode
+register, the counter and the trim register's clock gate u_tcg run on GCLK. Its enable is one kit
+gate from RET, ren = NAND3B(BOOST, OFF, RET) = !(RETENTION & RET): 1 in every mode
 but RETENTION, where GCLK is CLK one cell late, and 0 in RETENTION while RET = 1, where GCLK
 stays low and a running clock toggles only u_gcg's own clock input. RET = 0 set up before an
 edge raises ren through one pMOS, the latch passes it while CLK is low, and that edge reaches
 the registers. Their next mode in RETENTION is WAKE_CLAMP whatever RET is, since they see an
 edge there only once the gate has taken RET = 0: one latch decides the wake, and no
-synthesised path from RET races it (RET reaches only the eight hand-placed cells). RST_N
+synthesised path from RET races it (RET reaches only the eight instantiated cells). RST_N
 resets the registers without a clock and leaves RETENTION, which reopens the gate at the next
 low phase of CLK (in a gate-level Icarus run of build/seq/seq_gates.v on the kit's functional
 models, outside the project's benches, a reset in retention with CLK stopped low or high
