@@ -160,7 +160,7 @@ with its run.
 | organisation | 16 words of 16 bits, one word a row, no column multiplexer |
 | supply, temperature | VDD 1.1 to 1.3 V, 0 to 70 C |
 | access | a rising CLK edge with EN = 1 and RDY = 1 starts one self-timed access (WE = 1 write, WE = 0 read); the access ends at the falling edge; benched at 10 MHz, 50% duty |
-| input setup and hold | A, D, EN, WE, RET, TRIM set up 3 ns before CLK rises; A and D held 3 ns after it (benched at exactly these limits); RET held 3 ns and TRIM 6 ns after it, since the sequencer's gated clock follows CLK by up to 2.2 ns and the trim register's clock by up to 4.6 ns (ss_cold; not benched, signoff/pending: seq-hold); RET's least setup with the clock-gated sequencer (retpath at 05c31fc): at the entry edge 1.875 ns at ss_cold, 0.56 ns at tt, 0.38 ns at ff_hot, 0.84 ns at sf_hot; at the wake edge 1.875, 0.75, at most 0.38 and 0.75 ns; fs_hot and the crossings not rerun on it (before it, 3.63 ns at the crossing sf, 1.1 V, 0 C: signoff/pending: retpath-sf-cold) |
+| input setup and hold | A, D, EN, WE, RET, TRIM set up 3 ns before CLK rises; A and D held 3 ns after it (benched at exactly these limits); RET held 3 ns and TRIM 6 ns after it, since the sequencer's gated clock follows CLK by up to 2.2 ns and the trim register's clock by up to 4.6 ns (ss_cold; not benched, signoff/pending: seq-hold); RET's least setup with the clock-gated sequencer (retpath at 05c31fc): at the entry edge 1.875 ns at ss_cold, 0.56 ns at tt, 0.38 ns at ff_hot, 0.84 ns at sf_hot, 0.56 ns at fs_hot; at the wake edge 1.875, 0.75, at most 0.38, 0.75 and 0.75 ns; the crossings not rerun on it (before it, 3.63 ns at the crossing sf, 1.1 V, 0 C: signoff/pending: retpath-sf-cold) |
 | clock pin | drive it as a clock-tree leaf (the benches use sky130_fd_sc_hd__clkbuf_16); a sky130_fd_sc_hd__buf_2 is too slow at ss, 1.1 V, 0 C |
 | read data | Q valid at most the read access time after CLK rises, held until the next read while RDY = 1, driven low while RDY = 0 |
 | minimum clock-high time | the SAE delay plus the sense amplifier's decision at ss, 1.1 V, 0 C: see t_sae_ns and t_access_ns of the read bench |

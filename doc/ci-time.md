@@ -634,6 +634,6 @@ not to crowd the machine's memory: five other macro runs held 16.5 GB). By the f
 (838 against 548 s) its 11.8 minutes in the CI run of d92774b would grow to about 18.
 
 retpath (no row; `make crossings` only) now also runs the wake, four transients of 21.95 us,
-and integrates with gear: 1443 s (tt), 1618 s (ss_cold), 1391 s (ff_hot), 1496 s (sf_hot) of
-wall time on one thread with one other run of the bench beside it, against 5 to 6.5 minutes
+and integrates with gear: 1443 s (tt), 1618 s (ss_cold), 1391 s (ff_hot), 1496 s (sf_hot), 1546 s
+(fs_hot) of wall time on one thread with one other run of the bench beside it, against 5 to 6.5 minutes
 at 08ad568.

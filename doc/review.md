@@ -36,7 +36,7 @@ a row says otherwise.
 | RV-4 | The reference does not start at every corner | start-up device SK on the ladder's tap T28 with a stacked sense of G (NK1, NK2); startup from rest and startup_ramp from a VDD ramp at every corner | settling 2.05 (tt), 3.45 (ss_cold), 1.36 (ff_hot), 2.67 (sf_hot), 2.65 us (fs_hot); from the ramp the reference starts at all five (G3 at entry equals its end value); at the crossing sf, 1.1 V, 0 C it does not start from zero current (signoff/pending: crossings-generator); but the tap lags its code after power-up at tt, ss_cold and sf_hot (GR-2; signoff/pending: settling-wait) | `signoff sim signoff/sram16x16.toml startup startup_ramp --corner C` at fe22476 |
 | RV-5 | RET loses to an access at its setup at ss_cold | RET through one kit gate to each thing it stops (RDQ, WRQ by NOR2; the mode register by A21O and O21AI); the trim register loads through a kit clock gate enabled by NOR2(RET, !RDY); benches/retpath.sp times RET against the clock and bisects the least setup | least RET setup 6.13 ns before, 2.06 ns after at ss_cold (margin 0.94 ns); 0.38 to 1.22 ns at the other corners; pattern at ss_cold 0 errors, trim_moves 0 (16 errors before); 3.63 ns at the crossing sf, 1.1 V, 0 C (signoff/pending: retpath-sf-cold) | `signoff sim signoff/sram16x16.toml retpath --corner C` and `pattern --corner ss_cold --samples 0` at 08ad568; `make crossings` |
 | RV-6 | CI sits at 85% of its hard limit | scripts/jobs.sh takes signoff's job count from cores and memory (six here); each bench's one-thread wall time and every change of method shown old against new in "CI time of sram16x16"; trtol 20 in pattern and standby (222ff13), shown old against new at every corner of their rows | read at ss_cold: the same bits, t_access +0.78% (0 C) and +0.53% (70 C); sa at ss_cold, 30 samples: the same decisions; pattern at tt: the same errors and rail (0.5821 steps against 0.58); at ss_cold 16 errors in both, rail 0.385 against 0.39 steps; gear with the default chgtol refused (48 errors at ss_cold); the CI run at 5e2457d took 6550 s and the CI run of 2cc326b did not finish within 7200 s; at 988e73e the generator benches' array as one tile (the same figures to 0.005 mV but for 0.66 mV at the ladder's code 15) and pattern with bypass (the same bits and trim moves at all five corners, the rail error up to 0.054 step larger) (signoff/pending: ci-time); at bb6c0b3 each change old against new: read t_access 9.6335 against 9.6367 ns, standby ff_hot 14.063 against 14.061 nA, active 0.17441 against 0.1743 uA, a sense-amplifier sample the same to 0.1 ps, periph_access the same to five digits; standby's 5 us sleep step refused (alternation at tt, 37 C); the CI run of 7277050 did not finish within 7200 s, bb6c0b3 took 6966 s here; trtol 20: pattern 0 errors and trim_moves 0 at all five corners in both, rail_err_steps within 0.0055 step, the rail's least value within 1.1 mV, 34 to 37% fewer points; standby ff_hot 14.056 against 14.063 nA, tt 37 C 8.7119 against 8.7107 nA; read +0.92% and +0.63% but under the planted fault its 70 C run read a word wrong (the CI run of c7b4357 failed its fault check), so read keeps the default; sa at trtol 20 refused (ff_hot sample 13 undecided); the CI run of d92774b took 4111 s here, SIGNOFF OPEN, the fault caught | the runs named in "CI time of sram16x16", with The array load and pattern's bypass and The CI run of 7277050 and the operating points, Truncation-error tolerance, The CI run of c7b4357, The CI run of d92774b |
-| RV-8 | A running clock in retention takes standby to the limit | the sequencer's clock gated in retention by a kit clock gate (dlclkp_1) whose enable is NAND3B(BOOST, OFF, RET), the mode register, counter and trim register's clock gate on its output (91d3a8d); retpath checks that five edges at 10 MHz with RET held 1 leave the sequencer asleep and that RET = 0 at its setup wakes it at that edge; standby adds two windows with CLK at 10 MHz and RET held 1 after its clock-stopped windows, read as they are; project row standby_clocked, at most 150 nA at ff_hot | standby at ff_hot: 76.35 nA with CLK at 10 MHz (sequencer 51.88 nA), 76.47 nA in the window before, every part positive; 14.13 nA with the clock stopped (the review's 146.6 nA at 2 MHz had the sequencer at 130.9 nA); retpath: every check holds at 3 ns at ss_cold, tt, ff_hot and sf_hot, least wake setup 1.875, 0.75, at most 0.375 and 0.75 ns (fs_hot not rerun) | `signoff sim` of the standby bench at d17c534, ff_hot; `signoff sim signoff/sram16x16.toml retpath --corner C` at 05c31fc |
+| RV-8 | A running clock in retention takes standby to the limit | the sequencer's clock gated in retention by a kit clock gate (dlclkp_1) whose enable is NAND3B(BOOST, OFF, RET), the mode register, counter and trim register's clock gate on its output (91d3a8d); retpath checks that five edges at 10 MHz with RET held 1 leave the sequencer asleep and that RET = 0 at its setup wakes it at that edge; standby adds two windows with CLK at 10 MHz and RET held 1 after its clock-stopped windows, read as they are; project row standby_clocked, at most 150 nA at ff_hot | standby at ff_hot: 76.35 nA with CLK at 10 MHz (sequencer 51.88 nA), 76.47 nA in the window before, every part positive; 14.13 nA with the clock stopped (the review's 146.6 nA at 2 MHz had the sequencer at 130.9 nA); retpath: every check holds at 3 ns at all five corners, least wake setup 1.875 (ss_cold), 0.75 (tt), at most 0.375 (ff_hot), 0.75 (sf_hot) and 0.75 ns (fs_hot) | `signoff sim` of the standby bench at d17c534, ff_hot; `signoff sim signoff/sram16x16.toml retpath --corner C` at 05c31fc |
 | GR-1 | The rail leaves its band under mismatch (review of the current-mode generator) | not fixed: L = 2 on the output mirrors made no difference; the header at 7 units (zero-error point at one tail) tried on a copy; the fix needs the zero-error point at the hot load or gain at DC | up to 1.35 steps in 4 samples (signoff/pending: retention-mismatch); it costs hold_snm at sf_hot in CI, 29.40 mV (signoff/pending: hold_snm) | the review's `retention --samples 4` at sf_hot and fs_hot, fe22476; the CI run at 5e2457d |
 | GR-2 | Power-up from a VDD ramp leaves the tap far from its code | not fixed; the datasheet says the wait is tens of milliseconds to about a second | tap 144.8 to 278.7 mV short 6 ms after the ramp at tt, ss_cold and sf_hot (signoff/pending: settling-wait) | the review's `startup_ramp --corner C` at fe22476 |
 | GR-3 | A TRIM change barely moves the rail | not fixed; same cause as GR-2 | code 7 to 8 at sf_hot: rail 1.27 steps low after 3 ms (signoff/pending: settling-wait) | the review's TRIM-step copy of the retention bench |

@@ -115,16 +115,16 @@ RDY falls. It then counts the 24 boosted clocks into retention, gives five edges
 RET held 1 (the sequencer must stay asleep with GCLK low) and drops RET at a setup that it
 bisects before the next edge, which must wake the sequencer (OFF falls at that edge, SLEEP 4
 and RDY 8 clocks later). With the clock gate (05c31fc, gear, schematic) every check holds at
-the datasheet's 3 ns at ss_cold, tt, ff_hot and sf_hot; the least setup at ss_cold is 1.875 ns at the
+the datasheet's 3 ns at all five corners of the specification; the least setup at ss_cold is 1.875 ns at the
 entry edge (write and read) and 1.875 ns at the wake edge (to 0.375 ns: at 1.5 ns the gate
 missed the edge and the sequencer woke one clock late), margin 1.125 ns; at tt 0.5625 ns
 (entry) and 0.75 ns (wake), at ff_hot 0.375 ns (entry) and at most 0.375 ns (wake, the least
-tried), at sf_hot 0.84 ns (entry) and 0.75 ns (wake). GCLK follows CLK at its pin by 2.20,
-0.57, 0.30 and 0.88 ns at ss_cold, tt, ff_hot and sf_hot, the trim register's clock by 4.57,
-1.13, 0.57 and 1.68 ns. Before the clock gate (08ad568,
+tried), at sf_hot 0.84 ns (entry) and 0.75 ns (wake), at fs_hot 0.5625 and 0.75 ns. GCLK
+follows CLK at its pin by 2.20, 0.57, 0.30, 0.88 and 0.69 ns at ss_cold, tt, ff_hot, sf_hot
+and fs_hot, the trim register's clock by 4.57, 1.13, 0.57, 1.68 and 1.40 ns. Before the clock gate (08ad568,
 trapezoidal) the entry's least setup was 2.06 ns at ss_cold, 1.22 ns at sf_hot, 0.56 ns at tt
 and fs_hot, 0.38 ns at ff_hot, and 3.63 ns at the crossing sf, 1.1 V, 0 C, where 3 ns did not
-hold; fs_hot and the crossings are not rerun with the clock gate. Figures and runs
+hold; the crossings are not rerun with the clock gate. Figures and runs
 below.
 TRIM's setup is benched only at the entry edge (where it must not load); a normal load with
 TRIM 3 ns before the edge is not in retpath (the trim register loads TRIM 300 ns early there).
@@ -262,6 +262,7 @@ machine with two periphery runs and others' runs beside them.
 | retpath | ss_cold | nominal | 05c31fc (the clock gate, gear; `signoff sim signoff/sram16x16.toml retpath --corner C`, two runs at once): every check holds at 3 ns (entry write and read, wake); least setup 1.875 ns at entry (write and read) and 1.875 ns at the wake, margin 1.125 ns; RET source to pin 1.05, RET pin to WRQ and RDQ 0.63, to the trim enable 0.63 ns, those to CLKB 2.45 and to CLK at its pin 2.14 ns; wake: RET pin falling to ren rising 0.82 ns, ren to CLK at its pin 1.57 ns; CLK pin to GCLK 2.20 ns (2.16 at the wake edge), to the trim register's clock 4.57 ns | 1618 s wall, 1609 s CPU |
 | retpath | ff_hot | nominal | 05c31fc: every check holds at 3 ns; least setup 0.375 ns at entry (write and read), at most 0.375 ns at the wake (every setup tried held), margin 2.625 ns; RET pin to WRQ and RDQ 0.074 ns, to CLKB 2.95 ns; RET pin falling to ren 0.11 ns, ren to CLK 2.84 ns; CLK pin to GCLK 0.30 ns, to the trim register's clock 0.57 ns | 1391 s wall, 1390 s CPU |
 | retpath | sf_hot | nominal | 05c31fc: every check holds at 3 ns; least setup 0.84375 ns at entry (write and read), 0.75 ns at the wake (at 0.375 ns it woke one clock late), margin 2.16 ns; RET pin to WRQ and RDQ 0.19 ns, to CLKB 2.81 ns; RET pin falling to ren 0.44 ns, ren to CLK 2.38 ns; CLK pin to GCLK 0.88 ns, to the trim register's clock 1.68 ns | 1496 s wall, 1493 s CPU |
+| retpath | fs_hot | nominal | 05c31fc: every check holds at 3 ns; least setup 0.5625 ns at entry (write and read), 0.75 ns at the wake (at 0.375 ns it woke one clock late), margin 2.25 ns; RET pin to WRQ and RDQ 0.23 ns, to CLKB 2.92 ns; RET pin falling to ren 0.19 ns, ren to CLK 2.82 ns; CLK pin to GCLK 0.69 ns, to the trim register's clock 1.40 ns | 1546 s wall, 1543 s CPU |
 | retpath | tt | nominal | 05c31fc: every check holds at 3 ns; least setup 0.5625 ns at entry (write and read), 0.75 ns at the wake, margin 2.25 ns; RET pin to WRQ and RDQ 0.14 ns, to CLKB 2.89 ns; RET pin falling to ren 0.20 ns, ren to CLK 2.70 ns; CLK pin to GCLK 0.57 ns, to the trim register's clock 1.13 ns | 1443 s wall, 1435 s CPU |
 | pattern (whole macro) | ss_cold | nominal | 08ad568: errors 0, trim_moves 0, rail_err_steps 0.67, rail minimum 270.5 mV against a floor of 256.7 mV (the datasheet's 3 ns RET setup, as the bench has it; before the change: errors 16 in row 5, trim_moves 1, in the CI run of 449cf0f) | 49 min 21 s, load 9.3 |
 
