@@ -113,19 +113,18 @@ an access and a new TRIM 3 ns before the entry edge with RET at a setup that it 
 checks that no access starts, TQ keeps its code, the trim register's gated clock stays low and
 RDY falls. It then counts the 24 boosted clocks into retention, gives five edges at 10 MHz with
 RET held 1 (the sequencer must stay asleep with GCLK low) and drops RET at a setup that it
-bisects before the next edge, which must wake the sequencer (OFF falls at that edge, SLEEP 4
-and RDY 8 clocks later). With the clock gate (05c31fc, gear, schematic) every check holds at
-the datasheet's 3 ns at all five corners of the specification; the least setup at ss_cold is 1.875 ns at the
-entry edge (write and read) and 1.875 ns at the wake edge (to 0.375 ns: at 1.5 ns the gate
-missed the edge and the sequencer woke one clock late), margin 1.125 ns; at tt 0.5625 ns
+bisects before the next edge, which must wake the sequencer (OFF falls at that edge, SLEEP 4 and
+RDY 8 clocks later). With the clock gate (05c31fc, gear, schematic) every check holds at the
+datasheet's 3 ns at all five corners of the specification; the least setup at ss_cold is 1.875
+ns at the entry edge (write and read) and 1.875 ns at the wake edge (to 0.375 ns: at 1.5 ns the
+gate missed the edge and the sequencer woke one clock late), margin 1.125 ns; at tt 0.5625 ns
 (entry) and 0.75 ns (wake), at ff_hot 0.375 ns (entry) and at most 0.375 ns (wake, the least
-tried), at sf_hot 0.84 ns (entry) and 0.75 ns (wake), at fs_hot 0.5625 and 0.75 ns. GCLK
-follows CLK at its pin by 2.20, 0.57, 0.30, 0.88 and 0.69 ns at ss_cold, tt, ff_hot, sf_hot
-and fs_hot, the trim register's clock by 4.57, 1.13, 0.57, 1.68 and 1.40 ns. Before the clock gate (08ad568,
+tried), at sf_hot 0.84 ns (entry) and 0.75 ns (wake), at fs_hot 0.5625 and 0.75 ns. GCLK follows
+CLK at its pin by 2.20, 0.57, 0.30, 0.88 and 0.69 ns at ss_cold, tt, ff_hot, sf_hot and fs_hot,
+the trim register's clock by 4.57, 1.13, 0.57, 1.68 and 1.40 ns. Before the clock gate (08ad568,
 trapezoidal) the entry's least setup was 2.06 ns at ss_cold, 1.22 ns at sf_hot, 0.56 ns at tt
 and fs_hot, 0.38 ns at ff_hot, and 3.63 ns at the crossing sf, 1.1 V, 0 C, where 3 ns did not
-hold; the crossings are not rerun with the clock gate. Figures and runs
-below.
+hold; the crossings are not rerun with the clock gate. Figures and runs below.
 TRIM's setup is benched only at the entry edge (where it must not load); a normal load with
 TRIM 3 ns before the edge is not in retpath (the trim register loads TRIM 300 ns early there).
 
