@@ -46,7 +46,7 @@ T_RET_CLK = 100e-9     # the clock left running in retention: 10 MHz, the access
 N_CLK_LEAD = 20        # standby's clocked periods before its first clocked window
 N_CLK_AVG = 20         # clocked periods a window (2 us); two in succession must agree within 5%
 VREF_BELOW = 0.25      # VREF = VDD - VREF_BELOW, inside the datasheet's range
-SETTLE_SLEEP = 1e-3    # the settling benches' retention after the boost
+SETTLE_SLEEP = 0.3e-3  # settle_trim's retention after the boost
 RAMP_FAST_UP = 10e-6   # power-up: VDD from 0 V in 10 us (fast) or 10 ms (slow); RST_N rises at
 RAMP_FAST_RST = 20e-6  # 20 us (fast) or 5 ms, half the supply (slow); a 2 us step bound
 RAMP_SLOW_UP = 10e-3
@@ -579,7 +579,7 @@ def settle_trim():
         "* The sequencer resets (trim register at 15), wakes in 8 clocks at 2 MHz and loads",
         "* code_from at edges 9 and 10; the clock stops for 20 us; then TRIM turns to the",
         "* corner's trim code 3 ns before the load edge, and RET 3 ns before the next edge (the",
-        "* entry edge, 0.5 us after the load): boosted entry for 24 clocks, then 1 ms of",
+        "* entry edge, 0.5 us after the load): boosted entry for 24 clocks, then 0.3 ms of",
         "* retention with the clock stopped. Case dn loads from code + 1, case up from code - 1.",
         "* Gear; the tap SEL is compared at every point with (code + 4) VDD / 30.",
         "* Prints, per case (suffix _dn, _up), and the worst of both without a suffix:",
