@@ -284,10 +284,6 @@ CWH H VSS 5f
 * ---- bypass: hvt for low off-leakage into VRET in retention; W = 20 for active mode
 XPBY VRET BYP_N VDD VDD sky130_fd_pr__pfet_01v8_hvt w=20 l=0.35
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
-* rail decoupling, two 22 x 22 um MIM plates (about 2 pF beside the array's 1.1 pF): the entry's
-* undershoot is the boosted pull-down's current times the loop's turnaround over C(VRET), and
-* this keeps it under half a step at every corner; top plate on VRET, bottom plate on VSS
-XCV VRET VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
 * wire load estimate: VRET run to the array
 CWV VRET VSS 20f
 
