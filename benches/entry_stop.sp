@@ -16,9 +16,10 @@ entry_stop: retention entry with the clock stopped 200 us after the entry edge a
 *                   156.5 us, i_stop_agree_pct their difference against the later, i_stop_lo_na
 *                   and i_stop_hi_na the least and greatest point of the later window, and
 *                   i_stop_flips the share of its consecutive increments that reverse sign
-*   vret_stop_min_mv, vret_stop_max_mv  the rail's extremes while the clock is stopped (6.5 to
+*   vret_stop_min_mv, vret_stop_max_mv  the rail's extremes while the clock is stopped, from
+*                   10 us after the entry edge (the rail's allowed fall) to the restart (15.25 to
 *                   206.75 us), beside floor_mv and ceil_mv (code less and plus one step)
-*   vret_entry_min_mv  the rail's minimum from the entry edge to the stop
+*   vret_entry_min_mv  the rail's minimum over the first 10 us after the entry edge
 *   t_boost_us      from the entry edge to BOOST falling (212 us expected: 24 clocks and the stop)
 *   rail_err_steps  largest |VRET - (code + 4) VDD / 30| from 10 us after the boost to the end
 *   bit_margin_mv   the least over the array's cells and over the record from the entry edge to
@@ -228,10 +229,11 @@ echo "i_stop_lo_na = $&i_stop_lo_na"
 echo "i_stop_hi_na = $&i_stop_hi_na"
 echo "i_stop_flips = $&i_stop_flips"
 echo "i_stop_points = $&i_stop_points"
-* the rail while the clock is stopped, and from the entry edge to the stop
-meas tran vsmin min v(vret) from=6.5u to=206.75u
-meas tran vsmax max v(vret) from=6.5u to=206.75u
-meas tran vemin min v(vret) from=$&te to=6.5u
+* the rail while the clock is stopped, from 10 us after the entry edge, and before it
+let ts0 = te + 10u
+meas tran vsmin min v(vret) from=$&ts0 to=206.75u
+meas tran vsmax max v(vret) from=$&ts0 to=206.75u
+meas tran vemin min v(vret) from=$&te to=$&ts0
 let vret_stop_min_mv = vsmin * 1000
 let vret_stop_max_mv = vsmax * 1000
 let vret_entry_min_mv = vemin * 1000
