@@ -121,6 +121,17 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   (e3c7988). hold_snm worst 33.59 mV at sf_hot, every other row of the generator met (the
   generator's design notes, "The hold SNM repair").
 
+- **A rail capacitor against the entry undershoot starved code 15 at ss_cold.** retention at
+  ss_cold with 2 pF of MIM added on VRET (872146d; `signoff sim signoff/sram16x16.toml
+  retention --corner ss_cold`, schematic, 383 s CPU): rail_err_steps 3.70 at code 15, the rail
+  at 931 mV as the boost ended (6.4 steps above its code) and still 3.7 steps high 10 us later;
+  the trim code and code 0 held (0.50, 0.67). It had removed the undershoot at every corner in
+  short entry runs. Cause: at code 15, 1.1 V the input pair's tail leaves saturation when
+  boosted (signoff/pending input-range-code15-boosted), so the boosted pull-down sinks only
+  about 5 x 16.5 nA, which takes about 15 us to move 3.1 pF by 0.4 V, longer than the 12 us
+  boost. Fix: taken out again (5fa04c2); a rail capacitor needs the boosted tail restored at
+  the upper codes first (the generator's design notes, the entry's undershoot).
+
 ## Simulation
 
 - **The step control did not see the sense amplifier.** read at ss_cold, 0 C (`signoff sim
@@ -197,6 +208,16 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   within 0.12 mV at fs_hot ("CI time of sram16x16", The hold-SNM bench's sweeps). The run showed
   the generator's rail landing up to about 1 mV apart by the solver's path at sf_hot and fs_hot
   (signoff/pending, generator-dc-path).
+
+- **The generator benches stepped over the entry undershoot.** retention, ladder and startup
+  printed the rail's minimum after the bypass opens 20 to 60 mV above the floor at every corner
+  (retention at tt: 281.4 mV against 240 mV), while the macro's pattern went under it at tt,
+  ss_cold and sf_hot. Cause: nothing in those decks bounds the step during the rail's fall
+  (about 1 V/us) but the 1 us bound, so gear stepped over the 60 to 150 ns undershoot; the same
+  deck bounded at 10 ns reads 219.5 mV at tt. Fix: the benches enter through the sequencer
+  (46a4980) and bound the step to 20 ns for 8 us from the entry edge with a train of PWL
+  corners (at tt 229.9 mV, against 229.8 mV with 10 ns corners and 229.9 mV at a 10 ns global
+  bound); the undershoot itself stays open (signoff/pending entry-undershoot).
 
 ## Flow
 
