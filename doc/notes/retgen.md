@@ -5,13 +5,201 @@ through a 2 ms sleep after a boosted entry, at the corner's trim code and at cod
 benches/ladder.sp (the 16 codes on VRET after a boosted entry), benches/loop.sp (phase margin,
 loop opened at VFB), benches/startup.sp (entry 6 ms after the reference starts from zero
 current) and benches/startup_ramp.sp (entry 6 ms after VDD ramps from 0 V with every node at
-0 V). Every figure here is from the schematic (transistors, the 256-cell array of
+0 V); since 46a4980 each of them enters through the synthesised sequencer, and
+benches/entry_stop.sp enters with the host's clock stopped (the section below). Every figure
+here is from the schematic (transistors, the 256-cell array of
 top/array16x16.spice as the load, estimated wire loads, nominal devices). Runs are
 `signoff sim signoff/sram16x16.toml BENCH --corner C`, one ngspice thread each, on a shared
 8-core machine whose load is given beside the wall times.
 
-Attempt 4, first below, is the generator as it stands. The sections after it record attempts 1
+The first section below is the entry through the sequencer and the entry's undershoot;
+attempt 4 after it is the generator as it stands. The sections after it record attempts 1
 to 3 on the earlier generators, kept for their failures.
+
+## Entry through the sequencer, the entry's undershoot, entry with the clock stopped
+
+### The harness [RV-10]
+
+retention, ladder, startup, startup_ramp and entry_stop drive retgen from the synthesised
+sequencer (cell seq, build/seq/seq.spice: the kit's hd cells as transistors), as the macro
+does: CLK at 2 MHz (the datasheet's entry clock, its fastest) through a
+sky130_fd_sc_hd__clkbuf_16, RST_N, RET and TRIM through sky130_fd_sc_hd__buf_2 on the bench's
+supply, pgate on PG_N (about 1 pF of header gate), the sixteen sense amplifiers' gates on SLEEP,
+and the sequencer's TQ, RETEN, BOOST and BYP_N on the generator. RST_N rises, edges 1 to 8
+count the wake (RDY at edge 8), edge 9 loads TRIM (the trim register resets to 15, so the hold
+capacitor's divider moves SEL from tap 19 to the code with TQ), RET rises 0.25 us before edge
+10, the entry edge, where BYP_N, RETEN and BOOST switch together (BYP_N and RETEN are one
+flip-flop, off_q; BOOST another), and BOOST falls at the 24th edge after it, 12 us later. The
+clock stops after the count (startup and startup_ramp also stop it between the TRIM load and
+the entry, as a host may while active). The array's load is as before (one tile4x4 and 15 times
+its current). The retention and ladder benches enter at 5.25 us; startup and startup_ramp at
+6 ms as before.
+
+The step: every bench bounds the step to 20 ns for 8 us from the entry edge by a train of PWL
+corners (vbrk). With the 1 us bound alone the solver stepped over the rail's fall and its
+undershoot: the old retention deck at tt printed vret_entry_min_mv 281.4 mV, and the same deck
+with a 10 ns bound over its first 20 us reads 219.5 mV (direct ngspice run on a copy of the
+signoff run deck, 13 s wall). With the sequencer's entry at tt (copies of the new retention
+deck, first 20 us): 229.9 mV at a 10 ns global bound, 229.8 mV with corners every 10 ns, 229.9
+mV every 20 ns, 237.3 mV with no corners (the committed deck without vbrk, `retention --corner
+tt` at 46a4980's harness, 293 s wall, 290 s CPU); trtol = 20 gave 229.8 mV and bypass = 1
+232.0 mV (neither taken). Those direct runs of copies are not signoff runs; the first of them
+ran ngspice without num_threads = 1 (CPU time above wall time in their records).
+
+So the old benches did not show the undershoot because of their step, not because of the
+order of the edges: their order (bypass first, RETEN 0.1 us later, BOOST 0.2 us later) gives a
+deeper dip (219.5 mV at tt) than the sequencer's one edge (229.9 mV). No change of rtl/seq.sv
+is proposed for the undershoot: switching RETEN and BOOST a clock before BYP_N would only move
+the fall, since the boost is established (BPB settled) about 0.4 us before the rail reaches its
+code in either order.
+
+Cost: the sequencer's 34 clock periods cost about 2 900 of the 3 600 timepoints a code takes
+(ladder at tt: 3 626 points a code), at about 20 ms a point with the sequencer's transistors,
+against 6 ms before. retention takes about 6 CPU-minutes a corner (23 s before), startup and
+startup_ramp about 2.5 to 3.5 (21 to 31 s before), ladder 20 (35 s before; 1 199 s CPU at tt),
+entry_stop about 2. The ladder is past the few CPU-minutes a block bench should take; a tran
+step of 0.1 us in place of 50 ns changed nothing (3 626 against 3 627 points a code, two codes
+at tt). Open (see "Left open" below).
+
+### The entry's undershoot in the block benches [OP-1, RV-10]
+
+With the macro's entry and a step bounded through it, the block benches show what the macro
+showed. The rail goes more than half a step under its code after the bypass opens at every
+corner where the boosted pull-down is strong, and under code less one step, for 27 to 160 ns,
+at tt, ss_cold and sf_hot (the retention bench's trim code and code 0, the start-up benches);
+at ff_hot and fs_hot it stays above the floor but 0.6 to 0.8 step under the code (startup_ramp
+at ff_hot 3.4 mV under its floor). Code 15 dips 0.48 to 0.85 step. Figures: the table "retention" below
+(vret_entry_min_mv against floor_mv, entry_dip_steps the distance under the code in steps, the
+architecture's limit 0.5), ladder's entry_min_mv (the least over the 16 codes of the entry
+minimum less its floor: -10.1 mV at tt, code 3; codes 0 to 7 from -4.4 to -10.1 mV, codes 8 to
+15 above it by 0.4 to 11.6 mV), and startup's and startup_ramp's vret_min_mv. The pattern bench
+(the whole macro, its own first entry, the generator before ac2b29b) read 225.3, 232.2 and
+326.7 mV at tt, ss_cold and sf_hot; retention at the trim code now reads 229.9 (tt), 233.0 (ss_cold), 272.7 (ff_hot), 320.3 (sf_hot), 307.5 (fs_hot) mV
+against floors of 240.0, 256.7, 260.0, 330.0 and 293.3 mV.
+
+How it happens (tt, trim code 3, a copy of the retention deck with currents and inner nodes
+saved, 20 ns corners): with VFB at VDD the pair steers the whole boosted tail into D2, so from
+the entry edge the pull-down sinks about 1.25 uA (the generator draws 0.88 uA from VDD with the
+header off) and the rail, about 1.1 pF of array (1.17 uA from the array at 1.07 V/us) and the
+generator's own nodes, falls at 1.1 to 1.8 V/us once the boost has come in (BPB falls from
+0.99 to 0.29 V over the first 1.25 us). D1 stays at 66 mV and the header's gate H at 0.73 V
+until the rail nears the tap; then D1 rises to 0.44 V and H falls to 0.31 V in about 110 ns
+(6.86 to 6.97 us), while D2 must fall too before the pull-down lets go: the rail reaches
+229.9 mV at 6.97 us, overshoots to 322 mV at 7.07 us and settles to 305 mV by the boost's end.
+The dip is the pull-down's current times that turnaround over C(VRET); the turnaround is set by
+the swings of D1, H and D2 on their own capacitance at currents that scale with the tail, so to
+first order the dip does not depend on the boost's size, only on the ratio of those node
+capacitances (times the mirror ratios) to C(VRET).
+
+### Attempts on the undershoot
+
+1. 1 pF of MIM on VRET (one 22 x 22 um plate; scratch copy of the cell, short copies of the
+   retention deck: the trim code, 40 us, 20 ns corners over 6 us). ss_cold: minimum 278.9 mV
+   against 293.3 mV, 0.39 step under (83 s wall, 82 s CPU); sf_hot: 321.7 mV against
+   366.7 mV, 1.23 steps under, and the rail sat about a step low through the boost and came
+   within a step only 34.7 us after the entry edge (93 s, 92 s CPU). Not taken.
+2. 2 pF (two plates; committed as 872146d). The same short runs: no undershoot at any corner,
+   the minimum after the entry being the level at the boost's end (tt 305.0 mV, ss_cold 305.6,
+   ff_hot 335.9, sf_hot 378.0, fs_hot 356.0 mV; within a step 3.16, 5.74, 2.21, 4.46, 4.17 us
+   after the entry edge; 69 to 104 s CPU each; 3 pF at ss_cold: 305.8 mV and 7.28 us, not run
+   further). The benches at 872146d (`signoff sim ... --corner C`):
+   startup tt 3.40 us (vret_min 302.0 mV, 157 s wall, 156 s CPU), ss_cold 6.34 us (307.0 mV,
+   200 s), sf_hot 4.54 us (152 s); loop tt 84.8 deg (26 s), ss_cold 85.8 deg (33 s); ladder tt
+   met, 189.5 / 37.3 / 40.4 mV (lowest / least / largest step), every code's entry minimum 48.9
+   mV or more above its floor (1 201 s wall, 1 199 s CPU); retention tt 0.89 step (code 0: the
+   release from the boost slower on the larger rail, its worst point at the start of the judged
+   window; 349 s), and **ss_cold 3.70 steps, missed**: at code 15 the rail was at 931 mV as the
+   boost ended (6.4 steps above its code) and still 3.7 steps high 10 us later (383 s). At
+   code 15, 1.1 V the boosted tail leaves saturation (signoff/pending
+   input-range-code15-boosted), so the pull-down sinks only about 5 x 16.5 nA, which moves
+   3.1 pF by the 0.4 V of that fall in about 15 us, longer than the 12 us boost. Taken out
+   again (5fa04c2); the runs at sf_hot, ff_hot and fs_hot were stopped.
+3. Not made. No circuit change could be shown at five corners before the deadline (a ladder
+   run through the sequencer takes 20 CPU-minutes). The next attempt: the rail capacitor of
+   attempt 2 together with the architecture's nMOS input pair for codes 8 to 15, which gives
+   code 15 its boosted tail back (the cause of attempt 2's failure); the other way is a smaller
+   turnaround swing (D1 and H held nearer their retention levels while VFB is at VDD), which
+   leaves code 15's fall as it is.
+
+No attempt kept: cells/retgen.spice is as at ac2b29b, and signoff/pending entry-undershoot
+stays open with the block benches' figures.
+
+### Old against new, at every corner
+
+"old" is each bench's deck at ac2b29b (the bypass, RETEN and BOOST from buffered sources 0.1 us
+apart, TQ static from the operating point, a 1 us step bound); "new" the deck at 46a4980
+(through the sequencer, 20 ns corners through the entry). Both on the generator of ac2b29b
+(the cell is the same at 5fa04c2), schematic, `signoff sim signoff/sram16x16.toml BENCH
+--corner C`, one ngspice thread, on the shared machine (load 6 to 8 of 8 cores); CPU s is each
+run's user time. A dash is a run not made.
+
+What moved, and why:
+- The entry minimum (retention vret_entry_min_mv, startup and startup_ramp vret_min_mv): 40 to
+  65 mV lower in the new decks, under the floor at the trim code and code 0; the old decks
+  stepped over the dip (above).
+- rail_err_steps at code 0 (tt 0.69 to 0.86, sf_hot 0.61 to 0.69) and the ladder's lowest code
+  (tt 182.6 to 189.4 mV): TRIM is now loaded by the sequencer 0.5 us before the entry, from its
+  reset code 15, and the hold capacitor's divider leaves SEL 7.3 mV above code 0 at tt as the
+  trim register switches (sel_err_mv_c0), which the old decks, with TQ static from the
+  operating point, did not see; the release from the boost starts from a rail that many mV
+  higher. At ss_cold code 0 sits nearer its code (0.79 to 0.65).
+- startup_ramp's sel_err_mv: TQ moves from 15 to the code at 24.25 us, 20 us after the ramp,
+  where the old deck had TQ at its code from the ramp.
+- The currents (i_gen_na) and the reference (g3_entry_mv) are the same to 0.2 %.
+
+#### retention (old / new)
+
+| figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| rail_err_steps | 0.689 / 0.862 | 0.792 / 0.653 | 0.633 / 0.817 | 0.613 / 0.687 | 0.917 / - |
+| rail_err_steps_tc | 0.532 / 0.637 | 0.663 / 0.48 | 0.535 / 0.654 | 0.178 / 0.266 | 0.521 / 0.597 |
+| rail_err_steps_c0 | 0.689 / 0.862 | 0.792 / 0.653 | 0.633 / 0.817 | 0.613 / 0.687 | 0.917 / - |
+| rail_err_steps_c15 | 0.267 / 0.269 | 0.0418 / 0.0405 | 0.255 / 0.267 | 0.541 / 0.541 | 0.288 / - |
+| vret_entry_min_mv_tc | 281.4 / 229.9 | 276.4 / 233.0 | 307.2 / 272.7 | 351.2 / 320.3 | 338.9 / 307.5 |
+| vret_entry_min_mv_c0 | 163.1 / 115.6 | 109.6 / 93.8 | 196.7 / 139.6 | 139.7 / 100.8 | 168.6 / - |
+| vret_entry_min_mv_c15 | 752.8 / 731.6 | 673.4 / 665.3 | 827.3 / 802.6 | 680.2 / 670.2 | 700.8 / - |
+| floor_mv_tc | 240.0 / 240.0 | 256.7 / 256.7 | 260.0 / 260.0 | 330.0 / 330.0 | 293.3 / 293.3 |
+| vret_end_mv_tc | 299.3 / 302.4 | 312.8 / 305.8 | 319.5 / 319.5 | 360.4 / 363.5 | 342.0 / 342.0 |
+| i_gen_na | 8.04 / 8.04 | 6.74 / 6.73 | 12.2 / 12.2 | 6.35 / 6.36 | 20.7 / 20.7 |
+| CPU s | 23 / 293 | 24 / 364 | 21 / 338 | 22 / 289 | 23 / - |
+
+#### ladder (old / new)
+
+| figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| lowest_mv | 182.6 / 189.4 | 170.9 / 165.7 | 194.6 / - | 159.5 / - | 170.6 / - |
+| step_min_mv | 38.7 / 37.3 | 34.1 / 34.7 | 41.8 / - | 31.5 / - | 32.4 / - |
+| step_max_mv | 40.3 / 40.5 | 37.6 / 36.5 | 43.2 / - | 35.6 / - | 37.0 / - |
+| settle_max_us | 18.2 / 18.5 | 22.6 / 22.4 | 34.8 / - | 72.7 / - | 44.7 / - |
+| drift_max_mv | 0.625 / 0.592 | 0.784 / 0.787 | 1.09 / - | 2.05 / - | 1.14 / - |
+| tail_headroom15_boost_mv | -43.4 / -43.4 | -93.5 / -93.3 | 121.6 / - | -74.5 / - | 145.8 / - |
+| pair_headroom0_mv | 146.8 / 152.5 | 187.9 / 183.6 | 99.0 / - | 246.1 / - | -50.8 / - |
+| CPU s | 35 / 1199 | 40 / 1268 | 26 / - | 27 / - | 34 / - |
+
+#### startup (old / new)
+
+| figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| t_settle_us | 2.06 / 2.09 | 3.45 / 3.62 | 1.36 / 1.23 | 2.69 / 2.63 | 2.64 / - |
+| vret_min_mv | 273.3 / 222.4 | 283.7 / 230.0 | 318.0 / 262.6 | 362.6 / 320.3 | 335.1 / - |
+| floor_mv | 240.0 / 240.0 | 256.7 / 256.7 | 260.0 / 260.0 | 330.0 / 330.0 | 293.3 / - |
+| vret_end_mv | 299.4 / 302.0 | 313.1 / 307.7 | 320.6 / 320.6 | 362.8 / 366.3 | 343.2 / - |
+| i_gen_na | 9.1 / 9.11 | 7.82 / 7.82 | 13.2 / 13.2 | 7.14 / 7.15 | 22.0 / - |
+| g3_entry_mv | 393.1 / 393.1 | 447.8 / 447.8 | 315.1 / 315.1 | 278.5 / 278.5 | 402.1 / - |
+| CPU s | 21 / 177 | 31 / 195 | 29 / 186 | 28 / 172 | 29 / - |
+
+#### startup_ramp (old / new)
+
+| figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| t_settle_us | 2.1 / 1.98 | 3.46 / 3.59 | 1.35 / 1.27 | 2.72 / 2.59 | 2.69 / - |
+| sel_err_mv | -3.48 / -6.69 | 2.48 / -2.67 | -0.0394 / -0.0394 | -5.4 / -8.45 | -0.0164 / - |
+| vret_min_mv | 273.7 / 209.6 | 281.7 / 222.7 | 319.0 / 256.6 | 366.1 / 312.8 | 336.8 / - |
+| floor_mv | 240.0 / 240.0 | 256.7 / 256.7 | 260.0 / 260.0 | 330.0 / 330.0 | 293.3 / - |
+| vret_end_mv | 296.1 / 292.9 | 310.9 / 305.9 | 320.6 / 320.6 | 366.2 / 363.3 | 343.2 / - |
+| i_gen_na | 9.1 / 9.1 | 7.82 / 7.82 | 13.2 / 13.2 | 7.14 / 7.15 | 22.0 / - |
+| g3_entry_mv | 393.1 / 393.1 | 447.8 / 447.8 | 315.1 / 315.1 | 278.5 / 278.5 | 402.1 / - |
+| CPU s | 31 / 159 | 27 / 185 | 26 / 193 | 30 / 210 | 21 / - |
 
 ## Attempt 4: the generator as it stands
 
