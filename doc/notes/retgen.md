@@ -41,10 +41,11 @@ undershoot: the old retention deck at tt printed vret_entry_min_mv 281.4 mV, and
 with a 10 ns bound over its first 20 us reads 219.5 mV (direct ngspice run on a copy of the
 signoff run deck, 13 s wall). With the sequencer's entry at tt (copies of the new retention
 deck, first 20 us): 229.9 mV at a 10 ns global bound, 229.8 mV with corners every 10 ns, 229.9
-mV every 20 ns, 237.3 mV with no corners (the committed deck without vbrk, `retention --corner
-tt` at 46a4980's harness, 293 s wall, 290 s CPU); trtol = 20 gave 229.8 mV and bypass = 1
-232.0 mV (neither taken). Those direct runs of copies are not signoff runs; the first of them
-ran ngspice without num_threads = 1 (CPU time above wall time in their records).
+mV every 20 ns, and 237.3 mV with the sequencer's clock edges alone (the new deck before the
+corners were added, `retention --corner tt`, 293 s wall, 290 s CPU); trtol = 20 gave 229.8 mV
+and bypass = 1 232.0 mV (neither taken). Those direct runs of copies are not signoff runs; four
+of them (the 10 ns global bound and the first corner runs) ran ngspice without
+num_threads = 1, so their CPU time is above their wall time.
 
 So the old benches did not show the undershoot because of their step, not because of the
 order of the edges: their order (bypass first, RETEN 0.1 us later, BOOST 0.2 us later) gives a
@@ -53,13 +54,14 @@ is proposed for the undershoot: switching RETEN and BOOST a clock before BYP_N w
 the fall, since the boost is established (BPB settled) about 0.4 us before the rail reaches its
 code in either order.
 
-Cost: the sequencer's 34 clock periods cost about 2 900 of the 3 600 timepoints a code takes
-(ladder at tt: 3 626 points a code), at about 20 ms a point with the sequencer's transistors,
-against 6 ms before. retention takes about 6 CPU-minutes a corner (23 s before), startup and
+Cost: a code of the ladder now takes 3 626 timepoints at tt, most of them at the sequencer's
+34 clock periods and in the 8 us of corners, at about 20 ms a point with the sequencer's
+transistors in the circuit (the old retention deck: 2 143 points a code, about 4 ms a point).
+retention takes about 6 CPU-minutes a corner (23 s before), startup and
 startup_ramp about 2.5 to 3.5 (21 to 31 s before), ladder 20 (35 s before; 1 199 s CPU at tt),
 entry_stop about 2. The ladder is past the few CPU-minutes a block bench should take; a tran
 step of 0.1 us in place of 50 ns changed nothing (3 626 against 3 627 points a code, two codes
-at tt). Open (see "Left open" below).
+at tt). Open (see "Left open", below).
 
 ### The entry's undershoot in the block benches [OP-1, RV-10]
 
@@ -134,15 +136,17 @@ apart, TQ static from the operating point, a 1 us step bound); "new" the deck at
 run's user time. A dash is a run not made.
 
 What moved, and why:
-- The entry minimum (retention vret_entry_min_mv, startup and startup_ramp vret_min_mv): 40 to
-  65 mV lower in the new decks, under the floor at the trim code and code 0; the old decks
-  stepped over the dip (above).
-- rail_err_steps at code 0 (tt 0.69 to 0.86, sf_hot 0.61 to 0.69) and the ladder's lowest code
-  (tt 182.6 to 189.4 mV): TRIM is now loaded by the sequencer 0.5 us before the entry, from its
-  reset code 15, and the hold capacitor's divider leaves SEL 7.3 mV above code 0 at tt as the
-  trim register switches (sel_err_mv_c0), which the old decks, with TQ static from the
-  operating point, did not see; the release from the boost starts from a rail that many mV
-  higher. At ss_cold code 0 sits nearer its code (0.79 to 0.65).
+- The entry minimum (retention vret_entry_min_mv, startup and startup_ramp vret_min_mv): 8 to
+  64 mV lower in the new decks; the old decks stepped over the dip (above).
+- rail_err_steps at code 0 (tt 0.69 to 0.86, ff_hot 0.63 to 0.82, sf_hot 0.61 to 0.69, and
+  **fs_hot 0.92 to 1.0016, over the row's limit of 1**) and the ladder's lowest code (tt 182.6
+  to 189.4 mV): TRIM is now loaded by the sequencer 0.5 us before the entry, from its reset
+  code 15, and the hold capacitor's divider leaves SEL 7.3 mV (tt) and 6.6 mV (fs_hot) above
+  code 0 as the trim register switches (sel_err_mv_c0), which the old decks, with TQ static
+  from the operating point, did not see; the release from the boost starts from a rail that
+  many mV higher. The bench enters without the settling wait that the datasheet asks after a
+  TRIM load (not yet a figure: signoff/pending settling-wait); retention_rail at fs_hot stands
+  in signoff/pending. At ss_cold code 0 sits nearer its code (0.79 to 0.65).
 - startup_ramp's sel_err_mv: TQ moves from 15 to the code at 24.25 us, 20 us after the ramp,
   where the old deck had TQ at its code from the ramp.
 - The currents (i_gen_na) and the reference (g3_entry_mv) are the same to 0.2 %.
@@ -151,17 +155,17 @@ What moved, and why:
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| rail_err_steps | 0.689 / 0.862 | 0.792 / 0.653 | 0.633 / 0.817 | 0.613 / 0.687 | 0.917 / - |
+| rail_err_steps | 0.689 / 0.862 | 0.792 / 0.653 | 0.633 / 0.817 | 0.613 / 0.687 | 0.917 / 1 |
 | rail_err_steps_tc | 0.532 / 0.637 | 0.663 / 0.48 | 0.535 / 0.654 | 0.178 / 0.266 | 0.521 / 0.597 |
-| rail_err_steps_c0 | 0.689 / 0.862 | 0.792 / 0.653 | 0.633 / 0.817 | 0.613 / 0.687 | 0.917 / - |
-| rail_err_steps_c15 | 0.267 / 0.269 | 0.0418 / 0.0405 | 0.255 / 0.267 | 0.541 / 0.541 | 0.288 / - |
+| rail_err_steps_c0 | 0.689 / 0.862 | 0.792 / 0.653 | 0.633 / 0.817 | 0.613 / 0.687 | 0.917 / 1 |
+| rail_err_steps_c15 | 0.267 / 0.269 | 0.0418 / 0.0405 | 0.255 / 0.267 | 0.541 / 0.541 | 0.288 / 0.296 |
 | vret_entry_min_mv_tc | 281.4 / 229.9 | 276.4 / 233.0 | 307.2 / 272.7 | 351.2 / 320.3 | 338.9 / 307.5 |
-| vret_entry_min_mv_c0 | 163.1 / 115.6 | 109.6 / 93.8 | 196.7 / 139.6 | 139.7 / 100.8 | 168.6 / - |
-| vret_entry_min_mv_c15 | 752.8 / 731.6 | 673.4 / 665.3 | 827.3 / 802.6 | 680.2 / 670.2 | 700.8 / - |
+| vret_entry_min_mv_c0 | 163.1 / 115.6 | 109.6 / 93.8 | 196.7 / 139.6 | 139.7 / 100.8 | 168.6 / 131.3 |
+| vret_entry_min_mv_c15 | 752.8 / 731.6 | 673.4 / 665.3 | 827.3 / 802.6 | 680.2 / 670.2 | 700.8 / 673.3 |
 | floor_mv_tc | 240.0 / 240.0 | 256.7 / 256.7 | 260.0 / 260.0 | 330.0 / 330.0 | 293.3 / 293.3 |
 | vret_end_mv_tc | 299.3 / 302.4 | 312.8 / 305.8 | 319.5 / 319.5 | 360.4 / 363.5 | 342.0 / 342.0 |
 | i_gen_na | 8.04 / 8.04 | 6.74 / 6.73 | 12.2 / 12.2 | 6.35 / 6.36 | 20.7 / 20.7 |
-| CPU s | 23 / 293 | 24 / 364 | 21 / 338 | 22 / 289 | 23 / - |
+| CPU s | 23 / 293 | 24 / 364 | 21 / 338 | 22 / 289 | 23 / 351 |
 
 #### ladder (old / new)
 
@@ -180,26 +184,26 @@ What moved, and why:
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| t_settle_us | 2.06 / 2.09 | 3.45 / 3.62 | 1.36 / 1.23 | 2.69 / 2.63 | 2.64 / - |
-| vret_min_mv | 273.3 / 222.4 | 283.7 / 230.0 | 318.0 / 262.6 | 362.6 / 320.3 | 335.1 / - |
-| floor_mv | 240.0 / 240.0 | 256.7 / 256.7 | 260.0 / 260.0 | 330.0 / 330.0 | 293.3 / - |
-| vret_end_mv | 299.4 / 302.0 | 313.1 / 307.7 | 320.6 / 320.6 | 362.8 / 366.3 | 343.2 / - |
-| i_gen_na | 9.1 / 9.11 | 7.82 / 7.82 | 13.2 / 13.2 | 7.14 / 7.15 | 22.0 / - |
-| g3_entry_mv | 393.1 / 393.1 | 447.8 / 447.8 | 315.1 / 315.1 | 278.5 / 278.5 | 402.1 / - |
-| CPU s | 21 / 177 | 31 / 195 | 29 / 186 | 28 / 172 | 29 / - |
+| t_settle_us | 2.06 / 2.09 | 3.45 / 3.62 | 1.36 / 1.23 | 2.69 / 2.63 | 2.64 / 2.42 |
+| vret_min_mv | 273.3 / 222.4 | 283.7 / 230.0 | 318.0 / 262.6 | 362.6 / 320.3 | 335.1 / 299.7 |
+| floor_mv | 240.0 / 240.0 | 256.7 / 256.7 | 260.0 / 260.0 | 330.0 / 330.0 | 293.3 / 293.3 |
+| vret_end_mv | 299.4 / 302.0 | 313.1 / 307.7 | 320.6 / 320.6 | 362.8 / 366.3 | 343.2 / 343.2 |
+| i_gen_na | 9.1 / 9.11 | 7.82 / 7.82 | 13.2 / 13.2 | 7.14 / 7.15 | 22.0 / 22.0 |
+| g3_entry_mv | 393.1 / 393.1 | 447.8 / 447.8 | 315.1 / 315.1 | 278.5 / 278.5 | 402.1 / 402.1 |
+| CPU s | 21 / 177 | 31 / 195 | 29 / 186 | 28 / 172 | 29 / 189 |
 
 #### startup_ramp (old / new)
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| t_settle_us | 2.1 / 1.98 | 3.46 / 3.59 | 1.35 / 1.27 | 2.72 / 2.59 | 2.69 / - |
-| sel_err_mv | -3.48 / -6.69 | 2.48 / -2.67 | -0.0394 / -0.0394 | -5.4 / -8.45 | -0.0164 / - |
-| vret_min_mv | 273.7 / 209.6 | 281.7 / 222.7 | 319.0 / 256.6 | 366.1 / 312.8 | 336.8 / - |
-| floor_mv | 240.0 / 240.0 | 256.7 / 256.7 | 260.0 / 260.0 | 330.0 / 330.0 | 293.3 / - |
-| vret_end_mv | 296.1 / 292.9 | 310.9 / 305.9 | 320.6 / 320.6 | 366.2 / 363.3 | 343.2 / - |
-| i_gen_na | 9.1 / 9.1 | 7.82 / 7.82 | 13.2 / 13.2 | 7.14 / 7.15 | 22.0 / - |
-| g3_entry_mv | 393.1 / 393.1 | 447.8 / 447.8 | 315.1 / 315.1 | 278.5 / 278.5 | 402.1 / - |
-| CPU s | 31 / 159 | 27 / 185 | 26 / 193 | 30 / 210 | 21 / - |
+| t_settle_us | 2.1 / 1.98 | 3.46 / 3.59 | 1.35 / 1.27 | 2.72 / 2.59 | 2.69 / 2.37 |
+| sel_err_mv | -3.48 / -6.69 | 2.48 / -2.67 | -0.0394 / -0.0394 | -5.4 / -8.45 | -0.0164 / -0.0164 |
+| vret_min_mv | 273.7 / 209.6 | 281.7 / 222.7 | 319.0 / 256.6 | 366.1 / 312.8 | 336.8 / 295.9 |
+| floor_mv | 240.0 / 240.0 | 256.7 / 256.7 | 260.0 / 260.0 | 330.0 / 330.0 | 293.3 / 293.3 |
+| vret_end_mv | 296.1 / 292.9 | 310.9 / 305.9 | 320.6 / 320.6 | 366.2 / 363.3 | 343.2 / 343.2 |
+| i_gen_na | 9.1 / 9.1 | 7.82 / 7.82 | 13.2 / 13.2 | 7.14 / 7.15 | 22.0 / 22.0 |
+| g3_entry_mv | 393.1 / 393.1 | 447.8 / 447.8 | 315.1 / 315.1 | 278.5 / 278.5 | 402.1 / 402.1 |
+| CPU s | 31 / 159 | 27 / 185 | 26 / 193 | 30 / 210 | 21 / 189 |
 
 ## Attempt 4: the generator as it stands
 
