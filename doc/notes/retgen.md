@@ -171,14 +171,14 @@ What moved, and why:
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| lowest_mv | 182.6 / 189.4 | 170.9 / 165.7 | 194.6 / - | 159.5 / - | 170.6 / - |
-| step_min_mv | 38.7 / 37.3 | 34.1 / 34.7 | 41.8 / - | 31.5 / - | 32.4 / - |
-| step_max_mv | 40.3 / 40.5 | 37.6 / 36.5 | 43.2 / - | 35.6 / - | 37.0 / - |
-| settle_max_us | 18.2 / 18.5 | 22.6 / 22.4 | 34.8 / - | 72.7 / - | 44.7 / - |
-| drift_max_mv | 0.625 / 0.592 | 0.784 / 0.787 | 1.09 / - | 2.05 / - | 1.14 / - |
-| tail_headroom15_boost_mv | -43.4 / -43.4 | -93.5 / -93.3 | 121.6 / - | -74.5 / - | 145.8 / - |
-| pair_headroom0_mv | 146.8 / 152.5 | 187.9 / 183.6 | 99.0 / - | 246.1 / - | -50.8 / - |
-| CPU s | 35 / 1199 | 40 / 1268 | 26 / - | 27 / - | 34 / - |
+| lowest_mv | 182.6 / 189.4 | 170.9 / 165.7 | 194.6 / - | 159.5 / 161.4 | 170.6 / - |
+| step_min_mv | 38.7 / 37.3 | 34.1 / 34.7 | 41.8 / - | 31.5 / 31.3 | 32.4 / - |
+| step_max_mv | 40.3 / 40.5 | 37.6 / 36.5 | 43.2 / - | 35.6 / 35.6 | 37.0 / - |
+| settle_max_us | 18.2 / 18.5 | 22.6 / 22.4 | 34.8 / - | 72.7 / 73.7 | 44.7 / - |
+| drift_max_mv | 0.625 / 0.592 | 0.784 / 0.787 | 1.09 / - | 2.05 / 2.07 | 1.14 / - |
+| tail_headroom15_boost_mv | -43.4 / -43.4 | -93.5 / -93.3 | 121.6 / - | -74.5 / -74.5 | 145.8 / - |
+| pair_headroom0_mv | 146.8 / 152.5 | 187.9 / 183.6 | 99.0 / - | 246.1 / 247.9 | -50.8 / - |
+| CPU s | 35 / 1199 | 40 / 1268 | 26 / - | 27 / 1353 | 34 / - |
 
 #### startup (old / new)
 
@@ -204,6 +204,50 @@ What moved, and why:
 | i_gen_na | 9.1 / 9.1 | 7.82 / 7.82 | 13.2 / 13.2 | 7.14 / 7.15 | 22.0 / 22.0 |
 | g3_entry_mv | 393.1 / 393.1 | 447.8 / 447.8 | 315.1 / 315.1 | 278.5 / 278.5 | 402.1 / 402.1 |
 | CPU s | 31 / 159 | 27 / 185 | 26 / 193 | 30 / 210 | 21 / 189 |
+
+### Entry with the clock stopped [RV-9]
+
+benches/entry_stop.sp: the same harness at the corner's trim code, the array's load holding
+its checkerboard; after the entry edge and two more clocks the host stops CLK low for 200 us
+(6.5 to 206.75 us), then edges 13 to 34 finish the count (BOOST falls at 217.25 us, 212 us
+after the entry edge), two more edges, and 100 us of retention. The generator's current is
+read under gear in two 50 us windows of the stop (106.5 to 156.5 us and 156.5 to 206.5 us);
+the rail's extremes while stopped from 10 us after the entry edge to the restart;
+bit_margin_mv is the least (Q - QB) in the checkerboard's sense over the tile's 16 cells
+(each standing for its place in all 16 tiles) from the entry edge to the end. Row
+entry_stopped_clock (project's own): bit_margin_mv at least 0, every corner. Runs
+`signoff sim signoff/sram16x16.toml entry_stop --corner C` at cba9dfa, schematic, generator of
+ac2b29b.
+
+| corner | i_stop_na (two windows) | agree (%) | flips | rail while stopped (mV) | floor / ceiling (mV) | entry min (mV) | rail_err_steps after | bit_margin_mv | wall (CPU) s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1560.4 / 1560.4 | 0.0003 | 0 | 304.7 to 305.0 | 240.0 / 320.0 | 229.9 | 0.63 | 303.2 | 115 (113) |
+| ss_cold | 750.8 / 750.8 | 0.0016 | 0 | 305.0 to 305.5 | 256.7 / 330.0 | 233.0 | 0.38 | 306.0 | 135 (133) |
+| ff_hot | 2500.4 / 2500.5 | 0.0029 | 0 | 331.3 to 336.0 | 260.0 / 346.7 | 272.7 | 0.55 | 321.2 | 118 (117) |
+| sf_hot | 994.3 / 994.3 | -0.0000 | 0 | 378.0 to 378.1 | 330.0 / 403.3 | 320.4 | 0.27 | 366.0 | 129 (128) |
+| fs_hot | 1232.0 / 1232.0 | 0.0010 | 0 | 353.0 to 356.1 | 293.3 / 366.7 | 307.6 | 0.53 | 336.5 | 91 (90) |
+
+While the clock is stopped the generator stays boosted: 0.75 uA (ss_cold) to 2.50 uA (ff_hot),
+the same as the generator alone with BOOST held on (RV-9), steady to 0.003 % between the two
+windows with no reversals among their points; the rail stays within a step of its code (at
+its boosted level, up to 0.75 step above the code at ff_hot), every cell keeps its bit
+(bit_margin_mv is the rail's level: the stored 1 sits on VRET and the 0 at 0 V), and after
+the restart the rest of the count and the release hold the rail within 0.63 step. The entry
+minimum is the undershoot above, unchanged by the stop. The datasheet's rule: the clock runs
+through entry; entry ends at the 24th rising edge after the entry edge, which the host counts
+(RDY stays 0 throughout); a clock stopped earlier keeps the boosted current given above for as
+long as it stays stopped, and the data are kept.
+
+### Left open
+
+- The entry's undershoot (signoff/pending entry-undershoot): attempt 3 not made.
+- retention_rail at fs_hot, 1.0016 steps with the entry through the sequencer (signoff/pending
+  sram16x16:spec:retention_rail): SEL after the TRIM load, without a settling wait.
+- The benches' cost (signoff/pending generator-bench-time), the ladder above all.
+- Not run: the new ladder deck at ff_hot (started, not finished when this was written) and fs_hot, so
+  the ladder rows are not shown through the sequencer at those corners; loop is unchanged and
+  was run only on attempt 2's cell; longret and pattern (the macro) not rerun; nothing under
+  mismatch.
 
 ## Attempt 4: the generator as it stands
 
