@@ -82,6 +82,13 @@ are in "CI time of sram16x16" (doc folder).
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | tt | no bench yet | | not built |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | flow.* | 0, 0 ns, 0 ns, 5% | tt | no flow script yet | | not built |
 
+Since 46a4980 the generator's benches (retention, ladder, startup, startup_ramp) enter through
+the synthesised sequencer, as the macro does, with the step bounded through the entry; the
+table's generator rows above are from the older decks. The new decks' figures at every corner
+(`signoff sim`, schematic, not yet a CI run) are in the generator's design notes, "Entry through
+the sequencer": they show the entry undershoot under code less one step at tt, ss_cold and
+sf_hot, and retention_rail at fs_hot 1.0016 steps (signoff/pending).
+
 Retention in a real sleep: the whole macro through a 2 ms retention (benches/longret.sp, the
 command of `make long-retention`: checkerboard written, 2 ms asleep, every row read back, then
 the inverse), schematic, one thread. On the generator of e3c7988 (header 7 units, loads 2; runs
@@ -164,7 +171,7 @@ with its run.
 | read data | Q valid at most the read access time after CLK rises, held until the next read while RDY = 1, driven low while RDY = 0 |
 | minimum clock-high time | the SAE delay plus the sense amplifier's decision at ss, 1.1 V, 0 C: see t_sae_ns and t_access_ns of the read bench |
 | VREF | VDD - 0.35 V to VDD - 0.25 V, from a source of at most 20 kOhm; decoupled on chip by 3 pF (the sense amplifiers read wrong at ff_hot with VREF at VDD - 0.15 V) |
-| retention entry | RET = 1 at a CLK rising edge while RDY = 1; RET wins over an access at the same edge; then 24 clocks of boosted entry; the clock through entry and wake runs at most 2 MHz, so the boost lasts at least 12 us |
+| retention entry | RET = 1 at a CLK rising edge while RDY = 1; RET wins over an access at the same edge; then 24 clocks of boosted entry; the clock through entry and wake runs at most 2 MHz, so the boost lasts at least 12 us. The clock runs through entry: entry ends at the 24th rising edge after the entry edge, which the host counts (RDY stays 0 throughout). A clock stopped earlier keeps the boosted bias for as long as it stays stopped: the generator draws 0.75 uA (ss_cold), 1.56 uA (tt), 0.99 uA (sf_hot), 1.23 uA (fs_hot) and 2.50 uA (ff_hot) meanwhile, and every bit is kept (entry_stop at cba9dfa: a 200 us stop after the entry edge and two clocks, schematic) |
 | wake | RET = 0 at a CLK rising edge in retention; RDY rises 8 clocks later (4 with the rows clamped, 4 free) |
 | reset | RST_N low (asynchronous) enters the clamped wake: VDDP and the rail rise with every row clamped, RDY follows 8 clocks after RST_N rises; the trim register resets to 15 |
 | trim | TRIM[3:0] is loaded at CLK rising only while RDY = 1 and RET = 0 (a sleep runs at the code loaded before its entry edge); rail (code + 4) VDD / 30 in retention; wait for the tap to settle after the first clock that loads TRIM after any reset, TRIM change or power-up: the ladder's own current (0.2 pA at ss_cold, 10 pA at sf_hot, 2 nA at ff_hot) charges the 1.25 pF hold capacitor, so the wait is tens of milliseconds at sf_hot and, by hand, about a second at ss_cold (the design review of the current-mode architecture, GR-2 and GR-3); not measured as a datasheet figure yet (signoff/pending: settling-wait) |
