@@ -73,8 +73,9 @@ at ff_hot and fs_hot it stays above the floor but 0.6 to 0.8 step under the code
 at ff_hot 3.4 mV under its floor). Code 15 dips 0.48 to 0.85 step. Figures: the table "retention" below
 (vret_entry_min_mv against floor_mv, entry_dip_steps the distance under the code in steps, the
 architecture's limit 0.5), ladder's entry_min_mv (the least over the 16 codes of the entry
-minimum less its floor: -10.1 mV at tt, code 3; codes 0 to 7 from -4.4 to -10.1 mV, codes 8 to
-15 above it by 0.4 to 11.6 mV), and startup's and startup_ramp's vret_min_mv. The pattern bench
+minimum less its floor: -10.1 mV at tt, code 3, where codes 0 to 7 lie 4.4 to 10.1 mV under
+their floors and codes 8 to 15 0.4 to 11.6 mV above; -25.6 mV at ss_cold, -14.7 mV at
+sf_hot), and startup's and startup_ramp's vret_min_mv. The pattern bench
 (the whole macro, its own first entry, the generator before ac2b29b) read 225.3, 232.2 and
 326.7 mV at tt, ss_cold and sf_hot; retention at the trim code now reads 229.9 (tt), 233.0 (ss_cold), 272.7 (ff_hot), 320.3 (sf_hot), 307.5 (fs_hot) mV
 against floors of 240.0, 256.7, 260.0, 330.0 and 293.3 mV.
