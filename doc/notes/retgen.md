@@ -67,9 +67,9 @@ at tt). Open (see "Left open", below).
 
 With the macro's entry and a step bounded through it, the block benches show what the macro
 showed. The rail goes more than half a step under its code after the bypass opens at every
-corner where the boosted pull-down is strong, and under code less one step, for 27 to 160 ns,
+corner where the boosted pull-down is strong, and under code less one step, for 27 to 156 ns,
 at tt, ss_cold and sf_hot (the retention bench's trim code and code 0, the start-up benches);
-at ff_hot and fs_hot it stays above the floor but 0.6 to 0.8 step under the code (startup_ramp
+at ff_hot and fs_hot it stays above the floor but 0.4 to 0.8 step under the code (startup_ramp
 at ff_hot 3.4 mV under its floor). Code 15 dips 0.48 to 0.85 step. Figures: the table "retention" below
 (vret_entry_min_mv against floor_mv, entry_dip_steps the distance under the code in steps, the
 architecture's limit 0.5), ladder's entry_min_mv (the least over the 16 codes of the entry
@@ -82,12 +82,12 @@ against floors of 240.0, 256.7, 260.0, 330.0 and 293.3 mV.
 
 How it happens (tt, trim code 3, a copy of the retention deck with currents and inner nodes
 saved, 20 ns corners): with VFB at VDD the pair steers the whole boosted tail into D2, so from
-the entry edge the pull-down sinks about 1.25 uA (the generator draws 0.88 uA from VDD with the
-header off) and the rail, about 1.1 pF of array (1.17 uA from the array at 1.07 V/us) and the
+the entry edge the pull-down sinks about 1.2 uA (the generator draws 0.78 to 0.88 uA from VDD
+with the header off) and the rail, about 1.1 pF of array (1.17 uA from the array at 1.07 V/us) and the
 generator's own nodes, falls at 1.1 to 1.8 V/us once the boost has come in (BPB falls from
 0.99 to 0.29 V over the first 1.25 us). D1 stays at 66 mV and the header's gate H at 0.73 V
-until the rail nears the tap; then D1 rises to 0.44 V and H falls to 0.31 V in about 110 ns
-(6.86 to 6.97 us), while D2 must fall too before the pull-down lets go: the rail reaches
+until the rail nears the tap; then D1 rises to 0.44 V and H falls to 0.31 V in about 140 ns
+(6.86 to 7.00 us), while D2 must fall too before the pull-down lets go: the rail reaches
 229.9 mV at 6.97 us, overshoots to 322 mV at 7.07 us and settles to 305 mV by the boost's end.
 The dip is the pull-down's current times that turnaround over C(VRET); the turnaround is set by
 the swings of D1, H and D2 on their own capacitance at currents that scale with the tail, so to
@@ -116,7 +116,8 @@ capacitances (times the mirror ratios) to C(VRET).
    code 15, 1.1 V the boosted tail leaves saturation (signoff/pending
    input-range-code15-boosted), so the pull-down sinks only about 5 x 16.5 nA, which moves
    3.1 pF by the 0.4 V of that fall in about 15 us, longer than the 12 us boost. Taken out
-   again (5fa04c2); the runs at sf_hot, ff_hot and fs_hot were stopped.
+   again (5fa04c2); the remaining runs of attempt 2 (retention and loop at sf_hot, all at
+   ff_hot and fs_hot, ladder beyond tt) were stopped.
 3. Not made. No circuit change could be shown at five corners before the deadline (a ladder
    run through the sequencer takes 20 CPU-minutes). The next attempt: the rail capacitor of
    attempt 2 together with the architecture's nMOS input pair for codes 8 to 15, which gives
