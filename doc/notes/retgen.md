@@ -173,14 +173,14 @@ What moved, and why:
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| lowest_mv | 182.6 / 189.4 | 170.9 / 165.7 | 194.6 / - | 159.5 / 161.4 | 170.6 / - |
-| step_min_mv | 38.7 / 37.3 | 34.1 / 34.7 | 41.8 / - | 31.5 / 31.3 | 32.4 / - |
-| step_max_mv | 40.3 / 40.5 | 37.6 / 36.5 | 43.2 / - | 35.6 / 35.6 | 37.0 / - |
-| settle_max_us | 18.2 / 18.5 | 22.6 / 22.4 | 34.8 / - | 72.7 / 73.7 | 44.7 / - |
-| drift_max_mv | 0.625 / 0.592 | 0.784 / 0.787 | 1.09 / - | 2.05 / 2.07 | 1.14 / - |
-| tail_headroom15_boost_mv | -43.4 / -43.4 | -93.5 / -93.3 | 121.6 / - | -74.5 / -74.5 | 145.8 / - |
-| pair_headroom0_mv | 146.8 / 152.5 | 187.9 / 183.6 | 99.0 / - | 246.1 / 247.9 | -50.8 / - |
-| CPU s | 35 / 1199 | 40 / 1268 | 26 / - | 27 / 1353 | 34 / - |
+| lowest_mv | 182.6 / 189.4 | 170.9 / 165.7 | 194.6 / 195.0 | 159.5 / 161.4 | 170.6 / - |
+| step_min_mv | 38.7 / 37.3 | 34.1 / 34.7 | 41.8 / 41.6 | 31.5 / 31.3 | 32.4 / - |
+| step_max_mv | 40.3 / 40.5 | 37.6 / 36.5 | 43.2 / 43.3 | 35.6 / 35.6 | 37.0 / - |
+| settle_max_us | 18.2 / 18.5 | 22.6 / 22.4 | 34.8 / 64.4 | 72.7 / 73.7 | 44.7 / - |
+| drift_max_mv | 0.625 / 0.592 | 0.784 / 0.787 | 1.09 / 2.18 | 2.05 / 2.07 | 1.14 / - |
+| tail_headroom15_boost_mv | -43.4 / -43.4 | -93.5 / -93.3 | 121.6 / 121.6 | -74.5 / -74.5 | 145.8 / - |
+| pair_headroom0_mv | 146.8 / 152.5 | 187.9 / 183.6 | 99.0 / 99.3 | 246.1 / 247.9 | -50.8 / - |
+| CPU s | 35 / 1199 | 40 / 1268 | 26 / 1125 | 27 / 1353 | 34 / - |
 
 #### startup (old / new)
 
@@ -246,8 +246,8 @@ long as it stays stopped, and the data are kept.
 - retention_rail at fs_hot, 1.0016 steps with the entry through the sequencer (signoff/pending
   sram16x16:spec:retention_rail): SEL after the TRIM load, without a settling wait.
 - The benches' cost (signoff/pending generator-bench-time), the ladder above all.
-- Not run: the new ladder deck at ff_hot (started, not finished when this was written) and fs_hot, so
-  the ladder rows are not shown through the sequencer at those corners; loop is unchanged and
+- Not run: the new ladder deck at fs_hot, so the ladder rows are not shown through the
+  sequencer at that corner (ff_hot met: 195.0 / 41.6 / 43.3 mV); loop is unchanged and
   was run only on attempt 2's cell; longret and pattern (the macro) not rerun; nothing under
   mismatch.
 
