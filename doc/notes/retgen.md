@@ -277,7 +277,14 @@ long as it stays stopped, and the data are kept.
   [OP-4]. Area: 30 units of 81 um2, on metal 3 and 4 above the generator's devices.
 - Bias: a self-cascode reference (M3, M4, M1, M2) gives I_c, about 1 nA, on the pMOS line BP
   and the nMOS line G3. Its start-up (SK, NK1-NK2, NS) pulls BP down while G, the SCM's slow
-  gate, is low, so the reference settles from above.
+  gate, is low, so the reference settles from above. SK's own current (two ladder steps of
+  gate drive) only wins over NK's leakage while the supply rises fast enough to couple K up:
+  after a 10 ms ramp at sf, 70 C the reference stayed near zero for 20 ms, and at sf, 1.1 V,
+  0 C it did not start at all. So during BOOST a 1/300 copy of the boosted diode PBB (XSKB,
+  1 to 3.5 nA) also pulls K up against NK: K rises only while G is still low, and the first
+  entry starts a reference that the ramp left off; a running reference keeps K under 4 mV
+  (settle_ramp, slow case; startup at the crossing sf, 1.1 V, 0 C: G3 2.8 mV at entry,
+  265 mV after it).
 - Input stage: an lvt pMOS pair (VFB against SEL) with diode loads of two units on both
   branches, I1 on D1 and I2 on D2. Its well is on VDD for codes 0 to 7 (body effect lifts TAIL
   clear of the diode loads at the low taps) and on TAIL for codes 8 to 15 (TAIL stays under VDD
