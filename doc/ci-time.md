@@ -637,3 +637,29 @@ retpath (no row; `make crossings` only) now also runs the wake, four transients 
 and integrates with gear: 1443 s (tt), 1618 s (ss_cold), 1391 s (ff_hot), 1496 s (sf_hot), 1546 s
 (fs_hot) of wall time on one thread with one other run of the bench beside it, against 5 to 6.5 minutes
 at 08ad568.
+
+## The settling benches and the entry through the sequencer
+
+New rows' benches and the benches whose entry changed, one thread, `signoff sim
+signoff/sram16x16.toml BENCH --corner C` on the shared machine (load average 4 to 7 of 8 cores;
+five whole-macro runs of long retention and power-up beside most of them), CPU seconds a corner:
+
+| bench (rows) | drive | CPU s a corner | runs |
+|---|---|---|---|
+| settle_trim (settle_trim_time, _over, _rail) | sequencer, generator, array load; two TRIM loads, entry at the next edge, 0.3 ms sleep | 141 (tt); 162 to 302 with a 1 ms sleep | 08edd28 and its successor (tt, 0.3 ms); 08edd28 (every corner, 1 ms) |
+| settle_ramp (settle_ramp_time, _rail) | generator and array load through kit buffers; two power-ups from 0 V (10 us, 10 ms), 2 ms sleep each | 50 to 60 | 08edd28, every corner |
+| entry_stop (entry_stopped_clock) | sequencer, generator, array load; the clock stopped 200 us in entry | 90 to 133 | cba9dfa, every corner |
+| retention (retention_rail) | sequencer (46a4980), three codes, 20 ns bound through each entry | 289 to 364 (21 to 24 before) | 46a4980, every corner |
+| ladder, startup, startup_ramp | one source edge for BYP_N, RETEN and BOOST | as before: ladder 35 to 40, startup 21 to 31 | at tt and ss_cold after the change |
+
+Through the sequencer the ladder took 1 199 s (tt) and 1 268 s (ss_cold) a corner, startup 172
+to 196 s and startup_ramp 159 to 212 s: about 100 CPU-minutes more over five corners, so those
+three enter from one source edge instead (signoff/pending: generator-bench-time). The sequencer
+from 0 V in settle_ramp cost 0.19 s of CPU a time point (970 points in the first 22 us at tt), so
+settle_ramp drives the generator from kit buffers; the whole macro's power-up with the
+sequencer is `make power-up`, outside CI. Added to CI over five corners: settle_trim about 12,
+settle_ramp about 5, entry_stop about 9 and retention about 25 CPU-minutes, with standby's
+clocked windows (above) about 5 at ff_hot and about 6 at tt, 37 C: about 60 CPU-minutes.
+
+The whole macro outside CI, one thread each, six at once (db4e281): powerup_fast at tt 64 min;
+powerup_slow at ss_cold 68 min; longret as in the results.
