@@ -661,5 +661,6 @@ sequencer is `make power-up`, outside CI. Added to CI over five corners: settle_
 settle_ramp about 5, entry_stop about 9 and retention about 25 CPU-minutes, with standby's
 clocked windows (above) about 5 at ff_hot and about 6 at tt, 37 C: about 60 CPU-minutes.
 
-The whole macro outside CI, one thread each, six at once (db4e281): powerup_fast at tt 64 min;
-powerup_slow at ss_cold 68 min; longret as in the results.
+The whole macro outside CI, one thread each, five or six whole-macro runs at once beside the
+block benches (db4e281): powerup_fast at tt 56.0 min (3 359 s wall, 3 033 s CPU), powerup_slow
+at ss_cold 65.6 min (3 936 s wall, 3 630 s CPU); longret as in the results.
