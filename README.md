@@ -83,12 +83,14 @@ are in "CI time of sram16x16" (doc folder).
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | tt | no bench yet | | not built |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | flow.* | 0, 0 ns, 0 ns, 5% | tt | no flow script yet | | not built |
 
-Since 46a4980 the generator's benches (retention, ladder, startup, startup_ramp) enter through
-the synthesised sequencer, as the macro does, with the step bounded through the entry; the
-table's generator rows above are from the older decks. The new decks' figures at every corner
-(`signoff sim`, schematic, not yet a CI run) are in the generator's design notes, "Entry through
-the sequencer": they show the entry undershoot under code less one step at tt, ss_cold and
-sf_hot, and retention_rail at fs_hot 1.0016 steps (signoff/pending).
+Since 46a4980 retention and entry_stop drive the generator from the synthesised sequencer, as
+the macro does, with the step bounded at 20 ns through the entry; ladder, startup and
+startup_ramp switch BYP_N, RETEN and BOOST together from one source edge. The table's ladder,
+loop and startup rows above are from the CI run of d92774b's decks; the decks as they stand give
+at tt and ss_cold (`signoff sim` at the successor of 08edd28, schematic) lowest 182.6 and 170.9
+mV, steps 38.7 to 40.3 and 34.0 to 37.7 mV, start-up 1.92 and 3.39 us. They show the entry
+undershoot under code less one step at tt, ss_cold and sf_hot (signoff/pending:
+entry-undershoot; the generator's design notes, "Entry through the sequencer").
 
 Retention in a real sleep: the whole macro through a 2 ms retention (benches/longret.sp, the
 command of `make long-retention`: checkerboard written, 2 ms asleep, every row read back, then

@@ -141,14 +141,17 @@ What moved, and why:
 - The entry minimum (retention vret_entry_min_mv, startup and startup_ramp vret_min_mv): 8 to
   64 mV lower in the new decks; the old decks stepped over the dip (above).
 - rail_err_steps at code 0 (tt 0.69 to 0.86, ff_hot 0.63 to 0.82, sf_hot 0.61 to 0.69, and
-  **fs_hot 0.92 to 1.0016, over the row's limit of 1**) and the ladder's lowest code (tt 182.6
+  fs_hot 0.92 to 1.0016, over the row's limit of 1, with the hold of ac2b29b) and the ladder's lowest code (tt 182.6
   to 189.4 mV): TRIM is now loaded by the sequencer 0.5 us before the entry, from its reset
   code 15, and the hold capacitor's divider leaves SEL 7.3 mV (tt) and 6.6 mV (fs_hot) above
   code 0 as the trim register switches (sel_err_mv_c0), which the old decks, with TQ static
   from the operating point, did not see; the release from the boost starts from a rail that
-  many mV higher. The bench enters without the settling wait that the datasheet asks after a
-  TRIM load (not yet a figure: signoff/pending settling-wait); retention_rail at fs_hot stands
-  in signoff/pending. At ss_cold code 0 sits nearer its code (0.79 to 0.65).
+  many mV higher. That was the hold of ac2b29b (43 fF units, 1.3 pF), whose divider fell
+  about 1% short of a 15-code move (SEL's own tree and pair capacitance against 1.3 pF). With
+  the hold at 4.9 pF (08edd28) the share is a quarter: at fs_hot SEL sits 1.8 mV above code 0
+  at the entry edge and retention_rail is 0.962 step (code 0; the trim code 0.554, code 15
+  0.295), at tt 0.733 (`retention --corner fs_hot,tt` at 08edd28's cell with this deck, 325 s
+  wall for the two). At ss_cold code 0 sits nearer its code (0.79 to 0.65).
 - startup_ramp's sel_err_mv: TQ moves from 15 to the code at 24.25 us, 20 us after the ramp,
   where the old deck had TQ at its code from the ramp.
 - The currents (i_gen_na) and the reference (g3_entry_mv) are the same to 0.2 %.
@@ -243,13 +246,11 @@ long as it stays stopped, and the data are kept.
 ### Left open
 
 - The entry's undershoot (signoff/pending entry-undershoot): attempt 3 not made.
-- retention_rail at fs_hot, 1.0016 steps with the entry through the sequencer (signoff/pending
-  sram16x16:spec:retention_rail): SEL after the TRIM load, without a settling wait.
-- The benches' cost (signoff/pending generator-bench-time), the ladder above all.
-- Not run: the new ladder deck at fs_hot, so the ladder rows are not shown through the
-  sequencer at that corner (ff_hot met: 195.0 / 41.6 / 43.3 mV); loop is unchanged and
-  was run only on attempt 2's cell; longret and pattern (the macro) not rerun; nothing under
-  mismatch.
+- The benches' cost (signoff/pending generator-bench-time): the ladder, startup and
+  startup_ramp went back to their own decks, entering from one source edge that switches
+  BYP_N, RETEN and BOOST together; retention and entry_stop keep the sequencer.
+- Not run: loop on the current cell (its deck holds the operating point, no entry);
+  nothing under mismatch.
 
 ## Attempt 4: the generator as it stands
 
