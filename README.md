@@ -64,7 +64,7 @@ are in "CI time of sram16x16" (doc folder).
 | pattern_typical | pattern.errors | 0 | tt | 0 (rail_err_steps 0.52, trim_moves 0) | CI run at d92774b | met |
 | pattern | pattern.errors | 0 | every corner | 0 at every corner, trim_moves 0; the rail's minimum after the bypass opens dips under code less one step in the first boosted entry at tt (225.3 against 240 mV), ss_cold (232.2 against 256.7 mV) and sf_hot (326.7 against 330 mV), for 49 to 145 ns; ff_hot 284.7 (260), fs_hot 319.8 mV (293.3): signoff/pending, entry-undershoot | CI run at d92774b (trtol 20: 31.4 to 36.6 min a corner, 17 067 to 18 462 points) | met |
 | pattern_rail | pattern.rail_err_steps | at most 1 | every corner | tt 0.52, ss_cold 0.59, ff_hot 0.59, sf_hot 0.47, fs_hot 0.85 | CI run at d92774b | met |
-| retention_rail (project row) | retention.rail_err_steps | at most 1 | every corner | worst of trim code, code 0 and code 15 through 2 ms after the boost: tt 0.53/0.69/0.27, ss_cold 0.66/0.79/0.04, ff_hot 0.54/0.63/0.26, sf_hot 0.18/0.62/0.54, fs_hot 0.52/0.92/0.29 | CI run at d92774b (the array as one tile: 16 to 22 s a corner; the same figures as at d79bf6f) | met |
+| retention_rail (project row) | retention.rail_err_steps | at most 1 | every corner | through the sequencer, worst of trim code, code 0 and code 15: fs_hot 0.962 (code 0; trim code 0.554, code 15 0.295), tt 0.733 at 08edd28's cell; at ac2b29b's cell (1.3 pF hold) tt 0.86, ss_cold 0.65, ff_hot 0.82, sf_hot 0.69, fs_hot 1.0016; the CI run of d92774b's deck (TQ at its code from the start): tt 0.69, ss_cold 0.79, ff_hot 0.63, sf_hot 0.62, fs_hot 0.92 | `retention --corner fs_hot,tt` at 6a146d1 (the deck of 46a4980, the cell of 08edd28; 325 s wall for both); `retention --corner C` at 46a4980; CI run at d92774b | met |
 | read_access | read.t_access_ns | at most 20 | ss_cold, 0 and 70 C | 9.634 (0 C), 6.523 (70 C), every bit right | CI run at d92774b (5.9 and 5.1 min) | met |
 | hold_snm | snm.hold_snm_mv | at least 30, 30 samples | every corner | worst tt 51.41, ss_cold 41.08, ff_hot 72.16, sf_hot 33.57, fs_hot 39.92 (29.40 at sf_hot in the CI run at 5e2457d, before the header went to 7 units and the loads to 2) | CI run at d92774b | met |
 | write_margin | wm.wtv_mv | at least 150, 30 samples | ss_cold, 0 and 70 C | worst 269.5 | CI run at d92774b | met |
@@ -77,6 +77,12 @@ are in "CI time of sram16x16" (doc folder).
 | generator_startup | startup.t_settle_us | at most 10 | every corner | tt 2.06, ss_cold 3.45, ff_hot 1.36, sf_hot 2.69, fs_hot 2.64; the reference also starts from a VDD ramp at every corner (startup_ramp at fe22476, the generator before f0b36dc) | CI run at d92774b | met |
 | sense_mismatch | sa.errors | 0, 30 samples | every corner | 0 in all 150 samples; least margin tt 257.5, ss_cold 259.1, ff_hot 255.4, sf_hot 255.7, fs_hot 261.4 mV (100 ps bound with bypass) | CI run at d92774b (47.6 s a sample) | met |
 | standby_clocked (project row) | standby.i_standby_clk_na | at most 150 | ff_hot | 76.35 nA with CLK at 10 MHz and RET held 1, settled in two windows of 20 periods (76.47 and 76.35 nA), every part positive: sequencer 51.88, generator 12.26, header 6.58, decoder 3.38, sense amplifiers 1.58, array 0.67 nA; the same run with the clock stopped 14.13 nA (sequencer 0.87 nA) on the clock-gated sequencer | `signoff sim` of the standby bench at d17c534 (14.0 min, the clocked windows added about 2 860 of 7 691 time points) | met |
+| settle_trim_time (project row) | settle_trim.t_sel_us | at most 1000 us | every corner | the tap within 0.25 step of the loaded code 0 us after the load at tt, ff_hot, sf_hot and fs_hot, 0.41 us at ss_cold (a TRIM load down from code + 1 and up from code - 1, through the sequencer) | `settle_trim --corner C` at 08edd28 (162 to 302 s CPU a corner, 1 ms sleep) | met |
+| settle_trim_over (project row) | settle_trim.sel_over_steps | at most 0.25 | every corner | tt 0.033, ss_cold -0.127, ff_hot 0.045, sf_hot -0.201, fs_hot 0.029 step above the loaded code | as above | met |
+| settle_trim_rail (project row) | settle_trim.rail_err_steps | at most 1 | every corner | retention entered at the edge after the load: tt 0.56, ss_cold 0.26, ff_hot 0.57, sf_hot 0.20, fs_hot 0.55 | as above | met |
+| settle_ramp_time (project row) | settle_ramp.t_sel_us | at most 10 000 us | every corner | power-up from 0 V in 10 us and over 10 ms (RST_N at half the supply), the first TRIM load 5 ms after RST_N: the tap within 0.25 step 0.0 to 0.2 us after the load at every corner (5 000.1 us after RST_N at ss_cold) | `settle_ramp --corner C` at 08edd28 (50 to 60 s CPU a corner) | met |
+| settle_ramp_rail (project row) | settle_ramp.rail_err_steps | at most 1 | every corner | tt 0.57, ss_cold 0.52, ff_hot 0.56, sf_hot 0.61, fs_hot 0.54 (worst of the two ramps) | as above | met |
+| entry_stopped_clock (project row) | entry_stop.bit_margin_mv | at least 0 | every corner | every bit kept with the clock stopped 200 us in entry: least margin tt 303.2, ss_cold 306.0, ff_hot 321.2, sf_hot 366.0, fs_hot 336.5 mV; the boosted current while stopped 1.56, 0.75, 2.50, 0.99, 1.23 uA | `entry_stop --corner C` at cba9dfa (90 to 133 s CPU) | met |
 | standby_typical_37c (stretch) | standby.i_standby_na | at most 20 | tt, 37 C | 8.71 nA, settled in two windows (generator 8.62 nA) | CI run at d92774b (11.8 min, the last run, alone) | met (stretch) |
 | generator_quiescent (stretch) | standby.i_gen_na | at most 5 | tt, 37 C | 8.62 nA (12.22 nA at ff_hot, 70 C, inside its 15 nA share; 20.7 nA at fs_hot from the retention bench) | CI run at d92774b | missed (stretch, gates nothing) |
 | model_standby_agreement | model.standby_err_pct | at most 20 | every corner | no model yet | | not built |
