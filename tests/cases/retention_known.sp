@@ -1,10 +1,12 @@
 retention_known: known signals for the retention bench's measurement
 * Stands in for the generator and the array with sources whose answers are known: VDD 1.2 V,
 * so one step is 40 mV; VRET sits on its code's target with, per code,
-*   a spike of +100 mV at 15 us (before the judging window opens at 23.2 us: in vret_max only),
+*   a dip of -50 mV from 8.0 to 8.1 us, inside the entry (the entry minimum only: 1.25 steps),
+*   a spike of +100 mV at 20 us (after the boost, before the judging window opens at
+*   27.25 us: in vret_max only),
 *   an error of +2 mV x code at 30.5 us and -(3 mV x code) at 1 ms (inside the window),
 * so rail_err_steps is 0.225 at code 3, 0 at code 0, 1.125 at code 15 (the worst of the three),
-* its time 1 ms - 13.2 us after the boost. The generator draws 10 nA from VDD and delivers
+* its time 1 ms - 17.25 us after the boost. The generator draws 10 nA from VDD and delivers
 * 2 nA to VRET: i_gen_na 8, with no sign reversals.
 .param trim_code = 3
 .param code_sel = {trim_code}
@@ -12,9 +14,19 @@ retention_known: known signals for the retention bench's measurement
 .param tgt = {(code_sel + 4) * vd / 30}
 vdd VDD 0 {vd}
 vcode CODE 0 {code_sel}
-vret VRET 0 pwl(0 {tgt} 14.9u {tgt} 15u {tgt + 0.1} 15.1u {tgt} 30.4u {tgt}
+* the sequencer's entry edge and BOOST's fall as the bench reads them (BYP_N and BOOST crossing
+* VDD / 2): the entry at 5.25 us, BOOST's fall 12 us later; the tap SEL inside xgen follows VRET
+vhalf VHALF 0 {vd/2}
+vbyp BYP_N 0 pwl(0 0 5.25u 0 5.2502u {vd})
+vbst BOOST 0 pwl(0 0 5.25u 0 5.2502u {vd} 17.25u {vd} 17.2502u 0)
+.subckt selstand VT
+rsel VT SEL 1
+.ends selstand
+xgen VRET selstand
+vret VRET 0 pwl(0 {tgt} 7.9u {tgt} 8u {tgt - 0.05} 8.1u {tgt - 0.05} 8.2u {tgt}
++ 19.9u {tgt} 20u {tgt + 0.1} 20.1u {tgt} 30.4u {tgt}
 + 30.5u {tgt + 0.002 * code_sel} 30.6u {tgt} 0.999m {tgt} 1m {tgt - 0.003 * code_sel}
-+ 1.001m {tgt} 2.015m {tgt})
++ 1.001m {tgt} 2.02m {tgt})
 vm_gen G 0 0
 ig 0 G 10n
 vm_arr A 0 0
