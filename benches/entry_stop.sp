@@ -268,137 +268,224 @@ echo "vret_end_mv = $&vret_end_mv"
 * every cell's (Q - QB) in the checkerboard's sense (Q = 1 where row + column is even)
 let m = 10
 let mend = 10
+* cells read (a cell whose nodes are missing leaves dq undefined and dqmin at 10)
+let ncell = 0
+unlet dq
 let dq = (v(xa.xc00.q) - v(xa.xc00.qb))
+let dqmin = 10
 meas tran dqmin min dq from=$&te to=317.3u
+if dqmin < 9
+  let ncell = ncell + 1
+end
 if dqmin < m
   let m = dqmin
 end
 if dq[n - 1] < mend
   let mend = dq[n - 1]
 end
+unlet dq
 let dq = -(v(xa.xc01.q) - v(xa.xc01.qb))
+let dqmin = 10
 meas tran dqmin min dq from=$&te to=317.3u
+if dqmin < 9
+  let ncell = ncell + 1
+end
 if dqmin < m
   let m = dqmin
 end
 if dq[n - 1] < mend
   let mend = dq[n - 1]
 end
+unlet dq
 let dq = (v(xa.xc02.q) - v(xa.xc02.qb))
+let dqmin = 10
 meas tran dqmin min dq from=$&te to=317.3u
+if dqmin < 9
+  let ncell = ncell + 1
+end
 if dqmin < m
   let m = dqmin
 end
 if dq[n - 1] < mend
   let mend = dq[n - 1]
 end
+unlet dq
 let dq = -(v(xa.xc03.q) - v(xa.xc03.qb))
+let dqmin = 10
 meas tran dqmin min dq from=$&te to=317.3u
+if dqmin < 9
+  let ncell = ncell + 1
+end
 if dqmin < m
   let m = dqmin
 end
 if dq[n - 1] < mend
   let mend = dq[n - 1]
 end
+unlet dq
 let dq = -(v(xa.xc10.q) - v(xa.xc10.qb))
+let dqmin = 10
 meas tran dqmin min dq from=$&te to=317.3u
+if dqmin < 9
+  let ncell = ncell + 1
+end
 if dqmin < m
   let m = dqmin
 end
 if dq[n - 1] < mend
   let mend = dq[n - 1]
 end
+unlet dq
 let dq = (v(xa.xc11.q) - v(xa.xc11.qb))
+let dqmin = 10
 meas tran dqmin min dq from=$&te to=317.3u
+if dqmin < 9
+  let ncell = ncell + 1
+end
 if dqmin < m
   let m = dqmin
 end
 if dq[n - 1] < mend
   let mend = dq[n - 1]
 end
+unlet dq
 let dq = -(v(xa.xc12.q) - v(xa.xc12.qb))
+let dqmin = 10
 meas tran dqmin min dq from=$&te to=317.3u
+if dqmin < 9
+  let ncell = ncell + 1
+end
 if dqmin < m
   let m = dqmin
 end
 if dq[n - 1] < mend
   let mend = dq[n - 1]
 end
+unlet dq
 let dq = (v(xa.xc13.q) - v(xa.xc13.qb))
+let dqmin = 10
 meas tran dqmin min dq from=$&te to=317.3u
+if dqmin < 9
+  let ncell = ncell + 1
+end
 if dqmin < m
   let m = dqmin
 end
 if dq[n - 1] < mend
   let mend = dq[n - 1]
 end
+unlet dq
 let dq = (v(xa.xc20.q) - v(xa.xc20.qb))
+let dqmin = 10
 meas tran dqmin min dq from=$&te to=317.3u
+if dqmin < 9
+  let ncell = ncell + 1
+end
 if dqmin < m
   let m = dqmin
 end
 if dq[n - 1] < mend
   let mend = dq[n - 1]
 end
+unlet dq
 let dq = -(v(xa.xc21.q) - v(xa.xc21.qb))
+let dqmin = 10
 meas tran dqmin min dq from=$&te to=317.3u
+if dqmin < 9
+  let ncell = ncell + 1
+end
 if dqmin < m
   let m = dqmin
 end
 if dq[n - 1] < mend
   let mend = dq[n - 1]
 end
+unlet dq
 let dq = (v(xa.xc22.q) - v(xa.xc22.qb))
+let dqmin = 10
 meas tran dqmin min dq from=$&te to=317.3u
+if dqmin < 9
+  let ncell = ncell + 1
+end
 if dqmin < m
   let m = dqmin
 end
 if dq[n - 1] < mend
   let mend = dq[n - 1]
 end
+unlet dq
 let dq = -(v(xa.xc23.q) - v(xa.xc23.qb))
+let dqmin = 10
 meas tran dqmin min dq from=$&te to=317.3u
+if dqmin < 9
+  let ncell = ncell + 1
+end
 if dqmin < m
   let m = dqmin
 end
 if dq[n - 1] < mend
   let mend = dq[n - 1]
 end
+unlet dq
 let dq = -(v(xa.xc30.q) - v(xa.xc30.qb))
+let dqmin = 10
 meas tran dqmin min dq from=$&te to=317.3u
+if dqmin < 9
+  let ncell = ncell + 1
+end
 if dqmin < m
   let m = dqmin
 end
 if dq[n - 1] < mend
   let mend = dq[n - 1]
 end
+unlet dq
 let dq = (v(xa.xc31.q) - v(xa.xc31.qb))
+let dqmin = 10
 meas tran dqmin min dq from=$&te to=317.3u
+if dqmin < 9
+  let ncell = ncell + 1
+end
 if dqmin < m
   let m = dqmin
 end
 if dq[n - 1] < mend
   let mend = dq[n - 1]
 end
+unlet dq
 let dq = -(v(xa.xc32.q) - v(xa.xc32.qb))
+let dqmin = 10
 meas tran dqmin min dq from=$&te to=317.3u
+if dqmin < 9
+  let ncell = ncell + 1
+end
 if dqmin < m
   let m = dqmin
 end
 if dq[n - 1] < mend
   let mend = dq[n - 1]
 end
+unlet dq
 let dq = (v(xa.xc33.q) - v(xa.xc33.qb))
+let dqmin = 10
 meas tran dqmin min dq from=$&te to=317.3u
+if dqmin < 9
+  let ncell = ncell + 1
+end
 if dqmin < m
   let m = dqmin
 end
 if dq[n - 1] < mend
   let mend = dq[n - 1]
 end
-let bit_margin_mv = m * 1000
-let bit_margin_end_mv = mend * 1000
-echo "bit_margin_mv = $&bit_margin_mv"
-echo "bit_margin_end_mv = $&bit_margin_end_mv"
+* every one of the 16 cells read, or no margin
+if ncell = 16
+  let bit_margin_mv = m * 1000
+  let bit_margin_end_mv = mend * 1000
+  echo "bit_margin_mv = $&bit_margin_mv"
+  echo "bit_margin_end_mv = $&bit_margin_end_mv"
+else
+  echo "entry_stop measurement: $&ncell of 16 cells in the record, no margin"
+end
 .endc
 .end

@@ -541,19 +541,37 @@ SETTLE_MEASURE = r"""  let vd = v(vdd)[length(time) - 1]
     end
     let i = i + 1
   end
-  let t_sel_us = tset * 1e6
-  let sel_over_steps = over
-  let rail_err_steps = errmax
-  let vret_min_mv = vmin * 1000
-  let floor_mv = ((code + 3) * vd / 30) * 1000
-  meas tran sel_entry find v(xgen.sel) at=tentry
-  let sel_entry_steps = (sel_entry - (code + 4) * vd / 30) / step
-  echo "t_sel_us_$sfx = $&t_sel_us"
-  echo "sel_over_steps_$sfx = $&sel_over_steps"
-  echo "sel_entry_steps_$sfx = $&sel_entry_steps"
-  echo "rail_err_steps_$sfx = $&rail_err_steps"
-  echo "vret_min_mv_$sfx = $&vret_min_mv"
-  echo "floor_mv_$sfx = $&floor_mv"
+  * a record without the tap or the rail gives no figure (the loop left its start values)
+  let bad = 0
+  if over < -99
+    echo "settling measurement: no tap SEL in the record of case $sfx"
+    let bad = 1
+  end
+  if vmin > 9
+    echo "settling measurement: no rail VRET in the record of case $sfx"
+    let bad = 1
+  end
+  if bad = 1
+    let anybad = 1
+  end
+  if bad = 0
+    let t_sel_us = tset * 1e6
+    let sel_over_steps = over
+    let rail_err_steps = errmax
+    let vret_min_mv = vmin * 1000
+    let floor_mv = ((code + 3) * vd / 30) * 1000
+    meas tran sel_entry find v(xgen.sel) at=tentry
+    let sel_entry_steps = (sel_entry - (code + 4) * vd / 30) / step
+    echo "t_sel_us_$sfx = $&t_sel_us"
+    echo "sel_over_steps_$sfx = $&sel_over_steps"
+    echo "sel_entry_steps_$sfx = $&sel_entry_steps"
+    echo "rail_err_steps_$sfx = $&rail_err_steps"
+    echo "vret_min_mv_$sfx = $&vret_min_mv"
+    echo "floor_mv_$sfx = $&floor_mv"
+    let worst_t = max(worst_t, t_sel_us)
+    let worst_over = max(worst_over, sel_over_steps)
+    let worst_rail = max(worst_rail, rail_err_steps)
+  end
 """
 
 
@@ -607,6 +625,7 @@ def settle_trim():
               "let worst_t = 0",
               "let worst_over = -100",
               "let worst_rail = 0",
+              "let anybad = 0",
               "while nc < 2",
               "  if nc = 1",
               "    alterparam dir = -1",
@@ -620,17 +639,16 @@ def settle_trim():
               "    set sfx = up",
               "  end",
               SETTLE_MEASURE.rstrip("\n"),
-              "  let worst_t = max(worst_t, t_sel_us)",
-              "  let worst_over = max(worst_over, sel_over_steps)",
-              "  let worst_rail = max(worst_rail, rail_err_steps)",
               "  let nc = nc + 1",
               "end",
-              "let t_sel_us = worst_t",
-              "let sel_over_steps = worst_over",
-              "let rail_err_steps = worst_rail",
-              'echo "t_sel_us = $&t_sel_us"',
-              'echo "sel_over_steps = $&sel_over_steps"',
-              'echo "rail_err_steps = $&rail_err_steps"',
+              "if anybad = 0",
+              "  let t_sel_us = worst_t",
+              "  let sel_over_steps = worst_over",
+              "  let rail_err_steps = worst_rail",
+              '  echo "t_sel_us = $&t_sel_us"',
+              '  echo "sel_over_steps = $&sel_over_steps"',
+              '  echo "rail_err_steps = $&rail_err_steps"',
+              "end",
               ".endc",
               ".end"]
     with open(os.path.join(ROOT, "benches", "settle_trim.sp"), "w") as f:
@@ -703,6 +721,7 @@ def settle_ramp():
             "let worst_t = 0",
             "let worst_over = -100",
             "let worst_rail = 0",
+            "let anybad = 0",
             "while nc < 2"]
     for nc, (name, t_up, t_rst) in enumerate(cases):
         t_load = t_rst + RAMP_LOAD_WAIT
@@ -719,17 +738,16 @@ def settle_ramp():
                 f"    set sfx = {name}",
                 "  end"]
     out += [SETTLE_MEASURE.rstrip("\n"),
-            "  let worst_t = max(worst_t, t_sel_us)",
-            "  let worst_over = max(worst_over, sel_over_steps)",
-            "  let worst_rail = max(worst_rail, rail_err_steps)",
             "  let nc = nc + 1",
             "end",
-            "let t_sel_us = worst_t",
-            "let sel_over_steps = worst_over",
-            "let rail_err_steps = worst_rail",
-            'echo "t_sel_us = $&t_sel_us"',
-            'echo "sel_over_steps = $&sel_over_steps"',
-            'echo "rail_err_steps = $&rail_err_steps"',
+            "if anybad = 0",
+            "  let t_sel_us = worst_t",
+            "  let sel_over_steps = worst_over",
+            "  let rail_err_steps = worst_rail",
+            '  echo "t_sel_us = $&t_sel_us"',
+            '  echo "sel_over_steps = $&sel_over_steps"',
+            '  echo "rail_err_steps = $&rail_err_steps"',
+            "end",
             ".endc",
             ".end"]
     with open(os.path.join(ROOT, "benches", "settle_ramp.sp"), "w") as f:

@@ -1,0 +1,74 @@
+"""Tests of the settling benches' own measurement (the .control block that
+scripts/gen_benches.py writes into benches/settle_trim.sp, and with other times into
+settle_ramp.sp) on stand-in decks with known answers (tests/cases/settle_*.sp), run in ngspice."""
+import os
+import re
+import subprocess
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def control_block():
+    with open(os.path.join(ROOT, "benches", "settle_trim.sp")) as f:
+        text = f.read()
+    return text[text.index(".save "):]
+
+
+def run(case, tmp_path):
+    with open(os.path.join(CASES, case)) as f:
+        deck = f.read()
+    path = tmp_path / "run.sp"
+    path.write_text(deck + control_block())
+    out = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=300)
+    figures = {}
+    for line in (out.stdout + out.stderr).splitlines():
+        m = re.match(r"^(\w+) = (\S+)$", line.strip())
+        if m:
+            try:
+                figures[m.group(1)] = float(m.group(2))
+            except ValueError:
+                pass
+    return figures
+
+
+def test_settling_known_answer(tmp_path):
+    f = run("settle_known.sp", tmp_path)
+    # the excursion ends at 100.2 us, 74.45 us after the load edge (not 100.2: a swapped
+    # reference time), and 0.35 step above the code
+    assert f["t_sel_us_dn"] == pytest.approx(74.45, abs=0.05)
+    assert f["sel_over_steps_dn"] == pytest.approx(0.35, abs=0.01)
+    assert f["t_sel_us_up"] == pytest.approx(0.0, abs=1e-9)
+    # below the code reads negative, not |0.1|
+    assert f["sel_over_steps_up"] == pytest.approx(-0.1, abs=0.01)
+    assert f["sel_entry_steps_dn"] == pytest.approx(0.15, abs=0.01)
+    assert f["rail_err_steps_dn"] == pytest.approx(0.3, abs=0.01)
+    assert f["rail_err_steps_up"] == pytest.approx(0.6, abs=0.01)
+    assert f["floor_mv_dn"] == pytest.approx(240, abs=0.01)
+    # the worst of both cases
+    assert f["t_sel_us"] == pytest.approx(74.45, abs=0.05)
+    assert f["sel_over_steps"] == pytest.approx(0.35, abs=0.01)
+    assert f["rail_err_steps"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_settling_worst_in_the_other_order(tmp_path):
+    f = run("settle_known_rev.sp", tmp_path)
+    assert f["t_sel_us_up"] == pytest.approx(74.45, abs=0.05)
+    assert f["t_sel_us_dn"] == pytest.approx(0.0, abs=1e-9)
+    assert f["t_sel_us"] == pytest.approx(74.45, abs=0.05)
+    assert f["sel_over_steps"] == pytest.approx(0.35, abs=0.01)
+    assert f["rail_err_steps"] == pytest.approx(0.6, abs=0.01)
+    assert f["rail_err_steps_dn"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_missing_tap_prints_nothing(tmp_path):
+    f = run("settle_no_sel.sp", tmp_path)
+    assert "t_sel_us" not in f and "rail_err_steps" not in f
+
+
+def test_missing_rail_prints_nothing(tmp_path):
+    f = run("settle_no_rail.sp", tmp_path)
+    assert "t_sel_us" not in f and "rail_err_steps" not in f
