@@ -575,6 +575,22 @@ SETTLE_MEASURE = r"""  let vd = v(vdd)[length(time) - 1]
 """
 
 
+# each case's measurement, the loop's end, and the worst of the cases unless one had no record
+SETTLE_TAIL = [SETTLE_MEASURE.rstrip("\n"),
+               "  let nc = nc + 1",
+               "end",
+               "if anybad = 0",
+               "  let t_sel_us = worst_t",
+               "  let sel_over_steps = worst_over",
+               "  let rail_err_steps = worst_rail",
+               '  echo "t_sel_us = $&t_sel_us"',
+               '  echo "sel_over_steps = $&sel_over_steps"',
+               '  echo "rail_err_steps = $&rail_err_steps"',
+               "end",
+               ".endc",
+               ".end"]
+
+
 def settle_trim():
     """A TRIM load in active mode, down from code + 1 and up from code - 1, and retention
     entered at the next clock edge [RV-7]."""
@@ -638,19 +654,7 @@ def settle_trim():
               "  if nc = 1",
               "    set sfx = up",
               "  end",
-              SETTLE_MEASURE.rstrip("\n"),
-              "  let nc = nc + 1",
-              "end",
-              "if anybad = 0",
-              "  let t_sel_us = worst_t",
-              "  let sel_over_steps = worst_over",
-              "  let rail_err_steps = worst_rail",
-              '  echo "t_sel_us = $&t_sel_us"',
-              '  echo "sel_over_steps = $&sel_over_steps"',
-              '  echo "rail_err_steps = $&rail_err_steps"',
-              "end",
-              ".endc",
-              ".end"]
+              ] + SETTLE_TAIL
     with open(os.path.join(ROOT, "benches", "settle_trim.sp"), "w") as f:
         f.write("\n".join(lines) + "\n")
 
@@ -737,21 +741,10 @@ def settle_ramp():
                 f"    tran 1n {t_bend + LONG_SLEEP:.9g} 0 {RAMP_STEP:.3g} uic",
                 f"    set sfx = {name}",
                 "  end"]
-    out += [SETTLE_MEASURE.rstrip("\n"),
-            "  let nc = nc + 1",
-            "end",
-            "if anybad = 0",
-            "  let t_sel_us = worst_t",
-            "  let sel_over_steps = worst_over",
-            "  let rail_err_steps = worst_rail",
-            '  echo "t_sel_us = $&t_sel_us"',
-            '  echo "sel_over_steps = $&sel_over_steps"',
-            '  echo "rail_err_steps = $&rail_err_steps"',
-            "end",
-            ".endc",
-            ".end"]
+    out += SETTLE_TAIL
     with open(os.path.join(ROOT, "benches", "settle_ramp.sp"), "w") as f:
         f.write("\n".join(out) + "\n")
+
 
 def powerup(name, t_ramp, t_rst):
     """The whole macro from power-up: VDD from 0 V with every node at 0 V, RST_N released at

@@ -1,37 +1,12 @@
 """Tests of the entry_stop bench's own measurement (the .control block of benches/entry_stop.sp)
 on stand-in decks with known answers (tests/cases/entry_stop_*.sp), run in ngspice."""
-import os
-import re
-import subprocess
-
 import pytest
 
-ROOT = os.path.join(os.path.dirname(__file__), "..")
-CASES = os.path.join(os.path.dirname(__file__), "cases")
-
-
-def control_block():
-    with open(os.path.join(ROOT, "benches", "entry_stop.sp")) as f:
-        text = f.read()
-    return text[text.index(".save "):]
+import deck_control
 
 
 def run(case, tmp_path):
-    with open(os.path.join(CASES, case)) as f:
-        deck = f.read()
-    path = tmp_path / "run.sp"
-    path.write_text(deck + control_block())
-    out = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True,
-                         text=True, timeout=300)
-    figures = {}
-    for line in (out.stdout + out.stderr).splitlines():
-        m = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if m:
-            try:
-                figures[m.group(1)] = float(m.group(2))
-            except ValueError:
-                pass
-    return figures
+    return deck_control.run("entry_stop", case, tmp_path)
 
 
 def test_known_answer(tmp_path):
