@@ -454,6 +454,20 @@ def bit_expr(code, i):
     return f"(floor(({code})/{2**i})-2*floor(({code})/{2**(i+1)}))"
 
 
+# the generator with its supply's ammeter, and the array's retention load as the retention
+# bench has it: one tile4x4 and 15 times its current (the array exactly, with no mismatch drawn)
+GENERATOR_AND_LOAD = [
+    "* the generator, its supply through an ammeter; VFB tied to VRET as one level up",
+    "vm_gen VDD VDD_GEN 0",
+    "xgen TQ0 TQ1 TQ2 TQ3 RETEN BOOST BYP_N VRET VRET VDD_GEN 0 retgen",
+    "* the array's retention load: one tile4x4 (row lines and bitlines at 0 V, VNW on the",
+    "* rail) and 15 times its current beside it",
+    "vm_arr VRET VRETA 0",
+    "xa " + " ".join(["0"] * 24) + " VRETAT VRETAT 0 tile4x4",
+    "vmeas_a VRETA VRETAT 0",
+    "fmul_a VRETA 0 vmeas_a 15"]
+
+
 def harness(title, lines_doc, plan, trim_pwl, vdd_src):
     """The sequencer (kit cells) clocked through a clkbuf_16, its PG_N on pgate, its TQ, RETEN,
     BOOST and BYP_N on the generator, and the array's retention load as the retention bench has
@@ -476,15 +490,7 @@ def harness(title, lines_doc, plan, trim_pwl, vdd_src):
             "+ BOOST BYP_N RDY VDD 0 seq",
             "* PG_N's load: the periphery header (VDDP unloaded; the VREF decoupling on ground)",
             "xpg PG_N VDD VDDP 0 0 pgate",
-            "* the generator, its supply through an ammeter; VFB tied to VRET as one level up",
-            "vm_gen VDD VDD_GEN 0",
-            "xgen TQ0 TQ1 TQ2 TQ3 RETEN BOOST BYP_N VRET VRET VDD_GEN 0 retgen",
-            "* the array's retention load: one tile4x4 (row lines and bitlines at 0 V, VNW on the",
-            "* rail) and 15 times its current beside it",
-            "vm_arr VRET VRETA 0",
-            "xa " + " ".join(["0"] * 24) + " VRETAT VRETAT 0 tile4x4",
-            "vmeas_a VRETA VRETAT 0",
-            "fmul_a VRETA 0 vmeas_a 15"]
+            ] + GENERATOR_AND_LOAD
     return out
 
 
@@ -709,15 +715,7 @@ def settle_ramp():
             f"vs_bst S_BST 0 pwl(0 0 {{tentry}} 0 {{tentry+{T_EDGE:.9g}}} {{vdd}} "
             f"{{tentry+{N_ENTER * T_ENTRY:.9g}}} {{vdd}} {{tentry+{N_ENTER * T_ENTRY + T_EDGE:.9g}}} 0)",
             "xb_bst S_BST 0 0 VTB VTB BOOST sky130_fd_sc_hd__buf_2",
-            "* the generator, its supply through an ammeter; VFB tied to VRET as one level up",
-            "vm_gen VDD VDD_GEN 0",
-            "xgen TQ0 TQ1 TQ2 TQ3 RETEN BOOST BYP_N VRET VRET VDD_GEN 0 retgen",
-            "* the array's retention load: one tile4x4 (row lines and bitlines at 0 V, VNW on the",
-            "* rail) and 15 times its current beside it",
-            "vm_arr VRET VRETA 0",
-            "xa " + " ".join(["0"] * 24) + " VRETAT VRETAT 0 tile4x4",
-            "vmeas_a VRETA VRETAT 0",
-            "fmul_a VRETA 0 vmeas_a 15"]
+            ] + GENERATOR_AND_LOAD
     out += tile_checkerboard("imbalance")
     out += [".save v(VDD) v(VRET) v(CODE) v(xgen.SEL)",
             ".control",
