@@ -98,6 +98,18 @@ mV, steps 38.7 to 40.3 and 34.0 to 37.7 mV, start-up 1.92 and 3.39 us. They show
 undershoot under code less one step at tt, ss_cold and sf_hot (signoff/pending:
 entry-undershoot; the generator's design notes, "Entry through the sequencer").
 
+The whole macro from a power-up (benches/powerup_fast.sp and powerup_slow.sp, the commands of
+`make power-up`: VDD from 0 V with every node at 0 V, RST_N released, the counted wake and the
+first TRIM load, a checkerboard written, retention at the next edge, 2 ms asleep, every row read
+back; schematic, one thread, at db4e281): powerup_fast at tt (10 us ramp, RST_N at 20 us) read
+every bit right, the rail 217.5 to 309.3 mV against a floor of 240 mV and a ceiling of 320 mV,
+under the floor only in the entry undershoot, rail_err_steps 0.40 (56.0 min); powerup_slow at
+ss_cold (10 ms ramp, RST_N at 5 ms, half the supply) every bit right, 230.6 to 313.8 mV against
+256.7 and 330 mV, likewise, 0.34 step (65.6 min). powerup_slow at tt and powerup_fast at ss_cold
+were not run (signoff/pending: power-up-corners). The long retention bench below was not run to
+its end on the changed circuit (signoff/pending: long-retention-corners); its figures are from
+the generator of e3c7988 and the sequencer before its clock gate.
+
 Retention in a real sleep: the whole macro through a 2 ms retention (benches/longret.sp, the
 command of `make long-retention`: checkerboard written, 2 ms asleep, every row read back, then
 the inverse), schematic, one thread. On the generator of e3c7988 (header 7 units, loads 2; runs
