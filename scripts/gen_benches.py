@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the whole-macro benches: benches/{pattern,read,standby,active,longret}.sp and their
+"""Write the whole-macro benches: benches/{pattern,read,standby,standby_clk,active,longret}.sp and their
 plans, the whole macro from power-up (benches/powerup_{fast,slow}.sp and their plans), and the
 generator's settling benches benches/{settle_trim,settle_ramp}.sp.
 
@@ -357,7 +357,13 @@ def read():
     write("read", lines, p.as_json())
 
 
-def standby():
+def standby(clocked=False):
+    """standby: the clock stopped through a 2 ms sleep. standby_clk (clocked=True): the same,
+    then the host's access clock left running with RET held 1 [RV-8]; a bench of its own, since
+    the clocked windows cost about 5 CPU-minutes a run and only its row's corner needs them (at
+    tt, 37 C the array's clocked current, 28 pA, sat under the solver's resolution and its
+    points alternated)."""
+    name = "standby_clk" if clocked else "standby"
     p = Plan()
     p.reset_and_wake()
     # the array holds a checkerboard from the start (cell_state): its leakage is that of the
@@ -370,14 +376,19 @@ def standby():
     t_sleep = p.edges[-1]
     p.t = t_sleep + LONG_SLEEP
     windows = [[p.t - 2 * T_AVG, p.t - T_AVG], [p.t - T_AVG, p.t]]
-    # then the host's access clock left running, RET held 1: only the sequencer's clock gate
-    # may see it [RV-8]. Each clocked window spans whole periods from the middle of a low phase.
-    p.idle(T_RET_CLK, N_CLK_LEAD, ret=1)
-    t_c = [round(p.t + T_RET_CLK / 4 + k * N_CLK_AVG * T_RET_CLK, 12) for k in range(3)]
-    clk_windows = [[t_c[0], t_c[1]], [t_c[1], t_c[2]]]
-    p.idle(T_RET_CLK, 2 * N_CLK_AVG + 1, ret=1)
-    lines = header("standby: supply current in retention at the trimmed code, part by part, with "
-                   "the clock stopped and then running at 10 MHz", p, macro="own")
+    extra = {"windows": windows, "t_open": t_open, "parts": list(gen_top.PARTS)}
+    title = "standby: supply current in retention at the trimmed code, part by part"
+    if clocked:
+        # then the host's access clock left running, RET held 1: only the sequencer's clock
+        # gate may see it. Each clocked window spans whole periods from the middle of a low phase.
+        p.idle(T_RET_CLK, N_CLK_LEAD, ret=1)
+        t_c = [round(p.t + T_RET_CLK / 4 + k * N_CLK_AVG * T_RET_CLK, 12) for k in range(3)]
+        extra.update({"clk_windows": [[t_c[0], t_c[1]], [t_c[1], t_c[2]]],
+                      "f_clk": 1 / T_RET_CLK})
+        p.idle(T_RET_CLK, 2 * N_CLK_AVG + 1, ret=1)
+        title = (f"{name}: supply current in retention at the trimmed code, part by part, with "
+                 "the clock stopped and then running at 10 MHz")
+    lines = header(title, p, macro="own")
     parts = " ".join(f"VDD_{x}" for x in gen_top.PARTS)
     lines += ["* the macro's body (scripts/gen_top.py) with one supply pin a part, each joined to",
               "* VDD by an ammeter of the bench, and the array's rail VRETA joined to VRET by one",
@@ -395,11 +406,9 @@ def standby():
              + [f"i(vm_{x})" for x in gen_top.PARTS])
     # nothing switches in the sleep: microsecond steps once the entry has passed; the clocked
     # end follows the sources' breakpoints and the truncation error
-    lines += control("standby.data", nodes, p.t, tstep=1e-9, interp=False, tmax=T_SLEEP_STEP,
+    lines += control(f"{name}.data", nodes, p.t, tstep=1e-9, interp=False, tmax=T_SLEEP_STEP,
                      bypass=True, trtol=TRTOL)
-    write("standby", lines, p.as_json({"windows": windows, "clk_windows": clk_windows,
-                                       "f_clk": 1 / T_RET_CLK, "t_open": t_open,
-                                       "parts": list(gen_top.PARTS)}))
+    write(name, lines, p.as_json(extra))
 
 
 def active():
@@ -785,6 +794,7 @@ def main():
     pattern()
     read()
     standby()
+    standby(clocked=True)
     active()
     longret()
     settle_trim()

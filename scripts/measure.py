@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Measurements of the whole-macro benches, from the data that each deck writes.
 
-usage: measure.py pattern|read|standby|active|longret|powerup_fast|powerup_slow [DATA [PLAN]]
+usage: measure.py pattern|read|standby|standby_clk|active|longret|powerup_fast|powerup_slow
+                  [DATA [PLAN]]
 (the power-up benches are measured as longret is)
 DATA defaults to $SIGNOFF_DIR/<bench>.data (ngspice wrdata with one time column and a header
 of vector names), PLAN to benches/<bench>.plan.json (written by scripts/gen_benches.py). Each
@@ -289,9 +290,17 @@ def standby_parts(d, parts, windows, tag=""):
 
 
 def standby(data_path, plan):
-    """Supply current in retention and each part's share, first with the clock stopped (the
-    plan's windows), then with it running and RET held 1 (its clk_windows): figures named
-    i_standby_na, i_seq_na, ... and i_standby_clk_na, i_seq_clk_na, ..."""
+    """Supply current in retention with the clock stopped and each part's share (the plan's
+    windows): figures named i_standby_na, i_seq_na, ..."""
+    parts = plan["parts"]
+    cols = ["vdd", "vret", "code", "i_vdd", "i_arr"] + [f"i_{x}" for x in parts]
+    d = read_data(data_path, cols)
+    standby_parts(d, parts, plan["windows"])
+
+
+def standby_clk(data_path, plan):
+    """As standby, then with the clock running and RET held 1 (the plan's clk_windows):
+    figures named i_standby_na, ... and i_standby_clk_na, i_seq_clk_na, ..."""
     parts = plan["parts"]
     cols = ["vdd", "vret", "code", "i_vdd", "i_arr"] + [f"i_{x}" for x in parts]
     d = read_data(data_path, cols)
@@ -347,7 +356,8 @@ def longret(data_path, plan):
     emit("ceil_mv", 1e3 * (code + 5) * vdd / 30)
 
 
-BENCHES = {"pattern": pattern, "read": read, "standby": standby, "active": active,
+BENCHES = {"pattern": pattern, "read": read, "standby": standby, "standby_clk": standby_clk,
+           "active": active,
            "longret": longret, "powerup_fast": longret, "powerup_slow": longret}
 
 

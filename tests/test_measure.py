@@ -347,7 +347,7 @@ CLK_PLAN = {"parts": STANDBY_PARTS, "windows": [[10e-6, 15e-6], [15e-6, 20e-6]],
 
 
 def test_standby_clocked_case_gives_its_known_parts():
-    out = run(measure.standby, os.path.join(CASES, "standby_clocked.data"), CLK_PLAN)
+    out = run(measure.standby_clk, os.path.join(CASES, "standby_clocked.data"), CLK_PLAN)
     assert out["i_standby_na"] == pytest.approx(13.98, rel=1e-3)
     assert out["i_seq_na"] == pytest.approx(0.8, rel=1e-3)
     assert out["i_standby_clk_prev_na"] == pytest.approx(43.98, rel=1e-3)
@@ -375,7 +375,7 @@ def test_standby_clocked_windows_that_disagree_fail_in_either_order(tmp_path):
         rows[:, 4] = -(rows[:, 6] - 0.8e-9 + base)
         write(path, cols, rows)
         with pytest.raises(measure.MeasureError, match=r"not settled \(clk\)"):
-            run(measure.standby, path, CLK_PLAN)
+            run(measure.standby_clk, path, CLK_PLAN)
 
 
 def test_standby_clocked_part_returning_charge_or_ringing_fails(tmp_path):
@@ -391,31 +391,39 @@ def test_standby_clocked_part_returning_charge_or_ringing_fails(tmp_path):
     rows[:, 4] = -(rows[:, 6] + 0.28e-9 + 12.9e-9)
     write(path, cols, rows)
     with pytest.raises(measure.MeasureError, match="i_seq_clk_na not positive"):
-        run(measure.standby, path, CLK_PLAN)
+        run(measure.standby_clk, path, CLK_PLAN)
     # i(vdd) alternating by 5 uA at every point of the clocked part: refused
     rows = d.copy()
     clk = t > 20e-6
     rows[clk, 4] += 5e-6 * (-1.0) ** np.arange(np.count_nonzero(clk))
     write(path, cols, rows)
     with pytest.raises(measure.MeasureError, match="alternates"):
-        run(measure.standby, path, CLK_PLAN)
+        run(measure.standby_clk, path, CLK_PLAN)
 
 
 def test_standby_clocked_garbled_or_missing_input_fails():
     with pytest.raises(measure.MeasureError, match="unparsed"):
-        measure.standby(os.path.join(CASES, "standby_clocked_garbled.data"), CLK_PLAN)
+        measure.standby_clk(os.path.join(CASES, "standby_clocked_garbled.data"), CLK_PLAN)
     with pytest.raises(measure.MeasureError, match="no such data file"):
-        measure.standby(os.path.join(CASES, "standby_clocked_missing.data"), CLK_PLAN)
+        measure.standby_clk(os.path.join(CASES, "standby_clocked_missing.data"), CLK_PLAN)
     # clocked windows past the end of the record, one window only, or no clocked windows
     with pytest.raises(measure.MeasureError, match="not covered"):
-        measure.standby(os.path.join(CASES, "standby_clocked.data"),
+        measure.standby_clk(os.path.join(CASES, "standby_clocked.data"),
                         dict(CLK_PLAN, clk_windows=[[22.6e-6, 23.6e-6], [23.6e-6, 24.6e-6]]))
     with pytest.raises(measure.MeasureError, match="expected two"):
-        measure.standby(os.path.join(CASES, "standby_clocked.data"),
+        measure.standby_clk(os.path.join(CASES, "standby_clocked.data"),
                         dict(CLK_PLAN, clk_windows=[[20.625e-6, 21.625e-6]]))
     with pytest.raises(KeyError):
-        measure.standby(os.path.join(CASES, "standby_clocked.data"),
+        measure.standby_clk(os.path.join(CASES, "standby_clocked.data"),
                         {k: v for k, v in CLK_PLAN.items() if k != "clk_windows"})
+
+
+def test_standby_reads_the_stopped_windows_alone():
+    # the clock-stopped bench: the same record gives the stopped figures and no clocked one
+    out = run(measure.standby, os.path.join(CASES, "standby_clocked.data"),
+              {k: v for k, v in CLK_PLAN.items() if k != "clk_windows"})
+    assert out["i_standby_na"] == pytest.approx(13.98, rel=1e-3)
+    assert "i_standby_clk_na" not in out
 
 
 def test_standby_plan_without_windows_or_part_column_fails(tmp_path):

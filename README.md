@@ -76,7 +76,7 @@ are in "CI time of sram16x16" (doc folder).
 | generator_phase_margin | loop.pm_deg | at least 45 | every corner | worst of codes 0 and 15, quiescent and boosted: tt 53.5, ss_cold 56.1, ff_hot 53.7, sf_hot 53.1, fs_hot 70.4 (each the boosted code 0) | CI run at d92774b | met |
 | generator_startup | startup.t_settle_us | at most 10 | every corner | tt 2.06, ss_cold 3.45, ff_hot 1.36, sf_hot 2.69, fs_hot 2.64; the reference also starts from a VDD ramp at every corner (startup_ramp at fe22476, the generator before f0b36dc) | CI run at d92774b | met |
 | sense_mismatch | sa.errors | 0, 30 samples | every corner | 0 in all 150 samples; least margin tt 257.5, ss_cold 259.1, ff_hot 255.4, sf_hot 255.7, fs_hot 261.4 mV (100 ps bound with bypass) | CI run at d92774b (47.6 s a sample) | met |
-| standby_clocked (project row) | standby.i_standby_clk_na | at most 150 | ff_hot | 76.35 nA with CLK at 10 MHz and RET held 1, settled in two windows of 20 periods (76.47 and 76.35 nA), every part positive: sequencer 51.88, generator 12.26, header 6.58, decoder 3.38, sense amplifiers 1.58, array 0.67 nA; the same run with the clock stopped 14.13 nA (sequencer 0.87 nA) on the clock-gated sequencer | `signoff sim` of the standby bench at d17c534 (14.0 min, the clocked windows added about 2 860 of 7 691 time points) | met |
+| standby_clocked (project row) | standby_clk.i_standby_clk_na | at most 150 | ff_hot | 76.35 nA with CLK at 10 MHz and RET held 1, settled in two windows of 20 periods (76.47 and 76.35 nA), every part positive: sequencer 51.88, generator 12.26, header 6.58, decoder 3.38, sense amplifiers 1.58, array 0.67 nA; the same run with the clock stopped 14.13 nA (sequencer 0.87 nA) on the clock-gated sequencer | `signoff sim` of the standby bench at d17c534 (14.0 min, the clocked windows added about 2 860 of 7 691 time points) | met |
 | settle_trim_time (project row) | settle_trim.t_sel_us | at most 1000 us | every corner | the tap within 0.25 step of the loaded code 0 us after the load at tt, ff_hot, sf_hot and fs_hot, 0.41 us at ss_cold (a TRIM load down from code + 1 and up from code - 1, through the sequencer) | `settle_trim --corner C` at 08edd28 (162 to 302 s CPU a corner, 1 ms sleep) | met |
 | settle_trim_over (project row) | settle_trim.sel_over_steps | at most 0.25 | every corner | tt 0.033, ss_cold -0.127, ff_hot 0.045, sf_hot -0.201, fs_hot 0.029 step above the loaded code | as above | met |
 | settle_trim_rail (project row) | settle_trim.rail_err_steps | at most 1 | every corner | retention entered at the edge after the load: tt 0.56, ss_cold 0.26, ff_hot 0.57, sf_hot 0.20, fs_hot 0.55 | as above | met |

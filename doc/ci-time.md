@@ -659,8 +659,20 @@ from 0 V in settle_ramp cost 0.19 s of CPU a time point (970 points in the first
 settle_ramp drives the generator from kit buffers; the whole macro's power-up with the
 sequencer is `make power-up`, outside CI. Added to CI over five corners: settle_trim about 12,
 settle_ramp about 5, entry_stop about 9 and retention about 25 CPU-minutes, with standby's
-clocked windows (above) about 5 at ff_hot and about 6 at tt, 37 C: about 60 CPU-minutes.
+clocked windows (above) about 5 at ff_hot: about 55 CPU-minutes.
 
 The whole macro outside CI, one thread each, five or six whole-macro runs at once beside the
 block benches (db4e281): powerup_fast at tt 56.0 min (3 359 s wall, 3 033 s CPU), powerup_slow
 at ss_cold 65.6 min (3 936 s wall, 3 630 s CPU); longret as in the results.
+
+## standby and standby_clk
+
+In the CI run started at e2dbed3 the stretch rows' standby at tt, 37 C, with the clocked
+windows, was refused by its measurement: in the clocked windows the array's current (a mean of
+28 pA, under the solver's current resolution) alternated from point to point (turns at 77% of
+its points, a swing of 0.55 nA), while its clock-stopped figures were settled (8.73 nA, the
+generator 8.64 nA). The clocked windows are needed only at standby_clocked's corner, so they
+moved to a bench of their own, standby_clk (the same deck with the clocked end), run at ff_hot
+for that row; standby keeps the stopped windows alone at ff_hot and at tt, 37 C. CI then runs
+standby twice at ff_hot (once stopped, once with the clocked end) and once at tt, 37 C without
+the clocked end: about the same CPU time as the clocked windows in both runs.
