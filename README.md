@@ -43,48 +43,43 @@ the macro, written by scripts/gen_top.py. "Block interfaces of sram16x16" (doc f
 
 Every figure below is from the schematic: transistors with junction areas and estimated wire
 loads, the sequencer as the kit's standard cells, nothing drawn yet. None is from an extracted
-layout or from the model (neither exists yet). Most come from the CI run at commit d92774b
-(`.ci/run` on a fresh clone with ../shared beside it, `signoff run signoff/sram16x16.toml -j 7`,
-2026-12-27 10:48 to 11:57 UTC, 4111 s, SIGNOFF OPEN, exit 0, the planted fault caught, 48
-tests passed; nothing else ran on the machine): the generator's current-mode output stage with
-its header at 7 units and the OTA's loads at 2 (e3c7988), the array as one tile in the
-generator benches (cca5905), bypass in pattern, read and standby and sa's 100 ps bound
-(988e73e, d84c57c, e1eed80), every gate with fixed sizes (c8491a3), read from the written
-array with a 50 ns bound, active at 50 ns (14ea0fc), the array's starting state through
-switches (23311b2), and pattern and standby at a truncation-error factor (trtol) of 20
-(222ff13; read stays at ngspice's default, d92774b). Every figure but pattern's and standby's
-is the same to its last digit as in the CI run of bb6c0b3, whose decks they share. Others come from a `signoff sim` of one bench, named with its
-corner, commit and wall time (one ngspice thread, on a machine shared with other runs: load
-average 5 to 10 of 8 cores). Figures are on nominal devices unless samples are named. What is not met stands in
-signoff/pending. One-thread wall times of every bench and the runs behind each change of method
-are in "CI time of sram16x16" (doc folder).
+layout or from the model (neither exists yet). Rows marked "CI run at e2dbed3" come from the CI
+run of this session (`.ci/run` on a fresh clone of e2dbed3 with ../shared beside it, empty
+HOME, `signoff run signoff/sram16x16.toml -j 7`, started 2026-12-27 20:36 UTC; the spec check
+took 4501 s and ended SIGNOFF FAIL: retention_rail gave no value at ss_cold, code 15 (now
+pending), and the stretch rows' standby at tt, 37 C was refused by its measurement (the clocked
+windows, since moved to standby_clk, d211b91); nothing else ran on the machine but two standby
+runs in its last 40 minutes). Others come from a `signoff sim` of one bench, named with its
+corner and commit (one ngspice thread, on a machine shared with other runs), or from the CI run
+of d92774b. Figures are on nominal devices unless samples are named. What is not met stands in
+signoff/pending. One-thread wall times are in "CI time of sram16x16" (doc folder).
 
 | row | figure | limit | corner | value | run | state |
 |---|---|---|---|---|---|---|
-| pattern_typical | pattern.errors | 0 | tt | 0 (rail_err_steps 0.52, trim_moves 0) | CI run at d92774b | met |
-| pattern | pattern.errors | 0 | every corner | 0 at every corner, trim_moves 0; the rail's minimum after the bypass opens dips under code less one step in the first boosted entry at tt (225.3 against 240 mV), ss_cold (232.2 against 256.7 mV) and sf_hot (326.7 against 330 mV), for 49 to 145 ns; ff_hot 284.7 (260), fs_hot 319.8 mV (293.3): signoff/pending, entry-undershoot | CI run at d92774b (trtol 20: 31.4 to 36.6 min a corner, 17 067 to 18 462 points) | met |
-| pattern_rail | pattern.rail_err_steps | at most 1 | every corner | tt 0.52, ss_cold 0.59, ff_hot 0.59, sf_hot 0.47, fs_hot 0.85 | CI run at d92774b | met |
-| retention_rail (project row) | retention.rail_err_steps | at most 1 | every corner | through the sequencer, worst of trim code, code 0 and code 15: fs_hot 0.962 (code 0; trim code 0.554, code 15 0.295), tt 0.733 at 08edd28's cell; at ac2b29b's cell (1.3 pF hold) tt 0.86, ss_cold 0.65, ff_hot 0.82, sf_hot 0.69, fs_hot 1.0016; the CI run of d92774b's deck (TQ at its code from the start): tt 0.69, ss_cold 0.79, ff_hot 0.63, sf_hot 0.62, fs_hot 0.92 | `retention --corner fs_hot,tt` at 6a146d1 (the deck of 46a4980, the cell of 08edd28; 325 s wall for both); `retention --corner C` at 46a4980; CI run at d92774b | met |
-| read_access | read.t_access_ns | at most 20 | ss_cold, 0 and 70 C | 9.634 (0 C), 6.523 (70 C), every bit right | CI run at d92774b (5.9 and 5.1 min) | met |
-| hold_snm | snm.hold_snm_mv | at least 30, 30 samples | every corner | worst tt 51.41, ss_cold 41.08, ff_hot 72.16, sf_hot 33.57, fs_hot 39.92 (29.40 at sf_hot in the CI run at 5e2457d, before the header went to 7 units and the loads to 2) | CI run at d92774b | met |
-| write_margin | wm.wtv_mv | at least 150, 30 samples | ss_cold, 0 and 70 C | worst 269.5 | CI run at d92774b | met |
-| standby_current | standby.i_standby_na | at most 150 | ff_hot | 14.06 nA, settled in two windows (14.075 and 14.056 nA), every part positive: generator 12.22, sequencer 0.80, array 0.66, header 0.28, decoder 0.054, sense amplifiers 0.030 nA (14.063 at trtol 7, the CI run of bb6c0b3); 14.13 nA on the clock-gated sequencer (14.138 and 14.130 nA, sequencer 0.87 nA; `signoff sim` of the standby bench at d17c534, ff_hot) | CI run at d92774b (gear, trtol 20, 2 ms sleep, 7.0 min) | met |
-| average_current | active.i_avg_ua | at most 0.5 | tt | 0.174 uA (idle 10.38 nA, settled in two windows; 1.490 pC a write, 1.791 pC a read) | CI run at d92774b (6.3 min) | met |
-| ladder_lowest | ladder.lowest_mv | at most 200 | every corner | tt 182.6, ss_cold 170.9, ff_hot 194.6, sf_hot 159.4, fs_hot 170.6 | CI run at d92774b (the array as one tile), each code judged 200 us after its own boosted entry | met |
+| pattern_typical | pattern.errors | 0 | tt | 0 (rail_err_steps 0.58) | CI run at e2dbed3 | met |
+| pattern | pattern.errors | 0 | every corner | 0 at every corner; the rail's least value after the bypass opens dips under code less one step in the first boosted entry (signoff/pending: entry-undershoot) | CI run at e2dbed3 | met |
+| pattern_rail | pattern.rail_err_steps | at most 1 | every corner | tt 0.58, ss_cold 0.47, ff_hot 0.62, sf_hot 0.31, fs_hot 0.58 | CI run at e2dbed3 | met |
+| retention_rail (project row) | retention.rail_err_steps | at most 1 | every corner | through the sequencer: no value at ss_cold, code 15 (the sequencer's BOOST did not fall within the bench's clock edges: signoff/pending); ss_cold's trim code 0.47 and code 0 0.59 step in the same run; fs_hot 0.962 (code 0) and tt 0.733 at 08edd28's cell (`retention --corner fs_hot,tt` at 6a146d1) | CI run at e2dbed3; `signoff sim` at 6a146d1 | open (pending) |
+| read_access | read.t_access_ns | at most 20 | ss_cold, 0 and 70 C | 9.566 (0 C), 6.487 (70 C), every bit right | CI run at e2dbed3 | met |
+| hold_snm | snm.hold_snm_mv | at least 30, 30 samples | every corner | worst 39.29 (sf_hot, sample 20) | CI run at e2dbed3 | met |
+| write_margin | wm.wtv_mv | at least 150, 30 samples | ss_cold, 0 and 70 C | worst 277.45 (70 C, sample 18) | CI run at e2dbed3 | met |
+| standby_current | standby.i_standby_na | at most 150 | ff_hot | 14.14 nA, settled in two windows, every part positive: generator 12.24, sequencer 0.87, array 0.66, header 0.28, decoder 0.054, sense amplifiers 0.030 nA | CI run at e2dbed3 | met |
+| average_current | active.i_avg_ua | at most 0.5 | tt | 0.177 uA (idle 10.34 nA, settled in two windows; 1.508 pC a write, 1.817 pC a read) | CI run at e2dbed3 | met |
+| ladder_lowest | ladder.lowest_mv | at most 200 | every corner | tt 182.6, ss_cold 170.9, ff_hot 194.6, sf_hot 159.5, fs_hot 170.6 | CI run at e2dbed3 (entry from one source edge) | met |
 | ladder_step_min | ladder.step_min_mv | at least 30 | every corner | tt 38.7, ss_cold 34.0, ff_hot 41.8, sf_hot 31.5, fs_hot 32.4 | as above | met |
-| ladder_step_max | ladder.step_max_mv | at most 50 | every corner | tt 40.3, ss_cold 37.6, ff_hot 43.2, sf_hot 35.5, fs_hot 37.0 | as above | met |
-| generator_phase_margin | loop.pm_deg | at least 45 | every corner | worst of codes 0 and 15, quiescent and boosted: tt 53.5, ss_cold 56.1, ff_hot 53.7, sf_hot 53.1, fs_hot 70.4 (each the boosted code 0) | CI run at d92774b | met |
-| generator_startup | startup.t_settle_us | at most 10 | every corner | tt 2.06, ss_cold 3.45, ff_hot 1.36, sf_hot 2.69, fs_hot 2.64; the reference also starts from a VDD ramp at every corner (startup_ramp at fe22476, the generator before f0b36dc) | CI run at d92774b | met |
-| sense_mismatch | sa.errors | 0, 30 samples | every corner | 0 in all 150 samples; least margin tt 257.5, ss_cold 259.1, ff_hot 255.4, sf_hot 255.7, fs_hot 261.4 mV (100 ps bound with bypass) | CI run at d92774b (47.6 s a sample) | met |
-| standby_clocked (project row) | standby_clk.i_standby_clk_na | at most 150 | ff_hot | 76.35 nA with CLK at 10 MHz and RET held 1, settled in two windows of 20 periods (76.47 and 76.35 nA), every part positive: sequencer 51.88, generator 12.26, header 6.58, decoder 3.38, sense amplifiers 1.58, array 0.67 nA; the same run with the clock stopped 14.13 nA (sequencer 0.87 nA) on the clock-gated sequencer | `signoff sim` of the standby bench at d17c534 (14.0 min, the clocked windows added about 2 860 of 7 691 time points) | met |
-| settle_trim_time (project row) | settle_trim.t_sel_us | at most 1000 us | every corner | the tap within 0.25 step of the loaded code 0 us after the load at tt, ff_hot, sf_hot and fs_hot, 0.41 us at ss_cold (a TRIM load down from code + 1 and up from code - 1, through the sequencer) | `settle_trim --corner C` at 08edd28 (162 to 302 s CPU a corner, 1 ms sleep) | met |
-| settle_trim_over (project row) | settle_trim.sel_over_steps | at most 0.25 | every corner | tt 0.033, ss_cold -0.127, ff_hot 0.045, sf_hot -0.201, fs_hot 0.029 step above the loaded code | as above | met |
-| settle_trim_rail (project row) | settle_trim.rail_err_steps | at most 1 | every corner | retention entered at the edge after the load: tt 0.56, ss_cold 0.26, ff_hot 0.57, sf_hot 0.20, fs_hot 0.55 | as above | met |
-| settle_ramp_time (project row) | settle_ramp.t_sel_us | at most 10 000 us | every corner | power-up from 0 V in 10 us and over 10 ms (RST_N at half the supply), the first TRIM load 5 ms after RST_N: the tap within 0.25 step 0.0 to 0.2 us after the load at every corner (5 000.1 us after RST_N at ss_cold) | `settle_ramp --corner C` at 08edd28 (50 to 60 s CPU a corner) | met |
-| settle_ramp_rail (project row) | settle_ramp.rail_err_steps | at most 1 | every corner | tt 0.57, ss_cold 0.52, ff_hot 0.56, sf_hot 0.61, fs_hot 0.54 (worst of the two ramps) | as above | met |
-| entry_stopped_clock (project row) | entry_stop.bit_margin_mv | at least 0 | every corner | every bit kept with the clock stopped 200 us in entry: least margin tt 303.2, ss_cold 306.0, ff_hot 321.2, sf_hot 366.0, fs_hot 336.5 mV; the boosted current while stopped 1.56, 0.75, 2.50, 0.99, 1.23 uA | `entry_stop --corner C` at cba9dfa (90 to 133 s CPU) | met |
-| standby_typical_37c (stretch) | standby.i_standby_na | at most 20 | tt, 37 C | 8.71 nA, settled in two windows (generator 8.62 nA) | CI run at d92774b (11.8 min, the last run, alone) | met (stretch) |
-| generator_quiescent (stretch) | standby.i_gen_na | at most 5 | tt, 37 C | 8.62 nA (12.22 nA at ff_hot, 70 C, inside its 15 nA share; 20.7 nA at fs_hot from the retention bench) | CI run at d92774b | missed (stretch, gates nothing) |
+| ladder_step_max | ladder.step_max_mv | at most 50 | every corner | tt 40.3, ss_cold 37.7, ff_hot 43.2, sf_hot 35.6, fs_hot 37.1 | as above | met |
+| generator_phase_margin | loop.pm_deg | at least 45 | every corner | tt 53.3, ss_cold 56.1, ff_hot 53.7, sf_hot 53.1, fs_hot 70.4 | CI run at e2dbed3 | met |
+| generator_startup | startup.t_settle_us | at most 10 | every corner | tt 1.92, ss_cold 3.39, ff_hot 1.22, sf_hot 2.46, fs_hot 2.37 | CI run at e2dbed3 (entry from one source edge) | met |
+| sense_mismatch | sa.errors | 0, 30 samples | every corner | 0 in all 150 samples | CI run at e2dbed3 | met |
+| standby_clocked (project row) | standby_clk.i_standby_clk_na | at most 150 | ff_hot | 76.23 nA with CLK at 10 MHz and RET held 1, settled in two windows of 20 periods (76.42 and 76.23 nA), every part positive: sequencer 51.88, generator 12.13, header 6.58, decoder 3.38, sense amplifiers 1.58, array 0.67 nA; 14.14 nA with the clock stopped | CI run at e2dbed3 (standby's clocked windows) and `standby_clk --corner ff_hot` at d211b91 (the same figures; 802 s wall) | met |
+| settle_trim_time (project row) | settle_trim.t_sel_us | at most 1000 us | every corner | the tap within 0.25 step of the loaded code at most 0.44 us after the load (ss_cold; 0 at the other corners), a TRIM load down from code + 1 and up from code - 1 through the sequencer | CI run at e2dbed3 | met |
+| settle_trim_over (project row) | settle_trim.sel_over_steps | at most 0.25 | every corner | at most 0.045 step above the loaded code (ff_hot); least -0.201 (sf_hot) | CI run at e2dbed3 | met |
+| settle_trim_rail (project row) | settle_trim.rail_err_steps | at most 1 | every corner | retention entered at the edge after the load: 0.20 to 0.57 step (worst ff_hot) | CI run at e2dbed3 | met |
+| settle_ramp_time (project row) | settle_ramp.t_sel_us | at most 10 000 us | every corner | power-up from 0 V in 10 us and over 10 ms (RST_N at half the supply), the first TRIM load 5 ms after RST_N: the tap within 0.25 step by 5 000.1 us after RST_N at ss_cold (0.1 us after the load), at once elsewhere | CI run at e2dbed3 | met |
+| settle_ramp_rail (project row) | settle_ramp.rail_err_steps | at most 1 | every corner | 0.52 to 0.61 step (worst sf_hot) | CI run at e2dbed3 | met |
+| entry_stopped_clock (project row) | entry_stop.bit_margin_mv | at least 0 | every corner | every bit kept with the clock stopped 200 us in entry: least margin tt 300.4, ss_cold 303.7, ff_hot 321.7, sf_hot 363.7, fs_hot 334.6 mV; the boosted current while stopped 0.75 (ss_cold) to 2.50 uA (ff_hot; entry_stop at cba9dfa) | CI run at e2dbed3 | met |
+| standby_typical_37c (stretch) | standby.i_standby_na | at most 20 | tt, 37 C | 8.73 nA, settled in two windows (generator 8.64 nA) | `standby --corner tt --at temp=37` at d211b91 (952 s wall); the CI run at e2dbed3 refused it (the clocked windows, above) | met (stretch) |
+| generator_quiescent (stretch) | standby.i_gen_na | at most 5 | tt, 37 C | 8.64 nA (12.24 nA at ff_hot, 70 C, inside its 15 nA share) | as above | missed (stretch, gates nothing) |
 | model_standby_agreement | model.standby_err_pct | at most 20 | every corner | no model yet | | not built |
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | tt | no bench yet | | not built |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | flow.* | 0, 0 ns, 0 ns, 5% | tt | no flow script yet | | not built |
