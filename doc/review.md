@@ -39,7 +39,7 @@ a row says otherwise.
 | RV-7 | After power-up or a TRIM load the tap needs milliseconds to a second | the tap's hold capacitor is a capacitive divider matched to the ladder: 30 MIM units of 162 fF on SEL, code + 4 of them on VDD through buffered TQ (08edd28), so SEL moves with TQ and VDD by charge and no wait is needed; reviewed before it was built out ("Design review: cases held against the plan", the tap's capacitive hold: GR-7 made the units 4x larger); settle_trim (a TRIM load down from code + 1 and up from code - 1, entry at the next edge, through the sequencer) and settle_ramp (power-up from 0 V in 10 us and over 10 ms, RST_N at half the supply, the first TRIM load 5 ms after RST_N) with rows of their own at every corner | settle_trim: the tap within 0.25 step 0 to 0.41 us after the load at every corner, at most 0.045 step above the loaded code (ff_hot), the rail in the following retention within 0.57 step; settle_ramp: within 0.25 step by 5.0 ms after RST_N (0.1 to 0.2 us after the load), the rail within 0.61 step (sf_hot, slow ramp); the review's 1 s power-up decks at ss_cold: the tap 0.12 step low at worst (0.40 with 1.3 pF); the whole macro from power-up read every bit right (powerup_fast at tt, powerup_slow at ss_cold); the trim walk with 1 ms a step never above its code (the review, sf_hot and fs_hot) | `signoff sim signoff/sram16x16.toml settle_trim --corner C` and `settle_ramp --corner C` at 08edd28 (every corner); the review's rv_pwrl, rv_pwrs, rv_pwr decks at 08edd28's cell; powerup_fast tt and powerup_slow ss_cold at db4e281 |
 | RV-8 | A running clock in retention takes standby to the limit | the sequencer's clock gated in retention by a kit clock gate (dlclkp_1) whose enable is NAND3B(BOOST, OFF, RET), the mode register, counter and trim register's clock gate on its output (91d3a8d); retpath checks that five edges at 10 MHz with RET held 1 leave the sequencer asleep and that RET = 0 at its setup wakes it at that edge; standby adds two windows with CLK at 10 MHz and RET held 1 after its clock-stopped windows, read as they are; project row standby_clocked, at most 150 nA at ff_hot | standby at ff_hot: 76.35 nA with CLK at 10 MHz (sequencer 51.88 nA), 76.47 nA in the window before, every part positive; 14.13 nA with the clock stopped (the review's 146.6 nA at 2 MHz had the sequencer at 130.9 nA); retpath: every check holds at 3 ns at all five corners, least wake setup 1.875 (ss_cold), 0.75 (tt), at most 0.375 (ff_hot), 0.75 (sf_hot) and 0.75 ns (fs_hot) | `signoff sim` of the standby bench at d17c534, ff_hot; `signoff sim signoff/sram16x16.toml retpath --corner C` at 05c31fc |
 | RV-9 | A clock that stops in entry leaves the generator boosted | the datasheet's rule, benched: the clock runs through entry; entry ends at the 24th rising edge after the entry edge, which the host counts (RDY stays 0); a clock stopped earlier keeps the boosted bias; entry_stop stops the clock two edges after the entry edge for 200 us and restarts it, with a row (entry_stopped_clock, every bit kept) at every corner | every bit kept at every corner (least margin 303.2 mV at tt); current while stopped 0.75 uA (ss_cold), 0.99 (sf_hot), 1.23 (fs_hot), 1.56 (tt), 2.50 uA (ff_hot), in the datasheet; the rail within a step of its code while stopped and within 0.63 step after the restart | `signoff sim signoff/sram16x16.toml entry_stop --corner C` at cba9dfa (every corner) |
-| RV-10 | The generator's benches enter unlike the macro | retention and entry_stop drive the generator from the synthesised sequencer (cell seq, CLK at 2 MHz through clkbuf_16, pgate on PG_N) with a 20 ns step bound through the entry (46a4980); ladder, startup and startup_ramp switch BYP_N, RETEN and BOOST from one source edge, as the sequencer's one edge does (cheaper: signoff/pending generator-bench-time); settle_trim enters through the sequencer too | the block benches now show the undershoot the macro showed: the rail's least value after the entry edge 229.9 (tt), 233.0 (ss_cold), 320.3 mV (sf_hot) against floors of 240, 256.7 and 330 mV; 272.7 (ff_hot) and 307.5 mV (fs_hot) above theirs; two attempts at mending it recorded in the generator's design notes (1 and 2 pF on VRET; 2 pF starved code 15 at ss_cold), not mended (signoff/pending: entry-undershoot); retention_rail now misses at fs_hot by 0.0016 step (code 0 loaded from the reset code 15 at the edge before the entry; signoff/pending) | `signoff sim signoff/sram16x16.toml retention --corner C` at 46a4980; the generator's design notes, the entry through the sequencer |
+| RV-10 | The generator's benches enter unlike the macro | retention and entry_stop drive the generator from the synthesised sequencer (cell seq, CLK at 2 MHz through clkbuf_16, pgate on PG_N) with a 20 ns step bound through the entry (46a4980); ladder, startup and startup_ramp switch BYP_N, RETEN and BOOST from one source edge, as the sequencer's one edge does (cheaper: signoff/pending generator-bench-time); settle_trim enters through the sequencer too | the block benches now show the undershoot the macro showed: the rail's least value after the entry edge 229.9 (tt), 233.0 (ss_cold), 320.3 mV (sf_hot) against floors of 240, 256.7 and 330 mV; 272.7 (ff_hot) and 307.5 mV (fs_hot) above theirs; two attempts at mending it recorded in the generator's design notes (1 and 2 pF on VRET; 2 pF starved code 15 at ss_cold), not mended (signoff/pending: entry-undershoot); retention_rail at fs_hot 1.0016 step with the 1.3 pF hold of ac2b29b (code 0 loaded from the reset code 15 at the edge before the entry), 0.962 with the 4.9 pF hold; in the CI run started at e2dbed3 no value at ss_cold, code 15 (the sequencer's BOOST did not fall within the bench's clock edges, cause not found: signoff/pending) | `signoff sim signoff/sram16x16.toml retention --corner C` at 46a4980; the generator's design notes, the entry through the sequencer |
 | GR-1 | The rail leaves its band under mismatch (review of the current-mode generator) | not fixed: L = 2 on the output mirrors made no difference; the header at 7 units (zero-error point at one tail) tried on a copy; the fix needs the zero-error point at the hot load or gain at DC | up to 1.35 steps in 4 samples (signoff/pending: retention-mismatch); it costs hold_snm at sf_hot in CI, 29.40 mV (signoff/pending: hold_snm) | the review's `retention --samples 4` at sf_hot and fs_hot, fe22476; the CI run at 5e2457d |
 | GR-2 | Power-up from a VDD ramp leaves the tap far from its code | the tap's hold a capacitive divider matched to the ladder (as RV-7) | the tap within 0.25 step at the first TRIM load after power-up at every corner (settle_ramp), 0.12 step low at worst at ss_cold over a second (as GR-7); before: 144.8 to 278.7 mV short 6 ms after the ramp at tt, ss_cold and sf_hot | `signoff sim signoff/sram16x16.toml settle_ramp --corner C` at 08edd28; the review's `startup_ramp --corner C` at fe22476 (before) |
 | GR-3 | A TRIM change barely moves the rail | as RV-7: SEL moves with TQ by charge | settle_trim: the tap within 0.25 step of the loaded code within 0.41 us at every corner, the rail in the retention at the next edge within 0.57 step (before: code 7 to 8 at sf_hot left the rail 1.27 steps low after 3 ms) | `signoff sim signoff/sram16x16.toml settle_trim --corner C` at 08edd28 |
