@@ -46,7 +46,7 @@ a row says otherwise.
 | GR-4 | The input stage leaves its range | code 15 boosted: tail headroom printed by loop and ladder; three attempts recorded in the generator's design notes | -40, -94 and -73 mV at tt, ss_cold and sf_hot; the rail holds (signoff/pending: input-range-code15-boosted) | `signoff sim signoff/sram16x16.toml loop --corner C` at b6197a8 |
 | GR-5 | The loop bench reads no phase margin at ss_cold | the loop bench finds its operating point by Newton (itl1 2000) from node sets near retention and prints whether the array holds its checkerboard | 65.1 deg at ss_cold, 62.8 to 82.0 deg elsewhere | `signoff sim signoff/sram16x16.toml loop --corner C` at b6197a8 |
 | GR-6 | Quiescent current at fs_hot above the share stated at ff_hot | recorded; the standby row is at ff_hot, where the generator draws 11.9 nA of its 15 nA share | 20.2 nA at fs_hot, 8.40 nA at tt, 37 C against the 5 nA stretch (signoff/pending: generator-quiescent-stretch) | `signoff sim signoff/sram16x16.toml retention --corner C` at b6197a8 |
-| GR-7 | The tap sits up to 0.41 step under its code after power-up (review of the tap's capacitive hold) | the hold's units 4x larger (43 to 162 fF, 4.9 pF in all, 9ebd9ee): the ladder's unsettled nodes drain a quarter of the charge-share; settle_ramp runs both ramps at every corner | the review's deck (10 us ramp, load at 10 ms, ss_cold, 1 s): 0.10 step at the load, 0.12 at worst (0.37 and 0.41 with 1.3 pF); 10 ms ramp at ss_cold 0.10 step; tt 0.09 step; sf, 1.1 V, 0 C 0.03 step | the review's rv_pwrl, rv_pwrs, rv_pwr decks on 08edd28's cell (`signoff sim /tmp/review/review.toml`, scratch decks, not committed) |
+| GR-7 | The tap sits up to 0.41 step under its code after power-up (review of the tap's capacitive hold) | the hold's units 4x larger (43 to 162 fF, 4.9 pF in all, 9ebd9ee): the ladder's unsettled nodes drain a quarter of the charge-share; settle_ramp runs both ramps at every corner | the review's deck (10 us ramp, load at 10 ms, ss_cold, 1 s): 0.10 step at the load, 0.12 at worst (0.37 and 0.41 with 1.3 pF); 10 ms ramp at ss_cold 0.10 step; tt 0.09 step; sf, 1.1 V, 0 C 0.03 step | the review's rv_pwrl, rv_pwrs, rv_pwr decks on 08edd28's cell (`signoff sim` of a scratch configuration and scratch decks outside the repository, not committed) |
 | GR-8 | The generator's retention benches hide an entry undershoot under the floor | retention and entry_stop follow the entry with a 20 ns step bound (46a4980); settle_trim takes the rail's least value from the entry edge at its own bound | as RV-10: under the floor at tt, ss_cold and sf_hot; not mended (signoff/pending: entry-undershoot) | as RV-10 |
 | generator-dc-path | The generator's operating point depends on the solver's path (found while speeding the hold-SNM sweeps) | not fixed; listed in signoff/pending (generator-dc-path) | rail up to about 1 mV apart between the old and new snm decks at sf_hot and fs_hot (hold SNM up to 0.8 mV), also at reltol 1e-6; at ss_cold, nominal, reltol 1e-6 with source stepping, a second solution with the selector at 19 mV and the rail at 61 mV | `signoff sim signoff/sram16x16.toml snm --samples 30` at f0b36dc and 93ab4b4 ("CI time of sram16x16", The hold-SNM bench's sweeps); copies of run.sp |
 | fs_hot-code0 | The 7-unit header leaves code 0 at fs_hot out of its band | the OTA's loads at 2 units with the header drive and pull-down doubled (e3c7988) | retention_rail at fs_hot, code 0: 1.10 steps at f0b36dc, 0.92 at e3c7988; the pair's room at code 0, fs_hot -67 then -51 mV | `signoff sim signoff/sram16x16.toml retention loop` at f0b36dc and e3c7988 |
