@@ -152,6 +152,16 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   boost. Fix: taken out again (5fa04c2); a rail capacitor needs the boosted tail restored at
   the upper codes first (the generator's design notes, the entry's undershoot).
 
+- **The entry counter miscounted on the gated clock at ss, 0 C.** The CI run started at
+  e2dbed3: retention at ss_cold, code 15, gave no value; BOOST stayed high after the bench's 26
+  clock edges. A copy of the deck with the counter's bits saved (d211b91) read 3, 11, 19, 3, 31,
+  7 at successive microseconds while every gated clock edge arrived. Cause, as far as shown: the
+  sequencer's clock gate, one sky130_fd_sc_hd__dlclkp_1 driving nine flip-flops and the trim
+  register's clock gate, gives a slow edge at ss, 1.1 V, 0 C; with a dlclkp_4 in a scratch copy
+  the counter counted right (1, 5, 9, ... 23) and BOOST fell on time. Fix: not made yet (RET's
+  setup at ss_cold and the clocked standby must be rerun with the stronger gate); signoff/pending
+  sram16x16:spec:retention_rail.
+
 ## Simulation
 
 - **The step control did not see the sense amplifier.** read at ss_cold, 0 C (`signoff sim
