@@ -569,6 +569,11 @@ SETTLE_MEASURE = r"""  let vd = v(vdd)[length(time) - 1]
   if bad = 1
     let anybad = 1
   end
+  * still outside 0.25 step at the record's last point: not settled within the record, which
+  * reads as 1e6 us, past any row's limit (the record is shorter than the time a row allows)
+  if abs((sv[n - 1] - (code + 4) * vv[n - 1] / 30) / step) > 0.25
+    let tset = 1
+  end
   if bad = 0
     let t_sel_us = tset * 1e6
     let sel_over_steps = over
@@ -634,7 +639,8 @@ def settle_trim():
         "* Prints, per case (suffix _dn, _up), and the worst of both without a suffix:",
         "*   t_sel_us        the last time from 100 ns after the load edge (the trim register's",
         "*                   clock-to-output at ss, 0 C is a few ns) at which |SEL - code| > 0.25",
-        "*                   step, counted from the load edge (0: never)",
+        "*                   step, counted from the load edge (0: never; 1e6 if still outside at",
+        "*                   the record's end, 0.3 ms after the boost)",
         "*   sel_over_steps  the largest (SEL - code) / step from then on: positive is above the",
         "*                   loaded code",
         "*   sel_entry_steps (SEL - code) / step at the entry edge",
@@ -695,7 +701,8 @@ def settle_ramp():
         "* of that point.",
         "* Prints, per case (suffix _fast, _slow), and the worst of both without a suffix:",
         "*   t_sel_us        the last time from 100 ns after the TRIM load at which",
-        "*                   |SEL - code| > 0.25 step, counted from RST_N's release",
+        "*                   |SEL - code| > 0.25 step, counted from RST_N's release (1e6 if",
+        "*                   still outside at the record's end, 2 ms after the boost)",
         "*   sel_over_steps, sel_entry_steps, rail_err_steps, vret_min_mv, floor_mv  as in",
         "*                   settle_trim",
         "* [RV-7, LM-5]"]

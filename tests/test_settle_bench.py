@@ -47,3 +47,12 @@ def test_missing_tap_prints_nothing(tmp_path):
 def test_missing_rail_prints_nothing(tmp_path):
     f = run("settle_no_rail.sp", tmp_path)
     assert "t_sel_us" not in f and "rail_err_steps" not in f
+
+
+def test_tap_outside_at_the_end_reads_not_settled(tmp_path):
+    # a record that ends with the tap 0.35 step off must fail any time limit, not read as the
+    # last point's time
+    f = run("settle_unsettled.sp", tmp_path)
+    assert f["t_sel_us_dn"] == pytest.approx(1e6, rel=1e-6)
+    assert f["t_sel_us_up"] == pytest.approx(0.0, abs=1e-9)
+    assert f["t_sel_us"] == pytest.approx(1e6, rel=1e-6)

@@ -676,3 +676,16 @@ moved to a bench of their own, standby_clk (the same deck with the clocked end),
 for that row; standby keeps the stopped windows alone at ff_hot and at tt, 37 C. CI then runs
 standby twice at ff_hot (once stopped, once with the clocked end) and once at tt, 37 C without
 the clocked end: about the same CPU time as the clocked windows in both runs.
+
+Runs after the split (d211b91), one thread, beside the end of the CI run started at e2dbed3:
+standby_clk at ff_hot 801.9 s wall (760.0 s CPU); standby at tt, 37 C (stopped windows alone)
+951.6 s wall (908.5 s CPU).
+
+## The CI run started at e2dbed3
+
+`.ci/run` on a fresh clone, empty HOME, seven jobs, 2026-12-27 20:36 to 22:00 UTC: 84.3 min in
+all; the spec check 4501 s (75.0 min), the planted fault 515 s, `make test` 59 passed; SIGNOFF
+FAIL (retention_rail at ss_cold, signoff/pending). Over the 60 minutes allowed (signoff/pending
+ci-time) and about 16 minutes more than the CI run of d92774b, with the new rows' benches
+(settle_trim, settle_ramp, entry_stop, retention through the sequencer) and standby's clocked
+windows added.

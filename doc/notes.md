@@ -162,6 +162,19 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   setup at ss_cold and the clocked standby must be rerun with the stronger gate); signoff/pending
   sram16x16:spec:retention_rail.
 
+- **After a slow supply ramp the generator's reference stayed off.** settle_ramp at sf_hot,
+  10 ms ramp (9ebd9ee): the rail in the first retention fell to 117 mV (floor 330 mV); the
+  reference's G3 sat at 84 mV and only started by itself about 20 ms after the ramp; at the
+  crossing sf, 1.1 V, 0 C it never started (make crossings at 5e2457d). Cause: the start-up's
+  SK (two ladder steps of gate drive) loses to NK's leakage unless a fast ramp couples K up.
+  Fix: a boosted start-up, a 1/300 copy of PBB pulling K up during BOOST (XSKB, 08edd28); the
+  first entry starts the reference, a running one keeps K under 4 mV (settle_ramp at every
+  corner; startup at that crossing).
+- **The settling rows could not fail.** The settling benches' record ends 0.3 ms (settle_trim)
+  and 2 ms (settle_ramp) after the boost, shorter than their rows' 1 ms and 10 ms, so a tap
+  still off its code at the end read as the last point's time and met the row. Fix: a tap
+  still outside a quarter step at the record's end reads 1e6 us (tests/test_settle_bench.py).
+
 ## Simulation
 
 - **The step control did not see the sense amplifier.** read at ss_cold, 0 C (`signoff sim
@@ -262,6 +275,15 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   bound); the undershoot itself stays open (signoff/pending entry-undershoot).
 
 ## Flow
+- **The stretch rows' standby was refused in a CI run.** The CI run started at e2dbed3:
+  standby at tt, 37 C, with the clocked windows, exited with "i(vm_arr) alternates from point
+  to point": the array's current there, 28 pA, is under the solver's current resolution and
+  its points alternated, so the stretch rows got no value. Fix: the clocked windows in a bench
+  of their own, standby_clk, for the row at ff_hot (d211b91; standby at tt, 37 C 8.73 nA).
+- **Four long-retention runs ended without a figure.** longret at db4e281, five or six macro
+  runs at once: ss_cold and sf_hot were stopped by the bench's 90-minute limit; tt and fs_hot
+  were stopped for CI. Fix: the limit is 150 minutes; signoff/pending long-retention-corners.
+
 
 - **CI ran past its 7200 s.** The CI run of 449cf0f spent 6904 s in the spec check alone and
   did not finish; a `.ci/run` here took 143 minutes. Cause: the five pattern runs hold five of
