@@ -191,4 +191,4 @@ with its run.
 | wake | RET = 0 at a CLK rising edge in retention; RDY rises 8 clocks later (4 with the rows clamped, 4 free) |
 | reset | RST_N low (asynchronous) enters the clamped wake: VDDP and the rail rise with every row clamped, RDY follows 8 clocks after RST_N rises; the trim register resets to 15; RST_N may rise anywhere on the supply's ramp, even at half the supply (the tap: settle_ramp at every corner; the whole macro: powerup_slow at ss_cold, RST_N at 5 ms of a 10 ms ramp, every bit right) |
 | trim | TRIM[3:0] is loaded at CLK rising only while RDY = 1 and RET = 0 (a sleep runs at the code loaded before its entry edge); rail (code + 4) VDD / 30 in retention; no settling wait: the tap follows the trim register by charge within about 0.2 us (retgen's tap hold), so RET may rise at the edge after the one that loads TRIM, after a power-up too (settle_trim, settle_ramp) |
-| retention | between accesses the clock may stop, high or low; in retention (after the 24th boosted clock, up to the wake edge) it may stop, high or low, or run at up to 10 MHz, and only the sequencer's clock gate sees it; with CLK at 10 MHz standby at ff_hot is 76.4 nA against 14.1 nA with it stopped (the results table, standby_clocked) |
+| retention | between accesses the clock may stop, high or low; in retention (after the 24th boosted clock, up to the wake edge) it may stop, high or low, or run at up to 10 MHz, and only the sequencer's clock gate sees it; every input but CLK (A, D, EN, WE, RET, TRIM) is held still there, and the standby figures assume it; with CLK at 10 MHz standby at ff_hot is 76.4 nA against 14.1 nA with it stopped (the results table, standby_clocked) |

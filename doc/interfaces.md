@@ -79,6 +79,8 @@ rises; RET wins over an access at the same edge. Timing captures them at CLK ris
   register, the counter and the trim register keep still. CLK also reaches the periphery's
   clock inputs (timing, the decoder's latches, the write drivers), which sit on VDDP, off
   behind its header.
+- Every input but CLK (A, D, EN, WE, RET, TRIM) is held still in retention, up to the
+  wake edge's setup of RET; the standby figures assume it.
 - The wake edge is the first CLK rising edge with RET = 0 set up 3 ns before it; with RET held
   1 the macro stays asleep (retpath: five edges at 10 MHz).
 - RET is held 3 ns and TRIM 6 ns past CLK rising: the sequencer's gated clock follows CLK at
