@@ -29,13 +29,26 @@ build/seq/hd_tt.lib: $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 build/seq/seq_gates.v: rtl/seq.sv scripts/synth_seq.ys build/seq/hd_tt.lib
 	yosys -q -l build/seq/synth.log -s scripts/synth_seq.ys
 
-build/seq/seq.spice: build/seq/seq_gates.v scripts/v2spice.py
-	$(PYTHON) scripts/v2spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice "$(SEQ_PORTS)" $@
+# The kit cells that the gate netlist uses, extracted from the kit's layouts with Magic
+# (junction areas and the cells' own wiring); v2spice writes them into the sequencer's
+# netlist and gives every net the Liberty's default wire load.
+build/seq/hd/done: build/seq/seq_gates.v scripts/extract_hd.tcl
+	rm -rf build/seq/hd && mkdir -p build/seq/hd
+	cd build/seq/hd && HD_OUT=$(CURDIR)/build/seq/hd \
+	  HD_CELLS="$$(grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' ../seq_gates.v | sort -u | tr '\n' ' ')" \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  $(CURDIR)/scripts/extract_hd.tcl > ../extract_hd.log 2>&1
+	touch $@
+
+build/seq/seq.spice: build/seq/seq_gates.v scripts/v2spice.py build/seq/hd/done build/seq/hd_tt.lib
+	$(PYTHON) scripts/v2spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice "$(SEQ_PORTS)" $@ \
+	  build/seq/hd build/seq/hd_tt.lib
 
 # Generated sources are committed; this remakes them so that a stale copy shows in git diff.
 generated:
 	$(PYTHON) scripts/gen_top.py
 	$(PYTHON) scripts/gen_benches.py
+	$(PYTHON) scripts/gen_seq_timing.py
 
 signoff: build
 	signoff run signoff/sram16x16.toml -j $$(scripts/jobs.sh)
