@@ -20,7 +20,7 @@ all: build signoff
 
 build: seq generated
 
-seq: build/seq/seq.spice
+seq: build/seq/seq.spice build/seq/seq_rc.spice
 
 build/seq/hd_tt.lib: $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 	mkdir -p build/seq
@@ -29,9 +29,11 @@ build/seq/hd_tt.lib: $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 build/seq/seq_gates.v: rtl/seq.sv scripts/synth_seq.ys build/seq/hd_tt.lib
 	yosys -q -l build/seq/synth.log -s scripts/synth_seq.ys
 
-# The kit cells that the gate netlist uses, extracted from the kit's layouts with Magic
-# (junction areas and the cells' own wiring); v2spice writes them into the sequencer's
-# netlist and gives every net the Liberty's default wire load.
+# seq.spice: the kit's plain cell netlists (no junction areas, no wires), for the whole-macro
+# benches. seq_rc.spice (subcircuit seq_rc): the kit cells that the gate netlist uses,
+# extracted from the kit's layouts with Magic (junction areas and the cells' own wiring), and
+# every net with the Liberty's default wire load, for the sequencer's own benches (seq_timing,
+# standby_clk).
 build/seq/hd/done: build/seq/seq_gates.v scripts/extract_hd.tcl
 	rm -rf build/seq/hd && mkdir -p build/seq/hd
 	cd build/seq/hd && HD_OUT=$(CURDIR)/build/seq/hd \
@@ -40,9 +42,12 @@ build/seq/hd/done: build/seq/seq_gates.v scripts/extract_hd.tcl
 	  $(CURDIR)/scripts/extract_hd.tcl > ../extract_hd.log 2>&1
 	touch $@
 
-build/seq/seq.spice: build/seq/seq_gates.v scripts/v2spice.py build/seq/hd/done build/seq/hd_tt.lib
+build/seq/seq.spice: build/seq/seq_gates.v scripts/v2spice.py
+	$(PYTHON) scripts/v2spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice "$(SEQ_PORTS)" $@
+
+build/seq/seq_rc.spice: build/seq/seq_gates.v scripts/v2spice.py build/seq/hd/done build/seq/hd_tt.lib
 	$(PYTHON) scripts/v2spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice "$(SEQ_PORTS)" $@ \
-	  build/seq/hd build/seq/hd_tt.lib
+	  build/seq/hd build/seq/hd_tt.lib seq_rc
 
 # Generated sources are committed; this remakes them so that a stale copy shows in git diff.
 generated:

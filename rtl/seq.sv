@@ -24,9 +24,11 @@
 // mode register, the counter and the trim register's clock gate run on the gated clock; the
 // gate passes the first edge with RET = 0 set up, and that edge wakes the sequencer.
 // RET's paths to RDQ, WRQ, the mode register's D pins and both clock gates' enables are kit
-// cells instantiated in the RTL (below), one gate from RET, since at ss, 1.1 V, 0 C every kit gate
-// is slow (about 0.5 to 2 ns a stage, 3.8 ns through a mux2's select) and synthesis had put
-// RET two to three stages deep.
+// cells instantiated in the RTL (below): one gate from RET to the D pins and the enables, an
+// inverter, a NAND4 and an inverter to RDQ and WRQ (as from EN and WE), since at ss, 1.1 V,
+// 0 C every kit gate is slow (about 1 ns a stage with the cells' junction areas, 2.6 ns
+// through a NOR3's rising output) and synthesis had put RET two to three stages deep. There
+// EN, WE and RET need 6 ns of setup at the pins (seq_timing).
 module seq #(
     parameter int N_ENTER = 24,  // clocks of boosted entry
     parameter int N_WAKE  = 4    // clocks of each wake phase
@@ -49,7 +51,8 @@ module seq #(
 );
   logic sleep_q, off_q, boost_q, rdy_q;
   logic [4:0] count;
-  logic rd_n, wr_n;         // the access qualifiers before RET (see RET's paths, below)
+  logic ret_n, we_n;        // !RET and !WE, into the access qualifiers (below)
+  logic rd_n, wr_n;         // the access qualifiers, inverted
   logic [3:0] nx, st_d;     // {SLEEP, OFF, BOOST, RDY} next: nx the RET-free part, st_d the D pins
   logic nx_rdy_n, rdy_n;
   logic tload, tclk;        // the trim register's load enable and gated clock
@@ -97,17 +100,31 @@ module seq #(
 
   // ---- RET's paths, kit cells instantiated here -----------------------------------------
   // The sequencer's clock gate: a kit clock gate (latch transparent while CLK is low, closed
-  // at CLK rising) whose enable is one NAND3B from RET: ren = !(OFF & !BOOST & RET), 0 only in
-  // RETENTION with RET = 1. RET falling raises ren through one pMOS; RST_N resets the
-  // registers without a clock and leaves RETENTION, which reopens the gate.
-  sky130_fd_sc_hd__nand3b_1  u_ren   (.A_N(boost_q), .B(off_q), .C(RET), .Y(ren));
-  sky130_fd_sc_hd__dlclkp_1  u_gcg   (.CLK(CLK), .GATE(ren), .GCLK(gclk));
-  // RDQ = EN & !WE & RDY & !RET and WRQ = EN & WE & RDY & !RET: RET on a NOR2 whose other
-  // input is the synthesised rest, so RET rising pulls the qualifier low through one nMOS.
-  assign rd_n = ~(EN & ~WE & rdy_q);
-  assign wr_n = ~(EN & WE & rdy_q);
-  sky130_fd_sc_hd__nor2_1 u_rdq (.A(RET), .B(rd_n), .Y(RDQ));
-  sky130_fd_sc_hd__nor2_1 u_wrq (.A(RET), .B(wr_n), .Y(WRQ));
+  // at CLK rising) whose enable is one NAND2 from RET: ren = !(RETENTION & RET), 0 only in
+  // RETENTION with RET = 1; RETENTION (OFF & !BOOST) is a register decode that keeps still
+  // there. RET rising pulls ren low through two nMOS, RET falling raises it through one pMOS,
+  // RET on the input next to the output (B). RST_N resets the registers without a clock and
+  // leaves RETENTION, which reopens the gate. The gate is the kit's 4x clock gate: it drives
+  // the nine flip-flops and the trim register's gate, and the 1x one gave an edge so slow at
+  // ss, 1.1 V, 0 C (the gated clock 3.5 ns after CLK at its pin, the cells with their junction
+  // areas) that RET's hold had no margin and the entry counter miscounted.
+  sky130_fd_sc_hd__nand2_1   u_ren   (.A(retention), .B(RET), .Y(ren));
+  sky130_fd_sc_hd__dlclkp_4  u_gcg   (.CLK(CLK), .GATE(ren), .GCLK(gclk));
+  // RDQ = EN & !WE & RDY & !RET and WRQ = EN & WE & RDY & !RET, each a NAND4 and an inverter:
+  // at ss, 1.1 V, 0 C the kit's pMOS (high threshold) in series are slow, so no NOR stack
+  // lies on the path that raises a qualifier. RET and WE reach them through one inverter
+  // each (RET rising lowers the qualifiers through one pMOS of the NAND4 and the inverter).
+  // (WE through a synthesised NAND3B's inverted input and a NOR2 took 3.8 ns, and a NOR3 of
+  // RET, WE and !(EN & RDY) rose 2.6 ns after its inputs: either way a read or write whose
+  // inputs changed at their 3 ns setup reached timing's qualifier latch too late.)
+  sky130_fd_sc_hd__inv_1   u_reti (.A(RET), .Y(ret_n));
+  sky130_fd_sc_hd__inv_1   u_wei  (.A(WE), .Y(we_n));
+  // NAND4 inputs by arrival: the inverted ones, last, on A (next to the output), RDY, which
+  // keeps still, on D (next to ground)
+  sky130_fd_sc_hd__nand4_1 u_rdn  (.A(ret_n), .B(we_n), .C(EN), .D(rdy_q), .Y(rd_n));
+  sky130_fd_sc_hd__nand4_1 u_wrn  (.A(ret_n), .B(WE), .C(EN), .D(rdy_q), .Y(wr_n));
+  sky130_fd_sc_hd__inv_2   u_rdq  (.A(rd_n), .Y(RDQ));
+  sky130_fd_sc_hd__inv_2   u_wrq  (.A(wr_n), .Y(WRQ));
   // The trim register: loaded at an edge with RDY = 1 and RET = 0, through a kit clock gate on
   // the gated clock (its latch is transparent while that is low, so it closes at CLK rising, as
   // timing's qualifier latches do) whose enable is one NOR2 from RET: tload = !(RET | !RDY).

@@ -19,7 +19,8 @@ capacitor to VSS of the library's default wire-load model, capacitance per micro
 model's length for the net's fanout (the input pins on it, one more for an output port; past
 the table's last fanout, its last length plus slope per added fanout).
 
-usage: v2spice.py GATES.v KIT.spice "PORT PORT ..." OUT.spice [EXTRACTED LIB]
+usage: v2spice.py GATES.v KIT.spice "PORT PORT ..." OUT.spice [EXTRACTED LIB [NAME]]
+(NAME: the subcircuit's name, seq unless given)
 """
 import os
 import re
@@ -218,7 +219,7 @@ def convert(verilog, kit_spice, order, subckt="seq", extracted=None, wire=None):
 
 
 def main(argv):
-    if len(argv) not in (5, 7):
+    if len(argv) not in (5, 7, 8):
         sys.exit(__doc__)
     with open(argv[1]) as f:
         verilog = f.read()
@@ -226,7 +227,7 @@ def main(argv):
         kit = f.read()
     extracted = wire = None
     try:
-        if len(argv) == 7:
+        if len(argv) >= 7:
             extracted = {}
             for name in os.listdir(argv[5]):
                 if name.endswith(".spice"):
@@ -234,7 +235,9 @@ def main(argv):
                         extracted[name[:-len(".spice")]] = f.read()
             with open(argv[6]) as f:
                 wire = wire_load(f.read())
-        text = convert(verilog, kit, argv[3].split(), extracted=extracted, wire=wire)
+        name = argv[7] if len(argv) == 8 else "seq"
+        text = convert(verilog, kit, argv[3].split(), subckt=name, extracted=extracted,
+                       wire=wire)
     except ValueError as e:
         sys.exit(f"v2spice: {e}")
     with open(argv[4], "w") as f:

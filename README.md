@@ -167,10 +167,13 @@ printed).
   (signoff/pending: header-active). Without an integrator the array's load and the mirrors'
   errors leave a standing offset of up to 0.92 step (fs_hot, code 0; the generator's design
   notes; the design review of the current-mode architecture).
-- The sequencer's RET reaches each thing it must stop through one kit gate placed by hand
-  (RDQ and WRQ through a NOR2, the mode register through A21O and O21AI), and the trim register
-  loads through a kit clock gate whose enable is a NOR2 of RET and RDY, so that RET wins at its
-  3 ns setup at ss, 1.1 V, 0 C (the periphery's design notes).
+- The sequencer's RET reaches each thing it must stop through kit gates placed by hand
+  (RDQ and WRQ through an inverter, a NAND4 and an inverter, the mode register through A21O and
+  O21AI), and the trim register loads through a kit clock gate whose enable is a NOR2 of RET
+  and RDY. In its own bench (seq_timing) its kit cells are simulated from their extracted layouts
+  (the whole-macro benches use the kit's plain netlists: signoff/pending seq-junction-areas);
+  at ss, 1.1 V, 0 C they take about 1 ns a stage, so EN, WE and RET need 6 ns of setup, not the 3 ns of A and D (the
+  periphery's design notes).
 
 ## Datasheet
 
@@ -182,7 +185,7 @@ with its run.
 | organisation | 16 words of 16 bits, one word a row, no column multiplexer |
 | supply, temperature | VDD 1.1 to 1.3 V, 0 to 70 C |
 | access | a rising CLK edge with EN = 1 and RDY = 1 starts one self-timed access (WE = 1 write, WE = 0 read); the access ends at the falling edge; benched at 10 MHz, 50% duty |
-| input setup and hold | A, D, EN, WE, RET, TRIM set up 3 ns before CLK rises; A and D held 3 ns after it (benched at exactly these limits); RET held 3 ns and TRIM 6 ns after it, since the sequencer's gated clock follows CLK by up to 2.2 ns and the trim register's clock by up to 4.6 ns (ss_cold; not benched, signoff/pending: seq-hold); RET's least setup with the clock-gated sequencer (retpath at 05c31fc): at the entry edge 1.875 ns at ss_cold, 0.56 ns at tt, 0.38 ns at ff_hot, 0.84 ns at sf_hot, 0.56 ns at fs_hot; at the wake edge 1.875, 0.75, at most 0.38, 0.75 and 0.75 ns; the crossings not rerun on it (before it, 3.63 ns at the crossing sf, 1.1 V, 0 C: signoff/pending: retpath-sf-cold) |
+| input setup and hold | A, D and TRIM set up 3 ns before CLK rises, EN, WE and RET 6 ns; A, D, EN, WE and RET held 3 ns after it, TRIM 6 ns. seq_timing places every sequencer input at these figures at the pins (each input holding its value only from its setup to its hold) and seq_timing_margin at each 1 ns shorter: every check holds at all five corners (schematic, the sequencer's kit cells from their extracted layouts; runs named in the results table). A and D are benched at exactly their figures (column, periph_access, the macro benches). At ss, 1.1 V, 0 C WE reaches RDQ 2.8 ns after its pin, the gated clock follows CLK by 1.9 ns and the trim register's clock by 4.4 ns |
 | clock pin | drive it as a clock-tree leaf (the benches use sky130_fd_sc_hd__clkbuf_16); a sky130_fd_sc_hd__buf_2 is too slow at ss, 1.1 V, 0 C |
 | read data | Q valid at most the read access time after CLK rises, held until the next read while RDY = 1, driven low while RDY = 0 |
 | minimum clock-high time | the SAE delay plus the sense amplifier's decision at ss, 1.1 V, 0 C: see t_sae_ns and t_access_ns of the read bench |
@@ -191,4 +194,4 @@ with its run.
 | wake | RET = 0 at a CLK rising edge in retention; RDY rises 8 clocks later (4 with the rows clamped, 4 free) |
 | reset | RST_N low (asynchronous) enters the clamped wake: VDDP and the rail rise with every row clamped, RDY follows 8 clocks after RST_N rises; the trim register resets to 15; RST_N may rise anywhere on the supply's ramp, even at half the supply (the tap: settle_ramp at every corner; the whole macro: powerup_slow at ss_cold, RST_N at 5 ms of a 10 ms ramp, every bit right) |
 | trim | TRIM[3:0] is loaded at CLK rising only while RDY = 1 and RET = 0 (a sleep runs at the code loaded before its entry edge); rail (code + 4) VDD / 30 in retention; no settling wait: the tap follows the trim register by charge within about 0.2 us (retgen's tap hold), so RET may rise at the edge after the one that loads TRIM, after a power-up too (settle_trim, settle_ramp) |
-| retention | between accesses the clock may stop, high or low; in retention (after the 24th boosted clock, up to the wake edge) it may stop, high or low, or run at up to 10 MHz, and only the sequencer's clock gate sees it; every input but CLK (A, D, EN, WE, RET, TRIM) is held still there, and the standby figures assume it; with CLK at 10 MHz standby at ff_hot is 76.4 nA against 14.1 nA with it stopped (the results table, standby_clocked) |
+| retention | between accesses the clock may stop, high or low; in retention (after the 24th boosted clock, up to the wake edge) it may stop, high or low, or run at up to 10 MHz, and only the sequencer's clock gate sees it; every input but CLK (A, D, EN, WE, RET, TRIM) is held still there (RET moves only for the wake edge, or while the clock is stopped), and the standby figures assume it; with CLK at 10 MHz standby at ff_hot is 76.4 nA against 14.1 nA with it stopped (the results table, standby_clocked) |

@@ -79,13 +79,17 @@ rises; RET wins over an access at the same edge. Timing captures them at CLK ris
   register, the counter and the trim register keep still. CLK also reaches the periphery's
   clock inputs (timing, the decoder's latches, the write drivers), which sit on VDDP, off
   behind its header.
-- Every input but CLK (A, D, EN, WE, RET, TRIM) is held still in retention, up to the
-  wake edge's setup of RET; the standby figures assume it.
-- The wake edge is the first CLK rising edge with RET = 0 set up 3 ns before it; with RET held
-  1 the macro stays asleep (retpath: five edges at 10 MHz).
-- RET is held 3 ns and TRIM 6 ns past CLK rising: the sequencer's gated clock follows CLK at
-  its pin by 2.2 ns and the trim register's clock by 4.6 ns at ss, 1.1 V, 0 C (retpath; the
-  holds themselves are not benched).
+- Every input but CLK (A, D, EN, WE, RET, TRIM) is held still in retention; RET moves only
+  for the wake edge, or while the clock is stopped, and is set up 6 ns before every edge. The
+  standby figures assume every input but CLK still.
+- The wake edge is the first CLK rising edge with RET = 0 set up 6 ns before it; with RET = 1
+  set up 6 ns before an edge the macro stays asleep, also after a stopped clock during which
+  RET was 0 (seq_timing: five edges at 10 MHz, then a 1.2 us stop with RET low for 1 us).
+- EN, WE and RET are set up 6 ns and TRIM 3 ns before CLK rises; EN, WE and RET are held 3 ns
+  and TRIM 6 ns after it. At ss, 1.1 V, 0 C WE reaches RDQ 2.8 ns after its pin, the
+  sequencer's gated clock follows CLK at its pin by 1.9 ns and the trim register's clock by
+  4.4 ns, and the clock gate's latch needs about 2.5 ns of setup (seq_timing; every check holds
+  at these figures and with each 1 ns shorter, at every corner).
 - What a running clock costs: at ff, 1.3 V, 70 C the macro draws 76.4 nA in retention with
   CLK at 10 MHz against 14.1 nA with it stopped: the sequencer 51.9 nA (0.87 nA stopped), the
   periphery on VDDP 11.5 nA (header 6.6, decoder 3.4, sense amplifiers 1.6 nA), the generator

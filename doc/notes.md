@@ -158,9 +158,27 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   7 at successive microseconds while every gated clock edge arrived. Cause, as far as shown: the
   sequencer's clock gate, one sky130_fd_sc_hd__dlclkp_1 driving nine flip-flops and the trim
   register's clock gate, gives a slow edge at ss, 1.1 V, 0 C; with a dlclkp_4 in a scratch copy
-  the counter counted right (1, 5, 9, ... 23) and BOOST fell on time. Fix: not made yet (RET's
-  setup at ss_cold and the clocked standby must be rerun with the stronger gate); signoff/pending
-  sram16x16:spec:retention_rail.
+  the counter counted right (1, 5, 9, ... 23) and BOOST fell on time. Fix: the gate is a
+  dlclkp_4 in rtl/seq.sv (with the input timing below); seq_timing counts the 24 boosted clocks
+  at every corner.
+
+- **The sequencer's input timing failed at ss, 1.1 V, 0 C once its cells carried junction
+  areas.** The benches had simulated the sequencer's kit cells from the kit's plain netlist (no
+  ad, as, pd, ps, no wires), and no bench moved EN or WE at their setup before an access or RET
+  and TRIM at their holds. seq_timing (each input at its setup and hold at the pins, the
+  complement outside; the cells extracted from the kit's layouts) at ss_cold on the sequencer of
+  fc2e138: 16 checks failed at the datasheet's 3 ns, no access started at any access edge, the
+  trim register took TRIM's next value at its 6 ns hold (its clock 7.95 ns after CLK), and with
+  the clock stopped in retention RET rising 3 ns before the next edge did not stop the gate.
+  Causes: about 1 ns a kit stage there, WE to RDQ 3.78 ns through a NAND3B's inverted input and
+  a NOR2, and the 1x clock gate's slow edge (GCLK 3.45 ns after CLK). Attempts: (1) a 4x clock
+  gate, a NAND2 enable and the qualifiers as NOR3s: the holds held, but a NOR3's rising output
+  took 2.6 ns (three high-threshold pMOS in series): 11 checks failed; (2) the qualifiers as an
+  inverter, a NAND4 and an inverter: WE to RDQ 2.8 ns, still too late for timing's qualifier
+  latch at 3 ns, and the clock gate's own latch needs about 2.5 ns of setup: 11 checks failed.
+  Fix: (2) kept, and the datasheet asks 6 ns of setup of EN, WE and RET (TRIM 3 ns; holds 3 ns
+  and TRIM 6 ns): every check holds at all five corners, and with each figure 1 ns shorter
+  (seq_timing and seq_timing_margin, `signoff sim` at the commit that made them).
 
 - **After a slow supply ramp the generator's reference stayed off.** settle_ramp at sf_hot,
   10 ms ramp (9ebd9ee): the rail in the first retention fell to 117 mV (floor 330 mV); the

@@ -65,68 +65,73 @@ has its own mismatch draw. Estimated wire loads: the write driver's internal lat
 
 ## Sequencer: RET against CLK
 
-rtl/seq.sv, synthesised to the kit's hd cells. At ss, 1.1 V, 0 C those cells are slow: a NOR2
-about 0.5 ns, an AND3 1.8 ns, a mux2 3.8 ns from its select, a flip-flop about 7 ns from CLK
-to Q (retpath at ss_cold, waveforms written out; schematic). RET must win at the entry edge
-over three things that close at CLK rising: timing's RDQ/WRQ latches, the mode register
-(RDY must fall) and the trim register (it must keep its code). So RET reaches each of them
-through one kit gate placed by hand in the RTL (Yosys reads the Liberty as black boxes and
-keeps them):
-- RDQ = NOR2(RET, !(EN & !WE & RDY)), WRQ = NOR2(RET, !(EN & WE & RDY)).
+rtl/seq.sv, synthesised to the kit's hd cells. Two netlists are written from it (make seq):
+seq_rc, whose cells come from the kit's own layouts, extracted by Magic (scripts/extract_hd.tcl:
+junction areas and the cell's own wiring capacitance), with the Liberty's default wire load on
+every net (v2spice), for the sequencer's own bench seq_timing; and seq, on the kit's plain
+netlists, for the whole-macro benches, where seq_rc made a run about twice as long
+(signoff/pending: seq-junction-areas). At ss, 1.1 V, 0 C those cells (seq_rc) are slow: about 1 ns a stage, 2.6 ns through a NOR3's rising
+output (three high-threshold pMOS in series), a flip-flop several ns from CLK to Q. RET must win
+at the entry edge over three things that close at CLK rising: timing's RDQ/WRQ latches, the
+mode register (RDY must fall) and the trim register (it must keep its code). So RET reaches
+each of them through kit gates placed by hand in the RTL (Yosys reads the Liberty as black
+boxes and keeps them):
+- RDQ = !NAND4(!RET, !WE, EN, RDY) and WRQ = !NAND4(!RET, WE, EN, RDY): an inverter, a NAND4
+  (the inverted inputs, last to arrive, next to its output; RDY, which keeps still, next to
+  ground) and a 2x inverter. No series pMOS stack lies on the path that raises a qualifier.
+  WE at its pin to RDQ takes 2.8 ns at ss_cold, 0.86 ns at tt (seq_timing).
 - The mode register's D pins: A21O(RDY, RET, nx) for SLEEP, OFF and BOOST and
   O21AI(RET, !RDY, !nx) for RDY, where nx is the synthesised next mode of every mode but
   ACTIVE (0000 in ACTIVE). The RTL with these gates and the trim register's next state still
-  as gates (e22ec44) was proven equivalent to the previous RTL (Yosys equiv_simple and
+  as gates (e22ec44) was proven equivalent to the RTL before it (Yosys equiv_simple and
   equiv_induct, 5 steps, behavioural stand-ins for the placed cells, asynchronous reset made
-  synchronous on both sides); the clock-gated trim register that replaced those gates and the
-  sequencer's clock gate (below) were not part of that proof, and retpath and pattern check
-  them.
+  synchronous on both sides); the clock gates and the qualifiers' NAND4s that came later were
+  not part of that proof, and seq_timing and pattern check them.
 - The trim register: a kit clock gate (dlclkp_1, latch transparent while its clock is low, as
   timing's qualifier latches) on GCLK (below) with enable NOR2(RET, !RDY); TRIM goes to D
   straight, so a TRIM that changes with RET races nothing at the D pins.
-RET's pin carries eight kit inputs; with sixteen it took 1.7 ns from a buf_2 to VDD/2 at
-ss_cold (see the failures).
 
-The sequencer's clock is gated in retention [RV-8]. A kit clock gate, u_gcg (dlclkp_1: a latch
+The sequencer's clock is gated in retention [RV-8]. A kit clock gate, u_gcg (dlclkp_4: a latch
 transparent while CLK is low, closed at CLK rising, and an AND), makes GCLK from CLK; the mode
 register, the counter and the trim register's clock gate u_tcg run on GCLK. Its enable is one kit
-gate from RET, ren = NAND3B(BOOST, OFF, RET) = !(RETENTION & RET): 1 in every mode
+gate from RET, ren = NAND2(RETENTION, RET), with RETENTION = OFF & !BOOST decoded from the
+mode register (still in retention) and RET on the input next to the output: 1 in every mode
 but RETENTION, where GCLK is CLK one cell late, and 0 in RETENTION while RET = 1, where GCLK
 stays low and a running clock toggles only u_gcg's own clock input. RET = 0 set up before an
 edge raises ren through one pMOS, the latch passes it while CLK is low, and that edge reaches
 the registers. Their next mode in RETENTION is WAKE_CLAMP whatever RET is, since they see an
 edge there only once the gate has taken RET = 0: one latch decides the wake, and no
-synthesised path from RET races it (RET reaches only the eight instantiated cells). RST_N
-resets the registers without a clock and leaves RETENTION, which reopens the gate at the next
-low phase of CLK (in a gate-level Icarus run of build/seq/seq_gates.v on the kit's functional
-models, outside the project's benches, a reset in retention with CLK stopped low or high
-entered WAKE_CLAMP and RDY rose at the eighth edge after it; the reset test is still
-pending). The cost is delay from CLK: GCLK comes one clock gate after CLK and the trim
-register's clock two, so RET (at the mode register's D pins and the trim load enable) and TRIM
-(at the trim register's D pins) must be held past CLK rising by about those delays (figures
-below). With CLK at 10 MHz in retention the sequencer draws 51.9 nA at ff_hot (0.87 nA with the
-clock stopped; standby at d17c534), where every register toggling at 2 MHz had drawn 130.9 nA.
+synthesised path from RET races it. RST_N resets the registers without a clock and leaves
+RETENTION, which reopens the gate at the next low phase of CLK (in a gate-level Icarus run of
+build/seq/seq_gates.v on the kit's functional models, outside the project's benches, a reset in
+retention with CLK stopped low or high entered WAKE_CLAMP and RDY rose at the eighth edge after
+it; the reset test is still pending). The gate is the 4x cell because it drives nine flip-flops
+and u_tcg: the 1x cell's edge at ss_cold made GCLK 3.45 ns late and the entry counter miscounted
+(the design-failure notes). The latch inside the gate needs about 2.5 ns of setup at ss_cold:
+with the clock stopped low in retention, RET rising 3 ns before the next edge (ren falling 2.4
+ns before it) did not stop that edge.
 
-The bench benches/retpath.sp holds the sequencer with the blocks its outputs and CLK drive
-(timing, decoder, 16 write drivers and precharge, pgate, the generator's gate loads), presents
-an access and a new TRIM 3 ns before the entry edge with RET at a setup that it bisects, and
-checks that no access starts, TQ keeps its code, the trim register's gated clock stays low and
-RDY falls. It then counts the 24 boosted clocks into retention, gives five edges at 10 MHz with
-RET held 1 (the sequencer must stay asleep with GCLK low) and drops RET at a setup that it
-bisects before the next edge, which must wake the sequencer (OFF falls at that edge, SLEEP 4 and
-RDY 8 clocks later). With the clock gate (05c31fc, gear, schematic) every check holds at the
-datasheet's 3 ns at all five corners of the specification; the least setup at ss_cold is 1.875
-ns at the entry edge (write and read) and 1.875 ns at the wake edge (to 0.375 ns: at 1.5 ns the
-gate missed the edge and the sequencer woke one clock late), margin 1.125 ns; at tt 0.5625 ns
-(entry) and 0.75 ns (wake), at ff_hot 0.375 ns (entry) and at most 0.375 ns (wake, the least
-tried), at sf_hot 0.84 ns (entry) and 0.75 ns (wake), at fs_hot 0.5625 and 0.75 ns. GCLK follows
-CLK at its pin by 2.20, 0.57, 0.30, 0.88 and 0.69 ns at ss_cold, tt, ff_hot, sf_hot and fs_hot,
-the trim register's clock by 4.57, 1.13, 0.57, 1.68 and 1.40 ns. Before the clock gate (08ad568,
-trapezoidal) the entry's least setup was 2.06 ns at ss_cold, 1.22 ns at sf_hot, 0.56 ns at tt
-and fs_hot, 0.38 ns at ff_hot, and 3.63 ns at the crossing sf, 1.1 V, 0 C, where 3 ns did not
-hold; the crossings are not rerun with the clock gate. Figures and runs below.
-TRIM's setup is benched only at the entry edge (where it must not load); a normal load with
-TRIM 3 ns before the edge is not in retpath (the trim register loads TRIM 300 ns early there).
+The cost is delay from CLK: GCLK comes one clock gate after CLK and the trim register's clock
+two, so RET (at the mode register's D pins and the trim load enable) and TRIM (at the trim
+register's D pins) must be held past CLK rising by about those delays. In seq_timing GCLK follows
+CLK at its pin by 1.92, 0.60, 0.33, 0.83 and 0.85 ns at ss_cold, tt, ff_hot, sf_hot and fs_hot,
+the trim register's clock by 4.37, 1.23, 0.65, 1.71 and 1.70 ns. So the datasheet asks EN, WE and
+RET to be set up 6 ns before CLK rises and TRIM 3 ns; EN, WE and RET to be held 3 ns after it and
+TRIM 6 ns.
+
+The benches benches/seq_timing.sp and seq_timing_margin.sp (scripts/gen_seq_timing.py) hold the
+sequencer with the blocks that its outputs and CLK drive (benches/seq_loads.spice: timing,
+decoder, 16 write drivers and precharge, pgate, the generator's and sense amplifiers' gates),
+every input through a buf_2 and CLK through a clkbuf_16, and place every input at its setup and
+hold at the pins (the buffers' delays measured first): an input holds its value only from its
+setup to its hold and the complement outside. They check six accesses and trim loads (reads and
+writes after each other, one edge with no access, a repeated code that is the trim hold's
+test), the entry edge with an access presented, the 24 counted clocks, five edges at 10 MHz in
+retention, a stopped clock with RET falling and rising again before the next edge, the wake
+and two accesses after it. seq_timing runs at the datasheet's figures, seq_timing_margin with
+each 1 ns shorter. benches/retpath.sp (RET's least setup by bisection, outside CI) ran on the
+kit's plain netlists before the cells carried their junction areas; its figures in the tables
+below are of that netlist.
 
 ## Sense amplifier
 
