@@ -71,6 +71,12 @@ class Plan:
     def edge(self, t, high=50.0):
         self.clk.append((t, t + high))
 
+    def run(self, t, n, period, high=50.0):
+        """n edges from t, period apart; returns the last edge's time."""
+        for k in range(n):
+            self.edge(t + k * period, high)
+        return t + (n - 1) * period
+
     def window(self, t_edge, values, t_next_values_edge=None):
         """values: {input: v} held from tsu before t_edge to its hold after it; the complement
         of the next window's value outside (written when the next window is set)."""
@@ -109,11 +115,7 @@ def build():
     p = Plan()
     checks = []
     # counted wake from RST_N at 500 ns: 8 edges at 2 MHz
-    t = 750.0
-    for _ in range(8):
-        p.edge(t, 250.0)
-        t += 500.0
-    t_rdy = t - 500.0
+    t_rdy = p.run(750.0, 8, 500.0, 250.0)
     # accesses at 10 MHz
     seq = [("write", 5), ("read", 5), ("read", 10), ("write", 10), ("none", 5), ("read", 5)]
     # before the first window every input at its complement
@@ -131,20 +133,13 @@ def build():
     p.edge(t_entry, 50.0)
     p.window(t_entry, dict(EN=1, WE=1, RET=1, **trim_bits(10)))
     checks.append(("entry", "a7", t_entry, None, code))
-    # after the entry edge: EN, WE 0 and TRIM 10 steady; RET 0 (complement) then 1 at +1 us
+    # after the entry edge: EN, WE 0 and TRIM 5 (the complement of its 10) steady; RET 0 (its
+    # complement) then 1 from 1 us after the entry edge
     p.steady(t_entry + 50.0, dict(EN=0, WE=0, **trim_bits(5)))
     p.steady(t_entry + 1000.0, dict(RET=1))
-    t = t_entry + 500.0
-    for _ in range(24):
-        p.edge(t, 250.0)
-        t += 500.0
-    t_b24 = t - 500.0
+    t_b24 = p.run(t_entry + 500.0, 24, 500.0, 250.0)
     checks.append(("boost", "b24", t_b24, None, None))
-    t = t_b24 + 100.0
-    for _ in range(5):
-        p.edge(t)
-        t += 100.0
-    t_r5 = t - 100.0
+    t_r5 = p.run(t_b24 + 100.0, 5, 100.0)
     # clock stopped low; RET falls 150 ns into the stop, rises at its setup before the next edge
     t_s1 = t_r5 + 1250.0
     p.steady(t_r5 + 200.0, dict(RET=0))
@@ -157,11 +152,7 @@ def build():
     p.t["RET"].append((f"{t_w0:.3f}-tsu", 0))
     p.t["RET"].append((f"{t_w0:.3f}+th", 1))
     p.t["RET"].append((f"{t_w0 + 250.0:.3f}", 0))
-    t = t_w0 + 500.0
-    for _ in range(8):
-        p.edge(t, 250.0)
-        t += 500.0
-    t_w8 = t - 500.0
+    t_w8 = p.run(t_w0 + 500.0, 8, 500.0, 250.0)
     checks.append(("wake", "w0", t_w0, None, t_w8))
     # two accesses after the wake
     t = t_w8 + 500.0

@@ -46,8 +46,8 @@ loads, the sequencer as the kit's standard cells, nothing drawn yet. None is fro
 layout or from the model (neither exists yet). Rows marked "CI run at e2dbed3" come from the CI
 run of this session (`.ci/run` on a fresh clone of e2dbed3 with ../shared beside it, empty
 HOME, `signoff run signoff/sram16x16.toml -j 7`, started 2026-12-27 20:36 UTC; the spec check
-took 4501 s and ended SIGNOFF FAIL: retention_rail gave no value at ss_cold, code 15 (now
-pending), and the stretch rows' standby at tt, 37 C was refused by its measurement (the clocked
+took 4501 s and ended SIGNOFF FAIL: retention_rail gave no value at ss_cold, code 15 (since
+met with the sequencer's 4x clock gate), and the stretch rows' standby at tt, 37 C was refused by its measurement (the clocked
 windows, since moved to standby_clk, d211b91); nothing else ran on the machine but two standby
 runs in its last 40 minutes). Others come from a `signoff sim` of one bench, named with its
 corner and commit (one ngspice thread, on a machine shared with other runs), or from the CI run
@@ -59,7 +59,7 @@ signoff/pending. One-thread wall times are in "CI time of sram16x16" (doc folder
 | pattern_typical | pattern.errors | 0 | tt | 0 (rail_err_steps 0.58) | CI run at e2dbed3 | met |
 | pattern | pattern.errors | 0 | every corner | 0 at every corner; the rail's least value after the bypass opens dips under code less one step in the first boosted entry (signoff/pending: entry-undershoot) | CI run at e2dbed3 | met |
 | pattern_rail | pattern.rail_err_steps | at most 1 | every corner | tt 0.58, ss_cold 0.47, ff_hot 0.62, sf_hot 0.31, fs_hot 0.58 | CI run at e2dbed3 | met |
-| retention_rail (project row) | retention.rail_err_steps | at most 1 | every corner | through the sequencer: no value at ss_cold, code 15 (the sequencer's BOOST did not fall within the bench's clock edges: signoff/pending); ss_cold's trim code 0.47 and code 0 0.59 step in the same run; fs_hot 0.962 (code 0) and tt 0.733 at 08edd28's cell (`retention --corner fs_hot,tt` at 6a146d1) | CI run at e2dbed3; `signoff sim` at 6a146d1 | open (pending) |
+| retention_rail (project row) | retention.rail_err_steps | at most 1 | every corner | ss_cold 0.548 step through the sequencer with its 4x clock gate (the entry counter now counts 24 edges; with the 1x gate the CI run at e2dbed3 gave no value there: the design-failure notes); fs_hot 0.962 (code 0) and tt 0.733 at 08edd28's cell | `signoff sim signoff/sram16x16.toml retention --corner ss_cold` at 93018f4 (431 s wall); `retention --corner fs_hot,tt` at 6a146d1 | met |
 | read_access | read.t_access_ns | at most 20 | ss_cold, 0 and 70 C | 9.566 (0 C), 6.487 (70 C), every bit right | CI run at e2dbed3 | met |
 | hold_snm | snm.hold_snm_mv | at least 30, 30 samples | every corner | worst 39.29 (sf_hot, sample 20) | CI run at e2dbed3 | met |
 | write_margin | wm.wtv_mv | at least 150, 30 samples | ss_cold, 0 and 70 C | worst 277.45 (70 C, sample 18) | CI run at e2dbed3 | met |
@@ -78,6 +78,8 @@ signoff/pending. One-thread wall times are in "CI time of sram16x16" (doc folder
 | settle_ramp_time (project row) | settle_ramp.t_sel_us | at most 10 000 us | every corner | power-up from 0 V in 10 us and over 10 ms (RST_N at half the supply), the first TRIM load 5 ms after RST_N: the tap within 0.25 step by 5 000.1 us after RST_N at ss_cold (0.1 us after the load), at once elsewhere | CI run at e2dbed3 | met |
 | settle_ramp_rail (project row) | settle_ramp.rail_err_steps | at most 1 | every corner | 0.52 to 0.61 step (worst sf_hot) | CI run at e2dbed3 | met |
 | entry_stopped_clock (project row) | entry_stop.bit_margin_mv | at least 0 | every corner | every bit kept with the clock stopped 200 us in entry: least margin tt 300.4, ss_cold 303.7, ff_hot 321.7, sf_hot 363.7, fs_hot 334.6 mV; the boosted current while stopped 0.75 (ss_cold) to 2.50 uA (ff_hot; entry_stop at cba9dfa) | CI run at e2dbed3 | met |
+| seq_input_timing (project row) | seq_timing.fails | 0 | every corner | 0 at all five: every access, trim load, the entry, the counted entry, retention through a stopped clock with RET moving, and the wake, with EN, WE, RET set up 6 ns, TRIM 3 ns, holds 3 ns (TRIM 6 ns) at the pins; the sequencer's cells extracted (seq_rc); at ss_cold WE to RDQ 2.80 ns, GCLK 1.92 ns and the trim clock 4.37 ns after CLK | `signoff sim signoff/sram16x16.toml seq_timing seq_timing_margin --corner tt,ss_cold,ff_hot,sf_hot,fs_hot -j 6` on the tree of 93018f4 (its extracted netlist then named seq), 308 to 362 s a run | met |
+| seq_input_timing_margin (project row) | seq_timing_margin.fails_margin | 0 | every corner | 0 at all five with each setup and hold 1 ns shorter | as above, 351 to 407 s a run | met |
 | standby_typical_37c (stretch) | standby.i_standby_na | at most 20 | tt, 37 C | 8.73 nA, settled in two windows (generator 8.64 nA) | `standby --corner tt --at temp=37` at d211b91 (952 s wall); the CI run at e2dbed3 refused it (the clocked windows, above) | met (stretch) |
 | generator_quiescent (stretch) | standby.i_gen_na | at most 5 | tt, 37 C | 8.64 nA (12.24 nA at ff_hot, 70 C, inside its 15 nA share) | as above | missed (stretch, gates nothing) |
 | model_standby_agreement | model.standby_err_pct | at most 20 | every corner | no model yet | | not built |

@@ -51,3 +51,4 @@ a row says otherwise.
 | generator-dc-path | The generator's operating point depends on the solver's path (found while speeding the hold-SNM sweeps) | not fixed; listed in signoff/pending (generator-dc-path) | rail up to about 1 mV apart between the old and new snm decks at sf_hot and fs_hot (hold SNM up to 0.8 mV), also at reltol 1e-6; at ss_cold, nominal, reltol 1e-6 with source stepping, a second solution with the selector at 19 mV and the rail at 61 mV | `signoff sim signoff/sram16x16.toml snm --samples 30` at f0b36dc and 93ab4b4 ("CI time of sram16x16", The hold-SNM bench's sweeps); copies of run.sp |
 | fs_hot-code0 | The 7-unit header leaves code 0 at fs_hot out of its band | the OTA's loads at 2 units with the header drive and pull-down doubled (e3c7988) | retention_rail at fs_hot, code 0: 1.10 steps at f0b36dc, 0.92 at e3c7988; the pair's room at code 0, fs_hot -67 then -51 mV | `signoff sim signoff/sram16x16.toml retention loop` at f0b36dc and e3c7988 |
 | inputs-in-retention | The datasheet never said what inputs other than CLK may do in retention | the datasheet's retention row and "Block interfaces": every input but CLK is held still in retention; the standby figures assume it | documents only; no bench of moving inputs in retention | none (documents) |
+| seq-input-timing | With junction areas the sequencer missed its 3 ns setups and holds at ss_cold | 4x clock gate, NAND4 qualifiers; EN, WE, RET set up 6 ns | 0 fails, also 1 ns inside | seq_timing, seq_timing_margin, five corners |
