@@ -71,7 +71,7 @@ signoff/pending. One-thread wall times are in "CI time of sram16x16" (doc folder
 | generator_phase_margin | loop.pm_deg | at least 45 | every corner | tt 53.3, ss_cold 56.1, ff_hot 53.7, sf_hot 53.1, fs_hot 70.4 | CI run at e2dbed3 | met |
 | generator_startup | startup.t_settle_us | at most 10 | every corner | tt 1.92, ss_cold 3.39, ff_hot 1.22, sf_hot 2.46, fs_hot 2.37 | CI run at e2dbed3 (entry from one source edge) | met |
 | sense_mismatch | sa.errors | 0, 30 samples | every corner | 0 in all 150 samples | CI run at e2dbed3 | met |
-| standby_clocked (project row) | standby_clk.i_standby_clk_na | at most 150 | ff_hot | 76.23 nA with CLK at 10 MHz and RET held 1, settled in two windows of 20 periods (76.42 and 76.23 nA), every part positive: sequencer 51.88, generator 12.13, header 6.58, decoder 3.38, sense amplifiers 1.58, array 0.67 nA; 14.14 nA with the clock stopped | CI run at e2dbed3 (standby's clocked windows) and `standby_clk --corner ff_hot` at d211b91 (the same figures; 802 s wall) | met |
+| standby_clocked (project row) | standby_clk.i_standby_clk_na | at most 150 | ff_hot | 76.05 nA with CLK at 10 MHz and RET held 1, settled in two windows of 20 periods (76.11 and 76.05 nA), every part positive: sequencer 51.37, generator 12.31, header 6.75, decoder 3.39, sense amplifiers 1.57, array 0.67 nA; 14.21 nA with the clock stopped (sequencer 0.94 nA). The sequencer on the kit's plain cell netlists: with its junction areas (seq_rc) not measured to the end (signoff/pending: standby-clocked-junction-areas) | `signoff sim signoff/sram16x16.toml standby_clk --corner ff_hot` at 93018f4 (913 s wall) | met on the plain netlists |
 | settle_trim_time (project row) | settle_trim.t_sel_us | at most 1000 us | every corner | the tap within 0.25 step of the loaded code at most 0.44 us after the load (ss_cold; 0 at the other corners), a TRIM load down from code + 1 and up from code - 1 through the sequencer | CI run at e2dbed3 | met |
 | settle_trim_over (project row) | settle_trim.sel_over_steps | at most 0.25 | every corner | at most 0.045 step above the loaded code (ff_hot); least -0.201 (sf_hot) | CI run at e2dbed3 | met |
 | settle_trim_rail (project row) | settle_trim.rail_err_steps | at most 1 | every corner | retention entered at the edge after the load: 0.20 to 0.57 step (worst ff_hot) | CI run at e2dbed3 | met |
