@@ -195,6 +195,14 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
 
 ## Simulation
 
+- **A second transient in one seq_timing deck never finished.** The first seq_timing deck ran
+  the datasheet's figures and the margin's in one .control loop (alterparam, reset, tran); at tt
+  and ss_cold the log ended after the second run's operating point and signoff took no figure
+  from the run. A loop over words (`foreach run datasheet margin` with `if $run eq margin`) had
+  also applied the margin's values in the first pass: ngspice compares vectors, not words. Cause
+  of the lost second run not found. Fix: two decks, seq_timing and seq_timing_margin, one
+  transient each after the buffers' delay run; the margin case alone ran to its end.
+
 - **The step control did not see the sense amplifier.** read at ss_cold, 0 C (`signoff sim
   signoff/sram16x16.toml read --corner ss_cold`): "no falling crossing" for Q0; the read of
   row 0 (all 1s) gave Q0 = 0 although RBL0 stood at 1.10 V against VREF 0.85 V when SAE rose. A
