@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Measurements of the whole-macro benches, from the data that each deck writes.
+"""Measurements of the whole-macro benches and of the sequencer's clocked standby, from the data
+that each deck writes.
 
-usage: measure.py pattern|read|standby|standby_clk|active|longret|powerup_fast|powerup_slow
+usage: measure.py pattern|read|standby|standby_clk|seq_standby_clk|active|longret|powerup_fast|
+                  powerup_slow
                   [DATA [PLAN]]
 (the power-up benches are measured as longret is)
 DATA defaults to $SIGNOFF_DIR/<bench>.data (ngspice wrdata with one time column and a header
@@ -309,6 +311,62 @@ def standby_clk(data_path, plan):
     standby_parts(d, parts, clk_windows, "clk")
 
 
+SEQ_NETLISTS = {"plain": "p", "rc": "r"}
+
+
+def seq_standby_clk(data_path, plan):
+    """The sequencer alone in retention with the clock running, on the kit's plain cell netlists
+    and on the extracted cells side by side (benches/seq_standby_clk.sp). For each level set of
+    the held inputs (the plan's "levels", in order; the first is standby_clk's) and each netlist,
+    the supply current over the last of two successive windows, which must agree within 5%:
+    i_seq_<netlist>_<set>_na (and _prev_na). Then, per netlist, the worst over the level sets,
+    i_seq_clk_<netlist>_na, and d_seq_clk_rc_na: the extracted cells' worst less the plain
+    figure at the first set, what the junction areas and the other held levels add to the
+    sequencer's share of standby_clk. Through every window each sequencer must be in retention
+    (PG_N and SLEEP high, RDY low, its gated clock low)."""
+    cols = ["vdd", "i_p", "i_r"] + [f"{n}_{k}" for k in SEQ_NETLISTS.values()
+                                    for n in ("pg", "sleep", "rdy", "gclk")]
+    d = read_data(data_path, cols)
+    t = d["time"]
+    levels = plan["levels"]
+    if not levels:
+        raise MeasureError("the plan holds no level set")
+    worst, plain_first = {}, None
+    for name, windows in levels.items():
+        if len(windows) != 2:
+            raise MeasureError(f"level set {name}: {len(windows)} windows, expected two in "
+                               "succession")
+        (a0, a1), (b0, b1) = windows
+        if not (a0 < a1 <= b0 < b1):
+            raise MeasureError(f"level set {name}: the windows are not in succession")
+        vh = mean_over(t, d["vdd"], a0, b1) / 2
+        for net, k in SEQ_NETLISTS.items():
+            sel = window(t, a0, b1)
+            lo = {n: float(np.min(d[f"{n}_{k}"][sel])) for n in ("pg", "sleep")}
+            hi = {n: float(np.max(d[f"{n}_{k}"][sel])) for n in ("rdy", "gclk")}
+            if min(lo.values()) < vh or max(hi.values()) > vh:
+                raise MeasureError(f"level set {name}: the {net} sequencer is not in retention "
+                                   f"(PG_N min {lo['pg']:.3g} V, SLEEP min {lo['sleep']:.3g} V, "
+                                   f"RDY max {hi['rdy']:.3g} V, gated clock max "
+                                   f"{hi['gclk']:.3g} V)")
+            prev = steady_mean(t, d[f"i_{k}"], a0, a1, f"i(vm_{k})")
+            last = steady_mean(t, d[f"i_{k}"], b0, b1, f"i(vm_{k})")
+            emit(f"i_seq_{net}_{name}_prev_na", 1e9 * prev)
+            emit(f"i_seq_{net}_{name}_na", 1e9 * last)
+            if not settled(prev, last):
+                raise MeasureError(f"not settled: the {net} sequencer at level set {name} "
+                                   f"{1e9 * prev:.4g} nA then {1e9 * last:.4g} nA")
+            if not last > 0:
+                raise MeasureError(f"the {net} sequencer at level set {name} draws "
+                                   f"{1e9 * last:.4g} nA: not positive")
+            if net == "plain" and plain_first is None:
+                plain_first = last
+            worst[net] = max(worst.get(net, last), last)
+    for net in SEQ_NETLISTS:
+        emit(f"i_seq_clk_{net}_na", 1e9 * worst[net])
+    emit("d_seq_clk_rc_na", 1e9 * (worst["rc"] - plain_first))
+
+
 def active(data_path, plan):
     d = read_data(data_path, ["vdd", "i_vdd"])
     t, i = d["time"], -d["i_vdd"]
@@ -357,7 +415,7 @@ def longret(data_path, plan):
 
 
 BENCHES = {"pattern": pattern, "read": read, "standby": standby, "standby_clk": standby_clk,
-           "active": active,
+           "seq_standby_clk": seq_standby_clk, "active": active,
            "longret": longret, "powerup_fast": longret, "powerup_slow": longret}
 
 

@@ -481,3 +481,103 @@ def test_read_access_takes_the_latest_bit_wherever_it_is():
             path = os.path.join(d, "read.data")
             out = run(measure.read, path, read_record(path, late=late))
             assert out["t_access_ns"] == pytest.approx(7.0, abs=0.05)
+
+
+# seq_standby_clk: two sequencers (plain, rc) in retention with a 10 MHz clock from 20 us; level
+# set "held" from 20 to 24.225 us, "complement" after it. Each draws a leakage and, at every
+# rising edge, a triangle of charge 0.4 ns wide: the plain one 10 nA and 4 fC (40 nA more at
+# 10 MHz), the extracted one 20 nA and 10 fC (100 nA more). The windows start in the middle of a
+# low phase and hold twenty whole periods.
+SEQ_PLAN = {"levels": {"held": [[20.225e-6, 22.225e-6], [22.225e-6, 24.225e-6]],
+                       "complement": [[26.225e-6, 28.225e-6], [28.225e-6, 30.225e-6]]}}
+SEQ_COLS = ["vdd", "i_p", "i_r"] + [f"{n}_{k}" for k in ("p", "r")
+                                   for n in ("pg", "sleep", "rdy", "gclk")]
+
+
+def seq_rows(leak_p, q_p, leak_r, q_r):
+    """leak_* and q_* are (held, complement) pairs; returns the data rows."""
+    edges = 20e-6 + 0.1e-6 * np.arange(110)
+    t = np.unique(np.concatenate([np.linspace(0, 31e-6, 3101), edges, edges + 0.2e-9,
+                                  edges + 0.4e-9]))
+    rows = [t, np.full_like(t, 1.3)]
+    for leak, q in ((leak_p, q_p), (leak_r, q_r)):
+        second = t >= 24.225e-6
+        i = np.where(second, leak[1], leak[0])
+        peak = np.where(second, q[1], q[0]) / 0.2e-9   # triangle 0.4 ns wide holds q
+        for e in edges:
+            rise = (t >= e) & (t <= e + 0.4e-9)
+            i = i + np.where(rise, peak * (1 - np.abs(t - e - 0.2e-9) / 0.2e-9), 0.0)
+        rows.append(i)
+    for _ in range(2):
+        rows += [np.full_like(t, 1.3), np.full_like(t, 1.3), np.zeros_like(t), np.zeros_like(t)]
+    return np.column_stack(rows)
+
+
+def test_seq_standby_clk_known_currents_either_order(tmp_path):
+    path = tmp_path / "seq.data"
+    # complement worse than held: plain 50 then 60 nA, extracted 120 then 150 nA
+    write(path, SEQ_COLS, seq_rows((10e-9, 20e-9), (4e-15, 4e-15), (20e-9, 50e-9),
+                                   (10e-15, 10e-15)))
+    out = run(measure.seq_standby_clk, path, SEQ_PLAN)
+    assert out["i_seq_plain_held_na"] == pytest.approx(50, rel=2e-3)
+    assert out["i_seq_rc_complement_na"] == pytest.approx(150, rel=2e-3)
+    assert out["i_seq_clk_plain_na"] == pytest.approx(60, rel=2e-3)
+    assert out["i_seq_clk_rc_na"] == pytest.approx(150, rel=2e-3)
+    assert out["d_seq_clk_rc_na"] == pytest.approx(100, rel=2e-3)
+    # held worse than complement: the worst is taken from the first set
+    write(path, SEQ_COLS, seq_rows((20e-9, 10e-9), (4e-15, 4e-15), (50e-9, 20e-9),
+                                   (10e-15, 10e-15)))
+    out = run(measure.seq_standby_clk, path, SEQ_PLAN)
+    assert out["i_seq_clk_plain_na"] == pytest.approx(60, rel=2e-3)
+    assert out["i_seq_clk_rc_na"] == pytest.approx(150, rel=2e-3)
+    assert out["d_seq_clk_rc_na"] == pytest.approx(90, rel=2e-3)
+
+
+def test_seq_standby_clk_refuses_unsettled_awake_or_returning(tmp_path):
+    path = tmp_path / "seq.data"
+    base = seq_rows((10e-9, 10e-9), (4e-15, 4e-15), (20e-9, 20e-9), (10e-15, 10e-15))
+    t = base[:, 0]
+    # the extracted sequencer's edge charge doubled in the second window of the first set, or
+    # in its first window: refused either way
+    for doubled in ((t >= 22.225e-6) & (t < 24.225e-6), (t >= 20.225e-6) & (t < 22.225e-6)):
+        rows = base.copy()
+        rows[:, 3] = np.where(doubled, 2 * (rows[:, 3] - 20e-9) + 20e-9, rows[:, 3])
+        write(path, SEQ_COLS, rows)
+        with pytest.raises(measure.MeasureError, match="not settled: the rc sequencer"):
+            run(measure.seq_standby_clk, path, SEQ_PLAN)
+    # the plain sequencer's RDY high in the second set: not in retention
+    rows = base.copy()
+    rows[t > 27e-6, 6] = 1.3
+    write(path, SEQ_COLS, rows)
+    with pytest.raises(measure.MeasureError, match="plain sequencer is not in retention"):
+        run(measure.seq_standby_clk, path, SEQ_PLAN)
+    # the extracted sequencer returning its charge (signs swapped): refused
+    rows = base.copy()
+    rows[:, 3] = -rows[:, 3]
+    write(path, SEQ_COLS, rows)
+    with pytest.raises(measure.MeasureError, match="not positive"):
+        run(measure.seq_standby_clk, path, SEQ_PLAN)
+
+
+def test_seq_standby_clk_garbled_missing_or_bad_plan_fails(tmp_path):
+    path = tmp_path / "seq.data"
+    write(path, SEQ_COLS, seq_rows((10e-9, 10e-9), (4e-15, 4e-15), (20e-9, 20e-9),
+                                   (10e-15, 10e-15)))
+    lines = open(path).read().splitlines()
+    lines[500] = lines[500].rsplit(" ", 1)[0] + " oops"
+    bad = tmp_path / "garbled.data"
+    bad.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="unparsed"):
+        measure.seq_standby_clk(str(bad), SEQ_PLAN)
+    bad.write_text("\n".join(lines[:1] + [x.rsplit(" ", 1)[0] for x in lines[1:]]) + "\n")
+    with pytest.raises(measure.MeasureError, match="values, expected rows"):
+        measure.seq_standby_clk(str(bad), SEQ_PLAN)
+    with pytest.raises(measure.MeasureError, match="no such data file"):
+        measure.seq_standby_clk(str(tmp_path / "none.data"), SEQ_PLAN)
+    with pytest.raises(measure.MeasureError, match="expected two"):
+        measure.seq_standby_clk(str(path), {"levels": {"held": [[20.225e-6, 22.225e-6]]}})
+    with pytest.raises(measure.MeasureError, match="not covered"):
+        measure.seq_standby_clk(str(path), {"levels": {"held": [[30.225e-6, 32.225e-6],
+                                                                [32.225e-6, 34.225e-6]]}})
+    with pytest.raises(measure.MeasureError, match="no level set"):
+        measure.seq_standby_clk(str(path), {"levels": {}})
