@@ -71,7 +71,8 @@ signoff/pending. One-thread wall times are in "CI time of sram16x16" (doc folder
 | generator_phase_margin | loop.pm_deg | at least 45 | every corner | tt 53.3, ss_cold 56.1, ff_hot 53.7, sf_hot 53.1, fs_hot 70.4 | CI run at e2dbed3 | met |
 | generator_startup | startup.t_settle_us | at most 10 | every corner | tt 1.92, ss_cold 3.39, ff_hot 1.22, sf_hot 2.46, fs_hot 2.37 | CI run at e2dbed3 (entry from one source edge) | met |
 | sense_mismatch | sa.errors | 0, 30 samples | every corner | 0 in all 150 samples | CI run at e2dbed3 | met |
-| standby_clocked (project row) | standby_clk.i_standby_clk_na | at most 150 | ff_hot | 76.05 nA with CLK at 10 MHz and RET held 1, settled in two windows of 20 periods (76.11 and 76.05 nA), every part positive: sequencer 51.37, generator 12.31, header 6.75, decoder 3.39, sense amplifiers 1.57, array 0.67 nA; 14.21 nA with the clock stopped (sequencer 0.94 nA). The sequencer on the kit's plain cell netlists: with its junction areas (seq_rc) not measured to the end (signoff/pending: standby-clocked-junction-areas) | `signoff sim signoff/sram16x16.toml standby_clk --corner ff_hot` at 93018f4 (913 s wall) | met on the plain netlists |
+| standby_clocked (project row) | standby_clk.i_standby_clk_na | at most 150 | ff_hot | 76.05 nA with CLK at 10 MHz and RET held 1, settled in two windows of 20 periods (76.11 and 76.05 nA), every part positive: sequencer 51.37, generator 12.31, header 6.75, decoder 3.39, sense amplifiers 1.57, array 0.67 nA; 14.21 nA with the clock stopped (sequencer 0.94 nA). The sequencer on the kit's plain cell netlists; with its cells' junction areas and wire loads it draws 55.2 nA more (standby_clocked_seq, next row), so the macro's figure is 131.3 nA (76.05 + 55.24; the rest of the macro as measured here) | `signoff sim signoff/sram16x16.toml standby_clk --corner ff_hot` at 93018f4 (913 s wall) | met: 131.3 nA with the sequencer's junction areas |
+| standby_clocked_seq (project row) | seq_standby_clk.i_seq_clk_rc_na | at most 125 (150 less the rest of standby_clocked, 24.7 nA) | ff_hot | 106.07 nA: the sequencer with its cells extracted (junction areas, wire loads) in retention, CLK at 10 MHz, RET held 1, the worse of two held input levels (106.07 with EN = WE = 0 and TRIM at the code, 106.06 with their complements), settled in two windows of 10 periods (105.37 and 106.07 nA); the same sequencer on the kit's plain netlists beside it 50.83 nA (standby_clk's share 51.37 nA), so junction areas and wires add 55.24 nA | `signoff sim signoff/sram16x16.toml seq_standby_clk --corner ff_hot` on the tree of 0953045 (581 s wall) | met |
 | settle_trim_time (project row) | settle_trim.t_sel_us | at most 1000 us | every corner | the tap within 0.25 step of the loaded code at most 0.44 us after the load (ss_cold; 0 at the other corners), a TRIM load down from code + 1 and up from code - 1 through the sequencer | CI run at e2dbed3 | met |
 | settle_trim_over (project row) | settle_trim.sel_over_steps | at most 0.25 | every corner | at most 0.045 step above the loaded code (ff_hot); least -0.201 (sf_hot) | CI run at e2dbed3 | met |
 | settle_trim_rail (project row) | settle_trim.rail_err_steps | at most 1 | every corner | retention entered at the edge after the load: 0.20 to 0.57 step (worst ff_hot) | CI run at e2dbed3 | met |
@@ -172,8 +173,10 @@ printed).
 - The sequencer's RET reaches each thing it must stop through kit gates placed by hand
   (RDQ and WRQ through an inverter, a NAND4 and an inverter, the mode register through A21O and
   O21AI), and the trim register loads through a kit clock gate whose enable is a NOR2 of RET
-  and RDY. In its own bench (seq_timing) its kit cells are simulated from their extracted layouts
-  (the whole-macro benches use the kit's plain netlists: signoff/pending seq-junction-areas);
+  and RDY. In its own benches (seq_timing, seq_standby_clk) its kit cells are simulated from
+  their extracted layouts (the whole-macro benches use the kit's plain netlists: signoff/pending
+  seq-junction-areas, and the sequencer's share of the clocked standby is taken on the extracted
+  cells alone);
   at ss, 1.1 V, 0 C they take about 1 ns a stage, so EN, WE and RET need 6 ns of setup, not the 3 ns of A and D (the
   periphery's design notes).
 
@@ -196,4 +199,4 @@ with its run.
 | wake | RET = 0 at a CLK rising edge in retention; RDY rises 8 clocks later (4 with the rows clamped, 4 free) |
 | reset | RST_N low (asynchronous) enters the clamped wake: VDDP and the rail rise with every row clamped, RDY follows 8 clocks after RST_N rises; the trim register resets to 15; RST_N may rise anywhere on the supply's ramp, even at half the supply (the tap: settle_ramp at every corner; the whole macro: powerup_slow at ss_cold, RST_N at 5 ms of a 10 ms ramp, every bit right) |
 | trim | TRIM[3:0] is loaded at CLK rising only while RDY = 1 and RET = 0 (a sleep runs at the code loaded before its entry edge); rail (code + 4) VDD / 30 in retention; no settling wait: the tap follows the trim register by charge within about 0.2 us (retgen's tap hold), so RET may rise at the edge after the one that loads TRIM, after a power-up too (settle_trim, settle_ramp) |
-| retention | between accesses the clock may stop, high or low; in retention (after the 24th boosted clock, up to the wake edge) it may stop, high or low, or run at up to 10 MHz, and only the sequencer's clock gate sees it; every input but CLK (A, D, EN, WE, RET, TRIM) is held still there (RET moves only for the wake edge, or while the clock is stopped), and the standby figures assume it; with CLK at 10 MHz standby at ff_hot is 76.4 nA against 14.1 nA with it stopped (the results table, standby_clocked) |
+| retention | between accesses the clock may stop, high or low; in retention (after the 24th boosted clock, up to the wake edge) it may stop, high or low, or run at up to 10 MHz, and only the sequencer's clock gate sees it; every input but CLK (A, D, EN, WE, RET, TRIM) is held still there (RET moves only for the wake edge, or while the clock is stopped), and the standby figures assume it; with CLK at 10 MHz standby at ff_hot is 131.3 nA with the sequencer's cells' junction areas (76.05 nA on their plain netlists) against 14.2 nA with it stopped (the results table, standby_clocked and standby_clocked_seq) |

@@ -65,6 +65,7 @@ average given.
 | retpath | 0 (no row) | 08ad568, five corners | 5.1 to 6.3 min a corner | 5 to 8 |
 | seq_timing | 5 (row seq_input_timing) | the tree of 93018f4, five corners, -j 6 | 308 to 362 s (5.1 to 6.0 min) | 3.5 to 6 |
 | seq_timing_margin | 5 (row seq_input_timing_margin) | as above | 351 to 407 s (5.9 to 6.8 min) | 3.5 to 6 |
+| seq_standby_clk | 1 (row standby_clocked_seq, ff_hot) | 0953045, ff_hot, -j 1 | 581 s (9.7 min; 19 min with twice the clocked windows) | beside up to two other runs (not recorded) |
 | column | 0 (no row; make crossings) | e6a7d76, one crossing | 53 s | 5 to 8 |
 | longret | 0 (no row; make long-retention) | 5e2457d, five corners, two at once | 40.7 to 50.0 min a corner | 6 to 10 |
 | longret | 0 | c8a3a05 (generator of e3c7988), tt and sf_hot at once beside other runs | 59.6 and 59.9 min; ss_cold (make long-retention, two at once, beside CI) 71 min | 4 to 10 |

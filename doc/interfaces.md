@@ -90,9 +90,12 @@ rises; RET wins over an access at the same edge. Timing captures them at CLK ris
   sequencer's gated clock follows CLK at its pin by 1.9 ns and the trim register's clock by
   4.4 ns, and the clock gate's latch needs about 2.5 ns of setup (seq_timing; every check holds
   at these figures and with each 1 ns shorter, at every corner).
-- What a running clock costs: at ff, 1.3 V, 70 C the macro draws 76.0 nA in retention with
-  CLK at 10 MHz against 14.2 nA with it stopped: the sequencer 51.4 nA (0.94 nA stopped), the
-  periphery on VDDP 11.7 nA (header 6.8, decoder 3.4, sense amplifiers 1.6 nA), the generator
-  and the array as with the clock stopped (standby_clk at 93018f4, ff_hot, schematic, the
-  sequencer on the kit's plain cell netlists; with its cells' junction areas the clocked figure
-  is not measured yet: signoff/pending standby-clocked-junction-areas).
+- What a running clock costs: at ff, 1.3 V, 70 C the macro draws 131.3 nA in retention with
+  CLK at 10 MHz against 14.2 nA with it stopped. The sequencer takes 106.1 nA of it with its
+  kit cells extracted (junction areas, wire loads; either level of the held inputs), against
+  50.8 nA on the kit's plain cell netlists (seq_standby_clk at 0953045, the two side by side);
+  the rest of the macro 24.7 nA: the periphery on VDDP 11.7 nA (header 6.8, decoder 3.4, sense
+  amplifiers 1.6 nA), the generator and the array as with the clock stopped (standby_clk at
+  93018f4, the whole macro with the plain sequencer, 76.05 nA, its share 51.4 nA). All
+  schematic. The rows standby_clocked (the whole macro, plain sequencer) and standby_clocked_seq
+  (the extracted sequencer, at most 125 nA: what the 150 nA leaves it) hold it.

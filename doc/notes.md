@@ -180,6 +180,14 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   and TRIM 6 ns): every check holds at all five corners, and with each figure 1 ns shorter
   (seq_timing and seq_timing_margin, `signoff sim` at the commit that made them).
 
+- **The clocked standby read half the sequencer's current.** standby_clk (the whole macro,
+  CLK at 10 MHz in retention) ran the sequencer on the kit's plain netlists: 51.37 nA of its
+  76.05 nA at ff_hot (93018f4). With the cells extracted from the kit's layouts, the same
+  macro run went 131 minutes at ff_hot without finishing. Cause: no junction areas and no
+  wires, so each clock moved about half the charge. Fix: seq_standby_clk runs the sequencer
+  alone on both netlists side by side (106.07 against 50.83 nA at 0953045): the macro comes to
+  131.3 nA, and row standby_clocked_seq holds the extracted sequencer to 125 nA.
+
 - **After a slow supply ramp the generator's reference stayed off.** settle_ramp at sf_hot,
   10 ms ramp (9ebd9ee): the rail in the first retention fell to 117 mV (floor 330 mV); the
   reference's G3 sat at 84 mV and only started by itself about 20 ms after the ramp; at the

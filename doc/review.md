@@ -37,7 +37,7 @@ a row says otherwise.
 | RV-5 | RET loses to an access at its setup at ss_cold | RET through one kit gate to each thing it stops (RDQ, WRQ by NOR2; the mode register by A21O and O21AI); the trim register loads through a kit clock gate enabled by NOR2(RET, !RDY); benches/retpath.sp times RET against the clock and bisects the least setup | least RET setup 6.13 ns before, 2.06 ns after at ss_cold (margin 0.94 ns); 0.38 to 1.22 ns at the other corners; pattern at ss_cold 0 errors, trim_moves 0 (16 errors before); 3.63 ns at the crossing sf, 1.1 V, 0 C (signoff/pending: retpath-sf-cold) | `signoff sim signoff/sram16x16.toml retpath --corner C` and `pattern --corner ss_cold --samples 0` at 08ad568; `make crossings` |
 | RV-6 | CI sits at 85% of its hard limit | scripts/jobs.sh takes signoff's job count from cores and memory (six here); each bench's one-thread wall time and every change of method shown old against new in "CI time of sram16x16"; trtol 20 in pattern and standby (222ff13), shown old against new at every corner of their rows | read at ss_cold: the same bits, t_access +0.78% (0 C) and +0.53% (70 C); sa at ss_cold, 30 samples: the same decisions; pattern at tt: the same errors and rail (0.5821 steps against 0.58); at ss_cold 16 errors in both, rail 0.385 against 0.39 steps; gear with the default chgtol refused (48 errors at ss_cold); the CI run at 5e2457d took 6550 s and the CI run of 2cc326b did not finish within 7200 s; at 988e73e the generator benches' array as one tile (the same figures to 0.005 mV but for 0.66 mV at the ladder's code 15) and pattern with bypass (the same bits and trim moves at all five corners, the rail error up to 0.054 step larger) (signoff/pending: ci-time); at bb6c0b3 each change old against new: read t_access 9.6335 against 9.6367 ns, standby ff_hot 14.063 against 14.061 nA, active 0.17441 against 0.1743 uA, a sense-amplifier sample the same to 0.1 ps, periph_access the same to five digits; standby's 5 us sleep step refused (alternation at tt, 37 C); the CI run of 7277050 did not finish within 7200 s, bb6c0b3 took 6966 s here; trtol 20: pattern 0 errors and trim_moves 0 at all five corners in both, rail_err_steps within 0.0055 step, the rail's least value within 1.1 mV, 34 to 37% fewer points; standby ff_hot 14.056 against 14.063 nA, tt 37 C 8.7119 against 8.7107 nA; read +0.92% and +0.63% but under the planted fault its 70 C run read a word wrong (the CI run of c7b4357 failed its fault check), so read keeps the default; sa at trtol 20 refused (ff_hot sample 13 undecided); the CI run of d92774b took 4111 s here, SIGNOFF OPEN, the fault caught | the runs named in "CI time of sram16x16", with The array load and pattern's bypass and The CI run of 7277050 and the operating points, Truncation-error tolerance, The CI run of c7b4357, The CI run of d92774b |
 | RV-7 | After power-up or a TRIM load the tap needs milliseconds to a second | the tap's hold capacitor is a capacitive divider matched to the ladder: 30 MIM units of 162 fF on SEL, code + 4 of them on VDD through buffered TQ (08edd28), so SEL moves with TQ and VDD by charge and no wait is needed; reviewed before it was built out ("Design review: cases held against the plan", the tap's capacitive hold: GR-7 made the units 4x larger); settle_trim (a TRIM load down from code + 1 and up from code - 1, entry at the next edge, through the sequencer) and settle_ramp (power-up from 0 V in 10 us and over 10 ms, RST_N at half the supply, the first TRIM load 5 ms after RST_N) with rows of their own at every corner | settle_trim: the tap within 0.25 step 0 to 0.41 us after the load at every corner, at most 0.045 step above the loaded code (ff_hot), the rail in the following retention within 0.57 step; settle_ramp: within 0.25 step by 5.0 ms after RST_N (0.1 to 0.2 us after the load), the rail within 0.61 step (sf_hot, slow ramp); the review's 1 s power-up decks at ss_cold: the tap 0.12 step low at worst (0.40 with 1.3 pF); the whole macro from power-up read every bit right (powerup_fast at tt, powerup_slow at ss_cold); the trim walk with 1 ms a step never above its code (the review, sf_hot and fs_hot) | `signoff sim signoff/sram16x16.toml settle_trim --corner C` and `settle_ramp --corner C` at 08edd28 (every corner); the review's rv_pwrl, rv_pwrs, rv_pwr decks at 08edd28's cell; powerup_fast tt and powerup_slow ss_cold at db4e281 |
-| RV-8 | A running clock in retention takes standby to the limit | the sequencer's clock gated in retention by a kit clock gate (dlclkp_1) whose enable is NAND3B(BOOST, OFF, RET), the mode register, counter and trim register's clock gate on its output (91d3a8d); retpath checks that five edges at 10 MHz with RET held 1 leave the sequencer asleep and that RET = 0 at its setup wakes it at that edge; standby adds two windows with CLK at 10 MHz and RET held 1 after its clock-stopped windows, read as they are; project row standby_clocked, at most 150 nA at ff_hot | standby at ff_hot: 76.35 nA with CLK at 10 MHz (sequencer 51.88 nA), 76.47 nA in the window before, every part positive; 14.13 nA with the clock stopped (the review's 146.6 nA at 2 MHz had the sequencer at 130.9 nA); retpath: every check holds at 3 ns at all five corners, least wake setup 1.875 (ss_cold), 0.75 (tt), at most 0.375 (ff_hot), 0.75 (sf_hot) and 0.75 ns (fs_hot) | `signoff sim` of the standby bench at d17c534, ff_hot; `signoff sim signoff/sram16x16.toml retpath --corner C` at 05c31fc |
+| RV-8 | A running clock in retention takes standby to the limit | the sequencer's clock gated in retention by a kit clock gate (dlclkp_4) whose enable is NAND2(RETENTION, RET), the mode register, counter and trim register's clock gate on its output; seq_timing checks that five edges at 10 MHz with RET held 1 leave the sequencer asleep and that RET = 0 at its setup wakes it; standby_clk adds two windows with CLK at 10 MHz and RET held 1 after its clock-stopped windows; seq_standby_clk takes the sequencer's share on its extracted cells; project rows standby_clocked (at most 150 nA) and standby_clocked_seq (at most 125 nA) at ff_hot | the whole macro 76.05 nA with the plain sequencer (its share 51.37 nA), 14.21 nA stopped; the extracted sequencer 106.07 nA against 50.83 nA plain beside it, so 131.3 nA with junction areas; seq_timing 0 fails at all five corners | `signoff sim` of standby_clk at 93018f4 and of seq_standby_clk at 0953045, ff_hot; seq_timing at 93018f4, five corners |
 | RV-9 | A clock that stops in entry leaves the generator boosted | the datasheet's rule, benched: the clock runs through entry; entry ends at the 24th rising edge after the entry edge, which the host counts (RDY stays 0); a clock stopped earlier keeps the boosted bias; entry_stop stops the clock two edges after the entry edge for 200 us and restarts it, with a row (entry_stopped_clock, every bit kept) at every corner | every bit kept at every corner (least margin 303.2 mV at tt); current while stopped 0.75 uA (ss_cold), 0.99 (sf_hot), 1.23 (fs_hot), 1.56 (tt), 2.50 uA (ff_hot), in the datasheet; the rail within a step of its code while stopped and within 0.63 step after the restart | `signoff sim signoff/sram16x16.toml entry_stop --corner C` at cba9dfa (every corner) |
 | RV-10 | The generator's benches enter unlike the macro | retention and entry_stop drive the generator from the synthesised sequencer (cell seq, CLK at 2 MHz through clkbuf_16, pgate on PG_N) with a 20 ns step bound through the entry (46a4980); ladder, startup and startup_ramp switch BYP_N, RETEN and BOOST from one source edge, as the sequencer's one edge does (cheaper: signoff/pending generator-bench-time); settle_trim enters through the sequencer too | the block benches now show the undershoot the macro showed: the rail's least value after the entry edge 229.9 (tt), 233.0 (ss_cold), 320.3 mV (sf_hot) against floors of 240, 256.7 and 330 mV; 272.7 (ff_hot) and 307.5 mV (fs_hot) above theirs; two attempts at mending it recorded in the generator's design notes (1 and 2 pF on VRET; 2 pF starved code 15 at ss_cold), not mended (signoff/pending: entry-undershoot); retention_rail at fs_hot 1.0016 step with the 1.3 pF hold of ac2b29b (code 0 loaded from the reset code 15 at the edge before the entry), 0.962 with the 4.9 pF hold; in the CI run started at e2dbed3 no value at ss_cold, code 15 (the sequencer's BOOST did not fall within the bench's clock edges, cause not found: signoff/pending) | `signoff sim signoff/sram16x16.toml retention --corner C` at 46a4980; the generator's design notes, the entry through the sequencer |
 | GR-1 | The rail leaves its band under mismatch (review of the current-mode generator) | not fixed: L = 2 on the output mirrors made no difference; the header at 7 units (zero-error point at one tail) tried on a copy; the fix needs the zero-error point at the hot load or gain at DC | up to 1.35 steps in 4 samples (signoff/pending: retention-mismatch); it costs hold_snm at sf_hot in CI, 29.40 mV (signoff/pending: hold_snm) | the review's `retention --samples 4` at sf_hot and fs_hot, fe22476; the CI run at 5e2457d |
@@ -51,4 +51,4 @@ a row says otherwise.
 | generator-dc-path | The generator's operating point depends on the solver's path (found while speeding the hold-SNM sweeps) | not fixed; listed in signoff/pending (generator-dc-path) | rail up to about 1 mV apart between the old and new snm decks at sf_hot and fs_hot (hold SNM up to 0.8 mV), also at reltol 1e-6; at ss_cold, nominal, reltol 1e-6 with source stepping, a second solution with the selector at 19 mV and the rail at 61 mV | `signoff sim signoff/sram16x16.toml snm --samples 30` at f0b36dc and 93ab4b4 ("CI time of sram16x16", The hold-SNM bench's sweeps); copies of run.sp |
 | fs_hot-code0 | The 7-unit header leaves code 0 at fs_hot out of its band | the OTA's loads at 2 units with the header drive and pull-down doubled (e3c7988) | retention_rail at fs_hot, code 0: 1.10 steps at f0b36dc, 0.92 at e3c7988; the pair's room at code 0, fs_hot -67 then -51 mV | `signoff sim signoff/sram16x16.toml retention loop` at f0b36dc and e3c7988 |
 | inputs-in-retention | The datasheet never said what inputs other than CLK may do in retention | the datasheet's retention row and "Block interfaces": every input but CLK is held still in retention; the standby figures assume it | documents only; no bench of moving inputs in retention | none (documents) |
-| seq-input-timing | With junction areas the sequencer missed its 3 ns setups and holds at ss_cold | 4x clock gate, NAND4 qualifiers; EN, WE, RET set up 6 ns | 0 fails, also 1 ns inside | seq_timing, seq_timing_margin, five corners |
+| seq-input-timing | Extracted sequencer cells missed 3 ns setups and holds at ss_cold; clocked standby read low | 4x clock gate, NAND4 qualifiers, 6 ns setups; extracted clocked share | 0 fails; 131.3 nA | seq_timing(_margin), five corners; seq_standby_clk, ff_hot |

@@ -68,7 +68,7 @@ has its own mismatch draw. Estimated wire loads: the write driver's internal lat
 rtl/seq.sv, synthesised to the kit's hd cells. Two netlists are written from it (make seq):
 seq_rc, whose cells come from the kit's own layouts, extracted by Magic (scripts/extract_hd.tcl:
 junction areas and the cell's own wiring capacitance), with the Liberty's default wire load on
-every net (v2spice), for the sequencer's own bench seq_timing; and seq, on the kit's plain
+every net (v2spice), for the sequencer's own benches seq_timing and seq_standby_clk; and seq, on the kit's plain
 netlists, for the whole-macro benches, where seq_rc made a run about twice as long
 (signoff/pending: seq-junction-areas). At ss, 1.1 V, 0 C those cells (seq_rc) are slow: about 1 ns a stage, 2.6 ns through a NOR3's rising
 output (three high-threshold pMOS in series), a flip-flop several ns from CLK to Q. RET must win
@@ -132,6 +132,21 @@ and two accesses after it. seq_timing runs at the datasheet's figures, seq_timin
 each 1 ns shorter. benches/retpath.sp (RET's least setup by bisection, outside CI) ran on the
 kit's plain netlists before the cells carried their junction areas; its figures in the tables
 below are of that netlist.
+
+A clock left running in retention toggles only u_gcg's clock input and the cells that CLK
+reaches before it, yet at ff, 1.3 V, 70 C that costs more than everything else in standby.
+benches/seq_standby_clk.sp runs the sequencer on both netlists side by side from the same
+sources, each with its own buffers and the loads of seq_loads.spice, through the wake, the
+counted entry and then 10 MHz with RET held 1, the other inputs at standby_clk's levels and
+then at their complements (the change in retention is the bench's, to take both levels in one
+run; the datasheet has the host hold them still). At ff_hot (0953045): 106.07 nA on seq_rc and
+50.83 nA on seq, the same at either level (106.06 and 50.82 nA), against 0.94 nA with the clock
+stopped in standby_clk. The junction areas and the wire loads double the charge a clock moves;
+the held levels no longer matter, since in retention the NAND4 qualifiers and the clock gate's
+enable are fixed by RETENTION and RET alone. The plain figure agrees with standby_clk's share
+(51.37 nA) within 1.1%, so the macro's figure with the extracted sequencer is standby_clk's
+76.05 nA plus the 55.24 nA difference: 131.3 nA against 150. Row standby_clocked_seq holds the
+extracted sequencer to 125 nA, what the limit leaves after the rest of the macro (24.7 nA).
 
 ## Sense amplifier
 
