@@ -3,13 +3,16 @@
 * One ladder element: diode-connected lvt pMOS, body on its source (own n-well), with the
 * n-well's junction to the substrate (well leakage and capacitance).
 .subckt retgen_lad HI LO VSS
-* W/L = 1.5: 43 mV across it at 1.3 V gives about 3 nA at ff, 70 C (ladder share 4 nA);
-* L = 1 keeps it out of short-channel roll-off and its Thevenin error at ss, 0 C in budget
-XP LO LO HI HI sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1
-+ ad=0.435 as=0.435 pd=3.58 ps=3.58
-* n-well 1.9 x 2.0 um around the device (0.18 um enclosure), the kit's n-well diode to the
+* W/L = 3: at ss, 0 C an element passes under a picoamp while the selector's junctions leak
+* some 16 fA net into the selected path, more at 1.3 V, and lift code 0's tap; at W = 3 code 0
+* reads 198.5 mV at ss, 1.3 V, 0 C (W = 1.5: 201.9 mV; W = 4 and 5, other model bins, 200.9
+* and 203.5 mV). The ladder's current stays inside its 4 nA share at ff, 1.3 V, 70 C (the
+* generator 12.8 nA in all). L = 1 keeps it out of short-channel roll-off
+XP LO LO HI HI sky130_fd_pr__pfet_01v8_lvt w=3 l=1
++ ad=0.87 as=0.87 pd=6.58 ps=6.58
+* n-well 3.4 x 2.0 um around the device (0.18 um enclosure), the kit's n-well diode to the
 * substrate (the kit's n-well junction model, nwdiode): area and perimeter in um
-XDNW VSS HI sky130_fd_pr__model__parasitic__diode_pd2nw area=3.8 perim=8
+XDNW VSS HI sky130_fd_pr__model__parasitic__diode_pd2nw area=6.8 perim=10.8
 .ends retgen_lad
 
 * Transmission gate A-B, on while EN = 1 (ENB = 0). L = 1 on both devices: off leakage into

@@ -201,6 +201,24 @@ doc/notes/ (cell, periphery, generator); this file keeps the whole macro's and t
   still off its code at the end read as the last point's time and met the row. Fix: a tap
   still outside a quarter step at the record's end reads 1e6 us (tests/test_settle_bench.py).
 
+- **The ladder's lowest code sat over 200 mV at ss, 1.3 V, 0 C.** Row ladder_lowest_crossings
+  (the ladder at 1.1 and 1.3 V, 0 and 70 C with tt, ss and ff) at 57b49f2: 201.87 mV. The
+  specification's corners pair slow with 1.1 V only, and make crossings ran no ladder. Cause:
+  the generator's standing offset at code 0, +28.5 mV there against a 43.3 mV step (copies of
+  the run deck at code 0: the output stage's 7:5 ratio with almost no load 12.1 mV, the tap's
+  own error 6.6 mV, NH's drain-induced copy error 5.7 mV, the pull-down's copy 2.2 mV, the rest
+  1.4 mV). The tap's error is the selector's junctions leaking some 16 fA net into the selected
+  path against a ladder element's 0.27 pA; NH's grows with H, that is with VDD. Attempts:
+  (1) ML1 and NH at L = 4: 199.3 mV, but the loop's phase margin at tt fell to 42.3 deg (at
+  least 45); (2) the ladder element at W = 2.5 with PD and the header hvt: 197.5 mV, but the
+  boosted entry's dip grew by more than a tenth at fs_hot (0.69 to 0.78 step at the trim code,
+  0.53 to 0.64 at code 0) and ff_hot (code 15 0.50 to 0.56), a listed miss (entry-undershoot)
+  made worse: left out; (3) the ladder element at W = 3 alone: 198.5 mV, the loop and the
+  entry as before or better. Single runs at ss, 1.3 V, 0 C on the way: W = 2.5, 4 and 5 alone
+  199.3, 200.9 and 203.5 mV (other model bins); ML1 and NH at L = 2 with W = 2.5 198.3 mV but
+  48.5 deg at tt. Fix: (3). The same runs found the ladder's worst crossing at sf, 0 C (not in
+  the row): 220.9 mV at 1.3 V before (3), 207.4 mV after (signoff/pending: ladder-sf-cold).
+
 ## Simulation
 
 - **A second transient in one seq_timing deck never finished.** The first seq_timing deck ran

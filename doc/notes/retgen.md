@@ -256,8 +256,11 @@ long as it stays stopped, and the data are kept.
 
 ### How it works
 
-- Ladder and selector: 30 diode-connected lvt pMOS, each in its own n-well; a 16:1
-  transmission-gate tree on TQ[3:0] picks tap code + 4 onto SEL.
+- Ladder and selector: 30 diode-connected lvt pMOS (W/L = 3/1), each in its own n-well; a
+  16:1 transmission-gate tree on TQ[3:0] picks tap code + 4 onto SEL. At ss, 0 C an element
+  passes under a picoamp while the selector's junctions leak some 16 fA net into the selected
+  path, more at 1.3 V; the element's width sets how far that lifts code 0's tap (the lowest
+  code at 1.3 V, below).
 - Tap hold, a capacitive divider matched to the ladder: 30 MIM units of 9 x 9 um (162 fF,
   4.9 pF in all) on SEL; 4 units have their bottom plates on VDD, 11 on VSS, and 1, 2, 4 and 8
   units on TQ0 to TQ3 through local inverter pairs. SEL therefore sits at (code + 4) VDD / 30
@@ -367,37 +370,58 @@ ff_hot 11.9 nA against the 15 nA share (met); tt, 37 C 8.4 nA against the 5 nA s
 met). Wall: tt 2:51 (168 s CPU, three codes), ss_cold to fs_hot 6:32 for four corners two at
 once (562 s CPU, about 140 s a corner), tt at 37 C 4:04 (177 s CPU).
 
-### ladder (rows ladder_lowest, ladder_step_min, ladder_step_max)
+### ladder (rows ladder_lowest, ladder_step_min, ladder_step_max, ladder_lowest_crossings)
 
 Each code after its own boosted entry, judged on the mean over 200 to 210 us after the boost;
 "settled" is the latest time after the boost at which any code was more than 0.1 step from its
 judged level, "drift" the largest distance of the mean 100 us earlier from it. Runs `ladder
---corner C` at e42cbca (the deck that judges 200 us after the boost).
+--corner C --at vdd=1.1,1.3 --at temp=0,70` on the cell as it stands (ladder element W = 3),
+schematic, each corner's passives; the specification's own corners in bold. tt at 1.2 V, 27 C:
+182.6 / 38.7 / 40.3 mV, settled 18.2 us, drift 0.62 mV. About 40 s of CPU a run.
 
-| corner | lowest_mv | step_min_mv | step_max_mv | settled (us) | drift (mV) | wall (CPU) |
+| transistors | supply, temperature | lowest_mv | step_min_mv | step_max_mv | settled (us) | drift (mV) |
 |---|---|---|---|---|---|---|
-| tt | 176.4 | 38.6 | 39.8 | 17.2 | 0.68 | 6:45 (364 s) |
-| ss_cold | 165.2 | 34.1 | 37.3 | 21.6 | 0.80 | 7:34 (452 s) |
-| ff_hot | 187.1 | 41.8 | 42.3 | 39.8 | 1.21 | 5:42 (339 s) |
-| sf_hot | 152.4 | 31.3 | 35.5 | 80.7 | 2.37 | 4:46 (283 s) |
-| fs_hot | 163.6 | 31.7 | 36.1 | 59.7 | 1.61 | 6:12 (371 s) |
+| tt | 1.1 V, 0 C | 166.7 | 35.3 | 36.7 | 22.1 | 0.80 |
+| tt | 1.3 V, 0 C | 196.0 | 41.9 | 43.6 | 13.8 | 0.74 |
+| tt | 1.1 V, 70 C | 168.4 | 35.5 | 37.0 | 12.2 | 0.36 |
+| tt | 1.3 V, 70 C | 197.8 | 42.1 | 43.9 | 7.1 | 0.34 |
+| ss | **1.1 V, 0 C** | 168.3 | 35.0 | 37.1 | 22.6 | 0.78 |
+| ss | 1.3 V, 0 C | 198.5 | 41.4 | 44.2 | 13.3 | 0.73 |
+| ss | 1.1 V, 70 C | 168.5 | 35.4 | 36.9 | 12.5 | 0.23 |
+| ss | 1.3 V, 70 C | 198.0 | 42.1 | 43.9 | 5.2 | 0.20 |
+| ff | 1.1 V, 0 C | 166.9 | 35.3 | 36.7 | 25.6 | 0.89 |
+| ff | 1.3 V, 0 C | 195.9 | 41.8 | 43.7 | 15.5 | 0.82 |
+| ff | 1.1 V, 70 C | 165.2 | 35.1 | 36.4 | 44.4 | 1.17 |
+| ff | **1.3 V, 70 C** | 194.6 | 41.8 | 43.2 | 35.8 | 1.13 |
+| sf | 1.1 V, 0 C | 175.8 | 32.3 | 38.3 | 50.0 | 1.23 |
+| sf | 1.3 V, 0 C | 207.4 | 38.6 | 45.9 | 23.7 | 1.12 |
+| sf | **1.1 V, 70 C** | 160.8 | 31.9 | 35.4 | 73.7 | 2.07 |
+| sf | 1.3 V, 70 C | 188.7 | 39.8 | 42.1 | 61.3 | 1.95 |
+| fs | 1.1 V, 0 C | 168.9 | 34.6 | 36.9 | 12.7 | 0.23 |
+| fs | 1.3 V, 0 C | 197.0 | 41.8 | 43.7 | 5.1 | 0.24 |
+| fs | **1.1 V, 70 C** | 170.6 | 32.4 | 37.1 | 45.7 | 1.14 |
+| fs | 1.3 V, 70 C | 196.5 | 40.9 | 43.8 | 24.5 | 0.75 |
 
-All three rows met at every corner; the least steps at sf_hot (31.3 mV) and fs_hot (31.7 mV),
-both codes 0 to 1, are under 2 mV inside their limit. The deck takes 4.7 to 7.6 minutes of CPU
-a corner, over the 5 minutes aimed at; the 200 us sleep costs about 1.3 minutes of it.
+Every row holds at the specification's corners and at every crossing with tt, ss and ff. The
+least steps, at sf (31.9 mV) and fs (32.4 mV) hot, both codes 0 to 1, are 2 mV inside their
+limit. Outside the row's crossings, sf at 0 C, 1.3 V puts code 0 at 207.4 mV
+(signoff/pending: ladder-sf-cold).
 
-Per code (mV), tt: 176.4, 215.0, 254.0, 293.0, 332.1, 371.2, 410.4, 449.5, 489.3, 528.4,
-567.5, 606.6, 645.7, 684.9, 724.0, 763.2. ss_cold: 165.2, 200.6, 236.5, 271.0, 307.1, 341.4,
-376.6, 410.7, 448.1, 482.2, 517.3, 551.3, 587.5, 621.7, 657.1, 691.6. ff_hot: 187.1, 228.8,
-270.7, 312.7, 354.6, 396.7, 438.7, 480.7, 523.1, 565.0, 606.9, 648.8, 690.7, 732.7, 774.6,
-816.5. sf_hot: 152.4, 183.8, 215.9, 250.0, 284.2, 319.0, 353.7, 388.6, 422.7, 458.0, 493.1,
-528.2, 563.5, 598.8, 634.3, 669.7.
-fs_hot: 163.6, 195.3, 229.1, 264.0, 299.3, 334.8, 370.5, 406.2, 442.2, 477.8, 513.4, 549.0,
-584.7, 620.4, 656.1, 691.9.
-
-The earlier deck (b6197a8: judged 20 us after the boost) gave at tt 180.3 / 37.6 / 39.8 mV,
-ss_cold 168.9 / 33.2 / 37.2, ff_hot 191.6 / 41.7 / 43.2, sf_hot 160.3 / 32.6 / 35.9 (lowest /
-least step / largest step); failure 4 below says why it was replaced.
+The lowest code at 1.3 V. Code 0's tap is (4/30) VDD, 173.3 mV at 1.3 V, and the rail sits
+above it by the generator's standing offset. At ss, 1.3 V, 0 C with the earlier element (W =
+1.5: 201.9 mV) copies of the run deck at code 0 split its +28.5 mV into: the output stage's
+7:5 ratio with almost no load 12.1 mV (the pair settles at I2/I1 = 1.81, gm/Id 27.7 /V: the
+ratio that centres the zero-error point on sf_hot's load), the tap's own error 6.6 mV, NH's
+drain-induced copy error 5.7 mV (NH passes 1.17 times ML1's current with its drain at H, 0.58
+V, against D1's 0.28 V; 6% at 1.1 V, where H sits at 0.39 V), the pull-down's copy error 2.2
+mV and the array's current and the header's own copy 1.4 mV; the pair itself has 246 mV of
+headroom. A step is 43.3 mV at 1.3 V, so the offset may not pass 0.62 step there against 0.92
+at 1.1 V. The tap's error is the selector's junctions leaking some 16 fA net into the selected
+path against an element's 0.27 pA; a wider element takes more of it: W = 3 puts code 0 at
+198.5 mV (W = 2.5, 4 and 5 read 199.3, 200.9 and 203.5 mV, other model bins). The ratio and
+NH's error are left as they are: a longer NH and ML1 (L = 4) loaded D1 and took the loop's
+phase margin to 42 deg, and an hvt header with its diode PD (H 0.1 V lower) deepened the
+boosted entry's dip at fs_hot and ff_hot (the design-failure notes).
 
 ### loop (row generator_phase_margin) and the input stage's headroom
 
