@@ -515,22 +515,18 @@ def seq_rows(leak_p, q_p, leak_r, q_r):
 
 def test_seq_standby_clk_known_currents_either_order(tmp_path):
     path = tmp_path / "seq.data"
-    # complement worse than held: plain 50 then 60 nA, extracted 120 then 150 nA
-    write(path, SEQ_COLS, seq_rows((10e-9, 20e-9), (4e-15, 4e-15), (20e-9, 50e-9),
-                                   (10e-15, 10e-15)))
-    out = run(measure.seq_standby_clk, path, SEQ_PLAN)
-    assert out["i_seq_plain_held_na"] == pytest.approx(50, rel=2e-3)
-    assert out["i_seq_rc_complement_na"] == pytest.approx(150, rel=2e-3)
-    assert out["i_seq_clk_plain_na"] == pytest.approx(60, rel=2e-3)
-    assert out["i_seq_clk_rc_na"] == pytest.approx(150, rel=2e-3)
-    assert out["d_seq_clk_rc_na"] == pytest.approx(100, rel=2e-3)
-    # held worse than complement: the worst is taken from the first set
-    write(path, SEQ_COLS, seq_rows((20e-9, 10e-9), (4e-15, 4e-15), (50e-9, 20e-9),
-                                   (10e-15, 10e-15)))
-    out = run(measure.seq_standby_clk, path, SEQ_PLAN)
-    assert out["i_seq_clk_plain_na"] == pytest.approx(60, rel=2e-3)
-    assert out["i_seq_clk_rc_na"] == pytest.approx(150, rel=2e-3)
-    assert out["d_seq_clk_rc_na"] == pytest.approx(90, rel=2e-3)
+    # complement worse than held (plain 50 then 60 nA, extracted 120 then 150 nA), then held
+    # worse than complement (60 then 50, 150 then 120): the worst is 60 and 150 either way, and
+    # the difference is taken from the plain figure at the first set (50 or 60)
+    for leak_p, leak_r, d in (((10e-9, 20e-9), (20e-9, 50e-9), 100),
+                              ((20e-9, 10e-9), (50e-9, 20e-9), 90)):
+        write(path, SEQ_COLS, seq_rows(leak_p, (4e-15, 4e-15), leak_r, (10e-15, 10e-15)))
+        out = run(measure.seq_standby_clk, path, SEQ_PLAN)
+        assert out["i_seq_plain_held_na"] == pytest.approx(1e9 * leak_p[0] + 40, rel=2e-3)
+        assert out["i_seq_rc_complement_na"] == pytest.approx(1e9 * leak_r[1] + 100, rel=2e-3)
+        assert out["i_seq_clk_plain_na"] == pytest.approx(60, rel=2e-3)
+        assert out["i_seq_clk_rc_na"] == pytest.approx(150, rel=2e-3)
+        assert out["d_seq_clk_rc_na"] == pytest.approx(d, rel=2e-3)
 
 
 def test_seq_standby_clk_refuses_unsettled_awake_or_returning(tmp_path):

@@ -59,17 +59,18 @@ signoff/pending. One-thread wall times are in "CI time of sram16x16" (doc folder
 | pattern_typical | pattern.errors | 0 | tt | 0 (rail_err_steps 0.58) | CI run at e2dbed3 | met |
 | pattern | pattern.errors | 0 | every corner | 0 at every corner; the rail's least value after the bypass opens dips under code less one step in the first boosted entry (signoff/pending: entry-undershoot) | CI run at e2dbed3 | met |
 | pattern_rail | pattern.rail_err_steps | at most 1 | every corner | tt 0.58, ss_cold 0.47, ff_hot 0.62, sf_hot 0.31, fs_hot 0.58 | CI run at e2dbed3 | met |
-| retention_rail (project row) | retention.rail_err_steps | at most 1 | every corner | ss_cold 0.548 step through the sequencer with its 4x clock gate (the entry counter now counts 24 edges; with the 1x gate the CI run at e2dbed3 gave no value there: the design-failure notes); fs_hot 0.962 (code 0) and tt 0.733 at 08edd28's cell | `signoff sim signoff/sram16x16.toml retention --corner ss_cold` at 93018f4 (431 s wall); `retention --corner fs_hot,tt` at 6a146d1 | met |
+| retention_rail (project row) | retention.rail_err_steps | at most 1 | every corner | tt 0.735, ss_cold 0.629, ff_hot 0.700, sf_hot 0.634, fs_hot 0.963 (code 0 the worst at each; the trim code 0.21 to 0.56, code 15 0.12 to 0.45) | `signoff sim signoff/sram16x16.toml retention --corner tt,ss_cold,ff_hot,sf_hot,fs_hot` on b80d1ac's cell | met |
 | read_access | read.t_access_ns | at most 20 | ss_cold, 0 and 70 C | 9.566 (0 C), 6.487 (70 C), every bit right | CI run at e2dbed3 | met |
 | hold_snm | snm.hold_snm_mv | at least 30, 30 samples | every corner | worst 39.29 (sf_hot, sample 20) | CI run at e2dbed3 | met |
 | write_margin | wm.wtv_mv | at least 150, 30 samples | ss_cold, 0 and 70 C | worst 277.45 (70 C, sample 18) | CI run at e2dbed3 | met |
 | standby_current | standby.i_standby_na | at most 150 | ff_hot | 14.14 nA, settled in two windows, every part positive: generator 12.24, sequencer 0.87, array 0.66, header 0.28, decoder 0.054, sense amplifiers 0.030 nA | CI run at e2dbed3 | met |
 | average_current | active.i_avg_ua | at most 0.5 | tt | 0.177 uA (idle 10.34 nA, settled in two windows; 1.508 pC a write, 1.817 pC a read) | CI run at e2dbed3 | met |
-| ladder_lowest | ladder.lowest_mv | at most 200 | every corner | tt 182.6, ss_cold 170.9, ff_hot 194.6, sf_hot 159.5, fs_hot 170.6 | CI run at e2dbed3 (entry from one source edge) | met |
-| ladder_step_min | ladder.step_min_mv | at least 30 | every corner | tt 38.7, ss_cold 34.0, ff_hot 41.8, sf_hot 31.5, fs_hot 32.4 | as above | met |
-| ladder_step_max | ladder.step_max_mv | at most 50 | every corner | tt 40.3, ss_cold 37.7, ff_hot 43.2, sf_hot 35.6, fs_hot 37.1 | as above | met |
-| generator_phase_margin | loop.pm_deg | at least 45 | every corner | tt 53.3, ss_cold 56.1, ff_hot 53.7, sf_hot 53.1, fs_hot 70.4 | CI run at e2dbed3 | met |
-| generator_startup | startup.t_settle_us | at most 10 | every corner | tt 1.92, ss_cold 3.39, ff_hot 1.22, sf_hot 2.46, fs_hot 2.37 | CI run at e2dbed3 (entry from one source edge) | met |
+| ladder_lowest | ladder.lowest_mv | at most 200 | every corner | tt 182.6, ss_cold 168.3, ff_hot 194.6, sf_hot 160.8, fs_hot 170.6 | `signoff sim signoff/sram16x16.toml ladder --corner C` on b80d1ac's cell (about 40 s a run) | met |
+| ladder_step_min | ladder.step_min_mv | at least 30 | every corner | tt 38.7, ss_cold 35.0, ff_hot 41.8, sf_hot 31.9, fs_hot 32.4 | as above | met |
+| ladder_step_max | ladder.step_max_mv | at most 50 | every corner | tt 40.3, ss_cold 37.1, ff_hot 43.2, sf_hot 35.4, fs_hot 37.1 | as above | met |
+| ladder_lowest_crossings (project row) | ladder.lowest_mv | at most 200 | tt, ss_cold, ff_hot at 1.1 and 1.3 V, 0 and 70 C | 1.3 V: tt 196.0 (0 C), 197.8 (70 C); ss 198.5 (0 C), 198.0 (70 C); ff 195.9 (0 C), 194.6 (70 C); 1.1 V: 165.2 to 168.5; every step 35.0 to 44.2 mV. The crossing sf, 1.3 V, 0 C, outside the row, reads 207.4 mV (signoff/pending: ladder-sf-cold) | `signoff sim signoff/sram16x16.toml ladder --corner tt,ss_cold,ff_hot --at vdd=1.1,1.3 --at temp=0,70` on b80d1ac's cell | met |
+| generator_phase_margin | loop.pm_deg | at least 45 | every corner | tt 53.3, ss_cold 56.2, ff_hot 53.7, sf_hot 53.1, fs_hot 70.4 | `signoff sim signoff/sram16x16.toml loop --corner C` on b80d1ac's cell | met |
+| generator_startup | startup.t_settle_us | at most 10 | every corner | tt 1.92, ss_cold 3.39, ff_hot 1.25, sf_hot 2.46, fs_hot 2.37 | `signoff sim signoff/sram16x16.toml startup --corner C` on b80d1ac's cell | met |
 | sense_mismatch | sa.errors | 0, 30 samples | every corner | 0 in all 150 samples | CI run at e2dbed3 | met |
 | standby_clocked (project row) | standby_clk.i_standby_clk_na | at most 150 | ff_hot | 76.05 nA with CLK at 10 MHz and RET held 1, settled in two windows of 20 periods (76.11 and 76.05 nA), every part positive: sequencer 51.37, generator 12.31, header 6.75, decoder 3.39, sense amplifiers 1.57, array 0.67 nA; 14.21 nA with the clock stopped (sequencer 0.94 nA). The sequencer on the kit's plain cell netlists; with its cells' junction areas and wire loads it draws 55.2 nA more (standby_clocked_seq, next row), so the macro's figure is 131.3 nA (76.05 + 55.24; the rest of the macro as measured here) | `signoff sim signoff/sram16x16.toml standby_clk --corner ff_hot` at 93018f4 (913 s wall) | met: 131.3 nA with the sequencer's junction areas |
 | standby_clocked_seq (project row) | seq_standby_clk.i_seq_clk_rc_na | at most 125 (150 less the rest of standby_clocked, 24.7 nA) | ff_hot | 106.07 nA: the sequencer with its cells extracted (junction areas, wire loads) in retention, CLK at 10 MHz, RET held 1, the worse of two held input levels (106.07 with EN = WE = 0 and TRIM at the code, 106.06 with their complements), settled in two windows of 10 periods (105.37 and 106.07 nA); the same sequencer on the kit's plain netlists beside it 50.83 nA (standby_clk's share 51.37 nA), so junction areas and wires add 55.24 nA | `signoff sim signoff/sram16x16.toml seq_standby_clk --corner ff_hot` on the tree of 0953045 (581 s wall) | met |
@@ -81,19 +82,18 @@ signoff/pending. One-thread wall times are in "CI time of sram16x16" (doc folder
 | entry_stopped_clock (project row) | entry_stop.bit_margin_mv | at least 0 | every corner | every bit kept with the clock stopped 200 us in entry: least margin tt 300.4, ss_cold 303.7, ff_hot 321.7, sf_hot 363.7, fs_hot 334.6 mV; the boosted current while stopped 0.75 (ss_cold) to 2.50 uA (ff_hot; entry_stop at cba9dfa) | CI run at e2dbed3 | met |
 | seq_input_timing (project row) | seq_timing.fails | 0 | every corner | 0 at all five: every access, trim load, the entry, the counted entry, retention through a stopped clock with RET moving, and the wake, with EN, WE, RET set up 6 ns, TRIM 3 ns, holds 3 ns (TRIM 6 ns) at the pins; the sequencer's cells extracted (seq_rc); at ss_cold WE to RDQ 2.80 ns, GCLK 1.92 ns and the trim clock 4.37 ns after CLK | `signoff sim signoff/sram16x16.toml seq_timing seq_timing_margin --corner tt,ss_cold,ff_hot,sf_hot,fs_hot -j 6` on the tree of 93018f4 (its extracted netlist then named seq), 308 to 362 s a run | met |
 | seq_input_timing_margin (project row) | seq_timing_margin.fails_margin | 0 | every corner | 0 at all five with each setup and hold 1 ns shorter | as above, 351 to 407 s a run | met |
-| standby_typical_37c (stretch) | standby.i_standby_na | at most 20 | tt, 37 C | 8.73 nA, settled in two windows (generator 8.64 nA) | `standby --corner tt --at temp=37` at d211b91 (952 s wall); the CI run at e2dbed3 refused it (the clocked windows, above) | met (stretch) |
-| generator_quiescent (stretch) | standby.i_gen_na | at most 5 | tt, 37 C | 8.64 nA (12.24 nA at ff_hot, 70 C, inside its 15 nA share) | as above | missed (stretch, gates nothing) |
+| standby_typical_37c (stretch) | standby.i_standby_na | at most 20 | tt, 37 C | 8.75 nA, settled in two windows (8.77 and 8.75 nA; generator 8.66 nA) | `signoff sim signoff/sram16x16.toml standby --corner tt --at temp=37` on b80d1ac's cell | met |
+| generator_quiescent (stretch) | standby.i_gen_na | at most 5 | tt, 37 C | 8.66 nA (12.83 nA at ff_hot, 70 C, inside its 15 nA share; retention bench) | as above; retention --corner ff_hot on b80d1ac's cell | missed (stretch, gates nothing) |
 | model_standby_agreement | model.standby_err_pct | at most 20 | every corner | no model yet | | not built |
 | logic_bench, logic_reset | logic.failures, logic.reset_unknowns | 0 | tt | no bench yet | | not built |
 | flow_violations, flow_setup_slack, flow_hold_slack, flow_derate | flow.* | 0, 0 ns, 0 ns, 5% | tt | no flow script yet | | not built |
 
 Since 46a4980 retention and entry_stop drive the generator from the synthesised sequencer, as
 the macro does, with the step bounded at 20 ns through the entry; ladder, startup and
-startup_ramp switch BYP_N, RETEN and BOOST together from one source edge. The table's ladder,
-loop and startup rows above are from the CI run of d92774b's decks; the decks as they stand give
-at tt and ss_cold (`signoff sim` at the successor of 08edd28, schematic) lowest 182.6 and 170.9
-mV, steps 38.7 to 40.3 and 34.0 to 37.7 mV, start-up 1.92 and 3.39 us. They show the entry
-undershoot under code less one step at tt, ss_cold and sf_hot (signoff/pending:
+startup_ramp switch BYP_N, RETEN and BOOST together from one source edge. The generator rows
+above (retention_rail, the ladder rows, generator_phase_margin, generator_startup) are from
+`signoff sim` runs on the cell of b80d1ac (the ladder element at W = 3), schematic. They show
+the entry undershoot under code less one step at tt, ss_cold and sf_hot (signoff/pending:
 entry-undershoot; the generator's design notes, "Entry through the sequencer").
 
 The whole macro from a power-up (benches/powerup_fast.sp and powerup_slow.sp, the commands of
@@ -168,8 +168,11 @@ printed).
   are unit mirrors (7 and 5) of the input pair's two branches, with no integrating node and no
   level shift; the header is off in active mode, where the bypass holds the rail
   (signoff/pending: header-active). Without an integrator the array's load and the mirrors'
-  errors leave a standing offset of up to 0.92 step (fs_hot, code 0; the generator's design
-  notes; the design review of the current-mode architecture).
+  errors leave a standing offset of up to 0.96 step (fs_hot, code 0, retention_rail; the
+  generator's design notes; the design review of the current-mode architecture). At 1.3 V,
+  where a step is 43.3 mV, code 0 may sit only 0.62 step over its tap for the 200 mV limit: it
+  reads 198.5 mV at ss, 1.3 V, 0 C, and 207.4 mV at the crossing sf, 1.3 V, 0 C
+  (signoff/pending: ladder-sf-cold).
 - The sequencer's RET reaches each thing it must stop through kit gates placed by hand
   (RDQ and WRQ through an inverter, a NAND4 and an inverter, the mode register through A21O and
   O21AI), and the trim register loads through a kit clock gate whose enable is a NOR2 of RET

@@ -65,6 +65,7 @@ average given.
 | retpath | 0 (no row) | 08ad568, five corners | 5.1 to 6.3 min a corner | 5 to 8 |
 | seq_timing | 5 (row seq_input_timing) | the tree of 93018f4, five corners, -j 6 | 308 to 362 s (5.1 to 6.0 min) | 3.5 to 6 |
 | seq_timing_margin | 5 (row seq_input_timing_margin) | as above | 351 to 407 s (5.9 to 6.8 min) | 3.5 to 6 |
+| ladder | 5 + 12 (row ladder_lowest_crossings: tt, ss_cold, ff_hot at four crossings each) | b80d1ac's cell, 20 runs at -j 2 and 12 at -j 6 | about 40 s a run (12 runs in about 2 min at -j 6) | beside up to eight other runs |
 | seq_standby_clk | 1 (row standby_clocked_seq, ff_hot) | 0953045, ff_hot, -j 1 | 581 s (9.7 min; 19 min with twice the clocked windows) | beside up to two other runs (not recorded) |
 | column | 0 (no row; make crossings) | e6a7d76, one crossing | 53 s | 5 to 8 |
 | longret | 0 (no row; make long-retention) | 5e2457d, five corners, two at once | 40.7 to 50.0 min a corner | 6 to 10 |

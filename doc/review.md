@@ -52,3 +52,4 @@ a row says otherwise.
 | fs_hot-code0 | The 7-unit header leaves code 0 at fs_hot out of its band | the OTA's loads at 2 units with the header drive and pull-down doubled (e3c7988) | retention_rail at fs_hot, code 0: 1.10 steps at f0b36dc, 0.92 at e3c7988; the pair's room at code 0, fs_hot -67 then -51 mV | `signoff sim signoff/sram16x16.toml retention loop` at f0b36dc and e3c7988 |
 | inputs-in-retention | The datasheet never said what inputs other than CLK may do in retention | the datasheet's retention row and "Block interfaces": every input but CLK is held still in retention; the standby figures assume it | documents only; no bench of moving inputs in retention | none (documents) |
 | seq-input-timing | Extracted sequencer cells missed 3 ns setups and holds at ss_cold; clocked standby read low | 4x clock gate, NAND4 qualifiers, 6 ns setups; extracted clocked share | 0 fails; 131.3 nA | seq_timing(_margin), five corners; seq_standby_clk, ff_hot |
+| ladder-1v3 | Code 0 read 201.9 mV at ss, 1.3 V, 0 C | ladder element W = 3; row ladder_lowest_crossings | 198.5 mV; sf, 1.3 V, 0 C 207.4 pending | ladder, tt/ss/ff at 1.1, 1.3 V, 0, 70 C |
