@@ -13,6 +13,10 @@ seq_standby_clk: the sequencer's supply current in retention with the clock runn
 * either. Each level set has 10 clocks of lead and two windows of 10 clocks (1 us, whole periods
 * from the middle of a low phase), which must agree within 5% (scripts/measure.py
 * seq_standby_clk, windows in benches/seq_standby_clk.plan.json).
+* Only the sequencers' own supplies are measured. The generator's lines and the power-gated
+* VDDP of the loads have not settled this soon after the entry (they take milliseconds:
+* standby_clk); the sequencer's digital nodes have, and the plain copy reads within about 1%
+* of the share that standby_clk takes after its 2 ms sleep.
 .include $ROOT/model/trim_codes.spice
 .param tc = {trim_code}
 .param b0 = {floor(tc/1)-2*floor(tc/2)} b1 = {floor(tc/2)-2*floor(tc/4)}
