@@ -200,6 +200,6 @@ with its run.
 | VREF | VDD - 0.35 V to VDD - 0.25 V, from a source of at most 20 kOhm; decoupled on chip by 3 pF (the sense amplifiers read wrong at ff_hot with VREF at VDD - 0.15 V) |
 | retention entry | RET = 1 at a CLK rising edge while RDY = 1; RET wins over an access at the same edge; then 24 clocks of boosted entry; the clock through entry and wake runs at most 2 MHz, so the boost lasts at least 12 us. The clock runs through entry: entry ends at the 24th rising edge after the entry edge, which the host counts (RDY stays 0 throughout). A clock stopped earlier keeps the boosted bias for as long as it stays stopped: the generator draws 0.75 uA (ss_cold), 1.56 uA (tt), 0.99 uA (sf_hot), 1.23 uA (fs_hot) and 2.50 uA (ff_hot) meanwhile, and every bit is kept (entry_stop at cba9dfa: a 200 us stop after the entry edge and two clocks, schematic) |
 | wake | RET = 0 at a CLK rising edge in retention; RDY rises 8 clocks later (4 with the rows clamped, 4 free) |
-| reset | RST_N low (asynchronous) enters the clamped wake: VDDP and the rail rise with every row clamped, RDY follows 8 clocks after RST_N rises; the trim register resets to 15; RST_N may rise anywhere on the supply's ramp, even at half the supply (the tap: settle_ramp at every corner; the whole macro: powerup_slow at ss_cold, RST_N at 5 ms of a 10 ms ramp, every bit right) |
+| reset | RST_N low (asynchronous) enters the clamped wake: VDDP and the rail rise with every row clamped, RDY follows 8 clocks after RST_N rises; the trim register resets to 15; RST_N rises once VDD is within 1.1 to 1.3 V, or at half the supply only on a ramp as slow as the one benched, 10 ms (the tap: settle_ramp at every corner; the whole macro: powerup_slow at ss_cold, RST_N at 5 ms of a 10 ms ramp, every bit right); released at half the supply of a 10 us ramp at ss, 1.1 V, 0 C, the sequencer is not reset and RDY does not follow 8 clocks later (fails; signoff/pending: reset-fast-ramp) |
 | trim | TRIM[3:0] is loaded at CLK rising only while RDY = 1 and RET = 0 (a sleep runs at the code loaded before its entry edge); rail (code + 4) VDD / 30 in retention; no settling wait: the tap follows the trim register by charge within about 0.2 us (retgen's tap hold), so RET may rise at the edge after the one that loads TRIM, after a power-up too (settle_trim, settle_ramp) |
 | retention | between accesses the clock may stop, high or low; in retention (after the 24th boosted clock, up to the wake edge) it may stop, high or low, or run at up to 10 MHz, and only the sequencer's clock gate sees it; every input but CLK (A, D, EN, WE, RET, TRIM) is held still there (RET moves only for the wake edge, or while the clock is stopped), and the standby figures assume it; with CLK at 10 MHz standby at ff_hot is 131.3 nA with the sequencer's cells' junction areas (76.05 nA on their plain netlists) against 14.2 nA with it stopped (the results table, standby_clocked and standby_clocked_seq) |

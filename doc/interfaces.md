@@ -53,14 +53,17 @@ rises; RET wins over an access at the same edge. Timing captures them at CLK ris
 
 ## Power-up, reset and the trim register
 
-- RST_N (asynchronous, active low) may rise at any point of the supply's ramp, even well under
-  1.1 V: the sequencer holds the clamped wake (SLEEP = 1, RDY = 0) with the trim register at 15
-  until RST_N has risen and then counts its wake (4 clocks clamped, 4 free) on the clock; RDY
-  rises at the eighth clock edge after RST_N's release. The wake's clocks count once VDD is
-  within 1.1 to 1.3 V. Benched: the whole macro with RST_N released at half the supply of a
-  10 ms ramp and the clock from the ramp's end (powerup_slow at ss_cold); a clock that runs
-  while the supply is still low is not benched (rtl/seq.sv leads every state to RDY = 1
-  through its wake with RET = 0 and a running clock, read from the source, not simulated).
+- RST_N (asynchronous, active low) rises once VDD is within 1.1 to 1.3 V, or at half the
+  supply only on a ramp as slow as the one benched (10 ms): the sequencer holds the clamped
+  wake (SLEEP = 1, RDY = 0) with the trim register at 15 until RST_N has risen and then counts
+  its wake (4 clocks clamped, 4 free) on the clock; RDY rises at the eighth clock edge after
+  RST_N's release. Released at half the supply of a 10 us ramp at ss, 1.1 V, 0 C, the
+  sequencer is not reset, and RDY does not follow eight clocks later (fails; signoff/pending:
+  reset-fast-ramp). The wake's clocks count once VDD is within 1.1 to 1.3 V. Benched: the
+  whole macro with RST_N released at half the supply of a 10 ms ramp and the clock from the
+  ramp's end (powerup_slow at ss_cold); a clock that runs while the supply is still low is not
+  benched (rtl/seq.sv leads every state to RDY = 1 through its wake with RET = 0 and a running
+  clock, read from the source, not simulated).
 - TRIM[3:0] loads at every clock edge with RDY = 1 and RET = 0. The retention generator's tap
   follows the trim register by charge (retgen's tap hold), within a microsecond, so no
   settling wait stands between a TRIM load and a retention entry, nor between a power-up and

@@ -53,3 +53,4 @@ a row says otherwise.
 | inputs-in-retention | The datasheet never said what inputs other than CLK may do in retention | the datasheet's retention row and "Block interfaces": every input but CLK is held still in retention; the standby figures assume it | documents only; no bench of moving inputs in retention | none (documents) |
 | seq-input-timing | Extracted sequencer cells missed 3 ns setups and holds at ss_cold; clocked standby read low | 4x clock gate, NAND4 qualifiers, 6 ns setups; extracted clocked share | 0 fails; 131.3 nA | seq_timing(_margin), five corners; seq_standby_clk, ff_hot |
 | ladder-1v3 | Code 0 read 201.9 mV at ss, 1.3 V, 0 C | ladder element W = 3; row ladder_lowest_crossings | 198.5 mV; sf, 1.3 V, 0 C 207.4 pending | ladder, tt/ss/ff at 1.1, 1.3 V, 0, 70 C |
+| reset-fast-ramp | RST_N at half of a 10 us ramp left the sequencer unreset at ss, 1.1 V, 0 C | datasheet's reset row and "Block interfaces" narrowed: VDD in range, or a 10 ms ramp | fails; pending | documents only, not benched |
